@@ -1,0 +1,113 @@
+# Shared procedures for the project's ngspice benches
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# CORNERS
+# Read from the project's copy of the locked limits, so a bench can never disagree with signoff.
+proc spice::corner {name} {
+    variable root
+    set text [spice::slurp [file join $root signoff soartx.limits.toml]]
+    foreach block [split [regsub -all {\[\[corner\]\]} $text "\x01"] "\x01"] {
+        if {![regexp {name\s*=\s*"([^"]+)"} $block -> found] || $found ne $name} continue
+        set result [dict create name $name]
+        foreach key {process vdd temp} {
+            if {![regexp "\n$key\\s*=\\s*\"?(\[^\"\n\]+)\"?" $block -> value]} {
+                error "corner $name has no $key in soartx.limits.toml"
+            }
+            dict set result $key [string trim $value]
+        }
+        set params {}
+        if {[regexp {params\s*=\s*\{([^\}]*)\}} $block -> list]} {
+            foreach pair [split $list ,] {
+                lassign [split $pair =] key value
+                dict set params [string trim $key] [string trim $value]
+            }
+        }
+        dict set result params $params
+        return $result
+    }
+    error "unknown corner '$name' (the limits file defines tt, ss and ff)"
+}
+
+# Models, temperature and parameters as signoff's header gives them.
+proc spice::header {corner {overrides {}}} {
+    set info [spice::corner $corner]
+    set kit $::env(PDK_ROOT)/asap7/models/ngspice/7nm_[string toupper [dict get $info process]].pm
+    set params [dict merge [dict get $info params] $overrides]
+    set vdd [dict get $info vdd]
+    if {[dict exists $overrides vdd]} { set vdd [dict get $overrides vdd] }
+    set lines [list "* corner $corner" ".include $kit" ".temp [dict get $info temp]" ".param vdd=$vdd"]
+    dict for {key value} $params {
+        if {$key ne "vdd"} { lappend lines ".param $key=$value" }
+    }
+    return [join $lines \n]\n
+}
+
+proc spice::slurp {path} {
+    if {![file readable $path]} { error "missing file $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spice::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# RUN FOLDER
+# One folder a run, with its own start-up file: one thread, and the kit's OSDI models.
+proc spice::folder {name} {
+    variable root
+    set folder [file join $root build run $name]
+    file mkdir $folder
+    spice::spit [file join $folder .spiceinit] [join [list \
+        "set num_threads=1" "set ng_nomodcheck" "set numdgt=10" \
+        "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"] \n]\n
+    return $folder
+}
+
+# Runs a deck and returns its log. Fails on any ngspice error, and on a transient that stopped short of
+# its end time, because an aborted ASAP7 run still exits with code 0.
+proc spice::run {folder deck {tstop {}}} {
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
+    cd [pwd]
+    set text [spice::slurp $log]
+    if {$status} { error "ngspice failed on $deck ($message), see $log" }
+    foreach pattern {{(?m)^\s*Error\y.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$} \
+                     {(?m)^.*Unable to open.*$} {(?m)^Undefined parameter.*$}} {
+        if {[regexp $pattern $text line]} { error "ngspice on $deck: [string trim $line] (see $log)" }
+    }
+    if {$tstop ne ""} {
+        if {![regexp {(?m)^[ \t]*tran_end[ \t]*=[ \t]*(\S+)} $text -> reached]} {
+            error "$deck printed no tran_end, so the transient may not have finished (see $log)"
+        }
+        if {$reached < 0.999 * $tstop} {
+            error "transient of $deck stopped at $reached s, short of $tstop s (see $log)"
+        }
+    }
+    return $text
+}
+
+# Runs ngspice in the deck's own folder.
+proc spice::run_in {folder deck {tstop {}}} {
+    set here [pwd]
+    cd $folder
+    set status [catch {spice::run $folder $deck $tstop} result options]
+    cd $here
+    return -options $options $result
+}
+
+# The 'name = number' lines of a log, as a dict.
+proc spice::figures {text} {
+    set result {}
+    foreach {-> name value} [regexp -all -inline -line {^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:[ \t].*)?$} $text] {
+        dict set result $name $value
+    }
+    return $result
+}

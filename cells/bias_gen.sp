@@ -1,0 +1,87 @@
+* Bias generator: reference input, CML bias and gated driver bias
+.subckt bias_gen iref en vbn_cml vbn_drv vbc_drv bias_ok vdd vss
+
+* AUXILIARY PMOS BIAS
+Npaux vbpa vbpa vdd vdd pmos_lvt l=20n nfin=2 $ about 20 uA into the resistor
+Raux vbpa vss {20k*res_scale}
+
+* REFERENCE INPUT
+* The follower loop holds iref between 0.04 and 0.06 V, so a 50 kohm shunt on the pin takes under 2 %.
+Nin iref vgin vss vss nmos_lvt l=20n nfin=16 $ 100 uA in triode at 0.04 to 0.06 V drain
+Npfol vss iref vgin vdd pmos_lvt l=20n nfin=1 $ single fin for a level shift near 0.45 V
+Npfolb vgin vbpa vdd vdd pmos_lvt l=20n nfin=2 $ follower bias, mirrors Npaux
+
+* COPY WITH MATCHED DRAIN
+Ncopy copy vgin vss vss nmos_lvt l=20n nfin=16 $ same as Nin
+Ncas vbp vcas copy vss nmos_slvt l=20n nfin=32 $ low gate-source voltage leaves the amplifier headroom
+Npamp1 na1 copy atail vdd pmos_rvt l=20n nfin=2 $ error amplifier pair at 10 uA a side, rvt for headroom at the 0.05 V inputs
+Npamp2 na2 iref atail vdd pmos_rvt l=20n nfin=2 $ same as Npamp1
+Npampt atail vbpa vdd vdd pmos_lvt l=20n nfin=2 $ amplifier tail, mirrors Npaux
+Nld1 na1 na1 vss vss nmos_lvt l=20n nfin=2 $ mirror load
+Nld2 na2 na1 vss vss nmos_lvt l=20n nfin=2 $ same as Nld1
+Nsec vcas na2 vss vss nmos_lvt l=20n nfin=8 $ second stage at the load density, so na2 balances at na1
+Npsec vcas vbpa vdd vdd pmos_lvt l=20n nfin=4 $ second stage load, twice the amplifier tail
+Ccomp vcas na2 {30f*cap_scale}
+Ccas vcas vss {20f*cap_scale}
+
+* PMOS MIRROR
+Npref vbp vbp vdd vdd pmos_slvt l=20n nfin=16 $ 100 uA at 6.25 uA a fin, slvt keeps the diode voltage near the output drops
+Cvbp vdd vbp {100f*cap_scale}
+
+* CML BIAS, ALWAYS ON
+Npcml vbn_cml vbp vdd vdd pmos_slvt l=20n nfin=16 $ 100 uA into Ncml, which then sits at the voltage of a 20-fin diode at 250 uA
+Ncml vbn_cml vbn_cml vss vss nmos_lvt l=20n nfin=8 $ 12.5 uA a fin, as every CML tail
+Ccml vbn_cml vss {500f*cap_scale}
+
+* ENABLE
+Npen enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
+Nen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
+
+* DRIVER UNIT REPLICA
+* Two sevenths of a driver unit with its on switch, diode connected at the switch drain, so the replica
+* cascode and tail see the drain voltages of the units in the banks.
+Npdrv drvs vbp vdd vdd pmos_slvt l=20n nfin=10 $ 62.5 uA, sets 250 uA a unit through the two-sevenths replica
+Npdrvsw vbn_drv enb drvs vdd pmos_lvt l=20n nfin=16 $ enable switch, wide for a small drop
+Nrsw vbn_drv vdd rsrc vss nmos_slvt l=20n nfin=4 $ two sevenths of the unit switch, gate at the pre-driver high level
+Nrcas rsrc vbc_drv rtail vss nmos_lvt l=20n nfin=16 $ two sevenths of the unit cascode
+Nrtail rtail vbn_drv vss vss nmos_slvt l=20n nfin=24 $ two sevenths of the unit tail
+Ndrvoff vbn_drv enb vss vss nmos_lvt l=20n nfin=2 $ holds the tails off while disabled
+Cdrv vbn_drv vss {200f*cap_scale}
+
+* CASCODE BIAS
+* A diode at the cascode density lifted on Rcb, so vbc_drv tracks the cascode gate-source voltage and
+* leaves the bank tails about 0.1 V of drain at ss.
+Npcb cbs vbp vdd vdd pmos_slvt l=20n nfin=8 $ 50 uA, enough to charge the bank cascode gates in a few ns
+Npcbsw vbc_drv enb cbs vdd pmos_lvt l=20n nfin=8 $ enable switch
+Ncb vbc_drv vbc_drv cbr vss nmos_lvt l=20n nfin=11 $ cascode density, 4.5 uA a fin
+Rcb cbr vss {5k*res_scale}
+Ncboff vbc_drv enb vss vss nmos_lvt l=20n nfin=2 $ pulls the cascode gates low while disabled
+Ccb vbc_drv vss {100f*cap_scale}
+
+* READY FLAG
+Npok1 okb vbc_drv vdd vdd pmos_lvt l=20n nfin=1 $ weak pull-up, threshold near 0.4 V, under the cascode bias at every corner
+Nok1 okb vbc_drv vss vss nmos_rvt l=20n nfin=1 $ rvt raises the threshold
+Npok2 okm okb vdd vdd pmos_lvt l=20n nfin=2 $ nor of okb and enb
+Npok3 bias_ok enb okm vdd pmos_lvt l=20n nfin=2 $ nor of okb and enb
+Nok2 bias_ok okb vss vss nmos_lvt l=20n nfin=1 $ nor of okb and enb
+Nok3 bias_ok enb vss vss nmos_lvt l=20n nfin=1 $ nor of okb and enb
+
+* WIRING
+Cw1 vbpa vss {0.15f*wire_scale}
+Cw2 vgin vss {0.15f*wire_scale}
+Cw3 copy vss {0.15f*wire_scale}
+Cw4 vcas vss {0.15f*wire_scale}
+Cw5 na1 vss {0.15f*wire_scale}
+Cw6 na2 vss {0.15f*wire_scale}
+Cw7 atail vss {0.15f*wire_scale}
+Cw8 vbp vss {0.15f*wire_scale}
+Cw9 enb vss {0.15f*wire_scale}
+Cw10 drvs vss {0.15f*wire_scale}
+Cw11 rtail vss {0.15f*wire_scale}
+Cw12 rsrc vss {0.15f*wire_scale}
+Cw13 cbs vss {0.15f*wire_scale}
+Cw14 cbr vss {0.15f*wire_scale}
+Cw15 okb vss {0.15f*wire_scale}
+Cw16 okm vss {0.15f*wire_scale}
+Cw17 iref vss {0.15f*wire_scale}
+.ends bias_gen

@@ -1,0 +1,145 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.channel import NYQUIST, UI, VARIANTS, Ladder, channel
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LOSS_TOLERANCE_DB = 0.3
+PEAK_TOLERANCE = 0.02  # relative to the FFT pulse peak
+PEAK_TIME_TOLERANCE = 2e-12
+RMS_TOLERANCE = 0.01  # RMS error over the main cursor +-10 UI, relative to the peak
+LAUNCH = 0.4  # differential volts on a matched load
+
+
+# NGSPICE
+def ladder_file(name):
+    path = ROOT / "channel" / f"{name}.sp"
+    assert path.is_file(), f"missing ladder {path}"
+    text = path.read_text()
+    assert re.search(rf"^\.subckt {name} inp inn outp outn ref\s*$", text, re.M), f"{path} has no {name} subckt"
+    return path
+
+
+def run_ngspice(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(body)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    for pattern in (r"(?m)^\s*Error\b.*$", r"(?mi)^.*timestep too small.*$", r"(?m)^.*aborted.*$",
+                    r"(?mi)^.*unable to open.*$", r"(?mi)^.*unknown subckt.*$"):
+        found = re.search(pattern, log)
+        assert not found, f"ngspice: {found.group(0).strip()}"
+    return log
+
+
+def figure(log, name):
+    found = re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log)
+    assert found, f"ngspice printed no {name}"
+    return float(found.group(1))
+
+
+def terminated(path, name, source_p, source_n):
+    return f"""{name} between 50 ohm per leg
+.include {path}
+VP sp 0 {source_p}
+VN sn 0 {source_n}
+RSP sp inp 50
+RSN sn inn 50
+X1 inp inn outp outn 0 {name}
+RLP outp 0 50
+RLN outn 0 50
+"""
+
+
+def ac_loss(folder, path, name):
+    deck = terminated(path, name, "dc 0 ac 1", "dc 0 ac 1 180") + """.control
+ac lin 1 12.5G 12.5G
+let loss = -db(v(outp) - v(outn))
+print loss
+.endc
+.end
+"""
+    log = run_ngspice(folder, deck)
+    return figure(log, "loss")
+
+
+def spice_pulse(folder, path, name, stop=2.6e-9):
+    # each leg swings LAUNCH, so a matched load would see LAUNCH differential
+    rise = "pwl(0 0 100p 0 110p {a} 140p {a} 150p 0)"
+    deck = terminated(path, name, rise.format(a=LAUNCH), rise.format(a=-LAUNCH)) + f""".control
+tran 1p {stop * 1e12:g}p 0 1p
+let tran_end = time[length(time)-1]
+print tran_end
+let vd = v(outp) - v(outn)
+wrdata pulse.txt vd
+.endc
+.end
+"""
+    log = run_ngspice(folder, deck)
+    assert figure(log, "tran_end") >= 0.999 * stop, "transient stopped early"
+    data = np.loadtxt(folder / "pulse.txt")
+    return data[:, 0], data[:, 1]
+
+
+# MODEL
+@pytest.mark.parametrize("name", VARIANTS)
+def test_model_loss_and_delay(name):
+    model = channel(name)
+    loss = -20 * np.log10(abs(model.sdd21([NYQUIST])[0]))
+    assert loss == pytest.approx(VARIANTS[name], abs=0.01)
+    assert 35 * UI < model.delay() < 55 * UI
+
+
+def test_network_matches_mixed_mode():
+    model = channel("channel14")
+    f = np.array([1e9, 6.25e9, NYQUIST, 25e9])
+    mixed = model.mixed_mode(f)
+    assert np.allclose(mixed.s[:, 1, 0], model.sdd21(f), rtol=1e-9)
+    assert np.max(np.abs(mixed.s[:, 3, 0])) < 1e-9  # no mode conversion in a symmetric pair
+    assert mixed.is_reciprocal()
+
+
+@pytest.mark.parametrize("name", VARIANTS)
+def test_ladder_is_current(name):
+    written = ladder_file(name).read_text()
+    assert written == "\n".join(Ladder(channel(name)).lines_with_header()) + "\n", \
+        "ladder out of date, rerun python -m model.channel --write channel/"
+
+
+# LADDER
+@pytest.mark.parametrize("name", VARIANTS)
+def test_ladder_ac_loss(name, tmp_path):
+    loss = ac_loss(tmp_path, ladder_file(name), name)
+    assert loss == pytest.approx(VARIANTS[name], abs=LOSS_TOLERANCE_DB)
+
+
+def test_ladder_pulse_matches_fft(tmp_path):
+    name = "channel14"
+    time, far = spice_pulse(tmp_path, ladder_file(name), name)
+    reference_time, reference = channel(name).pulse(amplitude=LAUNCH)
+    far = np.interp(reference_time, time, far, right=np.nan)
+
+    peak = np.argmax(reference)
+    window = np.abs(reference_time - reference_time[peak]) <= 10 * UI
+    assert not np.isnan(far[window]).any(), "transient too short for the window"
+    assert far[window].max() == pytest.approx(reference[peak], rel=PEAK_TOLERANCE)
+    assert abs(reference_time[window][np.argmax(far[window])] - reference_time[peak]) <= PEAK_TIME_TOLERANCE
+    rms = np.sqrt(np.mean((far[window] - reference[window]) ** 2))
+    assert rms <= RMS_TOLERANCE * reference[peak]
+
+
+def test_broken_ladder_is_refused(tmp_path):
+    text = ladder_file("channel14").read_text()
+    broken = tmp_path / "broken.sp"
+    broken.write_text(text[: len(text) // 2])
+    with pytest.raises(AssertionError):
+        ac_loss(tmp_path / "run", broken, "channel14")
+    with pytest.raises(AssertionError):
+        ac_loss(tmp_path / "missing", tmp_path / "none.sp", "channel14")
