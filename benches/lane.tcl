@@ -20,7 +20,7 @@ set compare_bits 127
 set tail_bits 32
 set lane_start 200e-12            ;# first lane word, with the bench clocks
 set lane_edge 20e-12
-set serial_latency_ui 40           ;# word to pad, measured on the lane (latency_ui)
+set serial_latency_ui 28           ;# lanes to pads; the tt lane measured 17 UI (latency_ui less the channel)
 set taps {3 21 8}
 set dcc_code 0
 set duty_ps 0
@@ -51,7 +51,7 @@ for {set lane 0} {$lane < 16} {incr lane} {
         lappend points [format %.4e [expr {$time + $lane_edge}]] [expr {$after ? "{vdd}" : 0}]
     }
     lappend lines "vlane$lane lanein$lane 0 pwl([join $points { }])"
-    lappend lines "xlanebuf$lane 0 vddb lanein$lane l$lane BUFx2_ASAP7_75t_R"
+    lappend lines "xlanebuf$lane lanein$lane vddb 0 l$lane BUFx2_ASAP7_75t_R"
 }
 
 # CODES
@@ -86,8 +86,6 @@ spice::spit [file join $folder lane.sp] $deck
 if {[catch {spice::run_in $folder lane.sp $tstop} log]} { puts stderr $log; exit 1 }
 
 # FIGURES
-set devices [regexp -all -line {^[Nn]\S*\s} [spice::slurp [file join $folder cells.spice]]]
-puts "device_lines = $devices"
 puts "run_ns = [format %.3f [expr {$tstop * 1e9}]]"
 puts "duty_ps = $duty_ps"
 set status [catch {exec $python -m model.lane_measure --wave [file join $folder wave.txt] \

@@ -55,7 +55,7 @@ First round
      - The lane's run length is its lead-in, 127 PRBS7 bits, the measured serial latency and the channel
        delay taken from the model's S21.
      - The lane prints ``latency_ui``, ``first_bit_ns``, ``last_bit_ns`` and ``bits_compared``. The measurement
-       test ``test_one_bit_short`` fails a run that ends one bit early.
+       test ``test_run_one_bit_short`` fails a run that ends one bit early.
    * - R6
      - A diode input at 0.35 to 0.45 V loses 7 to 9 % of the reference in the bench's 50 kohm shunt.
      - medium

@@ -34,7 +34,40 @@ failed stands on `signoff/pending`, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+The lane figures come from the transistor lane (`make lane`, bench `lane` of `signoff/soartx.toml`), run
+through `signoff sim signoff/soartx.toml lane --corner CORNER` on the schematic netlists with estimated wire
+loads. Every block from the 16 CMOS lanes to the far-end pads is transistors on the kit's BSIM-CMG models,
+with the DCC (code 0), the duty detector on the pads, the bias generator and the clock tree. The taps are
+pre 3, main 21, post 8 and the bench clocks have no duty error. Each run sends a 64-bit lead-in, the 127
+bits of PRBS7 and a tail through the 14 dB channel model, and 127 bits are compared at the far-end pads.
+No rate is claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+LANE_ROWS
+
+Block figures come from the block benches in `benches/blocks` and stand in `runs/`:
+
+| figure | value | limit or plan | run |
+|---|---|---|---|
+| channel loss at 12.5 GHz (ngspice .ac of the ladder) | 13.98 dB | 14 +-0.3 dB | `runs/channel.txt` |
+| channel delay | 41.0 UI | | `runs/channel.txt` (model) |
+| launch swing, FFE off, ss | 354.5 mVppd (397.5 at res_scale 1.1) | 320 mVppd | `runs/launch_first.txt` (transistors, driver alone) |
+| de-emphasis, main 21 post 11 | 9.30 dB tt, 8.96 dB ss, 8.85 dB ss at res_scale 1.1 | 9 dB | `runs/launch_first.txt` (transistors, driver alone) |
+| main pre-driver edge tau | 6.00 ps tt, 6.15 ps ff | 7 ps tt, 9 ps ff | `runs/seldrv_r7.txt` |
+| reference pin voltage at ss | 59.7 mV (98.8 uA reaches the pin) | 0.1 V | `runs/bias_r6.txt` |
+| word clock start after the reference ramp, tt | 5.47 CK1 periods | 8 | `runs/startup_r3.txt` |
+| DCC range at ss / step | +-23 ps / 0.36 to 0.62 ps over corners | +-20 ps / 0.31 ps | `runs/dcc.txt` |
+| detector at a 3 sigma offset, +-6 ps UI difference | right sign in both swap states at tt, ss, ff | | `runs/duty_det_r1.txt` |
+
+The launch, de-emphasis and return-loss rows of the specification are judged only once their signoff
+benches exist. The block figures above are the drivers' own first checks.
+
+![Channel loss](doc/plots/channel_loss.png)
+
+![Far-end eye at tt](doc/plots/eye_tt.png)
+
+The eye is the far-end differential over the 127 compared PRBS7 bits of the tt lane run above.
 
 ## Status
 
