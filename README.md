@@ -44,7 +44,14 @@ No rate is claimed from these runs: 127 bits in a noiseless transient prove no l
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-LANE_ROWS
+| bit errors on 127 PRBS7 bits | 0 | 0 | 0 | 0 | transistors |
+| bits compared | 127 | 127 | 127 | 127 at least | transistors |
+| eye height at the far-end pads | 75.1 mVppd | 52.2 mVppd | 80.6 mVppd | 40 mVppd at ss | transistors |
+| eye width at 0 V differential | 0.81 UI | 0.82 UI | 0.80 UI | 0.35 UI at ss | transistors |
+| energy, slice ground current times VDD | 0.687 pJ/bit | 0.609 pJ/bit | 0.760 pJ/bit | 2.2 pJ/bit at tt | transistors |
+| latency, 16 lanes to far-end pads | 58 UI | 58 UI | 58 UI | | transistors |
+| eye height with every wire load doubled | 76.1 mVppd | closed, 8 bit errors | 81.1 mVppd | 40 mVppd at ss (stretch) | transistors |
+| wall time of one lane run | 9 min | 9 min | 31 min | | |
 
 Block figures come from the block benches in `benches/blocks` and stand in `runs/`:
 
@@ -71,4 +78,15 @@ The eye is the far-end differential over the 127 compared PRBS7 bits of the tt l
 
 ## Status
 
-STATUS_TEXT
+`signoff run signoff/soartx.toml` ends `SIGNOFF OPEN`: every item that fails stands on `signoff/pending`,
+which CI prints first. The lane rows that the transistor lane can judge today (prbs_typical, prbs_errors,
+prbs_bits, eye_height, eye_width and energy) are met at every corner that they name. The rows of the model,
+the budget, IBIS-AMI, the launch, return-loss and duty benches, the logic and the flow stand open, because
+those parts are not built yet. The wire-load study at ss (a stretch row) sends 8 wrong bits and is recorded
+as missed.
+
+The first lane ran without the gearbox: it starts at the 16 CMOS lanes, which the bench drives through the
+kit's buffer cells. The DCC is at code 0 and the bench clocks carry no duty error.
+
+Package versions are pinned in `requirements.txt`. Every package named by the specification is served by
+PyPI here.
