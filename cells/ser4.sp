@@ -22,14 +22,14 @@ Nm0_in m0 ckn x0 vss nmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm0_ip m0 ckp x0 vdd pmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm0_fn m0 ckp m0p vss nmos_rvt l=20n nfin=1 $ master feedback gate, minimum
 Nm0_fp m0 ckn m0p vdd pmos_rvt l=20n nfin=1 $ master feedback gate, minimum
-Nm0n_n m0n m0 vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm0n_p m0n m0 vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm0p_n m0p m0n vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm0p_p m0p m0n vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Ns0n_n s0n ckp m0n vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns0n_p s0n ckn m0n vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns0p_n s0p ckp m0p vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns0p_p s0p ckn m0p vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
+Nm0n_n m0n m0 vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm0n_p m0n m0 vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm0p_n m0p m0n vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm0p_p m0p m0n vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Ns0n_n s0n ckp m0n vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns0n_p s0n ckn m0n vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns0p_n s0p ckp m0p vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns0p_p s0p ckn m0p vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
 Nk0n_n s0n s0p vss vss nmos_rvt l=20n nfin=1 $ keeper, weak
 Nk0n_p s0n s0p vdd vdd pmos_rvt l=20n nfin=1 $ keeper, weak
 Nk0p_n s0p s0n vss vss nmos_rvt l=20n nfin=1 $ keeper, weak
@@ -37,10 +37,10 @@ Nk0p_p s0p s0n vdd vdd pmos_rvt l=20n nfin=1 $ keeper, weak
 
 * OUTPUT DRIVERS
 * Both outputs come from the two slave nodes, which switch together, so q and qb cross without an inverter of skew.
-Nq_n q s0n vss vss nmos_rvt l=20n nfin=3 $ 2 fF wire and the latch pair in about 20 ps
-Nq_p q s0n vdd vdd pmos_rvt l=20n nfin=3 $ matches the n device
-Nqb_n qb s0p vss vss nmos_rvt l=20n nfin=3 $ as q
-Nqb_p qb s0p vdd vdd pmos_rvt l=20n nfin=3 $ as q
+Nq_n q s0n vss vss nmos_lvt l=20n nfin=3 $ 2 fF wire and the latch pair in about 20 ps
+Nq_p q s0n vdd vdd pmos_lvt l=20n nfin=3 $ matches the n device
+Nqb_n qb s0p vss vss nmos_lvt l=20n nfin=3 $ as q
+Nqb_p qb s0p vdd vdd pmos_lvt l=20n nfin=3 $ as q
 
 * REGISTER 1
 Nsel1_ln x1 ld d1 vss nmos_rvt l=20n nfin=1 $ load path, minimum
@@ -51,14 +51,14 @@ Nm1_in m1 ckn x1 vss nmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm1_ip m1 ckp x1 vdd pmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm1_fn m1 ckp m1p vss nmos_rvt l=20n nfin=1 $ master feedback gate, minimum
 Nm1_fp m1 ckn m1p vdd pmos_rvt l=20n nfin=1 $ master feedback gate, minimum
-Nm1n_n m1n m1 vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm1n_p m1n m1 vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm1p_n m1p m1n vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm1p_p m1p m1n vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Ns1n_n s1n ckp m1n vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns1n_p s1n ckn m1n vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns1p_n s1p ckp m1p vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns1p_p s1p ckn m1p vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
+Nm1n_n m1n m1 vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm1n_p m1n m1 vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm1p_n m1p m1n vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm1p_p m1p m1n vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Ns1n_n s1n ckp m1n vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns1n_p s1n ckn m1n vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns1p_n s1p ckp m1p vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns1p_p s1p ckn m1p vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
 Nk1n_n s1n s1p vss vss nmos_rvt l=20n nfin=1 $ keeper, weak
 Nk1n_p s1n s1p vdd vdd pmos_rvt l=20n nfin=1 $ keeper, weak
 Nk1p_n s1p s1n vss vss nmos_rvt l=20n nfin=1 $ keeper, weak
@@ -73,14 +73,14 @@ Nm2_in m2 ckn x2 vss nmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm2_ip m2 ckp x2 vdd pmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm2_fn m2 ckp m2p vss nmos_rvt l=20n nfin=1 $ master feedback gate, minimum
 Nm2_fp m2 ckn m2p vdd pmos_rvt l=20n nfin=1 $ master feedback gate, minimum
-Nm2n_n m2n m2 vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm2n_p m2n m2 vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm2p_n m2p m2n vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm2p_p m2p m2n vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Ns2n_n s2n ckp m2n vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns2n_p s2n ckn m2n vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns2p_n s2p ckp m2p vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns2p_p s2p ckn m2p vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
+Nm2n_n m2n m2 vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm2n_p m2n m2 vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm2p_n m2p m2n vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm2p_p m2p m2n vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Ns2n_n s2n ckp m2n vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns2n_p s2n ckn m2n vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns2p_n s2p ckp m2p vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns2p_p s2p ckn m2p vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
 Nk2n_n s2n s2p vss vss nmos_rvt l=20n nfin=1 $ keeper, weak
 Nk2n_p s2n s2p vdd vdd pmos_rvt l=20n nfin=1 $ keeper, weak
 Nk2p_n s2p s2n vss vss nmos_rvt l=20n nfin=1 $ keeper, weak
@@ -92,14 +92,14 @@ Nm3_in m3 ckn d3 vss nmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm3_ip m3 ckp d3 vdd pmos_rvt l=20n nfin=1 $ master input gate, minimum
 Nm3_fn m3 ckp m3p vss nmos_rvt l=20n nfin=1 $ master feedback gate, minimum
 Nm3_fp m3 ckn m3p vdd pmos_rvt l=20n nfin=1 $ master feedback gate, minimum
-Nm3n_n m3n m3 vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm3n_p m3n m3 vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm3p_n m3p m3n vss vss nmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Nm3p_p m3p m3n vdd vdd pmos_rvt l=20n nfin=2 $ writes the slave against its keeper
-Ns3n_n s3n ckp m3n vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns3n_p s3n ckn m3n vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns3p_n s3p ckp m3p vss nmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
-Ns3p_p s3p ckn m3p vdd pmos_rvt l=20n nfin=2 $ slave gate, twice the keeper
+Nm3n_n m3n m3 vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm3n_p m3n m3 vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm3p_n m3p m3n vss vss nmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Nm3p_p m3p m3n vdd vdd pmos_lvt l=20n nfin=2 $ writes the slave against its keeper
+Ns3n_n s3n ckp m3n vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns3n_p s3n ckn m3n vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns3p_n s3p ckp m3p vss nmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
+Ns3p_p s3p ckn m3p vdd pmos_lvt l=20n nfin=2 $ slave gate, twice the keeper
 Nk3n_n s3n s3p vss vss nmos_rvt l=20n nfin=1 $ keeper, weak
 Nk3n_p s3n s3p vdd vdd pmos_rvt l=20n nfin=1 $ keeper, weak
 Nk3p_n s3p s3n vss vss nmos_rvt l=20n nfin=1 $ keeper, weak

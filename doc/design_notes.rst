@@ -122,3 +122,24 @@ Lane
   kit's CDL netlist of the same cell, without the extracted wiring.
 - Per time step the lane costs about 40 ms with some 1,100 BSIM-CMG devices, so the run is set by the
   1 ps step over the 11 ns run. KLU is about a sixth faster than the default solver here.
+
+Wire-load study at ss
+---------------------
+
+- With every wire load doubled the lane sends 8 wrong bits at ss and its latency grows from 58 to 62 UI,
+  while the far-end eye stays electrically open. It passes at tt and ff. A block run
+  (``benches/blocks/wireload_chain.sp``, ``runs/wireload_ss.txt``) places the fault at the ser4 to 4:2
+  boundary. The ser4 outputs switch 147 to 151 ps after the CK6 edge that launched them, which leaves
+  8.7 ps of setup to the first CML latch against the 40 ps budget, and 21 of 84 captures slip by one CK6
+  period. Doubling the wires adds about 42 ps: 10 ps in ``cml2cmos`` on the CK6 CMOS wire, 14 ps in the
+  ser4's one-fin clock inverters and 18 ps in its output stage driving 4 fF and the latch pair.
+- The budget counts the ser4 delay from the CK6 edge, while the ser4 bench measured it from the ser4 clock
+  pin. From the CK6 edge it is already 107 ps at ss with normal wires, over the 30 to 100 ps of the plan.
+- Taking out the two delay inverters of the ser4 clock recovers 25 ps, but then ld clears only 46 ps
+  before the ser4's internal edge and every word goes out as d0 d0 d1 d2. Those inverters hold the load
+  timing at ss as well as the hold margin at ff.
+- An lvt data path in the four registers (36 devices, clock chain unchanged) restores 14.7 ps (setup
+  23.4 ps, no slips) in the block run, and the ser4 now uses it. ser16to4's clock-to-q at ff is 41 ps
+  from the ser4 clock pin, so the 20 ps hold budget keeps its margin. Setup is still 16.6 ps short of the
+  40 ps budget with doubled wires at ss, so an earlier ld release or a stronger ``cml2cmos`` output stage
+  must follow. This stays open with the wire-load study.

@@ -27,21 +27,24 @@ First round
      - high
      - ``duty_det`` has a +-48 mV offset trim (6 bits, 1.5 mV) and a cal switch that gives both comparator
        inputs the same RC average. The loop nulls the offset before it searches the DCC.
-     - Block run ``runs/duty_det_r1.txt`` (3 sigma offset, +-3 ps, both swap states). The logic bench cases
-       stand under ``logic`` and ``duty_bench`` in ``signoff/pending``.
+     - Block run ``runs/duty_det_r1.txt``: with a 42 mV pair offset the trim flips at code -28 (tt, ff)
+       and -26 (ss), and the sign at +-6 ps is right in both swap states at every corner. The logic bench
+       cases stand under ``logic`` and ``duty_bench`` in ``signoff/pending``.
    * - R2
      - Four CML pairs of the CK12 path give about 4.5 ps sigma of UI difference, so a +-2 ps DCC range fails
        for a seed that adds +5 ps at ss.
      - high
      - ``cml_dcc`` is 7-bit signed with +-20 ps of UI difference at 0.31 ps a step.
-     - DCC code curve in ``runs/dcc.txt``. The six-seed run stands under ``duty_bench``.
+     - DCC code curve in ``runs/dcc.txt``: +-23 ps at ss, +-30 ps at tt, monotonic over the codes run.
+       The six-seed run stands under ``duty_bench``.
    * - R3
      - The word clock came through a receiver biased by the sequencer's first step, so with en low nothing
        ever ran.
      - high
      - The CML clock bias is on whenever the reference is present, ``en`` gates only the driver bias, and
        ``bias_gen`` gives ``bias_ok``.
-     - Start-up transient ``runs/startup_r3.txt``.
+     - Start-up transient ``runs/startup_r3.txt``: with en low, the word clock toggles 5.47 CK1 periods
+       after the reference starts to ramp, at tt.
    * - R4
      - Trimming at main 31 and running at 3/21/8 leaves each selector's own duty error, and pulse-width
        distortion on 1010 reads as duty error.
@@ -54,19 +57,22 @@ First round
      - high
      - The lane's run length is its lead-in, 127 PRBS7 bits, the measured serial latency and the channel
        delay taken from the model's S21.
-     - The lane prints ``latency_ui``, ``first_bit_ns``, ``last_bit_ns`` and ``bits_compared``. The measurement
-       test ``test_run_one_bit_short`` fails a run that ends one bit early.
+     - The lane prints ``latency_ui``, ``first_bit_ns``, ``last_bit_ns`` and ``bits_compared`` (58 UI and
+       127 bits at tt, ss and ff). The measurement test ``test_run_one_bit_short`` gives 126 compared bits
+       for a run one bit short.
    * - R6
      - A diode input at 0.35 to 0.45 V loses 7 to 9 % of the reference in the bench's 50 kohm shunt.
      - medium
      - ``bias_gen`` holds its input at 0.1 V or less.
-     - Block run ``runs/bias_r6.txt`` at ss, both resistor ends.
+     - Block run ``runs/bias_r6.txt`` at ss: 59.7 mV on the pin and 98.8 uA into it at res_scale 0.9,
+       61.5 mV and 98.8 uA at 1.1.
    * - R7
      - With rvt switches and 2.7 mA of pre-drivers the main bank edge is 13 ps at tt and 17 ps at ff, so the
        de-emphasis falls below 9 dB.
      - high
      - slvt switches, 3.9 mA in the pre-drivers, edge budget 7 ps at tt and 9 ps at ff.
-     - Block run ``runs/seldrv_r7.txt``. The de-emphasis row stands under ``launch_bench``.
+     - Block run ``runs/seldrv_r7.txt``: tau 6.00 ps at tt and 6.15 ps at ff. The de-emphasis row stands
+       under ``launch_bench``; the driver's own check misses 9 dB at ss (8.96 dB).
    * - R8
      - A budget eye taken on PRBS7 repeats the model row, and is 21 to 30 % below the PRBS7 eye.
      - medium

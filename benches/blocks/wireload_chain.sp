@@ -1,0 +1,113 @@
+* clock_tree, ser16to4 and ser4to2 together, with the lane's clock phases and loads
+.include $ROOT/cells/cml_clkbuf.sp
+.include $ROOT/cells/cml_dcc.sp
+.include $ROOT/cells/cml2cmos.sp
+.include $ROOT/cells/load_gen.sp
+.include $ROOT/cells/cml_latch.sp
+.include $ROOT/cells/cml_mux2.sp
+.include $ROOT/cells/ser4.sp
+.include $ROOT/blocks/clock_tree.sp
+.include $ROOT/blocks/ser16to4.sp
+.include $ROOT/blocks/ser4to2.sp
+
+.param swing=0.35
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd vbn 250u
+Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=20 $ bias stand-in, 250 uA into a 20-fin diode
+
+* BENCH CLOCKS
+V12p s12p 0 pulse({vdd-swing} {vdd} 100p 10p 10p 30p 80p)
+V12n s12n 0 pulse({vdd} {vdd-swing} 100p 10p 10p 30p 80p)
+V6p s6p 0 pulse({vdd-swing} {vdd} 100p 10p 10p 70p 160p)
+V6n s6n 0 pulse({vdd} {vdd-swing} 100p 10p 10p 70p 160p)
+V1p s1p 0 pulse({vdd-swing} {vdd} 100p 10p 10p 310p 640p)
+V1n s1n 0 pulse({vdd} {vdd-swing} 100p 10p 10p 310p 640p)
+R12p s12p ck12inp 50
+R12n s12n ck12inn 50
+R6p s6p ck6inp 50
+R6n s6n ck6inn 50
+R1p s1p ck1inp 50
+R1n s1n ck1inn 50
+
+* TREE, DCC AT CODE 0
+Xtree ck12inp ck12inn ck6inp ck6inn ck1inp ck1inn 0 0 0 0 0 0 0
++ ck12p ck12n ck6p ck6n ck6cmos ld wck vbn vdd 0 clock_tree
+
+* LANES
+* Each word changes 20 ps after the CK1 input edge, as the lane's buffered sources do.
+Vl0 l0in 0 PWL(0 {vdd} 1400p {vdd} 1420p {0} 3320p {0} 3340p {vdd} 3960p {vdd} 3980p {0})
+Rl0 l0in l0 200
+Vl1 l1in 0 PWL(0 {0} 2680p {0} 2700p {vdd} 3320p {vdd} 3340p {0} 3960p {0} 3980p {vdd})
+Rl1 l1in l1 200
+Vl2 l2in 0 PWL(0 {vdd} 760p {vdd} 780p {0} 1400p {0} 1420p {vdd})
+Rl2 l2in l2 200
+Vl3 l3in 0 PWL(0 {0} 2040p {0} 2060p {vdd})
+Rl3 l3in l3 200
+Vl4 l4in 0 PWL(0 {0} 2040p {0} 2060p {vdd} 3320p {vdd} 3340p {0})
+Rl4 l4in l4 200
+Vl5 l5in 0 PWL(0 {0} 760p {0} 780p {vdd} 1400p {vdd} 1420p {0} 2040p {0} 2060p {vdd} 3320p {vdd} 3340p {0} 3960p {0} 3980p {vdd})
+Rl5 l5in l5 200
+Vl6 l6in 0 PWL(0 {vdd} 760p {vdd} 780p {0} 2040p {0} 2060p {vdd} 2680p {vdd} 2700p {0} 3320p {0} 3340p {vdd})
+Rl6 l6in l6 200
+Vl7 l7in 0 PWL(0 {0} 1400p {0} 1420p {vdd} 2040p {vdd} 2060p {0} 3960p {0} 3980p {vdd})
+Rl7 l7in l7 200
+Vl8 l8in 0 PWL(0 {0} 1400p {0} 1420p {vdd} 2040p {vdd} 2060p {0} 2680p {0} 2700p {vdd} 3320p {vdd} 3340p {0} 3960p {0} 3980p {vdd})
+Rl8 l8in l8 200
+Vl9 l9in 0 PWL(0 {0} 1400p {0} 1420p {vdd})
+Rl9 l9in l9 200
+Vl10 l10in 0 PWL(0 {0} 760p {0} 780p {vdd} 2040p {vdd} 2060p {0})
+Rl10 l10in l10 200
+Vl11 l11in 0 PWL(0 {vdd} 2680p {vdd} 2700p {0})
+Rl11 l11in l11 200
+Vl12 l12in 0 PWL(0 {vdd} 760p {vdd} 780p {0} 1400p {0} 1420p {vdd} 2040p {vdd} 2060p {0} 2680p {0} 2700p {vdd} 3960p {vdd} 3980p {0})
+Rl12 l12in l12 200
+Vl13 l13in 0 PWL(0 {0} 1400p {0} 1420p {vdd} 3960p {vdd} 3980p {0})
+Rl13 l13in l13 200
+Vl14 l14in 0 PWL(0 {0} 760p {0} 780p {vdd} 1400p {vdd} 1420p {0} 2040p {0} 2060p {vdd} 3960p {vdd} 3980p {0})
+Rl14 l14in l14 200
+Vl15 l15in 0 PWL(0 {0} 2680p {0} 2700p {vdd} 3320p {vdd} 3340p {0})
+Rl15 l15in l15 200
+
+* SERIALISER
+Xser16 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 ld ck6cmos
++ q0 q0b q1 q1b q2 q2b q3 q3b vdd 0 ser16to4
+Xser42 q0 q0b q1 q1b q2 q2b q3 q3b ck6p ck6n evp evn odp odn vbn vdd 0 ser4to2
+
+* CK12 LOAD
+* Seven tap latches, E1 and O1 on the 4:2 outputs, and one cml_mux2 for each seldrv clock input.
+Vdhi dhi 0 {vdd}
+Vdlo dlo 0 {vdd-swing}
+Xe1 evp evn ck12p ck12n e1p e1n vbn vdd 0 cml_latch
+Xe2 dhi dlo ck12n ck12p e2p e2n vbn vdd 0 cml_latch
+Xe3 dhi dlo ck12p ck12n e3p e3n vbn vdd 0 cml_latch
+Xo1 odp odn ck12p ck12n o1p o1n vbn vdd 0 cml_latch
+Xo2 dhi dlo ck12n ck12p o2p o2n vbn vdd 0 cml_latch
+Xo3 dhi dlo ck12p ck12n o3p o3n vbn vdd 0 cml_latch
+Xo4 dhi dlo ck12n ck12p o4p o4n vbn vdd 0 cml_latch
+Xsmain dhi dlo dlo dhi ck12p ck12n smp smn vbn vdd 0 cml_mux2
+Xspre dhi dlo dlo dhi ck12p ck12n spp spn vbn vdd 0 cml_mux2
+Xspost dhi dlo dlo dhi ck12p ck12n sqp sqn vbn vdd 0 cml_mux2
+
+* WORD CLOCK LOAD
+Nwck_n wckb wck 0 0 nmos_lvt l=20n nfin=2 $ logic clock buffer stand-in
+Nwck_p wckb wck vdd vdd pmos_lvt l=20n nfin=2 $ logic clock buffer stand-in
+Cwck wck 0 {2f*wire_scale}
+
+.tran 0.5p 4600p
+.control
+run
+let tran_end = time[length(time)-1]
+print tran_end
+let ck6d = v(ck6p)-v(ck6n)
+let ck12d = v(ck12p)-v(ck12n)
+let e0m = v(xser42.e0mp)-v(xser42.e0mn)
+let o1m = v(xser42.o1mp)-v(xser42.o1mn)
+let e2m = v(xser42.e2mp)-v(xser42.e2mn)
+let o3m = v(xser42.o3mp)-v(xser42.o3mn)
+let evd = v(evp)-v(evn)
+let odd = v(odp)-v(odn)
+wrdata wave.txt ck6d ck12d v(ck6cmos) v(ld) v(xser16.xser0.ckn) v(xser16.xser0.ldb) v(q0) v(q0b) v(q1) v(q1b) v(q2) v(q2b) v(q3) v(q3b) e0m o1m e2m o3m evd odd v(ck6inp)
+.endc
+.end

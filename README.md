@@ -26,7 +26,7 @@ sign-off tool `signoff`. The Python packages come from PyPI into `build/venv`, w
 | command | what it does |
 |---|---|
 | `make check` | builds the Python environment, regenerates the channel and compares it with the committed one, runs the unit tests, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
-| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): PRBS7 from the 16 CMOS lanes through the pads and the 14 dB channel into the far-end bench model, bits compared |
+| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): PRBS7 from the 16 CMOS lanes through the pads and the 14 dB channel into the far-end bench model, bits compared. It also runs the corner with every wire load doubled, because the wire-load row asks for it |
 | `make ibis`, `make budget`, `make wireload` | not built yet; each stands on `signoff/pending` |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
