@@ -142,4 +142,10 @@ Wire-load study at ss
   23.4 ps, no slips) in the block run, and the ser4 now uses it. ser16to4's clock-to-q at ff is 41 ps
   from the ser4 clock pin, so the 20 ps hold budget keeps its margin. Setup is still 16.6 ps short of the
   40 ps budget with doubled wires at ss, so an earlier ld release or a stronger ``cml2cmos`` output stage
-  must follow. This stays open with the wire-load study.
+  must follow. With it the lane at ss with doubled wires sends no wrong bit (eye 46.2 mVppd, latency
+  58 UI), in the CI run of the commit that made the change.
+- The block runner matched ngspice errors with ``\b``, which is a backspace in Tcl's regular expressions,
+  so a failed ``meas`` passed silently. It now fails on every ``Error`` line. ``ser4_tran`` and
+  ``ser16to4_tran`` measure a crossing in every bit window and skip the windows where the bit repeats, so
+  they now stop at their first repeated bit. Their figures in ``runs/ser4.txt`` come from runs under the
+  earlier runner, and the benches must be rewritten to measure only the edges that exist.

@@ -34,13 +34,14 @@ failed stands on `signoff/pending`, which CI prints.
 
 ## Results
 
-The lane figures come from the transistor lane (`make lane`, bench `lane` of `signoff/soartx.toml`), run
-through `signoff sim signoff/soartx.toml lane --corner CORNER` on the schematic netlists with estimated wire
-loads. Every block from the 16 CMOS lanes to the far-end pads is transistors on the kit's BSIM-CMG models,
-with the DCC (code 0), the duty detector on the pads, the bias generator and the clock tree. The taps are
-pre 3, main 21, post 8 and the bench clocks have no duty error. Each run sends a 64-bit lead-in, the 127
-bits of PRBS7 and a tail through the 14 dB channel model, and 127 bits are compared at the far-end pads.
-No rate is claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
+The lane figures come from the whole `signoff run signoff/soartx.toml` that `.ci/run` made in a fresh clone
+of commit 84148c5 (bench `lane`, the same bench that `make lane` runs). They are transistor figures on the
+schematic netlists with estimated wire loads. Every block from the 16 CMOS lanes to the far-end pads is
+transistors on the kit's BSIM-CMG models, with the DCC (code 0), the duty detector on the pads, the bias
+generator and the clock tree. The taps are pre 3, main 21, post 8, and the bench clocks have no duty error.
+Each run sends a 64-bit lead-in, the 127 bits of PRBS7 and a tail through the 14 dB channel model, and 127
+bits are compared at the far-end pads. No rate is claimed from these runs: 127 bits in a noiseless
+transient prove no low error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -50,8 +51,10 @@ No rate is claimed from these runs: 127 bits in a noiseless transient prove no l
 | eye width at 0 V differential | 0.81 UI | 0.82 UI | 0.80 UI | 0.35 UI at ss | transistors |
 | energy, slice ground current times VDD | 0.687 pJ/bit | 0.609 pJ/bit | 0.760 pJ/bit | 2.2 pJ/bit at tt | transistors |
 | latency, 16 lanes to far-end pads | 58 UI | 58 UI | 58 UI | | transistors |
-| eye height with every wire load doubled | 76.1 mVppd | closed, 8 bit errors | 81.1 mVppd | 40 mVppd at ss (stretch) | transistors |
-| wall time of one lane run | 9 min | 9 min | 31 min | | |
+| eye height with every wire load doubled | not run | 46.2 mVppd, 0 errors | not run | 40 mVppd at ss (stretch) | transistors |
+
+The lane runs of one corner take 7 minutes (tt, ss) to 25 minutes (ff) on one core each, and the whole
+signoff run took 25 minutes on 8 cores, and the whole of `.ci/run` 27 minutes.
 
 Block figures come from the block benches in `benches/blocks` and stand in `runs/`:
 
@@ -74,16 +77,15 @@ benches exist. The block figures above are the drivers' own first checks.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The eye is the far-end differential over the 127 compared PRBS7 bits of the tt lane run above.
+The eye is the far-end differential over the 127 compared PRBS7 bits of the tt lane, from the same run.
 
 ## Status
 
 `signoff run signoff/soartx.toml` ends `SIGNOFF OPEN`: every item that fails stands on `signoff/pending`,
 which CI prints first. The lane rows that the transistor lane can judge today (prbs_typical, prbs_errors,
-prbs_bits, eye_height, eye_width and energy) are met at every corner that they name. The rows of the model,
-the budget, IBIS-AMI, the launch, return-loss and duty benches, the logic and the flow stand open, because
-those parts are not built yet. The wire-load study at ss (a stretch row) sends 8 wrong bits and is recorded
-as missed.
+prbs_bits, eye_height, eye_width and energy) are met at every corner that they name, and so is the
+wire-load stretch row at ss. The rows of the model, the budget, IBIS-AMI, the launch, return-loss and duty
+benches, the logic and the flow stand open, because those parts are not built yet.
 
 The first lane ran without the gearbox: it starts at the 16 CMOS lanes, which the bench drives through the
 kit's buffer cells. The DCC is at code 0 and the bench clocks carry no duty error.
