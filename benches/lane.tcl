@@ -24,9 +24,6 @@ set serial_latency_ui 28           ;# lanes to pads; the tt lane measured 17 UI 
 set taps {3 21 8}
 set dcc_code 0
 set duty_ps 0
-foreach {key value} [array get ::env SOARTX_*] {
-    set [string tolower [string range $key 7 end]] $value
-}
 
 # BITS
 # A quarter-rate lead-in, one PRBS7 period and a tail. The lead-in is not PRBS7, so the latency search has one answer.

@@ -76,7 +76,6 @@ proc spice::folder {name} {
 proc spice::run {folder deck {tstop {}}} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd [pwd]
     set text [spice::slurp $log]
     if {$status} { error "ngspice failed on $deck ($message), see $log" }
     foreach pattern {{(?m)^\s*Error\y.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$} \

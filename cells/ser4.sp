@@ -2,6 +2,7 @@
 
 * CLOCK AND LOAD BUFFERS
 * Two extra inverters in the clock hold clock-to-q above 30 ps at ff, the hold margin of the CML latch.
+* They also let ld clear in time at ss, so they can not simply be removed for setup.
 Nck1_n ck1 ck vss vss nmos_rvt l=20n nfin=1 $ least load on the CK6 tree
 Nck1_p ck1 ck vdd vdd pmos_rvt l=20n nfin=1 $ least load on the CK6 tree
 Nck2_n ck2 ck1 vss vss nmos_rvt l=20n nfin=1 $ delay stage
@@ -14,6 +15,8 @@ Nldb_n ldb ld vss vss nmos_rvt l=20n nfin=1 $ ld is slow, least load on it
 Nldb_p ldb ld vdd vdd pmos_rvt l=20n nfin=1 $ ld is slow, least load on it
 
 * REGISTER 0 (drives q and qb)
+* The master outputs, slave gates and output drivers are lvt, because rvt left 8.7 ps of setup into the
+* first 4:2 latch at ss with doubled wires. The clock chain and keepers stay rvt to keep the ld timing.
 Nsel0_ln x0 ld d0 vss nmos_rvt l=20n nfin=1 $ load path, minimum
 Nsel0_lp x0 ldb d0 vdd pmos_rvt l=20n nfin=1 $ load path, minimum
 Nsel0_sn x0 ldb s1p vss nmos_rvt l=20n nfin=1 $ shift path, minimum

@@ -146,6 +146,6 @@ Wire-load study at ss
   58 UI), in the CI run of the commit that made the change.
 - The block runner matched ngspice errors with ``\b``, which is a backspace in Tcl's regular expressions,
   so a failed ``meas`` passed silently. It now fails on every ``Error`` line. ``ser4_tran`` and
-  ``ser16to4_tran`` measure a crossing in every bit window and skip the windows where the bit repeats, so
-  they now stop at their first repeated bit. Their figures in ``runs/ser4.txt`` come from runs under the
-  earlier runner, and the benches must be rewritten to measure only the edges that exist.
+  ``ser16to4_tran`` measured a crossing in every bit window and relied on the failed measures of the windows
+  where the bit repeats, which also kept stale values. They now read q at both ends of a window and measure
+  only where it changes.

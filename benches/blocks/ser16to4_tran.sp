@@ -128,21 +128,22 @@ foreach out 0 1 2 3
     meas tran tck when v(ck)=half rise=$&n
     let tfrom = tck
     let tto = tck + 150p
-    meas tran tq when v(q$out)=half cross=1 from=$&tfrom to=$&tto
-    meas tran tqb when v(q{$out}b)=half cross=1 from=$&tfrom to=$&tto
-    if tq > tfrom
-      if tq < tto
-        meas tran tx when v(q$out)=v(q{$out}b) cross=1 from=$&tfrom to=$&tto
-        let tc = tx - tck
-        if tc > ckq_max
-          let ckq_max = tc
-        end
-        if tc < ckq_min
-          let ckq_min = tc
-        end
-        if abs(tq - tqb) > skew_max
-          let skew_max = abs(tq - tqb)
-        end
+    * A failed meas keeps its old value, so only windows in which q changes are measured.
+    meas tran qfrom find v(q$out) at=$&tfrom
+    meas tran qto find v(q$out) at=$&tto
+    if (qfrom > half) ne (qto > half)
+      meas tran tq when v(q$out)=half cross=1 from=$&tfrom to=$&tto
+      meas tran tqb when v(q{$out}b)=half cross=1 from=$&tfrom to=$&tto
+      meas tran tx when v(q$out)=v(q{$out}b) cross=1 from=$&tfrom to=$&tto
+      let tc = tx - tck
+      if tc > ckq_max
+        let ckq_max = tc
+      end
+      if tc < ckq_min
+        let ckq_min = tc
+      end
+      if abs(tq - tqb) > skew_max
+        let skew_max = abs(tq - tqb)
       end
     end
     let n = n + 1

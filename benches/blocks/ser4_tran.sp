@@ -61,23 +61,24 @@ while n <= last_edge
   meas tran tck when v(ck)=half rise=$&n
   let tfrom = tck
   let tto = tck + 150p
-  meas tran tq when v(q)=half cross=1 from=$&tfrom to=$&tto
-  meas tran tqb when v(qb)=half cross=1 from=$&tfrom to=$&tto
-  if tq > tfrom
-    if tq < tto
-      meas tran tx when v(q)=v(qb) cross=1 from=$&tfrom to=$&tto
-      let tc = tx - tck
-      if tc > ckq_max
-        let ckq_max = tc
-      end
-      if tc < ckq_min
-        let ckq_min = tc
-      end
-      if abs(tq - tqb) > skew_max
-        let skew_max = abs(tq - tqb)
-      end
-      let changes = changes + 1
+  * A failed meas keeps its old value, so only windows in which q changes are measured.
+  meas tran qfrom find v(q) at=$&tfrom
+  meas tran qto find v(q) at=$&tto
+  if (qfrom > half) ne (qto > half)
+    meas tran tq when v(q)=half cross=1 from=$&tfrom to=$&tto
+    meas tran tqb when v(qb)=half cross=1 from=$&tfrom to=$&tto
+    meas tran tx when v(q)=v(qb) cross=1 from=$&tfrom to=$&tto
+    let tc = tx - tck
+    if tc > ckq_max
+      let ckq_max = tc
     end
+    if tc < ckq_min
+      let ckq_min = tc
+    end
+    if abs(tq - tqb) > skew_max
+      let skew_max = abs(tq - tqb)
+    end
+    let changes = changes + 1
   end
   let n = n + 1
 end

@@ -51,7 +51,9 @@ transient prove no low error rate.
 | eye width at 0 V differential | 0.81 UI | 0.82 UI | 0.80 UI | 0.35 UI at ss | transistors |
 | energy, slice ground current times VDD | 0.687 pJ/bit | 0.609 pJ/bit | 0.760 pJ/bit | 2.2 pJ/bit at tt | transistors |
 | latency, 16 lanes to far-end pads | 58 UI | 58 UI | 58 UI | | transistors |
-| eye height with every wire load doubled | not run | 46.2 mVppd, 0 errors | not run | 40 mVppd at ss (stretch) | transistors |
+| eye height with every wire load doubled | 76.1 mVppd (1) | 46.2 mVppd, 0 errors | not run | 40 mVppd at ss (stretch) | transistors |
+
+(1) From `make lane CORNER=tt` on the commit after 84148c5, which changed no circuit; its tt figures repeat the table above.
 
 The lane runs of one corner take 7 minutes (tt, ss) to 25 minutes (ff) on one core each, and the whole
 signoff run took 25 minutes on 8 cores, and the whole of `.ci/run` 27 minutes.
