@@ -1,0 +1,99 @@
+source [file join [file dirname [info script]] spice.tcl]
+
+namespace eval model {
+    variable root $spice::root
+    variable python [file join $spice::root build venv bin python]
+    variable history_bits 64          ;# the lane's lead-in, sent ahead of the compared bits
+    variable compare_bits 127
+    variable tail_bits 32
+    variable lead_pattern 1100
+}
+
+proc model::python {args} {
+    variable python
+    variable root
+    set here [pwd]
+    cd $root
+    set status [catch {exec -ignorestderr $python {*}$args 2>@stderr} result]
+    cd $here
+    if {$status} { error "python $args: $result" }
+    return $result
+}
+
+# PRBS7 bits as the lane sends them: its lead-in, the compared bits and the tail
+proc model::bits {} {
+    variable history_bits
+    variable compare_bits
+    variable tail_bits
+    variable lead_pattern
+    set lead [string repeat $lead_pattern [expr {$history_bits / [string length $lead_pattern]}]]
+    return $lead[model::python -m model.prbs [expr {$compare_bits + $tail_bits}]]
+}
+
+# Lane model eye on a given bit file, for example the lane's own sent bits
+proc model::eye {blocks taps bits_file history compare} {
+    set figures [spice::figures [model::python -m model.lane_model --blocks $blocks --taps [join $taps ,] \
+        --bits $bits_file --history $history --compare $compare]]
+    foreach name {eye_height_mv eye_width_ui} {
+        if {![dict exists $figures $name]} { error "model.lane_model printed no $name" }
+    }
+    return $figures
+}
+
+# Block benches, tap choice and lane model at one corner. Returns blocks, taps, sequences and figures.
+proc model::run {folder header netlist corner} {
+    file mkdir $folder
+    set blocks [file join $folder blocks.json]
+    set sequences [file join $folder sequences.txt]
+    set figures [spice::figures [model::python -m model.blocks --header $header --netlist $netlist --folder $folder]]
+
+    # TAPS
+    set chosen [spice::figures [model::python -m model.budget --blocks $blocks --choose --sequences $sequences]]
+    foreach name {pre main post} {
+        if {![dict exists $chosen $name]} { error "model.budget --choose printed no $name" }
+    }
+    set taps [list [dict get $chosen pre] [dict get $chosen main] [dict get $chosen post]]
+    foreach name {worst_eye_mv worst_eye_ui} {
+        if {[dict exists $chosen $name]} { dict set figures budget_$name [dict get $chosen $name] }
+    }
+
+    # LANE MODEL
+    set bits_file [file join $folder model_bits.txt]
+    spice::spit $bits_file [model::bits]\n
+    variable history_bits
+    variable compare_bits
+    set eye [model::eye $blocks $taps $bits_file $history_bits $compare_bits]
+    foreach name {eye_height_mv eye_width_ui} { dict set figures $name [dict get $eye $name] }
+    set window [list --bits $bits_file --history $history_bits --compare $compare_bits]
+
+    # STRETCH, 17 DB
+    # The best legal taps on the lossier line, and the least eye within 7 sigma of 0.4 ps rms jitter
+    set stretch [spice::figures [model::python -m model.lane_model --blocks $blocks --taps best {*}$window \
+        --channel channel17 --jitter-rms-ps 0.4]]
+    if {![dict exists $stretch eye_1e12_mv]} { error "model.lane_model printed no eye_1e12_mv on channel17" }
+    dict set figures eye_17db_1e12_mv [dict get $stretch eye_1e12_mv]
+    foreach name {pre main post} { dict set figures eye_17db_$name [dict get $stretch $name] }
+
+    return [dict create blocks $blocks taps $taps sequences $sequences bits $bits_file figures $figures]
+}
+
+# BENCH
+# lane.tcl sets ::model_library before it sources this file, to take the procedures alone.
+if {[info exists ::model_library]} return
+
+foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)]} {
+        puts stderr "model.tcl runs under signoff (signoff sim signoff/soartx.toml model): $name is not set"
+        exit 2
+    }
+}
+if {[catch {model::run $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER)} \
+        result]} {
+    puts stderr "model bench: $result"
+    exit 1
+}
+lassign [dict get $result taps] pre main post
+puts "pre = $pre"
+puts "main = $main"
+puts "post = $post"
+dict for {name value} [dict get $result figures] { puts "$name = $value" }

@@ -1,0 +1,562 @@
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+TAP_NAMES = ("pre", "main", "post")
+SLOT_OFFSET = {"pre": -1, "main": 0, "post": 1}  # UI slot that carries a bit on each tap
+UNITS = 32
+FFE_OFF = (0, 31, 0)
+PRE_MAX = 3
+MAIN_MAX = 31
+POST_MAX = 15
+
+EYE_LIMIT_MV = 40.0
+EYE_LIMIT_UI = 0.35
+DUTY_RESIDUAL_PS = 1.0
+JITTER_RMS_PS = 0.4
+Q_1E12 = 7.034  # Gaussian Q at a 1e-12 error rate
+SEQUENCE_BITS = 32
+POINTS_PER_UI = 80
+PHASE_SPAN_UI = 1.5
+TAIL_LIMIT = 0.02  # of the peak, at the end of a pulse record
+
+# The far-end record runs well past the 127-bit PRBS7 period, because peak distortion must count the
+# channel's long tail that a PRBS7 eye never sees in full.
+RECORD_UI = 480
+
+
+class BudgetError(Exception):
+    pass
+
+
+class TapsError(BudgetError):
+    pass
+
+
+# TAP SETTINGS
+
+def legal_settings():
+    """Every setting the logic accepts, FFE off first."""
+    settings = [FFE_OFF]
+    for pre in range(PRE_MAX + 1):
+        for post in range(POST_MAX + 1):
+            main = UNITS - pre - post
+            if main <= MAIN_MAX:
+                settings.append((pre, main, post))
+    return settings
+
+
+def check_taps(pre, main, post):
+    if not 0 <= pre <= PRE_MAX:
+        raise TapsError(f"pre {pre} is outside 0..{PRE_MAX}")
+    if not 0 <= post <= POST_MAX:
+        raise TapsError(f"post {post} is outside 0..{POST_MAX}")
+    if not 0 < main <= MAIN_MAX:
+        raise TapsError(f"main {main} is outside 1..{MAIN_MAX}")
+    if (pre, main, post) == FFE_OFF:
+        return
+    if pre + main + post != UNITS:
+        if pre + post == 0:
+            raise TapsError(f"FFE off is main {FFE_OFF[1]} alone, written 0,{FFE_OFF[1]},0")
+        raise TapsError(f"pre + main + post is {pre + main + post}, not {UNITS}")
+
+
+def parse_taps(text):
+    """pre,main,post as unit counts. Pre and post may carry the minus sign of their inverted banks."""
+    fields = [field.strip() for field in str(text).split(",")]
+    if len(fields) != 3:
+        raise TapsError(f"taps '{text}' must be three numbers pre,main,post (for example 3,21,8 or -3,21,-8)")
+    values = []
+    for name, field in zip(TAP_NAMES, fields):
+        pattern = r"\d+" if name == "main" else r"-?\d+"
+        if not re.fullmatch(pattern, field):
+            raise TapsError(f"taps '{text}': {name} '{field}' is not a whole number of units"
+                            + (" (main is never negative)" if name == "main" and field.startswith("-") else ""))
+        values.append(abs(int(field)))
+    check_taps(*values)
+    return tuple(values)
+
+
+def taps_text(taps):
+    return ",".join(str(value) for value in taps)
+
+
+# PULSES
+
+@dataclass
+class Pulses:
+    """Per-unit far-end pulses of each tap on a grid of a whole number of points per UI."""
+
+    ui: float
+    dt: float
+    per_ui: int
+    taps: dict  # name -> array, V for one unit
+    steps: dict  # name -> step response built from the pulse
+
+    @classmethod
+    def from_dict(cls, data):
+        try:
+            ui = float(data["ui_s"])
+            dt = float(data["dt_s"])
+            arrays = {name: np.asarray(data[name], dtype=float) for name in TAP_NAMES}
+        except KeyError as error:
+            raise BudgetError(f"pulses have no {error.args[0]}") from None
+        except (TypeError, ValueError):
+            raise BudgetError("pulses hold a value that is not a number") from None
+
+        if not (math.isfinite(ui) and math.isfinite(dt) and ui > 0 and dt > 0):
+            raise BudgetError(f"pulses need a positive ui_s and dt_s (got {ui}, {dt})")
+        if ui / dt < 4:
+            raise BudgetError(f"pulse step {dt * 1e12:g} ps is too coarse for a {ui * 1e12:g} ps UI")
+        if any(array.ndim != 1 for array in arrays.values()) or len({len(a) for a in arrays.values()}) != 1:
+            raise BudgetError("pre, main and post pulses must be flat arrays of one length")
+        lengths = {len(array) for array in arrays.values()}
+        length = lengths.pop()
+        if length * dt < 8 * ui:
+            raise BudgetError(f"pulse records hold {length} points, less than 8 UI")
+        for name, array in arrays.items():
+            if not np.all(np.isfinite(array)):
+                raise BudgetError(f"{name} pulse holds a value that is not finite")
+
+        main = arrays["main"]
+        peak = float(np.max(main))
+        if peak <= 0 or peak < abs(float(np.min(main))):
+            raise BudgetError("main pulse has no positive peak")
+        for name, array in arrays.items():
+            if abs(array[-1]) > TAIL_LIMIT * peak:
+                raise BudgetError(f"{name} pulse ends at {array[-1] / peak * 100:.1f} % of the main peak, "
+                                  "so the record is cut before the response settles")
+
+        # Resample to a whole number of points per UI, so each cursor falls on the grid
+        per_ui = max(POINTS_PER_UI, int(round(ui / dt)))
+        step = ui / per_ui
+        if abs(step - dt) > 1e-9 * dt:
+            source = np.arange(length) * dt
+            grid = np.arange(int(math.floor(source[-1] / step)) + 1) * step
+            arrays = {name: np.interp(grid, source, array) for name, array in arrays.items()}
+        steps = {name: step_response(array, per_ui) for name, array in arrays.items()}
+        return cls(ui, step, per_ui, arrays, steps)
+
+    @property
+    def length(self):
+        return len(self.taps["main"])
+
+    def combined(self, taps):
+        return sum(weight * self.taps[name] for name, weight in zip(TAP_NAMES, taps))
+
+
+def step_response(pulse, per_ui):
+    """s[i] = sum over n of pulse[i - n * per_ui], so that pulse = s - s delayed by one UI."""
+    count = -(-len(pulse) // per_ui)
+    padded = np.zeros(count * per_ui)
+    padded[:len(pulse)] = pulse
+    return np.cumsum(padded.reshape(count, per_ui), axis=0).ravel()[:len(pulse)]
+
+
+def step_at(step, per_ui, index):
+    """Step response at fractional grid indices: zero before the record, repeating its last UI after it."""
+    index = np.asarray(index, dtype=float)
+    length = len(step)
+    low = np.floor(index)
+    fraction = index - low
+    low = low.astype(np.int64)
+
+    def value(i):
+        last = length - per_ui
+        wrapped = np.where(i >= length, last + np.mod(i - last, per_ui), i)
+        return np.where(i < 0, 0.0, step[np.clip(wrapped, 0, length - 1)])
+
+    return (1 - fraction) * value(low) + fraction * value(low + 1)
+
+
+# CURSORS
+
+@dataclass
+class Cursors:
+    """Response of the bit at offset k to the sample of bit 0, for each phase and each slot parity.
+
+    matrix[name][parity] has one row a phase and one column a bit offset, for one unit of that tap."""
+
+    pulses: Pulses
+    phases: np.ndarray  # grid index of the sample of bit 0
+    offsets: np.ndarray  # bit offsets, earlier bits negative
+    matrix: dict
+
+    @classmethod
+    def build(cls, pulses, ui_diff_ps=0.0, tap_skew_ps=None):
+        tap_skew_ps = tap_skew_ps or {}
+        per_ui = pulses.per_ui
+        peak = int(np.argmax(pulses.taps["main"]))
+        span = int(round(PHASE_SPAN_UI * per_ui))
+        phases = np.arange(max(peak - span, 0), min(peak + span, pulses.length - 1) + 1)
+        offsets = np.arange(-((pulses.length - phases[0]) // per_ui) - 2, phases[-1] // per_ui + 3)
+
+        # Slot j starts late by half the UI difference when (parity + j) is odd, so alternate slots are
+        # long and short. Parity 0 puts bit 0 in a slot launched while CK12 is high. The worse parity is
+        # taken later, which covers either sign of the difference.
+        matrix = {}
+        for name in TAP_NAMES:
+            shift = 0.5 * (ui_diff_ps + tap_skew_ps.get(name, 0.0)) * 1e-12 / pulses.dt
+            rows = phases[:, None] - offsets[None, :] * per_ui
+            matrix[name] = []
+            for parity in (0, 1):
+                slot = parity + offsets + SLOT_OFFSET[name]
+                start = shift * (slot % 2)
+                end = shift * ((slot + 1) % 2)
+                value = (step_at(pulses.steps[name], per_ui, rows - start[None, :])
+                         - step_at(pulses.steps[name], per_ui, rows - per_ui - end[None, :]))
+                matrix[name].append(value)
+        return cls(pulses, phases, offsets, matrix)
+
+    @property
+    def centre_column(self):
+        return int(np.flatnonzero(self.offsets == 0)[0])
+
+    def weighted(self, taps, parity):
+        return sum(weight * self.matrix[name][parity] for name, weight in zip(TAP_NAMES, taps))
+
+
+@dataclass
+class Eye:
+    taps: tuple
+    height: np.ndarray  # worst-case opening at each phase, V
+    parity: np.ndarray  # worse slot parity at each phase
+    centre: int  # phase row of the sampling point
+    width_ui: float
+
+
+def opening(h, centre_column):
+    """Lowest 1 minus highest 0 over every bit pattern, from cursors along the last axis."""
+    main = h[..., centre_column]
+    return 2 * (main - (np.abs(h).sum(axis=-1) - np.abs(main)))
+
+
+def eye(cursors, taps):
+    """Peak-distortion eye at each phase, the worse slot parity taken."""
+    heights = np.array([opening(cursors.weighted(taps, parity), cursors.centre_column) for parity in (0, 1)])
+    height = heights.min(axis=0)
+    parity = heights.argmin(axis=0)
+
+    best = int(np.argmax(height))
+    if height[best] <= 0:
+        return Eye(taps, height, parity, best, 0.0)
+    first = best
+    while first > 0 and height[first - 1] > 0:
+        first -= 1
+    last = best
+    while last < len(height) - 1 and height[last + 1] > 0:
+        last += 1
+    left = float(first)
+    if first > 0:
+        left = first - height[first] / (height[first] - height[first - 1])
+    right = float(last)
+    if last < len(height) - 1:
+        right = last + height[last] / (height[last] - height[last + 1])
+    centre = int(round(0.5 * (left + right)))
+    return Eye(taps, height, parity, centre, (right - left) / cursors.pulses.per_ui)
+
+
+def worst_sequences(cursors, taps, phase_row, parity, bits=SEQUENCE_BITS):
+    """The bits that give the lowest 1 and the highest 0 at one phase, in the order sent.
+
+    The window of bits around the sampled one is placed where it holds the most ISI."""
+    # Bits beyond the pulse record add nothing, so the cursors are padded with zeros
+    h = cursors.weighted(taps, parity)[phase_row]
+    h = np.concatenate((np.zeros(bits), h, np.zeros(bits)))
+    centre_column = cursors.centre_column + bits
+    magnitude = np.abs(h)
+    magnitude[centre_column] = 0.0
+
+    best = None
+    for first in range(centre_column - bits + 1, centre_column + 1):
+        captured = magnitude[first:first + bits].sum()
+        if best is None or captured > best[1]:
+            best = (first, captured)
+    first, captured = best
+
+    window = h[first:first + bits]
+    tiny = 1e-9 * max(abs(h[centre_column]), 1e-30)
+    one = (window < -tiny).astype(np.int8)
+    position = centre_column - first
+    one[position] = 1
+    zero = 1 - one
+    return one, zero, position, magnitude.sum() - captured
+
+
+# BUDGET
+
+def worse_sign(pulses, taps, ui_diff_ps, change_ps, tap_skew_ps):
+    """Eye height and width with the UI difference moved by change_ps either way, the worse of each."""
+    eyes = [eye(Cursors.build(pulses, ui_diff_ps + sign * change_ps, tap_skew_ps), taps) for sign in (1, -1)]
+    return min(item.height[item.centre] for item in eyes), min(item.width_ui for item in eyes)
+
+
+def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
+           duty_residual_ps=DUTY_RESIDUAL_PS, jitter_rms_ps=JITTER_RMS_PS, cursors=None,
+           sequence_bits=SEQUENCE_BITS):
+    """Voltage and timing budget of one tap setting, as (figures, sequences)."""
+    if cursors is None:
+        cursors = Cursors.build(pulses, ui_diff_ps, tap_skew_ps)
+    base = eye(cursors, taps)
+    row = base.centre
+    parity = int(base.parity[row])
+    h = cursors.weighted(taps, parity)[row]
+    main = float(h[cursors.centre_column])
+    isi = float(np.abs(h).sum() - abs(main))
+
+    # Residual duty, either sign
+    duty_height, duty_width = worse_sign(pulses, taps, ui_diff_ps, duty_residual_ps, tap_skew_ps)
+    duty_mv = max(0.0, base.height[row] - duty_height) * 1e3
+    duty_ui = max(0.0, base.width_ui - duty_width)
+
+    # Random jitter at 1e-12
+    reach = int(math.ceil(Q_1E12 * jitter_rms_ps * 1e-12 / pulses.dt))
+    window = base.height[max(row - reach, 0):row + reach + 1]
+    jitter_mv = max(0.0, base.height[row] - window.min()) * 1e3
+    jitter_ui = 2 * Q_1E12 * jitter_rms_ps * 1e-12 / pulses.ui
+
+    # Half a DCC step, alone
+    dcc_height, _ = worse_sign(pulses, taps, ui_diff_ps, 0.5 * dcc_step_ps, tap_skew_ps)
+    dcc_mv = max(0.0, base.height[row] - dcc_height) * 1e3
+
+    # Half a unit on any one tap
+    losses = [0.0]
+    for index in range(3):
+        for change in (0.5, -0.5):
+            moved = list(taps)
+            moved[index] += change
+            if moved[index] < 0:
+                continue
+            worst = min(opening(cursors.weighted(moved, p)[row], cursors.centre_column) for p in (0, 1))
+            losses.append(base.height[row] - worst)
+    tap_mv = max(losses) * 1e3
+
+    one, zero, position, left_out = worst_sequences(cursors, taps, row, parity, sequence_bits)
+    height_mv = base.height[row] * 1e3
+    eye_mv = height_mv - duty_mv - jitter_mv - tap_mv
+    eye_ui = base.width_ui - duty_ui - jitter_ui
+
+    figures = {
+        "pre": taps[0],
+        "main": taps[1],
+        "post": taps[2],
+        "sample_offset_ps": (cursors.phases[row] - int(np.argmax(pulses.combined(taps)))) * pulses.dt * 1e12,
+        "cursors_after_peak": (pulses.length - int(np.argmax(pulses.combined(taps)))) // pulses.per_ui,
+        "signal_mv": 2 * main * 1e3,
+        "isi_mv": 2 * isi * 1e3,
+        "ui_diff_ps": ui_diff_ps,
+        "worst_eye_mv": height_mv,
+        "worst_eye_ui": base.width_ui,
+        "duty_residual_ps": duty_residual_ps,
+        "duty_mv": duty_mv,
+        "duty_ui": duty_ui,
+        "dcc_quantisation_ps": 0.5 * dcc_step_ps,
+        "dcc_quantisation_mv": dcc_mv,
+        "jitter_ps": jitter_rms_ps,
+        "jitter_mv": jitter_mv,
+        "jitter_ui": jitter_ui,
+        "tap_quantisation_mv": tap_mv,
+        "budget_eye_mv": eye_mv,
+        "budget_eye_ui": eye_ui,
+        "eye_limit_mv": EYE_LIMIT_MV,
+        "eye_limit_ui": EYE_LIMIT_UI,
+        "margin_mv": eye_mv - EYE_LIMIT_MV,
+        "margin_ui": eye_ui - EYE_LIMIT_UI,
+        "sequence_bits": len(one),
+        "sequence_sampled_bit": position,
+        "sequence_ck12_high": int(parity == 0),
+        "sequence_isi_pct": 100.0 * (1 - left_out / isi) if isi > 0 else 100.0,
+        "outside_isi_mv": 2 * left_out * 1e3,
+    }
+    return figures, (one, zero)
+
+
+def choose(pulses, ui_diff_ps=0.0, tap_skew_ps=None):
+    """Ranks every legal setting by worst-case eye height, then width. Returns the ranked eyes."""
+    cursors = Cursors.build(pulses, ui_diff_ps, tap_skew_ps)
+    eyes = [eye(cursors, taps) for taps in legal_settings()]
+    eyes.sort(key=lambda item: (-item.height[item.centre], -item.width_ui))
+    return cursors, eyes
+
+
+# BLOCKS
+
+def load_blocks(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BudgetError(f"cannot read blocks file {path}: {error.strerror}") from None
+    try:
+        blocks = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise BudgetError(f"{path} is not JSON ({error.msg} at line {error.lineno})") from None
+    if not isinstance(blocks, dict):
+        raise BudgetError(f"{path} does not hold a JSON object")
+    if "duty" not in blocks:
+        raise BudgetError(f"{path} has no 'duty'")
+    return blocks
+
+
+def far_end(blocks):
+    from model.lane_model import far_end_pulses
+    try:
+        return far_end_pulses(blocks, span_ui=RECORD_UI)
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise BudgetError(f"the lane model read no far-end pulses from the blocks ({error!r})") from None
+
+
+def duty_terms(blocks):
+    """Per-selector skew and the mean DCC step from the measured code curve."""
+    duty = blocks["duty"]
+    try:
+        skew = {name: float(duty["tap_skew_ps"][name]) for name in TAP_NAMES}
+        codes = np.asarray(duty["dcc_codes"], dtype=float)
+        diffs = np.asarray(duty["dcc_ui_diff_ps"], dtype=float)
+    except KeyError as error:
+        raise BudgetError(f"blocks duty has no {error.args[0]}") from None
+    except (TypeError, ValueError):
+        raise BudgetError("blocks duty holds a value that is not a number") from None
+    if codes.ndim != 1 or codes.shape != diffs.shape or len(codes) < 2:
+        raise BudgetError("blocks duty needs two or more DCC codes, each with its UI difference")
+    if not (np.all(np.isfinite(diffs)) and all(map(math.isfinite, skew.values()))):
+        raise BudgetError("blocks duty holds a value that is not finite")
+    order = np.argsort(codes)
+    slope = np.diff(diffs[order]) / np.diff(codes[order])
+    if np.any(~np.isfinite(slope)):
+        raise BudgetError("blocks duty repeats a DCC code")
+    return skew, float(np.mean(np.abs(slope)))
+
+
+# COMMAND LINE
+
+def write_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, (int, np.integer)):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4g}")
+
+
+def write_plot(path, pulses, cursors, taps, figures, title):
+    """Worst-case eye against sampling phase, and the ISI cursors at the sampling phase, as a 800 x 330 PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    result = eye(cursors, taps)
+    row = result.centre
+    phase_ui = (cursors.phases - cursors.phases[row]) / pulses.per_ui
+    h = cursors.weighted(taps, int(result.parity[row]))[row] * 1e3
+    shown = (cursors.offsets >= -24) & (cursors.offsets <= 4) & (cursors.offsets != 0)
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.3), dpi=100)
+    left.plot(phase_ui, result.height * 1e3, color="tab:blue", label="worst case")
+    left.axhline(EYE_LIMIT_MV, color="tab:red", linewidth=0.8, linestyle="--", label="eye height limit")
+    left.axhline(0.0, color="black", linewidth=0.6)
+    left.axvline(0.0, color="grey", linewidth=0.8, linestyle=":")
+    left.set_xlim(-0.75, 0.75)
+    left.set_ylim(bottom=min(0.0, figures["worst_eye_mv"] - 10))
+    left.set_xlabel("sampling phase from the eye centre (UI)")
+    left.set_ylabel("eye height (mV)")
+    left.legend(fontsize=8, loc="lower center")
+    left.grid(True, linewidth=0.3)
+
+    right.bar(-cursors.offsets[shown], h[shown], width=0.6, color="tab:blue")
+    right.axhline(0.0, color="black", linewidth=0.6)
+    right.set_xlabel("cursor (UI after the bit, pre-cursors negative)")
+    right.set_ylabel(f"ISI cursor (mV), main {h[cursors.centre_column]:.1f} mV")
+    right.grid(True, linewidth=0.3)
+
+    figure.suptitle(f"{title}: taps {taps_text(taps)}, worst-case eye {figures['worst_eye_mv']:.1f} mV, "
+                    f"{figures['worst_eye_ui']:.3f} UI", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def write_sequences(path, sequences):
+    text = "".join("".join(str(int(bit)) for bit in sequence) + "\n" for sequence in sequences)
+    Path(path).write_text(text)
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        if "--taps" in message:
+            raise TapsError(f"{message} (a negative pre is written --taps=-2,24,-6)")
+        raise BudgetError(message)
+
+
+def main(argv=None):
+    parser = Parser(prog="python -m model.budget")
+    parser.add_argument("--blocks", help="blocks.json from model.blocks")
+    parser.add_argument("--check", action="store_true", help="only check --taps")
+    mode = parser.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--taps", help="pre,main,post in units, for example 3,21,8 (use --taps=-2,24,-6)")
+    mode.add_argument("--choose", action="store_true", help="choose the taps over every legal setting")
+    parser.add_argument("--sequences", help="write the two worst-case bit sequences here")
+    parser.add_argument("--ui-diff-ps", type=float, default=0.0, help="even minus odd UI at the pad")
+    parser.add_argument("--duty-residual-ps", type=float, default=DUTY_RESIDUAL_PS)
+    parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS, help="random jitter, rms")
+    parser.add_argument("--sequence-bits", type=int, default=SEQUENCE_BITS, help="length of each worst-case sequence")
+    parser.add_argument("--plot", help="write a PNG of the eye against phase and the cursors")
+
+    try:
+        arguments = parser.parse_args(argv)
+        taps = parse_taps(arguments.taps) if arguments.taps is not None else None
+        if arguments.check:
+            if taps is None:
+                raise BudgetError("--check needs --taps")
+            print("\n".join(f"{name} = {value}" for name, value in zip(TAP_NAMES, taps)))
+            return 0
+        if not arguments.blocks:
+            raise BudgetError("--blocks is required")
+        if not 8 <= arguments.sequence_bits <= 1024:
+            raise BudgetError("--sequence-bits must lie in 8..1024")
+        for name in ("ui_diff_ps", "duty_residual_ps", "jitter_ps"):
+            if not math.isfinite(getattr(arguments, name)):
+                raise BudgetError(f"--{name.replace('_', '-')} is not finite")
+        blocks = load_blocks(arguments.blocks)
+        skew, dcc_step = duty_terms(blocks)
+        pulses = Pulses.from_dict(far_end(blocks))
+
+        ranked = []
+        if taps is None:
+            cursors, ranked = choose(pulses, arguments.ui_diff_ps, skew)
+            taps = ranked[0].taps
+        else:
+            cursors = Cursors.build(pulses, arguments.ui_diff_ps, skew)
+        figures, sequences = budget(pulses, taps, arguments.ui_diff_ps, skew, dcc_step,
+                                    arguments.duty_residual_ps, arguments.jitter_ps, cursors,
+                                    arguments.sequence_bits)
+        if ranked:
+            runner = ranked[1]
+            figures["settings"] = len(ranked)
+            figures["runner_up_pre"], figures["runner_up_main"], figures["runner_up_post"] = runner.taps
+            figures["runner_up_eye_mv"] = runner.height[runner.centre] * 1e3
+            figures["runner_up_eye_ui"] = runner.width_ui
+        if arguments.sequences:
+            write_sequences(arguments.sequences, sequences)
+        if arguments.plot:
+            write_plot(arguments.plot, pulses, cursors, taps, figures, f"corner {blocks.get('corner', '?')}")
+    except TapsError as error:
+        print(f"model.budget: {error}", file=sys.stderr)
+        return 2
+    except BudgetError as error:
+        print(f"model.budget: {error}", file=sys.stderr)
+        return 1
+    except ImportError as error:
+        print(f"model.budget: cannot load the lane model ({error})", file=sys.stderr)
+        return 1
+
+    write_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,350 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+import skrf
+
+from model import blocks as block_data
+from model.channel import VARIANTS, channel as make_channel
+
+TAPS = ("pre", "main", "post")
+FAR_LOAD_OHM = 100.0      # 50 ohm per leg to the termination supply
+FAR_LOAD_FARAD = 75e-15   # 150 fF per leg, in series across the pair
+FAR_SPAN_UI = 160         # kept after the pad pulse's first sample
+HISTORY_BITS = 16
+Q_1E12 = 7.034            # Gaussian tail at a 1e-12 error rate, in sigma
+
+
+class ModelError(Exception):
+    pass
+
+
+# CHANNEL AND LOADS
+
+def channel_network(f, name="channel14"):
+    """Differential 2-port of the stripline, 100 ohm reference, from the scikit-rf 4-port."""
+    mixed = make_channel(name).mixed_mode(f)
+    return skrf.Network(frequency=mixed.frequency, s=mixed.s[:, :2, :2], z0=100.0)
+
+
+def source_impedance(blocks, f):
+    """Differential impedance of the driver's own pads, with the bench load taken off the measured one."""
+    source = blocks["pad"]["source"]
+    f_ac = np.asarray(source["f_hz"])
+    measured = np.asarray(source["re"]) + 1j * np.asarray(source["im"])
+    f = np.clip(f, f_ac[0], f_ac[-1])
+    total = np.interp(np.log(f), np.log(f_ac), measured.real) + 1j * np.interp(np.log(f), np.log(f_ac), measured.imag)
+    return 1 / (1 / total - 1 / blocks["pad"]["load_ohm"])
+
+
+def parallel(a, b):
+    return a * b / (a + b)
+
+
+def pad_to_far(blocks, f, network):
+    """Far-end voltage over pad voltage into the bench load, for the same driver current.
+
+    The driver is a current source behind Zs. Into the bench load R it gives I (Zs || R) at the pad, and
+    into the channel I (Zs || Zin), of which the line passes ZL / (A ZL + B) to the far end.
+    """
+    f = np.asarray(f, dtype=float)
+    abcd = network.a
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    w = 2 * np.pi * f
+    z_load = parallel(FAR_LOAD_OHM, 1 / (1j * w * FAR_LOAD_FARAD))
+    z_in = (a * z_load + b) / (c * z_load + d)
+    z_source = source_impedance(blocks, f)
+    return parallel(z_source, z_in) / parallel(z_source, blocks["pad"]["load_ohm"]) * z_load / (a * z_load + b)
+
+
+# PULSES
+
+def far_end_pulses(blocks, line=channel_network, span_ui=FAR_SPAN_UI):
+    """Far-end differential pulse of one unit of each tap, from the pad pulses into the bench load.
+
+    line(f) gives the differential 2-port between the pads, 100 ohm reference.
+    """
+    pad = blocks["pad"]
+    dt, ui = pad["dt_s"], blocks["ui_s"]
+    count = int(round(span_ui * ui / dt))
+    size = 1 << int(math.ceil(math.log2(2 * count)))
+    f = np.fft.rfftfreq(size, dt)
+
+    # The 1 kHz floor of the line model stands in for DC
+    band = f <= pad["source"]["f_hz"][-1]
+    gain = np.zeros(len(f), dtype=complex)
+    f_band = np.maximum(f[band], 1e3)
+    gain[band] = pad_to_far(blocks, f_band, line(f_band))
+
+    result = {"t0_s": pad["t0_s"], "dt_s": dt, "ui_s": ui}
+    for tap in TAPS:
+        spectrum = np.fft.rfft(np.asarray(pad[tap], dtype=float), size)
+        result[tap] = np.fft.irfft(spectrum * gain, size)[:count]
+    return result
+
+
+def combine(pulses, taps):
+    pre, main, post = taps
+    return pre * np.asarray(pulses["pre"]) + main * np.asarray(pulses["main"]) + post * np.asarray(pulses["post"])
+
+
+def parse_taps(text):
+    try:
+        pre, main, post = (abs(int(value)) for value in text.split(","))
+    except ValueError:
+        raise ModelError(f"taps '{text}' are not three integers pre,main,post") from None
+    ffe_off = (pre, main, post) == (0, 31, 0)
+    if not ffe_off and not (0 <= pre <= 3 and 0 <= post <= 15 and main <= 31 and pre + main + post == 32):
+        raise ModelError(f"taps {pre},{main},{post} are not a legal setting (pre 0..3, post 0..15, sum 32, "
+                         "or 0,31,0)")
+    return pre, main, post
+
+
+# WAVEFORM
+
+def step_response(pulse, per_ui):
+    """u[n] = sum over m >= 0 of p[n - m per_ui]: the halved response to a -1 to +1 transition."""
+    pulse = np.asarray(pulse, dtype=float)
+    result = pulse.copy()
+    for start in range(per_ui, len(pulse), per_ui):
+        result[start:] += pulse[:len(pulse) - start]
+    return result
+
+
+def steady_response(pulse, per_ui):
+    """s[j] = sum over every m of p[j + m per_ui]: a steady +1 symbol, periodic in the unit interval."""
+    pulse = np.asarray(pulse, dtype=float)
+    padded = np.concatenate((pulse, np.zeros(-len(pulse) % per_ui)))
+    return padded.reshape(-1, per_ui).sum(axis=0)
+
+
+def sample(step, steady, index):
+    """Step response at fractional sample indices: zero before it, steady once the step has run out."""
+    index = np.asarray(index, dtype=float)
+    inside = np.interp(index, np.arange(len(step)), step, left=0.0)
+    per_ui = len(steady)
+    phase = np.mod(index, per_ui)
+    periodic = np.interp(phase, np.arange(per_ui + 1), np.append(steady, steady[0]))
+    return np.where(index > len(step) - 1, periodic, inside)
+
+
+def bit_starts(count, ui, ui_diff):
+    """Start of each bit. Bit 0 is launched while CK12 is high and lasts ui + ui_diff / 2."""
+    lengths = np.where(np.arange(count) % 2 == 0, ui + ui_diff / 2, ui - ui_diff / 2)
+    return np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
+
+
+def waveform(blocks, taps, bits, ui_diff_ps=0.0, pulses=None):
+    """Far-end differential voltage for the bits sent, the line at rest before and after them.
+
+    With equal UI it is the sum of b[k] p(t - k ui) over the +-1 symbols b. With an even/odd UI
+    difference each transition adds a step instead: v(t) = sum of (b[k] - b[k-1]) u(t - start[k]), with
+    b[-1] = b[n] = 0.
+    """
+    if pulses is None:
+        pulses = far_end_pulses(blocks)
+    dt, ui, t0 = pulses["dt_s"], pulses["ui_s"], pulses["t0_s"]
+    per_ui = int(round(ui / dt))
+    if abs(per_ui * dt - ui) > 1e-6 * ui:
+        raise ModelError("the pulse step does not divide the unit interval")
+    symbols = np.where(np.asarray(bits) > 0, 1.0, -1.0)
+    if symbols.size == 0:
+        raise ModelError("no bits to send")
+
+    pulse = combine(pulses, taps)
+    time = t0 + dt * np.arange(len(symbols) * per_ui + len(pulse))
+    if ui_diff_ps == 0:
+        train = np.zeros(len(symbols) * per_ui)
+        train[::per_ui] = symbols
+        return time, np.append(np.convolve(train, pulse), 0.0)
+    return time, transitions(pulse, per_ui, symbols, bit_starts(len(symbols) + 1, ui, ui_diff_ps * 1e-12) / dt,
+                             len(time))
+
+
+def transitions(pulse, per_ui, symbols, starts, length):
+    """Sum of the steps of every symbol change, starts in samples (one more than the symbols)."""
+    step = step_response(pulse, per_ui)
+    steady = steady_response(pulse, per_ui)
+    levels = np.concatenate((symbols, [0.0]))
+    changes = levels - np.concatenate(([0.0], symbols))
+    index = np.arange(length, dtype=float)
+    v = np.zeros(length)
+    for start, change in zip(starts, changes):
+        if change:
+            v += change * sample(step, steady, index - np.round(start, 6))
+    return v
+
+
+# EYE
+
+def eye(time, v, bits, first_sample_s, ui, history=HISTORY_BITS, phases=None, compare=None):
+    """Eye over compared bits after history (all of them by default), bit k sampled at first_sample_s + k ui.
+
+    The phase is searched over 1.5 unit intervals in steps of ui / 40. The height is the lowest one less the
+    highest zero at the centre of the widest run of error-free phases, and the width that run's length,
+    with its ends at the zero crossings of the margin.
+    """
+    bits = np.asarray(bits)
+    if compare is None:
+        compare = len(bits) - history
+    if history < 0 or compare < 1 or len(bits) < history + compare:
+        raise ModelError(f"{len(bits)} bits do not hold {history} history bits and {compare} compared ones")
+    kept = np.arange(history, history + compare)
+    if bits[kept].min() == bits[kept].max():
+        raise ModelError("the compared bits are all equal, so no eye can be read")
+    if phases is None:
+        phases = np.arange(-30, 31) * ui / 40
+    signs = np.where(bits[kept] > 0, 1.0, -1.0)
+
+    instants = first_sample_s + kept[:, None] * ui + np.asarray(phases)[None, :]
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ModelError("the waveform does not cover every compared bit")
+    samples = np.interp(instants, time, v)
+    margin = (signs[:, None] * samples).min(axis=0)
+    lowest_one = np.where(signs[:, None] > 0, samples, np.inf).min(axis=0)
+    highest_zero = np.where(signs[:, None] < 0, samples, -np.inf).max(axis=0)
+
+    open_phases = margin > 0
+    if not open_phases.any():
+        best = int(np.argmax(margin))
+        return {"eye_height_mv": (lowest_one[best] - highest_zero[best]) * 1e3, "eye_width_ui": 0.0,
+                "sample_phase_s": float(phases[best])}
+    runs = []
+    start = None
+    for index, inside in enumerate(np.append(open_phases, False)):
+        if inside and start is None:
+            start = index
+        elif not inside and start is not None:
+            runs.append((start, index - 1))
+            start = None
+    first, last = max(runs, key=lambda run: run[1] - run[0])
+    left, right = float(first), float(last)
+    if first > 0:
+        left = first - margin[first] / (margin[first] - margin[first - 1])
+    if last < len(margin) - 1:
+        right = last + margin[last] / (margin[last] - margin[last + 1])
+    step = phases[1] - phases[0]
+    centre = int(round((left + right) / 2))
+    return {"eye_height_mv": (lowest_one[centre] - highest_zero[centre]) * 1e3,
+            "eye_width_ui": (right - left) * step / ui,
+            "sample_phase_s": float(phases[centre])}
+
+
+def model_eye(blocks, taps, bits, ui_diff_ps=0.0, history=HISTORY_BITS, pulses=None, jitter_rms_s=0.0,
+              compare=None):
+    """Eye of the lane model, sampled about the main cursor's peak.
+
+    With random jitter, eye_1e12_mv is the least height within Q(1e-12) = 7.03 sigma of the eye centre, an
+    estimate that assumes no voltage noise.
+    """
+    if pulses is None:
+        pulses = far_end_pulses(blocks)
+    time, v = waveform(blocks, taps, bits, ui_diff_ps, pulses)
+    ui = pulses["ui_s"]
+    peak = pulses["t0_s"] + pulses["dt_s"] * int(np.argmax(combine(pulses, taps)))
+    result = eye(time, v, bits, peak, ui, history, compare=compare)
+    if jitter_rms_s > 0:
+        reach = Q_1E12 * jitter_rms_s
+        phases = result["sample_phase_s"] + np.linspace(-reach, reach, 41)
+        heights = [eye(time, v, bits, peak, ui, history, np.array([phase - 1e-15, phase, phase + 1e-15]), compare)
+                   ["eye_height_mv"] for phase in phases]
+        result["eye_1e12_mv"] = float(min(heights))
+    return result
+
+
+def legal_taps():
+    settings = [(0, 31, 0)]
+    for pre in range(4):
+        for post in range(16):
+            if 32 - pre - post <= 31:
+                settings.append((pre, 32 - pre - post, post))
+    return settings
+
+
+def best_taps(blocks, bits, history=HISTORY_BITS, pulses=None, compare=None):
+    """The legal setting with the highest eye on these bits."""
+    if pulses is None:
+        pulses = far_end_pulses(blocks)
+    heights = {taps: model_eye(blocks, taps, bits, 0.0, history, pulses, compare=compare)["eye_height_mv"]
+               for taps in legal_taps()}
+    return max(heights, key=heights.get)
+
+
+def read_bits(path):
+    try:
+        with open(path) as handle:
+            text = "".join(handle.read().split())
+    except OSError as error:
+        raise ModelError(f"cannot read bits {path}: {error.strerror}") from None
+    if not text or set(text) - {"0", "1"}:
+        raise ModelError(f"{path} must hold bits as 0 and 1 only")
+    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+
+
+# TRANSISTOR WAVE
+
+def wave_eye(path, bits, ui, vdd, history=HISTORY_BITS, start_s=0.0, compare=None):
+    """Eye of a transistor lane wave over the same bits, aligned and measured by the lane's own measure."""
+    from model import lane_measure
+
+    try:
+        time, differential, current = lane_measure.read_wave(path)
+        compare = len(bits) - history if compare is None else compare
+        result = lane_measure.measure(time, differential, current, bits, ui, vdd, history, compare, start=start_s)
+    except lane_measure.MeasureError as error:
+        raise ModelError(f"transistor wave: {error}") from None
+    if result.figures["bits_compared"] != compare:
+        raise ModelError(f"the transistor wave holds {result.figures['bits_compared']} of the {compare} bits")
+    return result.figures
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model.lane_model")
+    parser.add_argument("--blocks", required=True, help="blocks.json from model.blocks")
+    parser.add_argument("--taps", required=True, help="pre,main,post unit counts, e.g. 3,21,8, or best")
+    parser.add_argument("--bits", required=True, help="bits sent as 0/1 text, the first --history not compared")
+    parser.add_argument("--history", type=int, default=HISTORY_BITS, help="leading bits sent but not compared")
+    parser.add_argument("--compare", type=int, help="bits compared after the history (default: all the rest)")
+    parser.add_argument("--ui-diff-ps", type=float, default=0.0, help="UI launched while CK12 is high less the other")
+    parser.add_argument("--compare-wave", help="transistor lane wave (wrdata) of the same bits")
+    parser.add_argument("--wave-start-ns", type=float, default=0.0, help="time of the first bit's launch in the wave")
+    parser.add_argument("--vdd", type=float, default=0.7, help="supply of the transistor run, for its energy")
+    parser.add_argument("--channel", default="channel14", choices=VARIANTS, help="line between the pads")
+    parser.add_argument("--jitter-rms-ps", type=float, default=0.0, help="random jitter for an eye at 1e-12")
+    arguments = parser.parse_args(argv)
+
+    try:
+        blocks = block_data.load(arguments.blocks)
+        bits = read_bits(arguments.bits)
+        pulses = far_end_pulses(blocks, line=lambda f: channel_network(f, arguments.channel))
+        compare = arguments.compare
+        taps = best_taps(blocks, bits, arguments.history, pulses, compare) if arguments.taps == "best" \
+            else parse_taps(arguments.taps)
+        figures = model_eye(blocks, taps, bits, arguments.ui_diff_ps, arguments.history, pulses,
+                            arguments.jitter_rms_ps * 1e-12, compare)
+        if arguments.compare_wave:
+            lane = wave_eye(arguments.compare_wave, bits, blocks["ui_s"], arguments.vdd, arguments.history,
+                            arguments.wave_start_ns * 1e-9, compare)
+    except (ModelError, block_data.BlocksError) as error:
+        print(f"lane_model: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(f"{name} = {value}" for name, value in zip(TAPS, taps)))
+    print(f"eye_height_mv = {figures['eye_height_mv']:.4f}")
+    if "eye_1e12_mv" in figures:
+        print(f"eye_1e12_mv = {figures['eye_1e12_mv']:.4f}")
+    print(f"eye_width_ui = {figures['eye_width_ui']:.4f}")
+    print(f"bits_in_eye = {len(bits) - arguments.history if compare is None else compare}")
+    if arguments.compare_wave:
+        height = lane["eye_height_mv"]
+        print(f"lane_eye_height_mv = {height:.4f}")
+        print(f"lane_eye_width_ui = {lane['eye_width_ui']:.4f}")
+        print(f"model_eye_error_pct = {abs(figures['eye_height_mv'] - height) / abs(height) * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,266 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+UI = blocks.UI
+STEP = 1e-12
+
+
+# SYNTHETIC PADS
+
+def square_1010(even_ps, odd_ps, start, stop, level=0.2, edge=8e-12):
+    """Pad difference that is high for even_ps from each rising crossing, then low for odd_ps."""
+    time = np.arange(start, stop, 0.25e-12)
+    period = (even_ps + odd_ps) * 1e-12
+    phase = np.mod(time - start, period)
+    high = np.clip((phase + edge / 2) / edge, 0, 1) - np.clip((phase - even_ps * 1e-12 + edge / 2) / edge, 0, 1)
+    return time, level * (2 * high - 1)
+
+
+def test_period_ui_reads_even_and_odd():
+    schedule = blocks.driver_schedule()
+    first, count = schedule.segments["phase_1010"]
+    start, stop = blocks.slot_time(first) + 13e-12, blocks.slot_time(first + count) + 60e-12
+    for even, odd in ((42.0, 38.0), (37.5, 42.5)):
+        time, vd = square_1010(even, odd, start, stop)
+        high, low = blocks.period_ui(time, vd, schedule, "phase_1010")
+        assert high == pytest.approx(even, abs=0.01)
+        assert low == pytest.approx(odd, abs=0.01)
+
+
+def test_period_ui_at_the_mid_level():
+    schedule = blocks.driver_schedule()
+    first, count = schedule.segments["alone_pre"]
+    start, stop = blocks.slot_time(first) + 13e-12, blocks.slot_time(first + count) + 60e-12
+    time, vd = square_1010(41.0, 39.0, start, stop, level=0.02)
+    high, low = blocks.period_ui(time, vd + 0.15, schedule, "alone_pre", mid_level=True)
+    assert high - low == pytest.approx(2.0, abs=0.02)
+
+
+def test_period_ui_fails_without_crossings():
+    schedule = blocks.driver_schedule()
+    time = np.arange(0, 8e-9, STEP)
+    with pytest.raises(blocks.BlocksError):
+        blocks.period_ui(time, np.full_like(time, 0.1), schedule, "phase_1010")
+
+
+def test_crossing_directions():
+    time = np.arange(0, 100e-12, STEP)
+    values = np.sin(2 * np.pi * time / 80e-12)
+    assert blocks.crossings(time, values, 0.0, 1e-12, 99e-12, +1) == pytest.approx([80e-12], abs=1e-14)
+    assert blocks.crossings(time, values, 0.0, 1e-12, 99e-12, -1) == pytest.approx([40e-12], abs=1e-14)
+
+
+# PULSES
+
+def lone_bit_pads(schedule, shapes, baseline=-0.06):
+    time = np.arange(0, blocks.slot_time(schedule.slots) + UI, STEP)
+    vd = np.full_like(time, baseline)
+    for tap, slot in schedule.lone:
+        units = blocks.BENCH_TAPS[blocks.TAPS.index(tap)]
+        vd += 2 * units * shapes[tap](time - blocks.slot_time(slot))
+    return time, vd
+
+
+def bump(height, delay):
+    return lambda tau: height * np.exp(-((tau - delay) / 12e-12) ** 2)
+
+
+def test_pad_pulses_per_unit_and_aligned():
+    schedule = blocks.driver_schedule()
+    shapes = {"main": bump(6e-3, 50e-12), "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
+    time, vd = lone_bit_pads(schedule, shapes)
+    pulses, t0, baseline = blocks.pad_pulses(time, vd, schedule)
+    assert t0 == pytest.approx(-2 * UI)
+    assert baseline == pytest.approx(-0.06, abs=1e-9)
+    offsets = t0 + np.arange(len(pulses["main"])) * STEP
+    for tap, shape in shapes.items():
+        assert pulses[tap] == pytest.approx(shape(offsets), abs=1e-9)
+    assert offsets[np.argmin(pulses["pre"])] < offsets[np.argmax(pulses["main"])] < offsets[np.argmin(pulses["post"])]
+
+
+def test_lone_bits_alternate_phase():
+    schedule = blocks.driver_schedule()
+    for tap in blocks.TAPS:
+        slots = [slot - blocks.TAP_SHIFT[tap] for name, slot in schedule.lone if name == tap]
+        assert sorted(slot % 2 for slot in slots) == [0, 1]
+        for slot in slots:
+            assert schedule.tap_bits[tap][slot] == 1
+
+
+def test_pad_pulses_fail_when_unsettled():
+    schedule = blocks.driver_schedule()
+    shapes = {"main": bump(6e-3, 300e-12), "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
+    time, vd = lone_bit_pads(schedule, shapes)
+    with pytest.raises(blocks.BlocksError):
+        blocks.pad_pulses(time, vd, schedule)
+
+
+def test_pad_pulses_fail_on_wrong_sign():
+    schedule = blocks.driver_schedule()
+    shapes = {"main": bump(6e-3, 50e-12), "pre": bump(5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
+    time, vd = lone_bit_pads(schedule, shapes)
+    with pytest.raises(blocks.BlocksError):
+        blocks.pad_pulses(time, vd, schedule)
+
+
+# STIMULUS
+
+def test_latch_inputs_change_in_the_opaque_half():
+    points = blocks.level_points([0, 1, 1, 0], [4, 6, 8, 10])
+    changes = [time for time, _ in points[1::2]]
+    assert changes[0] == pytest.approx(blocks.slot_time(6) - 60e-12 - blocks.EDGE / 2)
+    assert changes[1] == pytest.approx(blocks.slot_time(10) - 60e-12 - blocks.EDGE / 2)
+    assert [value for _, value in points] == [0, 0, 1, 1, 0]
+
+
+def test_clock_duty_step():
+    schedule = blocks.driver_schedule()
+    lines = blocks.driver_stimulus(schedule)
+    clock = next(line for line in lines if line.startswith("Vck12p"))
+    values = clock[clock.index("(") + 1:-1].split()
+    times = [float(value) for value in values[0::2]]
+    first = schedule.segments["duty_step"][0]
+    rises = [t + blocks.EDGE / 2 for t, v, after in zip(times, values[1::2], values[3::2])
+             if v == "{vdd-swing}" and after == "{vdd}"]
+    late = [rise for rise in rises if rise > blocks.slot_time(first)]
+    fall = next(t - blocks.EDGE / 2 for t, v in zip(times, values[1::2]) if t > late[0] and v == "{vdd-swing}")
+    assert (fall - late[0]) * 1e12 == pytest.approx(40 + blocks.DUTY_STEP_PS)
+
+
+# DETECTOR
+
+def detector_log(gain_low=-8e-3, gain_high=8e-3, flip=1.2e-3, trims=None):
+    trims = np.arange(-32, 32) * 1.5e-3 + 0.75e-3 if trims is None else trims
+    lines = [f"trim_{index} = {value:.6e}" for index, value in enumerate(trims)]
+    lines += ["dc_low = -8.6e-03", "dc_high = 8.6e-03", f"flip_input = {flip:.6e}", "flip_step = 3.0e-06",
+              f"gain_low = {gain_low:.6e}", f"gain_high = {gain_high:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_detector_figures():
+    result = blocks.measure_detector(detector_log())
+    assert result["dc_gain"] == pytest.approx(0.86)
+    assert result["det_gain_mv_per_ps"] == pytest.approx(2.0)
+    assert result["det_offset_mv"] == pytest.approx(-1.2)
+    assert result["det_trim_mv"][32] == pytest.approx(0.75)
+
+
+def test_detector_gain_sign_is_checked():
+    with pytest.raises(blocks.BlocksError):
+        blocks.measure_detector(detector_log(gain_low=8e-3, gain_high=-8e-3))
+
+
+def test_detector_missing_figure_fails():
+    with pytest.raises(blocks.BlocksError):
+        blocks.measure_detector(detector_log().replace("flip_input", "flip_lost"))
+
+
+def test_detector_trim_least_step():
+    trims = np.arange(-32, 32) * 1.5e-3
+    trims[40] = trims[38] - 0.2e-3
+    result = blocks.measure_detector(detector_log(trims=trims))
+    data = minimal_blocks()
+    data["duty"]["det_trim_codes"] = list(range(-32, 32))
+    data["duty"]["det_trim_mv"] = result["det_trim_mv"]
+    data["tree_delay_ps"] = 20.0
+    assert blocks.figures(data)["det_trim_least_step_mv"] == pytest.approx(-1.7)
+
+
+# BLOCKS FILE
+
+def minimal_blocks():
+    pulse = [0.0, 0.002, 0.004, 0.001, 0.0]
+    taps = {"pre": [-value for value in pulse], "main": pulse, "post": [-value for value in pulse]}
+    return {
+        "corner": "tt", "ui_s": 40e-12,
+        "pad": {"dt_s": 1e-12, "t0_s": -80e-12, "load_ohm": 100.0,
+                "source": {"f_hz": [1e7, 1e9], "re": [50.0, 49.0], "im": [0.0, -1.0]}, **taps},
+        "pulses": {"dt_s": 1e-12, "t0_s": -80e-12, **taps},
+        "duty": {"dcc_codes": [-64, 0, 63], "dcc_ui_diff_ps": [-30.0, 0.2, 30.0], "clock_gain": 2.0,
+                 "det_gain_mv_per_ps": 2.2, "det_offset_mv": 0.1, "det_trim_codes": [0, 1],
+                 "det_trim_mv": [0.75, 2.25], "pwd_mv": 0.05,
+                 "tap_skew_ps": {"pre": 0.0, "main": 0.0, "post": 0.0}},
+        "ui": {"even_ps": 40.1, "odd_ps": 39.9},
+    }
+
+
+def test_good_blocks_load(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(minimal_blocks()))
+    assert blocks.load(path)["duty"]["clock_gain"] == 2.0
+
+
+def test_truncated_blocks_fail():
+    with pytest.raises(blocks.BlocksError, match="not JSON"):
+        blocks.load(CASES / "model_blocks_truncated.json")
+
+
+def test_missing_blocks_fail(tmp_path):
+    with pytest.raises(blocks.BlocksError, match="cannot read"):
+        blocks.load(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("path, value", [
+    (("duty", "det_gain_mv_per_ps"), None),
+    (("pulses", "main"), None),
+    (("ui", "odd_ps"), None),
+    (("duty", "clock_gain"), "2"),
+    (("duty", "dcc_ui_diff_ps"), [-30.0, 0.2]),
+    (("pad", "main"), [0.0, math.nan]),
+    (("pad", "source"), {"f_hz": [1e9, 1e7], "re": [50.0, 49.0], "im": [0.0, -1.0]}),
+])
+def test_garbled_blocks_fail(tmp_path, path, value):
+    data = minimal_blocks()
+    section, key = path
+    if value is None:
+        del data[section][key]
+    else:
+        data[section][key] = value
+    target = tmp_path / "blocks.json"
+    target.write_text(json.dumps(data))
+    with pytest.raises(blocks.BlocksError):
+        blocks.load(target)
+
+
+def test_corner_from_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* corner ss\n.temp 85\n")
+    assert blocks.corner_name(header) == "ss"
+    header.write_text(".temp 85\n")
+    with pytest.raises(blocks.BlocksError):
+        blocks.corner_name(header)
+
+
+# RUNS
+
+def small_deck(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text("* small deck\nV1 a 0 1\nR1 a 0 1k\n" + body + ".end\n")
+
+
+def test_short_transient_fails(tmp_path):
+    small_deck(tmp_path, ".control\ntran 1p 10p\nlet tran_end = 5p\nprint tran_end\n.endc\n")
+    with pytest.raises(blocks.BlocksError, match="short of"):
+        blocks.run_ngspice(tmp_path, "deck.sp", 10e-12)
+
+
+def test_failed_measure_fails(tmp_path):
+    small_deck(tmp_path, ".control\ntran 1p 10p\nmeas tran never when v(a)=5 rise=1\n.endc\n")
+    with pytest.raises(blocks.BlocksError):
+        blocks.run_ngspice(tmp_path, "deck.sp")
+
+
+def test_missing_header_fails_on_the_command_line(tmp_path):
+    code = blocks.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none.sp"),
+                        "--folder", str(tmp_path / "run")])
+    assert code == 1

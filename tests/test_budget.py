@@ -1,0 +1,402 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import budget
+from model.channel import UI, channel
+from model.prbs import prbs7_bits
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+STEP = 1e-12
+EDGE = 4e-12
+UNIT = 250e-6
+PAD = 150e-15
+LOAD = 50.0
+
+
+# SYNTHETIC PULSES
+# Flat-topped bits with 4 ps edges, so each cursor holds exactly over most of the UI.
+
+def box(start, count):
+    time = np.arange(count) * STEP
+    rise = np.clip((time - start + EDGE / 2) / EDGE, 0, 1)
+    fall = np.clip((time - start - UI + EDGE / 2) / EDGE, 0, 1)
+    return rise - fall
+
+
+def shaped(cursors, count=640, peak_ui=4):
+    """Sum of boxes, cursor k being the response one UI later per k (k < 0 before the main one)."""
+    pulse = np.zeros(count)
+    for k, value in cursors.items():
+        pulse += value * box((peak_ui + k) * UI - UI / 2, count)
+    return pulse
+
+
+def pulse_set(main=None, pre=None, post=None, count=640, peak_ui=4):
+    empty = np.zeros(count)
+    return {"t0_s": 0.0, "dt_s": STEP, "ui_s": UI,
+            "pre": shaped(pre, count, peak_ui) if pre else empty,
+            "main": shaped(main, count, peak_ui) if main else empty,
+            "post": shaped(post, count, peak_ui) if post else empty}
+
+
+def run_budget(data, taps, **options):
+    return budget.budget(budget.Pulses.from_dict(data), taps, **options)
+
+
+# IDEAL DRIVER THROUGH THE CHANNEL
+# One 250 uA unit steered by an ideal current step, 50 ohm and 150 fF at each pad, odd mode of the
+# channel model, 8 ps edges.
+
+def ideal_pulses(name="channel14", step=0.5e-12, points=1 << 15):
+    time = np.arange(points) * step
+    start, edge = 100e-12, 8e-12
+    source = np.interp(time, [0, start, start + edge, start + UI, start + UI + edge, time[-1]], [0, 0, 1, 1, 0, 0])
+    f = np.fft.rfftfreq(points, step)
+    band = f <= 300e9
+    w = 2 * np.pi * np.maximum(f[band], 1e3)
+    abcd = channel(name).mode_abcd(f[band])["odd"]
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    load = 1 / (1 / LOAD + 1j * w * PAD)
+    into_line = (a * load + b) / (c * load + d)
+    near = 1 / (1 / LOAD + 1j * w * PAD + 1 / into_line)
+    gain = np.zeros(len(f), dtype=complex)
+    gain[band] = near / (a + b / load)
+    gain[0] = gain[0].real
+    main = np.fft.irfft(np.fft.rfft(source) * gain, points) * UNIT
+    shift = int(round(UI / step))
+    return {"t0_s": 0.0, "dt_s": step, "ui_s": UI, "main": main,
+            "pre": -np.concatenate((main[shift:], np.zeros(shift))),
+            "post": -np.concatenate((np.zeros(shift), main[:-shift]))}
+
+
+@pytest.fixture(scope="module")
+def channel_pulses():
+    return budget.Pulses.from_dict(ideal_pulses())
+
+
+def superpose(pulses, taps, bits):
+    """Direct sum of the setting's pulse over the bits sent, one bit a UI."""
+    pulse = pulses.combined(taps)
+    wave = np.zeros(len(bits) * pulses.per_ui + len(pulse))
+    for index, bit in enumerate(bits):
+        start = index * pulses.per_ui
+        wave[start:start + len(pulse)] += (1.0 if bit else -1.0) * pulse
+    return wave
+
+
+# KNOWN ANSWERS
+
+def text(bits):
+    return "".join(str(int(bit)) for bit in bits)
+
+
+@pytest.mark.parametrize("post", [3e-3, -3e-3])
+def test_single_post_cursor(post):
+    figures, (one, zero) = run_budget(pulse_set(main={0: 10e-3, 1: post}), budget.FFE_OFF)
+    assert figures["worst_eye_mv"] == pytest.approx(2 * 31 * 7.0, abs=0.01)
+    assert figures["isi_mv"] == pytest.approx(2 * 31 * 3.0, abs=0.01)
+    assert figures["signal_mv"] == pytest.approx(2 * 31 * 10.0, abs=0.01)
+    # Crossings where the 4 ps edge is 35 % and 50 % through
+    assert figures["worst_eye_ui"] == pytest.approx(0.985, abs=0.003)
+    before = "0" if post > 0 else "1"
+    assert text(one) == "0" * 30 + before + "1"
+    assert text(zero) == "1" * 30 + ("1" if post > 0 else "0") + "0"
+    assert figures["sequence_sampled_bit"] == 31
+    assert figures["sequence_isi_pct"] == pytest.approx(100.0)
+
+
+def test_unequal_post_cursors_both_orders():
+    first, (one_a, _) = run_budget(pulse_set(main={0: 10e-3, 1: 3e-3, 2: -1e-3}), budget.FFE_OFF)
+    second, (one_b, _) = run_budget(pulse_set(main={0: 10e-3, 1: -1e-3, 2: 3e-3}), budget.FFE_OFF)
+    assert first["worst_eye_mv"] == pytest.approx(2 * 31 * 6.0, abs=0.01)
+    assert second["worst_eye_mv"] == pytest.approx(2 * 31 * 6.0, abs=0.01)
+    assert text(one_a)[-3:] == "101"
+    assert text(one_b)[-3:] == "011"
+
+
+def test_pre_and_post_cursor_both_orders():
+    early, (one_a, zero_a) = run_budget(pulse_set(main={-1: 3e-3, 0: 10e-3, 1: 1e-3}), budget.FFE_OFF)
+    late, (one_b, zero_b) = run_budget(pulse_set(main={-1: 1e-3, 0: 10e-3, 1: 3e-3}), budget.FFE_OFF)
+    assert early["worst_eye_mv"] == pytest.approx(2 * 31 * 6.0, abs=0.01)
+    assert late["worst_eye_mv"] == pytest.approx(2 * 31 * 6.0, abs=0.01)
+    for figures, one, zero in ((early, one_a, zero_a), (late, one_b, zero_b)):
+        sampled = figures["sequence_sampled_bit"]
+        assert sampled == 30
+        assert text(one[sampled - 1:sampled + 2]) == "010"
+        assert text(zero[sampled - 1:sampled + 2]) == "101"
+
+
+def test_taps_weight_their_own_pulses():
+    data = pulse_set(main={0: 10e-3, 1: 2.5e-3}, post={1: -10e-3}, pre={-1: -10e-3})
+    figures, _ = run_budget(data, (0, 26, 6))
+    # 26 x 2.5 - 6 x 10 leaves 5 mV on the first post-cursor
+    assert figures["worst_eye_mv"] == pytest.approx(2 * (260 - 5.0), abs=0.01)
+    figures, _ = run_budget(data, (2, 24, 6))
+    assert figures["worst_eye_mv"] == pytest.approx(2 * (240 - 0.0 - 20.0), abs=0.01)
+
+
+# UI DIFFERENCE
+
+@pytest.mark.parametrize("ui_diff", [4.0, -4.0])
+def test_ui_difference_closes_width_by_half(ui_diff):
+    data = pulse_set(main={0: 10e-3})
+    clean, _ = run_budget(data, budget.FFE_OFF)
+    skewed, _ = run_budget(data, budget.FFE_OFF, ui_diff_ps=ui_diff)
+    assert clean["worst_eye_ui"] == pytest.approx(1.0, abs=0.003)
+    assert skewed["worst_eye_ui"] == pytest.approx(0.95, abs=0.003)
+    assert skewed["worst_eye_mv"] == pytest.approx(620.0, abs=0.01)
+
+
+@pytest.mark.parametrize("tap", ["main", "post"])
+def test_selector_skew_counts_on_its_own_tap(tap):
+    data = pulse_set(main={0: 10e-3})
+    figures, _ = run_budget(data, budget.FFE_OFF, tap_skew_ps={tap: 4.0})
+    assert figures["worst_eye_ui"] == pytest.approx(0.95 if tap == "main" else 1.0, abs=0.003)
+
+
+def test_duty_residual_enters_the_budget():
+    figures, _ = run_budget(pulse_set(main={0: 10e-3}), budget.FFE_OFF, duty_residual_ps=4.0, jitter_rms_ps=0.0)
+    assert figures["duty_ui"] == pytest.approx(0.05, abs=0.003)
+    assert figures["duty_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["jitter_ui"] == 0.0
+    assert figures["budget_eye_ui"] == pytest.approx(0.95, abs=0.003)
+    assert figures["margin_mv"] == pytest.approx(620.0 - figures["tap_quantisation_mv"] - 40.0, abs=0.01)
+
+
+# TAP CHOICE
+
+def per_tap_case(main_cursors):
+    return budget.Pulses.from_dict(pulse_set(main=main_cursors, post={1: -10e-3}, pre={-1: -10e-3}))
+
+
+def test_choice_without_isi_is_ffe_off():
+    _, ranked = budget.choose(per_tap_case({0: 10e-3}))
+    assert ranked[0].taps == budget.FFE_OFF
+    assert ranked[0].height[ranked[0].centre] == pytest.approx(0.62, abs=1e-5)
+    assert len(ranked) == 64
+
+
+def test_choice_with_post_cursor():
+    # A first post-cursor of 0.25 main cancels at post 6.4 units, so post 6 comes first and 5 next
+    _, ranked = budget.choose(per_tap_case({0: 10e-3, 1: 2.5e-3}))
+    assert ranked[0].taps == (0, 26, 6)
+    assert ranked[1].taps == (0, 27, 5)
+    assert ranked[0].height[ranked[0].centre] == pytest.approx(2 * 255e-3, abs=1e-5)
+
+
+def test_choice_with_pre_cursor_saturates_pre():
+    _, ranked = budget.choose(per_tap_case({-1: 3e-3, 0: 10e-3}))
+    assert ranked[0].taps == (3, 29, 0)
+    assert ranked[1].taps == (2, 30, 0)
+
+
+def test_legal_settings():
+    settings = budget.legal_settings()
+    assert len(settings) == len(set(settings)) == 64
+    for pre, main, post in settings:
+        budget.check_taps(pre, main, post)
+    assert (0, 31, 0) in settings and (3, 14, 15) in settings and (0, 32, 0) not in settings
+
+
+# CHANNEL CASE
+
+def test_channel_worst_case_matches_direct_sum(channel_pulses):
+    taps = (3, 21, 8)
+    cursors = budget.Cursors.build(channel_pulses)
+    eye = budget.eye(cursors, taps)
+    row = eye.centre
+    h = cursors.weighted(taps, 0)[row]
+    bits = np.where(h < 0, 1, 0)
+    sampled = cursors.centre_column
+    bits[sampled] = 1
+    wave = superpose(channel_pulses, taps, bits)
+    phase = cursors.phases[row]
+    sample = wave[sampled * channel_pulses.per_ui + phase]
+    assert sample == pytest.approx(eye.height[row] / 2, rel=1e-9)
+
+
+def test_channel_budget_below_prbs7(channel_pulses):
+    taps = (3, 21, 8)
+    figures, (one, zero) = budget.budget(channel_pulses, taps)
+    assert 30 < figures["worst_eye_mv"] < 90
+    assert 0.4 < figures["worst_eye_ui"] < 0.9
+    assert len(one) == len(zero) == 32
+    assert np.array_equal(one, 1 - zero)
+
+    # PRBS7 repeated long enough to fill the pulse record, sampled at the budget's phase
+    cursors = budget.Cursors.build(channel_pulses)
+    row = budget.eye(cursors, taps).centre
+    periods = channel_pulses.length // (127 * channel_pulses.per_ui) + 3
+    bits = np.tile(prbs7_bits(127), periods)
+    wave = superpose(channel_pulses, taps, bits)
+    first = (periods - 2) * 127
+    samples = wave[(first + np.arange(127)) * channel_pulses.per_ui + cursors.phases[row]]
+    prbs_eye = samples[prbs7_bits(127) == 1].min() - samples[prbs7_bits(127) == 0].max()
+    assert prbs_eye * 1e3 > figures["worst_eye_mv"] + 3
+
+
+def test_channel_isi_beyond_prbs7_period_counts():
+    data = ideal_pulses()
+    full, _ = budget.budget(budget.Pulses.from_dict(data), (3, 21, 8))
+    end = int(np.argmax(data["main"])) + 120 * 80
+    cut = {key: value[:end] if isinstance(value, np.ndarray) else value for key, value in data.items()}
+    short, _ = budget.budget(budget.Pulses.from_dict(cut), (3, 21, 8))
+    assert full["cursors_after_peak"] > 300 and short["cursors_after_peak"] == 120
+    assert full["worst_eye_mv"] < short["worst_eye_mv"] - 1.0
+
+
+def test_lane_model_far_end_reaches_past_prbs7_period():
+    # Pad pulses of one unit into the 100 ohm bench load, from a 100 ohm source, as model.blocks writes them
+    count = 20 * 40
+    pad = {"dt_s": STEP, "t0_s": 0.0, "load_ohm": 100.0,
+           "source": {"f_hz": [1e6, 1e12], "re": [50.0, 50.0], "im": [0.0, 0.0]},
+           "pre": (-12.5e-3 * box(3.5 * UI, count)).tolist(),
+           "main": (12.5e-3 * box(4.5 * UI, count)).tolist(),
+           "post": (-12.5e-3 * box(5.5 * UI, count)).tolist()}
+    pulses = budget.Pulses.from_dict(budget.far_end({"corner": "tt", "ui_s": UI, "pad": pad}))
+    figures, _ = budget.budget(pulses, (3, 21, 8))
+    assert figures["cursors_after_peak"] > 400
+    assert 0 < figures["worst_eye_mv"] < figures["signal_mv"]
+
+
+@pytest.mark.parametrize("ui_diff", [2.0, -2.0])
+def test_channel_ui_difference_either_sign(channel_pulses, ui_diff):
+    clean, _ = budget.budget(channel_pulses, (3, 21, 8))
+    skewed, _ = budget.budget(channel_pulses, (3, 21, 8), ui_diff_ps=ui_diff)
+    assert skewed["worst_eye_mv"] < clean["worst_eye_mv"] - 0.5
+    assert skewed["worst_eye_ui"] < clean["worst_eye_ui"] - 0.02
+
+
+@pytest.mark.parametrize("ui_diff", [3.0, -3.0])
+def test_ui_difference_matches_lane_model_superposition(ui_diff):
+    # With the main tap alone both models time each bit by its own slot, so they must agree exactly
+    from model import lane_model
+
+    data = ideal_pulses()
+    pulses = budget.Pulses.from_dict(data)
+    cursors = budget.Cursors.build(pulses, ui_diff)
+    row = budget.eye(cursors, budget.FFE_OFF).centre
+    lows = []
+    for parity in (0, 1):
+        h = cursors.weighted(budget.FFE_OFF, parity)[row]
+        bits = np.where(h < 0, 1, 0)
+        sampled = cursors.centre_column
+        bits[sampled] = 1
+        # lane_model launches even bits while CK12 is high, so the sampled bit takes the parity's place
+        if sampled % 2 != parity:
+            bits, sampled = np.concatenate(([0], bits)), sampled + 1
+        time, wave = lane_model.waveform(None, budget.FFE_OFF, bits, ui_diff, pulses=data)
+        sample = np.interp(sampled * UI + cursors.phases[row] * pulses.dt, time, wave)
+        assert sample == pytest.approx(budget.opening(h, cursors.centre_column) / 2, abs=1e-6)
+        lows.append(sample)
+    assert abs(lows[0] - lows[1]) > 1e-3
+
+
+def test_channel_choice_beats_ffe_off(channel_pulses):
+    _, ranked = budget.choose(channel_pulses)
+    heights = [item.height[item.centre] for item in ranked]
+    assert heights == sorted(heights, reverse=True)
+    off = next(item for item in ranked if item.taps == budget.FFE_OFF)
+    assert ranked[0].taps != budget.FFE_OFF
+    assert heights[0] > off.height[off.centre] + 10e-3
+
+
+# BAD INPUTS
+
+@pytest.mark.parametrize("taps", ["3,21", "3,21,8,0", "", "a,b,c", "3;21;8", "3.0,21,8", "3,-21,8", "+3,21,8",
+                                  "4,20,8", "3,13,16", "3,20,8", "3,22,8", "0,32,0", "0,30,0", "31,0,0", "0,31"])
+def test_bad_taps_exit_2(taps, capsys):
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), f"--taps={taps}"]) == 2
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("model.budget:") and "\n" not in message
+
+
+def test_taps_forms():
+    assert budget.parse_taps("3,21,8") == (3, 21, 8)
+    assert budget.parse_taps("-2,24,-6") == (2, 24, 6)
+    assert budget.parse_taps(" 0, 31, 0") == (0, 31, 0)
+    assert budget.parse_taps("0,31,1") == (0, 31, 1)
+
+
+def test_negative_taps_without_equals_sign():
+    result = subprocess.run([sys.executable, "-m", "model.budget", "--blocks", str(CASES / "budget_blocks.json"),
+                             "--taps", "-2,24,-6"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "--taps=-2,24,-6" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["budget_missing.json", "budget_garbled.json", "budget_no_duty.json",
+                                  "budget_duty_text.json", "budget_no_skew.json"])
+def test_bad_blocks_fail(name, capsys, monkeypatch):
+    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3}))
+    assert budget.main(["--blocks", str(CASES / name), "--taps", "3,21,8"]) == 1
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("model.budget:") and "\n" not in message
+
+
+@pytest.mark.parametrize("change", ["no_main", "nan", "cut", "short", "lengths", "coarse", "negative"])
+def test_bad_pulses_fail(change):
+    data = pulse_set(main={0: 10e-3, 1: 2e-3})
+    if change == "no_main":
+        del data["main"]
+    elif change == "nan":
+        data["post"][100] = np.nan
+    elif change == "cut":
+        data = pulse_set(main={0: 10e-3, 1: 2e-3}, peak_ui=15)
+    elif change == "short":
+        data = {key: value[:200] if isinstance(value, np.ndarray) else value for key, value in data.items()}
+    elif change == "lengths":
+        data["pre"] = data["pre"][:-1]
+    elif change == "coarse":
+        data["dt_s"] = 15e-12
+    elif change == "negative":
+        data["main"] = -data["main"]
+    with pytest.raises(budget.BudgetError):
+        budget.Pulses.from_dict(data)
+
+
+# COMMAND LINE
+
+def test_command_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3, 1: 3e-3}))
+    out = tmp_path / "sequences.txt"
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0",
+                        "--sequences", str(out)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["worst_eye_mv"]) == pytest.approx(434.0, abs=0.01)
+    assert float(figures["dcc_quantisation_ps"]) == pytest.approx(0.24, abs=1e-6)
+    assert out.read_text() == "0" * 31 + "1\n" + "1" * 31 + "0\n"
+
+
+def test_command_line_sequence_length(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3, 1: 3e-3}))
+    out = tmp_path / "sequences.txt"
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--sequence-bits", "12",
+                        "--sequences", str(out)]) == 0
+    assert out.read_text() == "0" * 11 + "1\n" + "1" * 11 + "0\n"
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0",
+                        "--sequence-bits", "4"]) == 1
+
+
+def test_command_line_choose(capsys, monkeypatch):
+    monkeypatch.setattr(budget, "far_end",
+                        lambda blocks: pulse_set(main={0: 10e-3, 1: 2.5e-3}, post={1: -10e-3}, pre={-1: -10e-3}))
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--choose"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (figures["pre"], figures["main"], figures["post"]) == ("0", "26", "6")
+    assert (figures["runner_up_pre"], figures["runner_up_main"], figures["runner_up_post"]) == ("0", "27", "5")
+    assert figures["settings"] == "64"
+
+
+def test_plot(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3, 1: 3e-3}))
+    out = tmp_path / "budget.png"
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--plot", str(out)]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -1,0 +1,218 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from model import lane_model
+from model.prbs import prbs7_bits
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+UI = 40e-12
+STEP = 1e-12
+PER_UI = 40
+
+
+# SYNTHETIC BLOCKS
+
+def resistive_source(ohms, load=100.0):
+    """Source record of a pure resistance, as the .ac run reports it with the bench load across it."""
+    total = ohms * load / (ohms + load)
+    return {"f_hz": [1e6, 1e12], "re": [total, total], "im": [0.0, 0.0]}
+
+
+def synthetic_blocks(pad_pulse, source_ohms=100.0):
+    pulse = np.asarray(pad_pulse, dtype=float)
+    pad = {"dt_s": STEP, "t0_s": 0.0, "load_ohm": 100.0, "source": resistive_source(source_ohms),
+           "pre": (-0.1 * pulse).tolist(), "main": pulse.tolist(), "post": (-0.3 * pulse).tolist()}
+    return {"corner": "tt", "ui_s": UI, "pad": pad}
+
+
+def series_resistor(ohms):
+    def line(f):
+        abcd = np.zeros((len(f), 2, 2), dtype=complex)
+        abcd[:, 0, 0] = abcd[:, 1, 1] = 1
+        abcd[:, 0, 1] = ohms
+        frequency = skrf.Frequency.from_f(np.asarray(f), unit="Hz")
+        return skrf.Network(frequency=frequency, s=skrf.network.a2s(abcd, 100.0), z0=100.0)
+    return line
+
+
+def wide_pulse(level=0.01, width=2e-9, start=0.2e-9, edge=20e-12, count=4000):
+    time = np.arange(count) * STEP
+    return np.interp(time, [0, start, start + edge, start + width, start + width + edge, time[-1]],
+                     [0, 0, level, level, 0, 0])
+
+
+def triangle_pulses(main=0.1, pre=0.0, post=0.0, centre_ui=5, length_ui=20):
+    """Far-end pulses as the waveform reads them, with cursors one UI apart and straight lines between."""
+    time = np.arange(length_ui * PER_UI) * STEP
+    cursors = [(centre_ui - 1, pre), (centre_ui, main), (centre_ui + 1, post)]
+    values = np.zeros_like(time)
+    for index, height in cursors:
+        values += height * np.clip(1 - np.abs(time / UI - index), 0, None)
+    return {"t0_s": 0.0, "dt_s": STEP, "ui_s": UI, "pre": np.zeros_like(time), "main": values,
+            "post": np.zeros_like(time)}
+
+
+# FAR END
+
+def test_resistive_line_gives_the_divider():
+    # I = V/50 from the bench run; into 100 ohm || (50 + 100) the pad is 60 I, the far end 40 I, so 0.8 V
+    blocks = synthetic_blocks(wide_pulse())
+    far = lane_model.far_end_pulses(blocks, line=series_resistor(50.0))
+    middle = int(1.2e-9 / STEP)
+    assert far["main"][middle] == pytest.approx(0.8 * 0.01, rel=2e-3)
+    assert far["post"][middle] == pytest.approx(-0.3 * 0.8 * 0.01, rel=2e-3)
+    assert far["t0_s"] == 0.0 and far["dt_s"] == STEP
+
+
+def test_source_impedance_moves_the_divider():
+    # Zs 200 ohm: pad into the bench 66.7 I, into 150 ohm 85.7 I, far end 57.1 I, so 0.857 V
+    blocks = synthetic_blocks(wide_pulse(), source_ohms=200.0)
+    far = lane_model.far_end_pulses(blocks, line=series_resistor(50.0))
+    assert far["main"][int(1.2e-9 / STEP)] == pytest.approx(0.01 * (200 * 150 / 350) * (2 / 3) / (200 / 3), rel=2e-3)
+
+
+def test_stripline_delays_and_attenuates():
+    blocks = synthetic_blocks(wide_pulse(width=40e-12, edge=10e-12))
+    far = lane_model.far_end_pulses(blocks)
+    peak = int(np.argmax(far["main"]))
+    assert 35 * UI < peak * STEP < 50 * UI
+    assert 0.05 * 0.01 < far["main"][peak] < 0.5 * 0.01
+
+
+# WAVEFORM
+
+def direct_sum(pulses, taps, bits):
+    """Sum of shifted pulses of the +-1 symbols."""
+    pulse = lane_model.combine(pulses, taps)
+    symbols = np.where(np.asarray(bits) > 0, 1.0, -1.0)
+    total = np.zeros(len(symbols) * PER_UI + len(pulse))
+    for index, symbol in enumerate(symbols):
+        total[index * PER_UI:index * PER_UI + len(pulse)] += symbol * pulse
+    return total
+
+
+def decaying_pulses():
+    shape = np.exp(-np.arange(600) * STEP / 15e-12) * (1 - np.exp(-np.arange(600) * STEP / 5e-12))
+    pulses = {"t0_s": 0.0, "dt_s": STEP, "ui_s": UI, "pre": -0.3 * np.roll(shape, -40), "main": shape,
+              "post": -0.5 * np.roll(shape, 40)}
+    pulses["pre"][-40:] = 0
+    return pulses
+
+
+def test_superposition_matches_direct_sum():
+    pulses = decaying_pulses()
+    bits = np.random.default_rng(3).integers(0, 2, 60)
+    time, v = lane_model.waveform(None, (3, 21, 8), bits, pulses=pulses)
+    expected = direct_sum(pulses, (3, 21, 8), bits)
+    assert len(v) == len(expected) == len(time)
+    assert np.max(np.abs(v - expected)) < 1e-9 * np.max(np.abs(expected))
+
+
+def test_transitions_match_direct_sum():
+    pulses = decaying_pulses()
+    bits = np.random.default_rng(5).integers(0, 2, 60)
+    symbols = np.where(bits > 0, 1.0, -1.0)
+    pulse = lane_model.combine(pulses, (2, 24, 6))
+    expected = direct_sum(pulses, (2, 24, 6), bits)
+    starts = np.arange(len(bits) + 1) * PER_UI
+    v = lane_model.transitions(pulse, PER_UI, symbols, starts, len(expected))
+    assert np.max(np.abs(v - expected)) < 1e-9 * np.max(np.abs(expected))
+
+
+def test_ui_difference_sign():
+    pulses = triangle_pulses()
+    pulses["main"] = np.where((np.arange(len(pulses["main"])) >= 0) & (np.arange(len(pulses["main"])) < PER_UI),
+                              0.1, 0.0)
+    bits = np.tile([1, 0], 10)
+    for ui_diff in (4.0, -4.0):
+        time, v = lane_model.waveform(None, (0, 1, 0), bits, ui_diff_ps=ui_diff, pulses=pulses)
+        rises = time[1:][(v[:-1] < 0) & (v[1:] >= 0)]
+        falls = time[1:][(v[:-1] > 0) & (v[1:] <= 0)]
+        rise = rises[2]
+        fall = falls[falls > rise][0]
+        high = fall - rise
+        low = rises[rises > fall][0] - fall
+        assert (high - low) * 1e12 == pytest.approx(ui_diff, abs=1.01)
+
+
+# EYE
+
+def test_eye_of_known_signal():
+    pulses = triangle_pulses(main=0.1)
+    bits = prbs7_bits(143)
+    time, v = lane_model.waveform(None, (0, 1, 0), bits, pulses=pulses)
+    eye = lane_model.eye(time, v, bits, 5 * UI, UI)
+    assert eye["eye_height_mv"] == pytest.approx(200.0, rel=1e-6)
+    assert eye["eye_width_ui"] == pytest.approx(1.0, abs=0.03)
+
+
+@pytest.mark.parametrize("pre, post", [(0.01, 0.03), (0.03, 0.01)])
+def test_eye_takes_the_worst_of_both_cursors(pre, post):
+    pulses = triangle_pulses(main=0.1, pre=pre, post=post)
+    bits = prbs7_bits(143)
+    time, v = lane_model.waveform(None, (0, 1, 0), bits, pulses=pulses)
+    eye = lane_model.eye(time, v, bits, 5 * UI, UI, phases=np.array([-1, 0, 1]) * STEP)
+    assert eye["sample_phase_s"] == 0.0
+    assert eye["eye_height_mv"] == pytest.approx(2 * (0.1 - pre - post) * 1e3, rel=1e-6)
+
+
+def test_eye_refuses_constant_bits():
+    pulses = triangle_pulses()
+    bits = np.ones(40, dtype=int)
+    time, v = lane_model.waveform(None, (0, 1, 0), bits, pulses=pulses)
+    with pytest.raises(lane_model.ModelError):
+        lane_model.eye(time, v, bits, 5 * UI, UI)
+
+
+# INPUTS
+
+@pytest.mark.parametrize("text", ["3,21", "3,21,9", "4,20,8", "a,b,c", "0,30,0", "3,21,8,0"])
+def test_bad_taps_fail(text):
+    with pytest.raises(lane_model.ModelError):
+        lane_model.parse_taps(text)
+
+
+def test_taps_forms():
+    assert lane_model.parse_taps("3,21,8") == (3, 21, 8)
+    assert lane_model.parse_taps("-2,24,-6") == (2, 24, 6)
+    assert lane_model.parse_taps("0,31,0") == (0, 31, 0)
+
+
+def test_garbled_blocks_fail_on_the_command_line(tmp_path):
+    bits = tmp_path / "bits.txt"
+    bits.write_text("0110" * 10 + "\n")
+    result = subprocess.run([sys.executable, "-m", "model.lane_model", "--blocks",
+                             str(CASES / "model_blocks_truncated.json"), "--taps", "3,21,8", "--bits", str(bits)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "lane_model:" in result.stderr and "eye_height_mv" not in result.stdout
+
+
+def test_bad_bits_fail(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("01102")
+    with pytest.raises(lane_model.ModelError):
+        lane_model.read_bits(path)
+    with pytest.raises(lane_model.ModelError):
+        lane_model.read_bits(tmp_path / "missing.txt")
+
+
+def test_eye_leaves_the_tail_out():
+    pulses = triangle_pulses(main=0.1, post=0.02)
+    bits = np.concatenate((prbs7_bits(143), np.ones(20, dtype=np.int8)))
+    time, v = lane_model.waveform(None, (0, 1, 0), bits, pulses=pulses)
+    v[time > 5 * UI + 142.5 * UI] = 0.0  # the tail's samples carry nothing
+    at_cursor = np.array([-1, 0, 1]) * STEP
+    compared = lane_model.eye(time, v, bits, 5 * UI, UI, phases=at_cursor, compare=127)
+    everything = lane_model.eye(time, v, bits, 5 * UI, UI, phases=at_cursor)
+    assert compared["eye_height_mv"] == pytest.approx(2 * (0.1 - 0.02) * 1e3, rel=1e-6)
+    with pytest.raises(lane_model.ModelError):
+        lane_model.eye(time, v, bits, 5 * UI, UI, compare=len(bits))
+    assert everything["eye_height_mv"] < compared["eye_height_mv"] - 50
