@@ -5,9 +5,9 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/soartx.toml
 NOT_BUILT = echo "$@: not built yet; it stands on signoff/pending" >&2; exit 2
 
-.PHONY: all venv channel test check signoff lane ibis budget wireload clean
+.PHONY: all venv channel gearbox test check signoff lane ibis budget wireload clean
 
-all: venv channel
+all: venv channel gearbox
 
 # PYTHON ENVIRONMENT
 build/venv/.done: requirements.txt
@@ -24,6 +24,14 @@ channel: venv
 	diff -q build/channel/channel14.sp channel/channel14.sp
 	diff -q build/channel/channel17.sp channel/channel17.sp
 
+# GEARBOX
+# rtl/gearbox.sv on the kit's cells, as the SPICE netlist that the lane includes
+gearbox: build/gearbox/gearbox.sp
+
+build/gearbox/gearbox.sp: rtl/gearbox.sv rtl/synth/gearbox.tcl
+	mkdir -p build/gearbox
+	yosys -q -l build/gearbox/yosys.log -c rtl/synth/gearbox.tcl
+
 # CHECKS
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -34,11 +42,33 @@ signoff: venv
 check: all test signoff
 
 # BENCHES
-lane: venv
+lane: venv gearbox
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-ibis budget wireload:
+# LOGIC
+.PHONY: logic
+logic: venv
+	signoff sim $(CONFIG) logic --corner tt
+
+# BUDGET
+# Without TAPS the budget chooses the taps
+budget: venv
+	tclsh benches/budget.tcl $(CORNER) $(TAPS)
+
+ibis wireload:
 	@$(NOT_BUILT)
+
+# DCC SWEEP
+# Every one of the 128 codes at ss, tt and ff, about 20 CPU minutes a corner. Not part of CI; the
+# results are kept in runs/dcc.txt.
+.PHONY: dcc-sweep
+dcc-sweep:
+	@mkdir -p build/dcc-sweep
+	@for corner in ss tt ff; do \
+	  tclsh benches/block.tcl benches/blocks/dcc_curve.sp $$corner codeset=128 > build/dcc-sweep/$$corner.txt \
+	    || { echo "dcc-sweep: the $$corner run failed, see build/dcc-sweep/$$corner.txt" >&2; exit 1; }; \
+	  awk -v corner=$$corner -f benches/blocks/dcc_sweep.awk build/dcc-sweep/$$corner.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build

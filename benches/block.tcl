@@ -11,7 +11,17 @@ foreach pair [lrange $argv 2 end] {
     dict set overrides $key $value
 }
 
+# temp= replaces the corner's temperature, and folder= names the run folder under build/run.
+set temp {}
+if {[dict exists $overrides temp]} {
+    set temp [dict get $overrides temp]
+    dict unset overrides temp
+}
 set name [file rootname [file tail $deck]]-$corner
+if {[dict exists $overrides folder]} {
+    set name [dict get $overrides folder]
+    dict unset overrides folder
+}
 set folder [spice::folder $name]
 set text [string map [list {$ROOT} $spice::root] [spice::slurp $deck]]
 
@@ -25,7 +35,9 @@ set end [lsearch -regexp $body {^\s*\.end\s*$}]
 if {$end < 0} { set end [llength $body] }
 set body [linsert $body $end {*}$extra]
 set text [join [concat [list [lindex $lines 0] ".include header.spice"] $body] \n]
-spice::spit [file join $folder header.spice] [spice::header $corner $overrides]
+set header [spice::header $corner $overrides]
+if {$temp ne ""} { regsub -line {^\.temp .*$} $header ".temp $temp" header }
+spice::spit [file join $folder header.spice] $header
 spice::spit [file join $folder deck.sp] $text
 
 set tstop {}

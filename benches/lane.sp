@@ -1,7 +1,8 @@
-* soartx transistor lane: 16 CMOS lanes to the far-end pads
+* soartx transistor lane: 32-bit word through the gearbox and slice to the far-end pads
 
 .include header.spice
 .include cells.spice
+.include gearbox.sp
 .include $ROOT/blocks/ser16to4.sp
 .include $ROOT/blocks/ser4to2.sp
 .include $ROOT/blocks/tap_align.sp
@@ -12,13 +13,15 @@
 .include $ROOT/channel/channel14.sp
 .include stimulus.inc
 
-* KLU is about a sixth faster here, and the lane needs no operating point.
-.options klu
+* Gear integration, because with the trapezoidal rule the ff lane took 8.9 Newton iterations a time point
+* and three times the CPU of tt (runs/lane_runtime.txt). KLU is about a sixth faster here, and the lane
+* needs no operating point.
+.options klu method=gear
 
 * SUPPLIES
 * The lane starts from power-up with the supplies ramping, because the DC operating point of the whole
-* lane with its channel does not converge. The slice's ground runs through vsense, so i(vsense) is the
-* current leaving the slice.
+* lane with its channel does not converge. The slice and the gearbox return through vsense, so
+* i(vsense) is the current that they draw.
 .param ramp=100p
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vsense vss 0 0
@@ -26,8 +29,9 @@ vbench vddb 0 pwl(0 0 {ramp} {vdd})
 vfar vterm 0 0.7
 
 * CLOCKS
-* Aligned differential clocks from 50 ohm sources with 10 ps edges. duty_ps lengthens the CK12 high phase.
-.param tedge=10p duty_ps=0 cml_swing=0.35 clock_start=200p
+* Aligned differential clocks from 50 ohm sources with 10 ps edges. duty_ps and clock_start come from
+* stimulus.inc alone; duty_ps lengthens the CK12 high phase and shortens the low phase by as much.
+.param tedge=10p cml_swing=0.35
 vck12p ck12sp 0 pulse({vdd-cml_swing} {vdd} {clock_start} {tedge} {tedge} {40p-tedge+duty_ps*1p} 80p)
 vck12n ck12sn 0 pulse({vdd} {vdd-cml_swing} {clock_start} {tedge} {tedge} {40p-tedge+duty_ps*1p} 80p)
 vck6p ck6sp 0 pulse({vdd-cml_swing} {vdd} {clock_start} {tedge} {tedge} {80p-tedge} 160p)
@@ -47,13 +51,25 @@ iref 0 irefsrc 100u
 rirefshunt irefsrc 0 50k
 rirefwire irefsrc iref 10
 
+* GEARBOX
+* The word and reset come from stimulus.inc through kit buffers on the bench supply.
+xgearbox wck ck1cmos rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
++ w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31
++ l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 vdd vss gearbox
+
 * SLICE
 xslice l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 + ck12p ck12n ck6p ck6n ck1p ck1n iref den
 + dc0 dc1 dc2 dc3 dc4 dc5 dc6
 + pre0 pre1 main0 main1 main2 main3 main4 post0 post1 post2 post3
 + dswap dcal dt0 dt1 dt2 dt3 dt4 dt5
-+ txp txn det_out wck bias_ok vdd vss tx_slice
++ txp txn det_out wck ck1cmos bias_ok vdd vss tx_slice
+
+* LOGIC LOADS
+* The rest of the logic is not in the lane. A kit buffer stands for its word-clock buffer and another
+* for the detector input of the DCC loop, on the bench supply so that they stay out of the energy.
+xwckload wck vddb 0 wck_logic BUFx2_ASAP7_75t_R
+xdetload det_out vddb 0 det_logic BUFx2_ASAP7_75t_R
 
 * CHANNEL AND FAR END
 * The far end is 150 fF and 50 ohm to a 0.7 V termination on each leg. These bench parts do not scale.

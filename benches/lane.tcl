@@ -1,5 +1,6 @@
-# Runs the transistor lane at one corner for signoff (bench lane) and prints its figures.
 source [file join [file dirname [info script]] spice.tcl]
+set ::model_library 1
+source [file join [file dirname [info script]] model.tcl]
 
 set root $spice::root
 set python [file join $root build venv bin python]
@@ -10,51 +11,110 @@ foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_
         exit 2
     }
 }
+set corner $::env(SIGNOFF_CORNER)
 set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 
-# SETTINGS
-set ui 40e-12
-set lead_bits 64                   ;# power-up, bias settling and ISI history ahead of the compared bits
-set compare_bits 127
-set tail_bits 32
-set lane_start 200e-12            ;# first lane word, with the bench clocks
-set lane_edge 20e-12
-set serial_latency_ui 28           ;# lanes to pads; the tt lane measured 17 UI (latency_ui less the channel)
-set taps {3 21 8}
-set dcc_code 0
-set duty_ps 0
-
-# BITS
-# A quarter-rate lead-in, one PRBS7 period and a tail. The lead-in is not PRBS7, so the latency search has one answer.
-set prbs [exec $python -m model.prbs [expr {$compare_bits + $tail_bits}]]
-set bits [string repeat 1100 [expr {$lead_bits / 4}]]$prbs
-set words [expr {([string length $bits] + 15) / 16}]
-set bits [string range $bits[string repeat 0 16] 0 [expr {16 * $words - 1}]]
-spice::spit [file join $folder sent.txt] $bits\n
-
-# LANE STIMULUS
-# Word g carries serial bits 16g to 16g+15, lane j taking bit 16g+j, least significant first.
-set word_time [expr {16 * $ui}]
-set lines {}
-for {set lane 0} {$lane < 16} {incr lane} {
-    set points [list 0 [expr {[string index $bits $lane] ? "{vdd}" : 0}]]
-    for {set word 1} {$word < $words} {incr word} {
-        set before [string index $bits [expr {16 * ($word - 1) + $lane}]]
-        set after [string index $bits [expr {16 * $word + $lane}]]
-        if {$before eq $after} continue
-        set time [expr {$lane_start + $word * $word_time}]
-        lappend points [format %.4e $time] [expr {$before ? "{vdd}" : 0}]
-        lappend points [format %.4e [expr {$time + $lane_edge}]] [expr {$after ? "{vdd}" : 0}]
-    }
-    lappend lines "vlane$lane lanein$lane 0 pwl([join $points { }])"
-    lappend lines "xlanebuf$lane lanein$lane vddb 0 l$lane BUFx2_ASAP7_75t_R"
+proc fail {message} {
+    puts stderr "lane: $message"
+    exit 1
 }
 
-# CODES
+# GEARBOX NETLIST
+# Every kit cell of the synthesised gearbox must reach the deck through signoff's netlist.
+set gearbox [file join $root build gearbox gearbox.sp]
+if {![file readable $gearbox]} { fail "$gearbox is missing; run make gearbox" }
+set cells [spice::slurp $::env(SIGNOFF_NETLIST)]
+foreach {-> cell} [regexp -all -inline -line {^X\S+\s.*\s(\S+_ASAP7_75t_R)\s*$} [spice::slurp $gearbox]] {
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $cells]} {
+        fail "the gearbox uses $cell, which is not in the lane's cells: list it as a \[\[cell\]\] in signoff/soartx.toml"
+    }
+}
+
+proc figure {figures name source} {
+    if {![dict exists $figures $name]} { fail "$source printed no $name" }
+    return [dict get $figures $name]
+}
+
+# SETTINGS
+set ui 40e-12
+set duty_ps 3.0
+set history_bits 16
+set compare_bits $model::compare_bits
+set lead_bits 128                  ;# slice start-up at ss (first matching bit 94 at 112) plus 16 UI of history
+set lead_pattern $model::lead_pattern
+set word_bits 32
+set word_time [expr {$word_bits * $ui}]
+set word_edge 20e-12
+set clock_start 200e-12
+set reset_release 300e-12
+set latency_ui 80                  ;# word to far-end pads with the channel, 51 or 67 UI by the divider's start
+set max_step 2e-12                 ;# with gear integration; runs/lane_runtime.txt
+
+# TAPS, BUDGET AND MODEL
+# The model bench at this corner chooses the taps and writes the budget's worst-case sequences.
+if {[catch {model::run [file join $folder model] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $corner} model]} {
+    fail "model bench: $model"
+}
+set blocks [dict get $model blocks]
+lassign [dict get $model taps] pre main post
+set model_figures [dict get $model figures]
+set budget_eye [figure $model_figures budget_worst_eye_mv model.budget]
+
+set sequences {}
+foreach line [split [spice::slurp [dict get $model sequences]] \n] {
+    set line [string trim $line]
+    if {$line eq ""} continue
+    if {![regexp {^[01]+$} $line]} { fail "budget sequence '$line' is not 0/1 text" }
+    append sequences $line
+}
+if {[string length $sequences] < 2} { fail "model.budget wrote no worst-case sequences" }
+
+# DCC AND DETECTOR CODES
+# The logic trains on the model at this corner with the lane's own clock error and taps.
+if {[catch {model::python -m model.train --blocks $blocks --clock-error-ps $duty_ps \
+        --taps $pre,$main,$post --folder [file join $folder train]} trained]} {
+    fail "model.train: $trained"
+}
+set trained [spice::figures $trained]
+set dcc_code [figure $trained dcc_code model.train]
+set det_trim [figure $trained det_trim model.train]
+set dcc_fail [figure $trained dcc_fail model.train]
+
+# BITS
+# A lead-in ending in the model's history pattern, one PRBS7 period, the budget's sequences and a tail
+# to the word boundary. Sent bit 32g+b is bit b of word g.
+set prbs [model::python -m model.prbs $compare_bits]
+set bits [string repeat $lead_pattern [expr {$lead_bits / [string length $lead_pattern]}]]$prbs$sequences
+set worst_first [expr {$lead_bits + $compare_bits}]
+set worst_bits [string length $sequences]
+set words [expr {([string length $bits] + $word_bits) / $word_bits}]
+set tail [string repeat $lead_pattern $word_bits]
+set bits [string range $bits$tail 0 [expr {$words * $word_bits - 1}]]
+spice::spit [file join $folder sent.txt] $bits\n
+
+# WORD STIMULUS
+# Words change half a CK1 period after a CK1 rising edge, so they are steady at the word clock's rising
+# edge whichever CK1 edge the divider starts on.
+set word_phase [expr {$clock_start + 5e-12 + 320e-12}]
+set lines {}
 proc level {bit} { return [expr {$bit ? "{vdd}" : 0}] }
-lassign $taps pre main post
-set enables {}
+for {set bit 0} {$bit < $word_bits} {incr bit} {
+    set points [list 0 [level [string index $bits $bit]]]
+    for {set word 1} {$word < $words} {incr word} {
+        set before [string index $bits [expr {$word_bits * ($word - 1) + $bit}]]
+        set after [string index $bits [expr {$word_bits * $word + $bit}]]
+        if {$before eq $after} continue
+        set time [expr {$word_phase + ($word - 1) * $word_time}]
+        lappend points [format %.4e $time] [level $before] [format %.4e [expr {$time + $word_edge}]] [level $after]
+    }
+    lappend lines "vword$bit wordin$bit 0 pwl([join $points { }])"
+    lappend lines "xwordbuf$bit wordin$bit vddb 0 w$bit BUFx2_ASAP7_75t_R"
+}
+lappend lines "vreset resetin 0 pwl(0 0 [format %.4e $reset_release] 0 [format %.4e [expr {$reset_release + $word_edge}]] {vdd})"
+lappend lines "xresetbuf resetin vddb 0 rst_n BUFx2_ASAP7_75t_R"
+
+# CODES
 foreach {name count width} [list pre $pre 2 main $main 5 post $post 4] {
     for {set bit 0} {$bit < $width} {incr bit} {
         lappend lines "v${name}$bit $name$bit 0 [level [expr {($count >> $bit) & 1}]]"
@@ -63,15 +123,28 @@ foreach {name count width} [list pre $pre 2 main $main 5 post $post 4] {
 for {set bit 0} {$bit < 7} {incr bit} {
     lappend lines "vdc$bit dc$bit 0 [level [expr {(($dcc_code & 127) >> $bit) & 1}]]"
 }
-for {set bit 0} {$bit < 6} {incr bit} { lappend lines "vdt$bit dt$bit 0 0" }
-lappend lines "vden den 0 {vdd}" "vdswap dswap 0 0" "vdcal dcal 0 0" ".param duty_ps=$duty_ps"
+for {set bit 0} {$bit < 6} {incr bit} {
+    lappend lines "vdt$bit dt$bit 0 [level [expr {(($det_trim & 63) >> $bit) & 1}]]"
+}
+lappend lines "vden den 0 {vdd}" "vdswap dswap 0 0" "vdcal dcal 0 0"
+lappend lines ".param duty_ps=$duty_ps clock_start=[format %.4e $clock_start]"
 
 # RUN LENGTH
-# The last compared bit leaves the pads serial_latency_ui after it entered, and crosses the channel.
-set channel_delay [exec $python -m model.channel --delay channel14]
-set tstop [expr {$lane_start + ($lead_bits + $compare_bits + $serial_latency_ui + 4) * $ui + $channel_delay}]
-lappend lines ".tran 1p [format %.4e $tstop] 0 1p uic"
-lappend lines ".control" "run" "let tran_end = time\[length(time)-1\]" "print tran_end" \
+set sent_bits [string length $bits]
+set tstop [expr {$word_phase + ($worst_first + $worst_bits + $latency_ui + 2) * $ui}]
+set duty_cycle [expr {int(($tstop - $clock_start) / 80e-12) - 2}]
+
+lappend lines ".tran [format %.4e $max_step] [format %.4e $tstop] 0 [format %.4e $max_step] uic"
+lappend lines ".control" "run" "let tran_end = time\[length(time)-1\]" "print tran_end" "rusage all"
+
+# CK12 DUTY
+# Measured on the last whole CK12 cycle at the slice's clock pins, behind the 50 ohm sources.
+lappend lines "let ck12 = v(ck12p) - v(ck12n)" \
+    "meas tran ck12_rise_a when ck12=0 rise=$duty_cycle" \
+    "meas tran ck12_fall when ck12=0 fall=$duty_cycle" \
+    "meas tran ck12_rise_b when ck12=0 rise=[expr {$duty_cycle + 1}]" \
+    "let ck12_high_minus_low_ps = (2 * ck12_fall - ck12_rise_a - ck12_rise_b) * 1e12" \
+    "print ck12_high_minus_low_ps" \
     "wrdata wave.txt v(farp) v(farn) i(vsense)" ".endc"
 spice::spit [file join $folder stimulus.inc] [join $lines \n]\n
 
@@ -79,14 +152,56 @@ spice::spit [file join $folder stimulus.inc] [join $lines \n]\n
 set deck [string map [list {$ROOT} $root] [spice::slurp [file join $root benches lane.sp]]]
 file copy -force $::env(SIGNOFF_HEADER) [file join $folder header.spice]
 file copy -force $::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+file copy -force $gearbox [file join $folder gearbox.sp]
 spice::spit [file join $folder lane.sp] $deck
-if {[catch {spice::run_in $folder lane.sp $tstop} log]} { puts stderr $log; exit 1 }
+if {[catch {spice::run_in $folder lane.sp $tstop} log]} { fail $log }
+set run [spice::figures $log]
 
 # FIGURES
-puts "run_ns = [format %.3f [expr {$tstop * 1e9}]]"
-puts "duty_ps = $duty_ps"
-set status [catch {exec $python -m model.lane_measure --wave [file join $folder wave.txt] \
+set measure [list $python -m model.lane_measure --wave [file join $folder wave.txt] \
     --sent [file join $folder sent.txt] --ui $ui --vdd $vdd --history $lead_bits --compare $compare_bits \
-    --start-ns [expr {$lane_start * 1e9}] --min-latency 10 --max-latency 200 --plot [file join $folder eye.png]} result]
+    --worst $worst_first $worst_bits --lead-required $history_bits \
+    --start-ns [expr {$word_phase * 1e9}] --min-latency 20 --max-latency $latency_ui \
+    --plot [file join $folder eye.png]]
+set status [catch {exec {*}$measure 2>@stderr} result]
+set lane [spice::figures $result]
+
+puts "run_ns = [format %.3f [expr {$tstop * 1e9}]]"
+puts "sent_bits = $sent_bits"
+puts "devices = [spice::device_count [file join $folder lane.sp]]"
+puts "pre = $pre"
+puts "main = $main"
+puts "post = $post"
+puts "dcc_code = $dcc_code"
+puts "det_trim = $det_trim"
+puts "dcc_fail = $dcc_fail"
+puts "duty_ps = $duty_ps"
+set measured_duty [figure $run ck12_high_minus_low_ps ngspice]
+puts "ck12_high_minus_low_ps = [format %.3f $measured_duty]"
 puts $result
+
+# A lane that runs another clock error than it claims must not pass.
+if {abs($measured_duty - 2 * $duty_ps) > 0.5} {
+    fail "CK12 high minus low is $measured_duty ps at the slice, not [expr {2 * $duty_ps}] ps"
+}
+
+# MODEL AND BUDGET AGAINST THE TRANSISTORS
+# With a closed transistor eye the two errors are left unprinted, so their rows fail as not measured while
+# signoff still judges the bit errors and the eye.
+set lane_eye [figure $lane eye_height_mv model.lane_measure]
+set worst_eye [figure $lane worst_eye_height_mv model.lane_measure]
+if {$lane_eye <= 0 || $worst_eye <= 0} {
+    puts stderr "lane: the transistor eye is closed, so the model and budget errors cannot be read"
+} else {
+    if {[catch {model::eye $blocks [list $pre $main $post] [file join $folder sent.txt] $lead_bits $compare_bits} eye]} {
+        fail "lane model: $eye"
+    }
+    set model_eye [dict get $eye eye_height_mv]
+    puts "model_eye_height_mv = $model_eye"
+    puts "model_eye_error_pct = [format %.3f [expr {abs($model_eye - $lane_eye) / $lane_eye * 100}]]"
+    puts "budget_worst_eye_mv = $budget_eye"
+    puts "budget_eye_error_pct = [format %.3f [expr {abs($budget_eye - $worst_eye) / $worst_eye * 100}]]"
+}
+
+# The lead-in check of model.lane_measure fails only after it has printed its figures.
 if {$status} { exit 1 }

@@ -110,3 +110,59 @@ proc spice::figures {text} {
     }
     return $result
 }
+
+# DEVICE COUNT
+# Transistors (N lines) of a deck, through its .include files and the subcircuit hierarchy.
+proc spice::device_count {deck} {
+    set bodies {}
+    set top {}
+    spice::collect $deck bodies top
+    set memo {}
+    set total 0
+    foreach line $top { incr total [spice::line_devices $line $bodies memo] }
+    return $total
+}
+
+proc spice::collect {path bodiesName topName} {
+    upvar $bodiesName bodies $topName top
+    set text [regsub -all {\n\+} [spice::slurp $path] " "]
+    set current {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set word [string tolower [lindex [split $line] 0]]
+        if {$word eq ".include" || $word eq ".inc"} {
+            set name [string trim [lindex $line 1] {"'}]
+            if {[file pathtype $name] ne "absolute"} { set name [file join [file dirname $path] $name] }
+            spice::collect $name bodies top
+        } elseif {$word eq ".subckt"} {
+            set current [string tolower [lindex $line 1]]
+            dict set bodies $current {}
+        } elseif {$word eq ".ends"} {
+            set current {}
+        } elseif {$current ne ""} {
+            dict lappend bodies $current $line
+        } else {
+            lappend top $line
+        }
+    }
+}
+
+proc spice::line_devices {line bodies memoName} {
+    upvar $memoName memo
+    switch -- [string tolower [string index $line 0]] {
+        n { return 1 }
+        x {
+            set words [lsearch -all -inline -not [lrange [split $line] 1 end] *=*]
+            set cell [string tolower [lindex [lsearch -all -inline -not $words {}] end]]
+            if {![dict exists $bodies $cell]} { error "subcircuit $cell of '$line' is not defined" }
+            if {![dict exists $memo $cell]} {
+                set count 0
+                foreach inner [dict get $bodies $cell] { incr count [spice::line_devices $inner $bodies memo] }
+                dict set memo $cell $count
+            }
+            return [dict get $memo $cell]
+        }
+    }
+    return 0
+}

@@ -1,6 +1,6 @@
 * Clock receivers, DCC and distribution
 .subckt clock_tree ck12inp ck12inn ck6inp ck6inn ck1inp ck1inn c0 c1 c2 c3 c4 c5 c6
-+ ck12p ck12n ck6p ck6n ck6cmos ld wck vbn vdd vss
++ ck12p ck12n ck6p ck6n ck6cmos ld wck ck1cmos vbn vdd vss
 
 * CK12 PATH
 Xrx12 ck12inp ck12inn r12p r12n vbn vdd vss cml_clkbuf
@@ -26,6 +26,9 @@ Cw12n ck12n vss {4f*wire_scale}
 Cw6p ck6p vss {3f*wire_scale}
 Cw6n ck6n vss {3f*wire_scale}
 Cw6c ck6cmos vss {3f*wire_scale}
+Cw1c ck1cmos vss {3f*wire_scale} $ to the gearbox beside the serialiser, about 15 um
+Cwld ld vss {3f*wire_scale} $ to the four ser4 load inputs, along the CK6 CMOS wire
+Cwwck wck vss {4f*wire_scale} $ word clock out to the logic, about 20 um
 
 * LOCAL WIRING
 Cr12p r12p vss {0.15f*wire_scale}
@@ -38,5 +41,4 @@ Cd6p d6p vss {0.15f*wire_scale}
 Cd6n d6n vss {0.15f*wire_scale}
 Cr1p r1p vss {0.15f*wire_scale}
 Cr1n r1n vss {0.15f*wire_scale}
-Cck1 ck1cmos vss {0.15f*wire_scale}
 .ends clock_tree

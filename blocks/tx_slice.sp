@@ -5,14 +5,14 @@
 + c0 c1 c2 c3 c4 c5 c6
 + pre_en0 pre_en1 main_en0 main_en1 main_en2 main_en3 main_en4 post_en0 post_en1 post_en2 post_en3
 + swap cal t0 t1 t2 t3 t4 t5
-+ txp txn det_out wck bias_ok vdd vss
++ txp txn det_out wck ck1cmos bias_ok vdd vss
 
 * BIAS
 xbias iref en vbn_cml vbn_drv vbc_drv bias_ok vdd vss bias_gen
 
 * CLOCKS
 xclocks ck12inp ck12inn ck6inp ck6inn ck1inp ck1inn c0 c1 c2 c3 c4 c5 c6
-+ ck12p ck12n ck6p ck6n ck6cmos ld wck vbn_cml vdd vss clock_tree
++ ck12p ck12n ck6p ck6n ck6cmos ld wck ck1cmos vbn_cml vdd vss clock_tree
 
 * SERIALISER
 xser16 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 ld ck6cmos

@@ -29,8 +29,26 @@ Npref vbp vbp vdd vdd pmos_slvt l=20n nfin=16 $ 100 uA at 6.25 uA a fin, slvt ke
 Cvbp vdd vbp {100f*cap_scale}
 
 * CML BIAS, ALWAYS ON
-Npcml vbn_cml vbp vdd vdd pmos_slvt l=20n nfin=16 $ 100 uA into Ncml, which then sits at the voltage of a 20-fin diode at 250 uA
-Ncml vbn_cml vbn_cml vss vss nmos_lvt l=20n nfin=8 $ 12.5 uA a fin, as every CML tail
+* The loop sets the current into Ncml so that a half-scale latch replica drops a fixed fraction of vdd
+* across its load. Every CML load is the same resistor type, so the swing holds against res_scale. It
+* needs only vdd, so the clock path runs before the reference arrives.
+Rrt vdd rtap {1.55k*res_scale} $ half of a latch load, so the amplifier reads the mid-point
+Rrb rtap rdrn {1.55k*res_scale} $ other half of the latch load
+Nrd rdrn vdd rsw vss nmos_slvt l=20n nfin=14 $ half the latch data pair, fully on
+Nrc rsw vdd rtl vss nmos_slvt l=20n nfin=20 $ half the latch clock switch, fully on
+Nrt rtl vbn_cml vss vss nmos_lvt l=20n nfin=11 $ half the latch tail, so DIBL at its low drain is in the loop
+Rst vdd sref {50k*res_scale} $ 0.714 vdd at sref, so the whole replica load drops 0.571 vdd (0.40 V at tt)
+Rsb sref vss {125k*res_scale} $ with Rst, 4 uA of divider current
+Npoa oa oa vdd vdd pmos_lvt l=20n nfin=2 $ amplifier mirror load
+Npob pg oa vdd vdd pmos_lvt l=20n nfin=2 $ same as Npoa
+Nma oa sref otl vss nmos_lvt l=20n nfin=4 $ inputs near vdd - 0.2 V leave the tail its drain
+Nmb pg rtap otl vss nmos_lvt l=20n nfin=4 $ same as Nma
+Notl otl vbno vss vss nmos_lvt l=20n nfin=4 $ 40 uA, slews pg in about 1 ns at power-up
+Npbo vbno vbpa vdd vdd pmos_lvt l=20n nfin=2 $ about 20 uA from the auxiliary bias
+Nbo vbno vbno vss vss nmos_lvt l=20n nfin=2 $ diode for the amplifier tail
+Cpg vdd pg {150f*cap_scale} $ dominant pole of the loop, tied to vdd so the source starts off at power-up
+Npcml vbn_cml pg vdd vdd pmos_slvt l=20n nfin=24 $ feeds the diode, wide for the little drain voltage left at ss
+Ncml vbn_cml vbn_cml vss vss nmos_lvt l=20n nfin=8 $ diode at the fin density of the CML tails, which mirror it
 Ccml vbn_cml vss {500f*cap_scale}
 
 * ENABLE
@@ -84,4 +102,13 @@ Cw14 cbr vss {0.15f*wire_scale}
 Cw15 okb vss {0.15f*wire_scale}
 Cw16 okm vss {0.15f*wire_scale}
 Cw17 iref vss {0.15f*wire_scale}
+Cw18 rtap vss {0.15f*wire_scale}
+Cw19 rdrn vss {0.15f*wire_scale}
+Cw20 rsw vss {0.15f*wire_scale}
+Cw21 rtl vss {0.15f*wire_scale}
+Cw22 sref vss {0.15f*wire_scale}
+Cw23 oa vss {0.15f*wire_scale}
+Cw24 pg vss {0.15f*wire_scale}
+Cw25 otl vss {0.15f*wire_scale}
+Cw26 vbno vss {0.15f*wire_scale}
 .ends bias_gen

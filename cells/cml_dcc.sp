@@ -13,10 +13,13 @@ N2 outp inn src vss nmos_slvt l=20n nfin=48 $ same as N1
 Nt src vbn vss vss nmos_lvt l=20n nfin=43 $ 40 fins of the mirror for 0.5 mA plus 3 for DIBL
 
 * UNIT CURRENT BIAS
-Nb1 pb vbn vss vss nmos_lvt l=20n nfin=1 $ one mirror fin, 12.5 uA
-Npb1 pb pb vdd vdd pmos_lvt l=20n nfin=1 $ diode for the 12.5 uA copy
-Npb2 ub pb vdd vdd pmos_lvt l=20n nfin=1 $ copies 12.5 uA into the unit diode
-Nb2 ub ub vss vss nmos_lvt l=20n nfin=13 $ one DAC fin then carries 0.96 uA, so the range stays beyond +-20 ps of UI difference at ss
+* Nb1 is degenerated, so the unit current follows vbn minus a threshold. vbn is highest at ss, where the
+* DCC moves the clock least per unit, and lowest at ff, so the ps per code stays nearly flat over corners.
+Nb1 pb vbn sb vss nmos_rvt l=20n nfin=8 $ about 7.6 uA at tt, rvt for a larger threshold to subtract
+Rb sb vss {15k*res_scale} $ 0.11 V at tt, sets how strongly the unit current tracks vbn
+Npb1 pb pb vdd vdd pmos_lvt l=20n nfin=1 $ diode for the unit current copy
+Npb2 ub pb vdd vdd pmos_lvt l=20n nfin=1 $ copies it into the unit diode
+Nb2 ub ub vss vss nmos_lvt l=20n nfin=11 $ one DAC fin then carries about 0.7 uA, for +-22 ps of UI difference
 
 * CODE BUFFERS
 * Both switch gates of a bit come from like local inverters, sized with the weight, so gate bounce
@@ -95,6 +98,7 @@ Coutp outp vss {0.15f*wire_scale}
 Coutn outn vss {0.15f*wire_scale}
 Csrc src vss {0.15f*wire_scale}
 Cpb pb vss {0.15f*wire_scale}
+Csb sb vss {0.15f*wire_scale}
 Cub ub vss {0.15f*wire_scale}
 Cx0 x0 vss {0.15f*wire_scale}
 Cg0 g0 vss {0.15f*wire_scale}

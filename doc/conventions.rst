@@ -26,9 +26,11 @@ Signals
 - CMOS signals swing rail to rail.
 - A latch is transparent while ``ckp`` is above ``ckn``. A selector passes ``a`` while ``ckp`` is above ``ckn``
   and ``b`` otherwise. An L latch is the same cell with its clock pins swapped.
-- ``vbn`` (``vbn_cml`` of ``bias_gen``) biases CML tails: one ``nmos_lvt`` fin in saturation carries 12.5 uA,
-  so a 250 uA tail has 20 fins. Block benches that run without ``bias_gen`` make ``vbn`` with a
-  diode-connected ``nmos_lvt`` of 20 fins fed by 250 uA.
+- ``vbn`` (``vbn_cml`` of ``bias_gen``) biases CML tails. ``bias_gen`` holds a half-scale latch replica at
+  0.571 vdd of load drop, so one ``nmos_lvt`` fin carries about 14 uA at tt, 17 uA at ss and 12.5 uA at ff
+  at 0.35 V of drain, and the swing does not follow res_scale. The replica needs no reference current.
+  Block benches that judge a CML swing include ``bias_gen``. Older block benches that make ``vbn`` with a
+  diode-connected ``nmos_lvt`` of 20 fins fed by 250 uA match the lane only at tt, within about 10 %.
 - ``duty_det`` drives ``out`` high when its first comparator input, plus the trim, is above the second.
   With ``swap`` high the first input is ``padn``, so the logic reads the sign as ``out`` xor ``swap``. The
   trim ``t5..t0`` is two's complement, (code + 0.5) x 1.5 mV on the first input.

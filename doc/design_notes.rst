@@ -149,3 +149,124 @@ Wire-load study at ss
   ``ser16to4_tran`` measured a crossing in every bit window and relied on the failed measures of the windows
   where the bit repeats, which also kept stale values. They now read q at both ends of a window and measure
   only where it changes.
+
+CML bias and DCC step
+---------------------
+
+- The CML swing followed res_scale, because bias_gen fed every CML tail from a plain mirror of the
+  reference. With the three real seldrv clock inputs (123, 64 and 40 fins) on CK12 in place of cml_mux2
+  stand-ins, the ss tree swung 0.300 V at code 0. bias_gen now sets vbn_cml with a loop around a
+  half-scale latch replica whose load drop is held at 0.571 vdd, so I x R no longer moves with res_scale.
+  The CK12 swing is 0.359 to 0.376 V at code 0 over corners, and the tree draws 6.16 mA at tt (5.66 before).
+- A first replica target of 0.60 vdd raised a tt latch tail from 267 to 325 uA and still ran the loop out
+  of range at ss. 0.571 vdd keeps the tt rise near 9 %. At ss the loop's source gate sits at 0.27 V,
+  where little range is left.
+- The replica loop runs from vdd alone, so the CML clock bias is up before the reference. vbn_cml
+  overshoots 20 % at tt at power-up and settles within a few nanoseconds. The word clock starts 4.49 CK1
+  periods after the reference ramp at tt and 5.53 at ss (``runs/startup_r3.txt``).
+- With the replica the DCC's ps per code spread to 1.85 from ss to ff (0.350 to 0.650 ps), and the ff end
+  code swung 0.289 V. Removing the slope capacitors did not help (1.74), and an lvt unit source with
+  20 kohm corrected only to 1.20. The DAC unit current now comes from an 8-fin rvt with 15 kohm at its
+  source. It follows vbn_cml less a threshold, so it rises where the DCC moves the clock least. The step
+  is 0.323 to 0.372 ps over all 128 codes at ss, tt and ff, with the range at +-21.6 ps or more and the
+  least tree swing 0.335 V (``make dcc-sweep``, ``runs/dcc.txt``).
+- The residual budget of the 1 ps duty row is quantisation 0.19 ps, detector midpoint 0.3 ps, model
+  0.3 ps and the selector skew left after the two-search mean, 0.16 ps at 3 sigma: 0.95 ps. It closes only
+  if the loop rounds once. The first loop rounded each search and then their mean, which can add half a
+  step, so it now keeps the flip sum of the run-tap search and rounds the eight flips once.
+
+Logic
+-----
+
+- The 32-step LFSR written as a loop in ``always_comb``, reading and writing the same variable, drew
+  Icarus's "constant selects in always_* processes are not fully supported" and a sensitivity on its own
+  output. It is an automatic function behind a continuous assignment.
+- cocotb 2.1's runner sets the simulator's PYTHONPATH from its own ``sys.path`` and drops one passed in
+  ``extra_env``, so the first bench run could not import ``model``. The runner script puts the project
+  root and the bench folder on ``sys.path`` before it starts.
+- The first fixed-word check read the lanes before the new mode had passed the word register and the
+  gearbox, and a steady word can be read from either lane of its pair. The check reads 16 lane words.
+- A garbled parameter file reached every cocotb case and showed as 15 failures, not as a bench that could
+  not run. The bench and ``model.train`` now read the parameters before they build, and exit 1 with the
+  reason.
+- ``en`` decoded from the sequencer state could glitch low on a CAL to RUN change (011 to 100). It is a
+  flop. This was found by reading the RTL, not in simulation.
+
+Model and budget
+----------------
+
+- The pad pulses were first taken against one steady level, read over the two slots before the first lone
+  bit, where that bit's edge already starts. Every record carried an offset of up to 0.13 mV a unit, which
+  looked like an unsettled pulse and left the summed pulse area 22 % under the steady level at ss. Each
+  lone bit now has its own steady level, and the summed areas are checked against the steady level (within
+  1 % at every corner).
+- After a lone bit the driver's tail gates and vbc_drv recover over more than 16 UI, so the pad undershoots
+  by up to 2 mV at ff. The records run to 14 UI and end within 0.9 % of the pre peak.
+- With an even/odd UI difference the lane model first timed all three taps of bit k by slot k, while the
+  pre and post selectors send it in slots k-1 and k+1.
+- The stored far-end record ended about 115 cursors after the main peak, short of the PRBS7 period, and
+  the budget missed 5.6 to 6.6 mV of worst-case ISI at ss. It is 480 UI now.
+- The budget's cursors were first built from steps shifted by each selector's skew. The lone-bit pulses
+  carry pulse-width distortion, so the summed step keeps a one-UI ripple, and two shifted steps turned it
+  into alternating cursors that never decayed (12 to 13 mV of false ISI at ss). Bits more than 16 UI back
+  take the unshifted pulse.
+- The 32-bit worst-case sequences left 6 to 14 mV of ISI outside them, so the PRBS7 bits ahead decided
+  part of the worst case. Each sequence is now the shortest that leaves under 3 % of the eye outside (129
+  to 177 bits) and carries its own preamble.
+- ngspice keeps a ``let`` vector in the plot of the analysis that made it, so a bisection whose loop ran
+  ``tran`` lost its bounds ("RHS invalid"). The detector search carries its state in control variables.
+- The DCC takes about four CK12 cycles to settle after a code step. The model's curve first changed code
+  80 ps before its segment, and the duty bench's first curve settled two cycles, which biased each seed's
+  curve toward the previous code and left the duty row at 1.012 ps at tt. Both now settle five cycles.
+- The CK12 path widens a bench duty error by 2.7 (ss) to 4.0 (ff) at the pads, not the factor of 2 the
+  plan assumed. A +3 ps clock error needs 8 to 12 ps of DCC correction. The duty bench measures the gain
+  for each seed and sign.
+
+Lane
+----
+
+- The ff lane cost three times the tt lane. It took 8.9 Newton iterations a time point and rejected 880
+  points against 3.3 and 2 at tt, so the number of points was not the cost. With gear integration it takes
+  3.5 iterations a point and the eye moves 0.24 %, which fits trapezoidal ringing on stiff nodes. The lane
+  runs gear with a 2 ps maximum step (eye within 0.3 % of the 1 ps trapezoidal lane at tt and ff). A 4 ps
+  step moved the eye by 2.2 % (``runs/lane_runtime.txt``).
+- The synthesised gearbox is 48 DFFASRHQNx1 with 32 INVx1, 32 NAND2x1, 16 OR2x2 and a TIEHIx1, 1,826
+  devices. With its 32 word buffers the lane holds 2,958 devices against 1,046, and each Newton iteration
+  costs about twice as much. With the budget's longer sequences a lane corner takes 25 to 35 CPU minutes.
+- The lane's duty parameter was dead: lane.sp defined duty_ps=0 after the stimulus set it. duty_ps now
+  comes only from the stimulus, and ngspice measures CK12 high minus low at the slice pins.
+- The word-clock divider has no reset, so the word clock rises after one CK1 edge or the other. The bench
+  changes the word half a CK1 period after a CK1 edge, so either phase captures a steady word, and the
+  latency is 50 or 66 UI.
+- At ss the far end matches the sent stream from bit 94 on, so the lead-in is 128 bits.
+- ngspice's control language took ``>`` in ``let ... (a > b)`` as an output redirection. The boundary
+  bench uses gt and lt.
+- With the new wires on ck1cmos, ld and wck (review finding R15), ld setup to its loading ck6cmos edge
+  fell from 48.2 to 23.8 ps at ss, and with every wire doubled the ss lane sends 19 wrong bits and its
+  latency moves by one CK6 period. The wire-load study is not built yet and lists it.
+
+Launch and return loss
+----------------------
+
+- In every launch run the last bit before a transition dips by 3 to 6 mV per pad, with FFE off too. Read
+  there, the de-emphasis came out about 0.35 dB high at ss. The bench reads the steady level at the middle
+  bit of each 8-bit run and prints the last-bit swing as well. The cause of the dip was not isolated.
+- Without the far-end pad on the near-end pads (review finding R11) the de-emphasis at ss is 9.61 dB
+  (9.50 dB at res_scale 1.1), where the old check gave 8.96 dB, with no circuit change.
+- The detector trim bench ended on ``meas op``, which ngspice refuses, so it failed at every corner after
+  printing good figures. It prints the detector current with ``let`` and ``print``.
+
+Duty bench
+----------
+
+- The first comparator decision after the operating point can differ from later ones near the flip
+  (seed 3, trim 6 at tt). The trim search reads the second and third decisions and fails if they differ.
+- A 4 ps maximum step lost 1.9 ps of a 6.3 ps UI difference and 2 ps lost 0.06 ps. The verifying
+  transient runs at 1 ps, which is within 0.005 ps of 0.5 ps (``runs/duty_timestep.txt``).
+- Pre or post alone, switched by the bank enables, settles its pad amplitude over about a nanosecond,
+  because the tail gate of a large segment charges through a one-fin transmission gate. The bench measures
+  the run taps with every bank on.
+- Attempts on the duty row at tt: with two settle cycles and the nominal clock gain the worst seed gave
+  1.012 ps, and every +3 ps residual came out positive and every -3 ps one negative, which pointed at the
+  bench's seed model. With five settle cycles, codes at -48 and 48 and the clock gain measured per seed
+  and sign, the worst is 0.555 ps (``runs/duty_tt.txt``).

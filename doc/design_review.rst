@@ -28,15 +28,17 @@ First round
      - ``duty_det`` has a +-48 mV offset trim (6 bits, 1.5 mV) and a cal switch that gives both comparator
        inputs the same RC average. The loop nulls the offset before it searches the DCC.
      - Block run ``runs/duty_det_r1.txt``: with a 42 mV pair offset the trim flips at code -28 (tt, ff)
-       and -26 (ss), and the sign at +-6 ps is right in both swap states at every corner. The logic bench
-       cases stand under ``logic`` and ``duty_bench`` in ``signoff/pending``.
+       and -26 (ss), and the sign at +-6 ps is right in both swap states at every corner. Logic bench cases
+       ``detector_offset_plus_42mv`` and ``detector_offset_minus_42mv`` end dcc_done without dcc_fail (trim
+       -28 and +28). The duty bench prints both flip codes for every seed and sign (``runs/duty_tt.txt``).
    * - R2
      - Four CML pairs of the CK12 path give about 4.5 ps sigma of UI difference, so a +-2 ps DCC range fails
        for a seed that adds +5 ps at ss.
      - high
      - ``cml_dcc`` is 7-bit signed with +-20 ps of UI difference at 0.31 ps a step.
-     - DCC code curve in ``runs/dcc.txt``: +-23 ps at ss, +-30 ps at tt, monotonic over the codes run.
-       The six-seed run stands under ``duty_bench``.
+     - All 128 codes at each corner in ``runs/dcc.txt`` (``make dcc-sweep``): +-21.6 ps or more, monotonic.
+       The duty bench prints the UI difference at code 0 for each seed, -9.3 to +5.3 ps at tt, and no
+       seed ended in dcc_fail (``runs/duty_tt.txt``).
    * - R3
      - The word clock came through a receiver biased by the sequencer's first step, so with en low nothing
        ever ran.
@@ -51,7 +53,9 @@ First round
      - high
      - Order driver bias, tap load, DCC, run. A TAPS or ffe_off write reruns the DCC. The loop reads both
        pattern phases and both comparator polarities, and the duty row is measured on PRBS7 at the run taps.
-     - ``logic`` and ``duty_bench`` in ``signoff/pending``.
+     - Logic bench cases ``taps_rewrite_after_done`` and ``ffe_off_after_done``. The duty bench runs on
+       PRBS7 at the budget's taps with rising and falling edges apart, and seed 6 carries +14 mV on the main
+       pre-driver pair (0.555 ps worst at tt, ``runs/duty_tt.txt``).
    * - R5
      - 170 bits less the channel flight, serialiser latency and history left fewer than 127 compared bits.
      - high
@@ -71,24 +75,29 @@ First round
        de-emphasis falls below 9 dB.
      - high
      - slvt switches, 3.9 mA in the pre-drivers, edge budget 7 ps at tt and 9 ps at ff.
-     - Block run ``runs/seldrv_r7.txt``: tau 6.00 ps at tt and 6.15 ps at ff. The de-emphasis row stands
-       under ``launch_bench``; the driver's own check misses 9 dB at ss (8.96 dB).
+     - Block run ``runs/seldrv_r7.txt``: tau 6.00 ps at tt and 6.15 ps at ff. Launch bench
+       (``runs/launch_signoff.txt``): 9.50 dB least, at ss with res_scale 1.1.
    * - R8
      - A budget eye taken on PRBS7 repeats the model row, and is 21 to 30 % below the PRBS7 eye.
      - medium
      - The budget writes its two worst-case sequences, the lane sends them after PRBS7, and the budget row
        compares on those bits.
-     - ``budget`` in ``signoff/pending``.
+     - ``make budget`` at tt and ss (``runs/budget_tt.txt``, ``runs/budget_ss.txt``): the worst-case eye at
+       ss, 0/21/11, is 59.5 mVppd against the model's 73.4 mVppd on PRBS7. The lane sends both sequences
+       and prints budget_eye_error_pct (9.96 % at ss, ``runs/lane_ss.txt``).
    * - R9
      - The plan's lane started at the 16 lanes, not at the parallel word.
      - medium
      - The gearbox enters the lane as its synthesised netlist on the kit's cells.
-     - ``gearbox_in_lane`` in ``signoff/pending``. The lane now starts at the 16 lanes.
+     - The lane includes the synthesised gearbox and prints its device count (2,958) and latency
+       (``runs/lane_tt.txt``).
    * - R10
      - The CPU table left out the wire-load lane, the second launch point and the fault reruns.
      - medium
      - About 130 CPU minutes, near 20 minutes on 8 cores.
-     - The CI log times each bench. The README gives the lane's run time.
+     - The README gives each bench's CPU time. The lane now takes 25 to 35 CPU minutes a corner and the
+       duty bench about 52, so the whole run is over the plan's 20 minutes (``review_lane_run_time`` in
+       ``signoff/pending``).
 
 Second round
 ------------
@@ -107,9 +116,12 @@ Second round
        the crossing weights are 0.81, 0.13 and 0.05, so each selector's own clock error leaves about
        0.48 ps sigma of residual, which the residual budget omits.
      - high
-     - The loop searches the DCC code at the run taps and again with the FFE off, and sets the mean of the two
-       codes (weights 0.83, 0.13, 0.05). The residual budget carries the remaining selector skew.
-     - ``review_dcc_selector_skew`` in ``signoff/pending`` (the DCC loop is not built yet).
+     - The loop searches the DCC code at the run taps and again with the FFE off, and rounds the mean of
+       the eight flip codes of both searches once (weights 0.83, 0.13, 0.05). The residual budget carries
+       the remaining selector skew.
+     - Logic bench cases ``selector_skew`` and ``single_rounding``. The residual budget with the selector
+       term is 0.19 + 0.3 + 0.3 + 0.16 = 0.95 ps (design notes, clock path). The duty bench measures
+       the residual on transistors with six seeds.
    * - S2
      - V-t tables taken at 3/21/8 settle at 10 units, so a simulator that applies the AMI taps on top counts
        the FFE twice, and nothing compares the .ibs tables with the transistors.
@@ -123,7 +135,82 @@ Second round
        reads as about 1.1 ps of false UI difference.
      - high
      - duty_trim is measured over 254 consecutive bits, so that every PRBS7 edge occurs once on each phase.
-     - ``review_duty_254_bits`` in ``signoff/pending`` (the duty bench is not built yet).
+     - The duty bench measures 254 consecutive PRBS7 bits in each verifying transient. The measurement test
+       ``test_254_bits_cancel_pattern_dependent_edges`` shows 127 bits reading a false difference.
 
 Findings that the plan already covered, confirmed by the first round: the tap latch table, the bit order,
 return loss with the planned capacitance, output headroom, energy and the timing at the clock boundaries.
+
+Review of the first lane
+------------------------
+
+After the first transistor lane, one reviewer read the cells, blocks, lane deck, block benches and recorded
+runs, ran one block bench at a crossed corner and ran the lane from a clean clone. Each finding was checked
+against the files it names. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R11
+     - The launch check hung the far-end 150 fF on the near-end pads, so de-emphasis read 8.96 dB at ss on
+       about twice the pad capacitance.
+     - high
+     - The launch bench loads each pad with 50 ohm to the termination supply only. The far-end pad stays
+       behind the channel, in the lane.
+     - Launch bench at every corner and at ss with res_scale 0.9 and 1.1: 364.3 mVppd FFE off at ss, 9.50 dB
+       least de-emphasis (``runs/launch_signoff.txt``).
+   * - R12
+     - bias_gen had no replica, so every CML swing followed res_scale. The CK12 tree swung 0.289 V at ss at
+       DCC code 63, and the DCC and tree benches stood in for the seldrv clock inputs with cml_mux2 loads.
+     - medium-high
+     - bias_gen sets vbn_cml with a loop around a half-scale latch replica held at 0.571 vdd of load drop.
+       The DCC and tree benches carry the three real seldrv.
+     - ``make dcc-sweep``: least CK12 swing over all codes 0.335 / 0.361 / 0.348 V at ss / tt / ff, 0.334 V
+       at ff models with 0.665 V and 85 C (``runs/dcc.txt``, ``runs/clock_tree.txt``).
+   * - R13
+     - The DCC step was 0.62 ps at ff against 0.31 ps planned, and monotonicity was run on 13 of 128 codes.
+     - medium
+     - The DAC unit current comes from a degenerated rvt source that tracks the corner, and the loop rounds
+       the eight flips of its two searches once. Residual budget recomputed with S1.
+     - All 128 codes at each corner: step 0.323 to 0.372 ps, monotonic, range +-21.6 ps or more
+       (``runs/dcc.txt``). Duty bench: 0.555 ps worst at tt over six seeds (``runs/duty_tt.txt``).
+   * - R14
+     - lane.sp defined duty_ps=0 after the stimulus set it, so a +3 ps lane simulated 0 ps.
+     - high
+     - duty_ps is defined once, in the lane's stimulus. ngspice measures CK12 high minus low at the slice
+       pins, and the lane fails if it differs from the setting by more than 0.5 ps.
+     - Every lane run prints ck12_high_minus_low_ps = 6.000 at +3 ps (``runs/lane_tt.txt``).
+   * - R15
+     - The slice gave the gearbox no CK1-rate clock, and wck, det_out and ld had no next-stage loads.
+     - medium
+     - clock_tree exports ck1cmos with its wire to the gearbox. ld, wck and det_out carry their wires and
+       loads.
+     - Boundary bench ``gearbox_ser4``: 295.9 ps setup at ss and 316.0 ps at ff against 100 ps
+       (``runs/lane_gearbox_ser4.txt``).
+   * - R16
+     - The ff lane took about 25 CPU minutes against 7 at tt.
+     - medium
+     - The cost was Newton iterations at ff (8.9 a point, 880 rejected points). The lane runs gear
+       integration with a 2 ps step, which moves the eye 0.21 % at tt and 0.27 % at ff.
+     - ``runs/lane_runtime.txt``. The gearbox and the budget's longer sequences then raised a corner to 25 to
+       35 CPU minutes, so the CPU target is not met (``review_lane_run_time`` in ``signoff/pending``).
+   * - R17
+     - ``make lane`` printed a met lane and exited 1.
+     - medium
+     - The lane's own failures (simulation, measurement, lead-in, duty) exit non-zero inside the bench.
+       ``signoff sim`` also counts the lane's IBIS rows, which are not built, and it does not read the
+       pending list.
+     - Open: ``review_make_lane_exit`` in ``signoff/pending``.
+   * - R18
+     - At ss valid data reached the far end only between bits 62 and 70 against a 64-bit lead-in.
+     - high
+     - The lead-in is 128 bits. The lane prints the first matching bit and fails when fewer than 16 bits
+       before the compared window match those sent.
+     - At ss the far end first matches at bit 94, 34 bits ahead of the window (``runs/lane_ss.txt``).
+       Measurement tests on a short lead-in.

@@ -29,8 +29,12 @@ TRIM_CODES = tuple(range(-32, 32))
 FLIP_SEARCH_V = 0.08      # pad difference searched for the comparator's flip, beyond 5 sigma of pair offset
 FLIP_STEPS = 15
 PULSE_BEFORE_UI = 2
-PULSE_AFTER_UI = 8
-PULSE_SPACING_UI = 13     # odd, so the lone bits alternate between the CK12 phases
+PULSE_AFTER_UI = 14
+PULSE_SPACING_UI = 19     # odd, so the lone bits alternate between the CK12 phases
+REFERENCE_UI = 2          # steady level over 2 UI, ending 2 UI before the tap sends its lone bit
+END_WARN = 0.005          # pulse end over its peak that warns
+END_FAIL = 0.02           # and that fails
+DC_WARN = 0.02            # summed pulse areas against the steady level
 WARMUP_PERIODS = 3
 SEGMENT_PERIODS = 3
 NGSPICE_TIMEOUT_S = 900
@@ -308,30 +312,55 @@ def period_mean(time, values, schedule, name):
     return float(np.mean(np.interp(grid[:-1], time, values)))
 
 
-def pad_pulses(time, vd, schedule):
-    """Per-unit pad pulse of each tap, averaged over a lone bit in each CK12 phase."""
-    start, count = schedule.segments["baseline"]
-    grid = np.arange(slot_time(start + count) - 2 * UI, slot_time(start + count), STEP)
-    baseline = float(np.mean(np.interp(grid, time, vd)))
-    offsets = np.arange(-PULSE_BEFORE_UI * 40, PULSE_AFTER_UI * 40) * STEP
+def level(time, vd, first_slot, last_slot):
+    grid = np.arange(slot_time(first_slot), slot_time(last_slot), STEP)
+    return float(np.mean(np.interp(grid, time, vd)))
 
+
+def pad_pulses(time, vd, schedule):
+    """Per-unit pad pulse of each tap, averaged over a lone bit in each CK12 phase.
+
+    Each lone bit is taken against the steady level just before the slot in which its tap sends it, not
+    against one level for all, because the pad level wanders by a few tenths of a millivolt over the run.
+    Returns the pulses, their first offset, the first steady level, each pulse's end over its peak and the
+    error of their summed area against the steady level.
+    """
+    offsets = np.arange(-PULSE_BEFORE_UI * 40, PULSE_AFTER_UI * 40) * STEP
     pulses = {tap: [] for tap in TAPS}
+    references = []
     for tap, slot in schedule.lone:
+        sent = slot - TAP_SHIFT[tap]
+        reference = level(time, vd, sent - 2 - REFERENCE_UI, sent - 2)
+        references.append(reference)
         window = np.interp(slot_time(slot) + offsets, time, vd)
-        pulses[tap].append((window - baseline) / 2 / BENCH_TAPS[TAPS.index(tap)])
-    result = {}
+        pulses[tap].append((window - reference) / 2 / BENCH_TAPS[TAPS.index(tap)])
+
+    result, ends = {}, {}
     for tap in TAPS:
         pulse = np.mean(pulses[tap], axis=0)
         peak = pulse[np.argmax(np.abs(pulse))]
         sign = 1 if tap == "main" else -1
         if not 0 < sign * peak < 20e-3:
             raise BlocksError(f"{tap} pulse peaks at {peak * 1e3:.3f} mV a unit, outside 0 to 20 mV of its sign")
-        for edge in (pulse[:10], pulse[-10:]):
-            if np.max(np.abs(edge)) > 0.05 * abs(peak):
-                raise BlocksError(f"{tap} pulse has not settled within its window "
-                                  f"({np.max(np.abs(edge)) / abs(peak) * 100:.1f} % of its peak at an end)")
+        start = np.max(np.abs(pulse[:10])) / abs(peak)
+        end = abs(np.mean(pulse[-40:])) / abs(peak)
+        if start > END_FAIL or end > END_FAIL:
+            raise BlocksError(f"{tap} pad pulse has not settled within its record ({max(start, end) * 100:.2f} % "
+                              f"of its peak at an end, {END_FAIL * 100:.0f} % allowed)")
+        if end > END_WARN:
+            print(f"blocks: warning: {tap} pad pulse ends at {end * 100:.2f} % of its peak after "
+                  f"{PULSE_AFTER_UI} UI, so its tail beyond the record is left out", file=sys.stderr)
         result[tap] = pulse
-    return result, offsets[0], baseline
+        ends[tap] = float(end)
+
+    # By superposition the bench taps' pulses add up to the all-ones level, the opposite of the steady one
+    area = sum(units * np.sum(result[tap]) * STEP / UI for units, tap in zip(BENCH_TAPS, TAPS))
+    dc_error = float(area / -np.mean(references) - 1)
+    if abs(dc_error) > DC_WARN:
+        print(f"blocks: warning: the pad pulses at the bench taps add up to {area * 1e3:.2f} mV, "
+              f"{dc_error * 100:+.1f} % off the steady level of {-np.mean(references) * 1e3:.2f} mV",
+              file=sys.stderr)
+    return result, offsets[0], references[0], ends, dc_error
 
 
 def measure_driver(folder, schedule):
@@ -341,8 +370,8 @@ def measure_driver(folder, schedule):
     time, (txp, txn, ckp, ckn) = read_columns(folder / "driver.txt", 4)
     vd = txp - txn
 
-    pulses, t0, baseline = pad_pulses(time, vd, schedule)
-    pad = {"dt_s": STEP, "t0_s": float(t0), "load_ohm": LOAD_OHM,
+    pulses, t0, baseline, ends, dc_error = pad_pulses(time, vd, schedule)
+    pad = {"dt_s": STEP, "t0_s": float(t0), "load_ohm": LOAD_OHM, "end_fraction": ends, "dc_error": dc_error,
            "source": {"f_hz": frequency.tolist(), "re": z_real.tolist(), "im": z_imag.tolist()}}
     pad.update({tap: pulses[tap].tolist() for tap in TAPS})
 
@@ -575,6 +604,9 @@ def check(blocks):
     numbers(need(source, "im", "pad.source."), "pad.source.im", len(f))
     if len(f) < 2 or np.any(np.diff(f) <= 0):
         raise BlocksError("blocks.json pad.source.f_hz does not rise")
+    if "end_fraction" in pad:
+        for tap in TAPS:
+            number(need(pad["end_fraction"], tap, "pad.end_fraction."), f"pad.end_fraction.{tap}")
 
     duty = need(blocks, "duty", "")
     codes = numbers(need(duty, "dcc_codes", "duty."), "duty.dcc_codes")
@@ -626,6 +658,12 @@ def figures(blocks):
         result[f"dcc_{'m' if code < 0 else 'p'}{abs(code)}_ps"] = value
     for tap in TAPS:
         result[f"skew_{tap}_ps"] = duty["tap_skew_ps"][tap]
+    for tap in TAPS:
+        result[f"pad_{tap}_area_mv_ui"] = 1e3 * float(np.sum(pad[tap])) * pad["dt_s"] / blocks["ui_s"]
+        if "end_fraction" in pad:
+            result[f"pad_{tap}_end_pct"] = 100 * pad["end_fraction"][tap]
+    if "dc_error" in pad:
+        result["pad_dc_error_pct"] = 100 * pad["dc_error"]
     return result
 
 

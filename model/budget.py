@@ -21,10 +21,13 @@ EYE_LIMIT_UI = 0.35
 DUTY_RESIDUAL_PS = 1.0
 JITTER_RMS_PS = 0.4
 Q_1E12 = 7.034  # Gaussian Q at a 1e-12 error rate
-SEQUENCE_BITS = 32
+SEQUENCE_MIN_BITS = 8
+SEQUENCE_MAX_BITS = 1024
+OUTSIDE_LIMIT = 0.03  # ISI left outside a sequence, of the worst-case eye
 POINTS_PER_UI = 80
 PHASE_SPAN_UI = 1.5
 TAIL_LIMIT = 0.02  # of the peak, at the end of a pulse record
+EDGE_UI = 16  # bits back beyond which slot edge shifts are not applied
 
 # The far-end record runs well past the 127-bit PRBS7 period, because peak distortion must count the
 # channel's long tail that a PRBS7 eye never sees in full.
@@ -200,10 +203,16 @@ class Cursors:
         # Slot j starts late by half the UI difference when (parity + j) is odd, so alternate slots are
         # long and short. Parity 0 puts bit 0 in a slot launched while CK12 is high. The worse parity is
         # taken later, which covers either sign of the difference.
+        # A step built from lone-bit pulses keeps a ripple of one UI period for ever, because the pulses
+        # carry pulse-width distortion. Two steps shifted apart leave that ripple in every later cursor
+        # with alternating sign, which no settled circuit does, so bits more than EDGE_UI back take the
+        # unshifted pulse. The edge shift that this drops is about shift / UI of an already small tail.
+        far = offsets < -EDGE_UI
         matrix = {}
         for name in TAP_NAMES:
             shift = 0.5 * (ui_diff_ps + tap_skew_ps.get(name, 0.0)) * 1e-12 / pulses.dt
             rows = phases[:, None] - offsets[None, :] * per_ui
+            plain = step_at(pulses.steps[name], per_ui, rows) - step_at(pulses.steps[name], per_ui, rows - per_ui)
             matrix[name] = []
             for parity in (0, 1):
                 slot = parity + offsets + SLOT_OFFSET[name]
@@ -211,7 +220,7 @@ class Cursors:
                 end = shift * ((slot + 1) % 2)
                 value = (step_at(pulses.steps[name], per_ui, rows - start[None, :])
                          - step_at(pulses.steps[name], per_ui, rows - per_ui - end[None, :]))
-                matrix[name].append(value)
+                matrix[name].append(np.where(far[None, :], plain, value))
         return cls(pulses, phases, offsets, matrix)
 
     @property
@@ -262,31 +271,52 @@ def eye(cursors, taps):
     return Eye(taps, height, parity, centre, (right - left) / cursors.pulses.per_ui)
 
 
-def worst_sequences(cursors, taps, phase_row, parity, bits=SEQUENCE_BITS):
+def worst_sequences(cursors, taps, phase_row, parity, bits=None, limit_v=None):
     """The bits that give the lowest 1 and the highest 0 at one phase, in the order sent.
 
-    The window of bits around the sampled one is placed where it holds the most ISI."""
-    # Bits beyond the pulse record add nothing, so the cursors are padded with zeros
+    Each window is placed where it holds the most ISI. Without a length, the shortest window is taken
+    whose cursors outside it add at most limit_v to the eye, so its early bits are its own preamble.
+    Under linearity the highest 0 mirrors the lowest 1, so the second sequence is the complement of the
+    first. Returns (one, zero, sampled bit, ISI left outside as a one-sided sum)."""
     h = cursors.weighted(taps, parity)[phase_row]
-    h = np.concatenate((np.zeros(bits), h, np.zeros(bits)))
-    centre_column = cursors.centre_column + bits
+    centre = cursors.centre_column
     magnitude = np.abs(h)
-    magnitude[centre_column] = 0.0
+    magnitude[centre] = 0.0
+    total = magnitude.sum()
 
-    best = None
-    for first in range(centre_column - bits + 1, centre_column + 1):
-        captured = magnitude[first:first + bits].sum()
-        if best is None or captured > best[1]:
-            best = (first, captured)
-    first, captured = best
+    # Windows of each length, padded so that they may run past the record
+    size = len(h)
+    padded = np.concatenate((np.zeros(size), magnitude, np.zeros(size)))
+    cumulative = np.concatenate(([0.0], np.cumsum(padded)))
 
-    window = h[first:first + bits]
-    tiny = 1e-9 * max(abs(h[centre_column]), 1e-30)
+    def best_window(length):
+        firsts = np.arange(centre + size - length + 1, centre + size + 1)
+        captured = cumulative[firsts + length] - cumulative[firsts]
+        pick = int(np.argmax(captured))
+        return int(firsts[pick]) - size, float(captured[pick])
+
+    if bits is None:
+        lengths = range(SEQUENCE_MIN_BITS, SEQUENCE_MAX_BITS + 1)
+    else:
+        lengths = [bits]
+    for length in lengths:
+        first, captured = best_window(length)
+        if bits is not None or 2 * (total - captured) <= limit_v:
+            break
+    else:
+        raise BudgetError(f"{SEQUENCE_MAX_BITS} bits leave {2 * (total - captured) * 1e3:.3g} mV of ISI outside, "
+                          f"more than {limit_v * 1e3:.3g} mV")
+
+    offsets = np.arange(first, first + length)
+    inside = (offsets >= 0) & (offsets < size)
+    window = np.zeros(length)
+    window[inside] = h[offsets[inside]]
+    tiny = 1e-9 * max(abs(h[centre]), 1e-30)
     one = (window < -tiny).astype(np.int8)
-    position = centre_column - first
+    position = centre - first
     one[position] = 1
     zero = 1 - one
-    return one, zero, position, magnitude.sum() - captured
+    return one, zero, position, total - captured
 
 
 # BUDGET
@@ -299,7 +329,7 @@ def worse_sign(pulses, taps, ui_diff_ps, change_ps, tap_skew_ps):
 
 def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
            duty_residual_ps=DUTY_RESIDUAL_PS, jitter_rms_ps=JITTER_RMS_PS, cursors=None,
-           sequence_bits=SEQUENCE_BITS):
+           sequence_bits=None):
     """Voltage and timing budget of one tap setting, as (figures, sequences)."""
     if cursors is None:
         cursors = Cursors.build(pulses, ui_diff_ps, tap_skew_ps)
@@ -337,8 +367,9 @@ def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
             losses.append(base.height[row] - worst)
     tap_mv = max(losses) * 1e3
 
-    one, zero, position, left_out = worst_sequences(cursors, taps, row, parity, sequence_bits)
     height_mv = base.height[row] * 1e3
+    limit_v = OUTSIDE_LIMIT * (base.height[row] if base.height[row] > 0 else 2 * main)
+    one, zero, position, left_out = worst_sequences(cursors, taps, row, parity, sequence_bits, limit_v)
     eye_mv = height_mv - duty_mv - jitter_mv - tap_mv
     eye_ui = base.width_ui - duty_ui - jitter_ui
 
@@ -373,6 +404,8 @@ def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
         "sequence_ck12_high": int(parity == 0),
         "sequence_isi_pct": 100.0 * (1 - left_out / isi) if isi > 0 else 100.0,
         "outside_isi_mv": 2 * left_out * 1e3,
+        "outside_isi_pct": 200 * left_out / base.height[row] if base.height[row] > 0 else math.inf,
+        "sequences_total_bits": 2 * len(one),
     }
     return figures, (one, zero)
 
@@ -383,6 +416,55 @@ def choose(pulses, ui_diff_ps=0.0, tap_skew_ps=None):
     eyes = [eye(cursors, taps) for taps in legal_settings()]
     eyes.sort(key=lambda item: (-item.height[item.centre], -item.width_ui))
     return cursors, eyes
+
+
+# LANE CHECK
+# The lane sends its lead-in pattern, one PRBS7 period and then the two sequences, and reads them at
+# the phase of the PRBS7 eye (benches/lane.tcl, model/lane_measure.py).
+LANE_LEAD = "1100" * 32
+LANE_PRBS_BITS = 127
+LANE_WORD_BITS = 32
+
+
+def lane_bits(sequences):
+    """Bits as the lane sends them, and the index of the first sequence bit."""
+    from model.prbs import prbs7_bits
+    text = LANE_LEAD + "".join(map(str, prbs7_bits(LANE_PRBS_BITS)))
+    first = len(text)
+    text += "".join("".join(str(int(bit)) for bit in sequence) for sequence in sequences)
+    words = (len(text) + LANE_WORD_BITS) // LANE_WORD_BITS
+    text = (text + LANE_LEAD[:LANE_WORD_BITS])[:words * LANE_WORD_BITS]
+    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0"), first
+
+
+def lane_check(blocks, taps, sequences, sample_offset_s=None):
+    """Lane model eye on the sequence bits as the lane sends and samples them, and at the budget's phase."""
+    from model import lane_model
+    bits, first = lane_bits(sequences)
+    count = sum(len(sequence) for sequence in sequences)
+    try:
+        pulses = lane_model.far_end_pulses(blocks, span_ui=RECORD_UI)
+        prbs = lane_model.model_eye(blocks, taps, bits, history=len(LANE_LEAD), compare=LANE_PRBS_BITS,
+                                    pulses=pulses)
+        time, v = lane_model.waveform(blocks, taps, bits, pulses=pulses)
+    except lane_model.ModelError as error:
+        raise BudgetError(f"lane model: {error}") from None
+    ui = pulses["ui_s"]
+    peak = pulses["t0_s"] + pulses["dt_s"] * int(np.argmax(lane_model.combine(pulses, taps)))
+    chosen = np.arange(first, first + count)
+    if np.all(bits[chosen] > 0) or np.all(bits[chosen] == 0):
+        raise BudgetError("the sequences hold no 1 or no 0")
+
+    def height(phase):
+        samples = np.interp(peak + phase + chosen * ui, time, v)
+        return (samples[bits[chosen] > 0].min() - samples[bits[chosen] == 0].max()) * 1e3
+
+    result = {"lane_model_prbs_eye_mv": prbs["eye_height_mv"],
+              "lane_model_phase_ps": prbs["sample_phase_s"] * 1e12,
+              "lane_model_worst_eye_mv": height(prbs["sample_phase_s"])}
+    if sample_offset_s is not None:
+        result["lane_model_budget_phase_eye_mv"] = height(sample_offset_s)
+    return result
 
 
 # BLOCKS
@@ -474,7 +556,8 @@ def write_plot(path, pulses, cursors, taps, figures, title):
     right.grid(True, linewidth=0.3)
 
     figure.suptitle(f"{title}: taps {taps_text(taps)}, worst-case eye {figures['worst_eye_mv']:.1f} mV, "
-                    f"{figures['worst_eye_ui']:.3f} UI", fontsize=9)
+                    f"{figures['worst_eye_ui']:.3f} UI, sequences of {figures['sequence_bits']} bits "
+                    f"({figures['outside_isi_mv']:.2f} mV outside)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -503,8 +586,12 @@ def main(argv=None):
     parser.add_argument("--ui-diff-ps", type=float, default=0.0, help="even minus odd UI at the pad")
     parser.add_argument("--duty-residual-ps", type=float, default=DUTY_RESIDUAL_PS)
     parser.add_argument("--jitter-ps", type=float, default=JITTER_RMS_PS, help="random jitter, rms")
-    parser.add_argument("--sequence-bits", type=int, default=SEQUENCE_BITS, help="length of each worst-case sequence")
+    parser.add_argument("--sequence-bits", type=int,
+                        help="length of each worst-case sequence (default: the shortest that leaves under "
+                             f"{OUTSIDE_LIMIT * 100:g} % of the eye outside)")
     parser.add_argument("--plot", help="write a PNG of the eye against phase and the cursors")
+    parser.add_argument("--lane-check", action="store_true",
+                        help="also send the sequences through the lane model as the lane bench does")
 
     try:
         arguments = parser.parse_args(argv)
@@ -516,8 +603,9 @@ def main(argv=None):
             return 0
         if not arguments.blocks:
             raise BudgetError("--blocks is required")
-        if not 8 <= arguments.sequence_bits <= 1024:
-            raise BudgetError("--sequence-bits must lie in 8..1024")
+        if arguments.sequence_bits is not None and not (
+                SEQUENCE_MIN_BITS <= arguments.sequence_bits <= SEQUENCE_MAX_BITS):
+            raise BudgetError(f"--sequence-bits must lie in {SEQUENCE_MIN_BITS}..{SEQUENCE_MAX_BITS}")
         for name in ("ui_diff_ps", "duty_residual_ps", "jitter_ps"):
             if not math.isfinite(getattr(arguments, name)):
                 raise BudgetError(f"--{name.replace('_', '-')} is not finite")
@@ -540,6 +628,10 @@ def main(argv=None):
             figures["runner_up_pre"], figures["runner_up_main"], figures["runner_up_post"] = runner.taps
             figures["runner_up_eye_mv"] = runner.height[runner.centre] * 1e3
             figures["runner_up_eye_ui"] = runner.width_ui
+        if arguments.lane_check:
+            figures.update(lane_check(blocks, taps, sequences, figures["sample_offset_ps"] * 1e-12))
+            error = figures["lane_model_worst_eye_mv"] - figures["worst_eye_mv"]
+            figures["lane_model_vs_budget_pct"] = 100.0 * error / figures["worst_eye_mv"]
         if arguments.sequences:
             write_sequences(arguments.sequences, sequences)
         if arguments.plot:

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model.wrdata import read_table
+
 GRID_STEP = 0.25e-12
 COLUMNS = 6  # time v(farp) time v(farn) time i(vsense)
 
@@ -17,35 +19,8 @@ class MeasureError(Exception):
 
 def read_wave(path):
     """Reads ngspice wrdata columns, returning time, v(farp) - v(farn) and i(vsense)."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read waveform {path}: {error.strerror}") from None
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        # wr_vecnames puts the vector names on the first line
-        if not rows and number == 1 and fields[0].lower() == "time":
-            continue
-        if len(fields) != COLUMNS:
-            raise MeasureError(f"{path} line {number}: {len(fields)} columns, expected {COLUMNS} "
-                               "(time v(farp) time v(farn) time i(vsense))")
-        try:
-            values = [float(text) for text in fields]
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: non-numeric field in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number}: value is not finite")
-        rows.append(values)
-
-    if len(rows) < 2:
-        raise MeasureError(f"{path} holds {len(rows)} data lines, too few for a waveform")
-
-    data = np.array(rows)
+    data = read_table(path, COLUMNS, MeasureError,
+                      layout="time v(farp) time v(farn) time i(vsense)")
     time = data[:, 0]
     scale = max(abs(time[-1]), 1e-15)
     for column in (2, 4):
@@ -181,13 +156,18 @@ def find_delay(values, sent, history, per_ui, lowest, highest):
 
 
 def measure(time, differential, current, sent, ui, vdd, history, compare, start=0.0,
-            min_latency=0.0, max_latency=None, step=GRID_STEP):
+            min_latency=0.0, max_latency=None, step=GRID_STEP, worst=None):
     if ui <= 0 or vdd <= 0:
         raise MeasureError("ui and vdd must be positive")
     if history < 0 or compare < 1:
         raise MeasureError("history must be >= 0 and compare >= 1")
     if len(sent) < history + compare:
         raise MeasureError(f"sent bits hold {len(sent)} bits, fewer than history {history} + compare {compare}")
+    if worst is not None:
+        first, size = worst
+        if size < 2 or first < history + compare or first + size > len(sent):
+            raise MeasureError(f"worst-case bits {first} to {first + size - 1} must follow the compared bits "
+                               f"and lie within the {len(sent)} sent bits")
     if start < time[0] or start >= time[-1]:
         raise MeasureError(f"start {start * 1e9:g} ns lies outside the waveform "
                            f"({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
@@ -255,6 +235,15 @@ def measure(time, differential, current, sent, ui, vdd, history, compare, start=
         raise MeasureError(f"mean ground current {mean_current * 1e3:.4g} mA is not positive, "
                            "so i(vsense) has the wrong sign or the slice draws nothing")
 
+    # LEAD-IN
+    # Every bit ahead of the window is decided at the same instant, so a slice that has not started yet
+    # shows up as a run of wrong bits before the compared ones.
+    lead = np.arange(history)
+    instants = delay + phase + lead * per_ui
+    decided = np.where((instants >= 0) & (instants < count), values[np.clip(instants, 0, count - 1)], np.nan)
+    wrong = np.isnan(decided) | ((decided > 0) != (sent[lead] > 0))
+    first_matching = int(lead[wrong].max()) + 1 if wrong.any() else 0
+
     figures = {
         "bit_errors": errors,
         "bits_compared": int(kept.size),
@@ -265,7 +254,24 @@ def measure(time, differential, current, sent, ui, vdd, history, compare, start=
         "first_bit_ns": first_time * 1e9,
         "last_bit_ns": last_time * 1e9,
         "energy_pj_per_bit": mean_current * vdd * ui * 1e12,
+        "first_matching_bit": first_matching,
+        "lead_matching_bits": history - first_matching,
     }
+
+    # WORST-CASE SEQUENCES
+    if worst is not None:
+        first, size = worst
+        chosen = np.arange(first, first + size)
+        instants = delay + phase + chosen * per_ui
+        if instants[-1] > count - 1:
+            raise MeasureError("waveform too short to hold the worst-case bits")
+        samples = values[instants]
+        ones, zeros = samples[sent[chosen] > 0], samples[sent[chosen] == 0]
+        if ones.size == 0 or zeros.size == 0:
+            raise MeasureError("worst-case bits are all equal, so no eye height can be read")
+        figures["worst_bit_errors"] = int(np.sum(ones <= 0) + np.sum(zeros >= 0))
+        figures["worst_eye_height_mv"] = (ones.min() - zeros.max()) * 1e3
+
     return Measurement(figures, step, per_ui, start, values, sample_index, bits, eye)
 
 
@@ -297,6 +303,10 @@ def parse_arguments(argv):
     parser.add_argument("--start-ns", type=float, default=0.0, help="time at which sent bit 0 starts, ns")
     parser.add_argument("--min-latency", type=float, default=0.0, help="least alignment delay searched, UI")
     parser.add_argument("--max-latency", type=float, default=None, help="largest alignment delay searched, UI")
+    parser.add_argument("--worst", type=int, nargs=2, metavar=("FIRST", "COUNT"),
+                        help="sent bits holding the budget's worst-case sequences, after the compared bits")
+    parser.add_argument("--lead-required", type=int, default=0,
+                        help="bits just before the compared window that must match those sent")
     parser.add_argument("--plot", help="PNG eye diagram to write")
     return parser.parse_args(argv)
 
@@ -308,7 +318,8 @@ def main(argv=None):
         sent = read_bits(arguments.sent)
         result = measure(time, differential, current, sent, arguments.ui, arguments.vdd,
                          arguments.history, arguments.compare, start=arguments.start_ns * 1e-9,
-                         min_latency=arguments.min_latency, max_latency=arguments.max_latency)
+                         min_latency=arguments.min_latency, max_latency=arguments.max_latency,
+                         worst=arguments.worst)
         if arguments.plot:
             from model.eye_plot import write_eye
             write_eye(result, arguments.plot)
@@ -318,6 +329,14 @@ def main(argv=None):
 
     for name, value in result.figures.items():
         print(f"{name} = {format_figure(value)}")
+
+    # The figures are printed first, so a failed lead-in still shows where the far end started to match.
+    matching = result.figures["lead_matching_bits"]
+    if matching < arguments.lead_required:
+        print(f"lane_measure: only {matching} bits before the compared window match those sent "
+              f"(first matching bit {result.figures['first_matching_bit']}), "
+              f"{arguments.lead_required} are required", file=sys.stderr)
+        return 1
     return 0
 
 

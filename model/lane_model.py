@@ -4,14 +4,16 @@ import sys
 
 import numpy as np
 import skrf
+from scipy.signal import fftconvolve
 
 from model import blocks as block_data
 from model.channel import VARIANTS, channel as make_channel
 
 TAPS = ("pre", "main", "post")
+SLOT_OFFSET = {"pre": -1, "main": 0, "post": 1}   # slot in which a tap sends bit k, less k
 FAR_LOAD_OHM = 100.0      # 50 ohm per leg to the termination supply
 FAR_LOAD_FARAD = 75e-15   # 150 fF per leg, in series across the pair
-FAR_SPAN_UI = 160         # kept after the pad pulse's first sample
+FAR_SPAN_UI = 480         # kept after the pad pulse's first sample, past the PRBS7 period
 HISTORY_BITS = 16
 Q_1E12 = 7.034            # Gaussian tail at a 1e-12 error rate, in sigma
 
@@ -129,10 +131,18 @@ def sample(step, steady, index):
     return np.where(index > len(step) - 1, periodic, inside)
 
 
+def slot_starts(first, count, ui, ui_diff):
+    """Start of slots first .. first + count - 1. Slot 0 is launched while CK12 is high and starts at 0.
+
+    Even slots last ui + ui_diff / 2 and odd ones ui - ui_diff / 2.
+    """
+    slots = np.arange(first, first + count)
+    return slots * ui + np.mod(slots, 2) * ui_diff / 2
+
+
 def bit_starts(count, ui, ui_diff):
-    """Start of each bit. Bit 0 is launched while CK12 is high and lasts ui + ui_diff / 2."""
-    lengths = np.where(np.arange(count) % 2 == 0, ui + ui_diff / 2, ui - ui_diff / 2)
-    return np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
+    """Start of each bit's own slot, as the main tap sends it."""
+    return slot_starts(0, count, ui, ui_diff)
 
 
 def waveform(blocks, taps, bits, ui_diff_ps=0.0, pulses=None):
@@ -140,7 +150,8 @@ def waveform(blocks, taps, bits, ui_diff_ps=0.0, pulses=None):
 
     With equal UI it is the sum of b[k] p(t - k ui) over the +-1 symbols b. With an even/odd UI
     difference each transition adds a step instead: v(t) = sum of (b[k] - b[k-1]) u(t - start[k]), with
-    b[-1] = b[n] = 0.
+    b[-1] = b[n] = 0, tap by tap. The pre and post selectors send bit k in slots k-1 and k+1, which have
+    the other UI length, so each tap's steps follow the edges of its own slots.
     """
     if pulses is None:
         pulses = far_end_pulses(blocks)
@@ -157,9 +168,16 @@ def waveform(blocks, taps, bits, ui_diff_ps=0.0, pulses=None):
     if ui_diff_ps == 0:
         train = np.zeros(len(symbols) * per_ui)
         train[::per_ui] = symbols
-        return time, np.append(np.convolve(train, pulse), 0.0)
-    return time, transitions(pulse, per_ui, symbols, bit_starts(len(symbols) + 1, ui, ui_diff_ps * 1e-12) / dt,
-                             len(time))
+        return time, np.append(fftconvolve(train, pulse), 0.0)
+
+    v = np.zeros(len(time))
+    for weight, tap in zip(taps, TAPS):
+        if weight:
+            # Tap pulses are timed by the serial bit, so a slot's edge moves the step by its offset from nominal
+            offset = SLOT_OFFSET[tap]
+            starts = slot_starts(offset, len(symbols) + 1, ui, ui_diff_ps * 1e-12) - offset * ui
+            v += transitions(weight * np.asarray(pulses[tap], dtype=float), per_ui, symbols, starts / dt, len(time))
+    return time, v
 
 
 def transitions(pulse, per_ui, symbols, starts, length):

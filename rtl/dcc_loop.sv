@@ -40,6 +40,7 @@ module dcc_loop (
     logic [6:0] highest_low [4];      // highest position read low, one a track
     logic [6:0] trial;
     logic [8:0] flip_sum;
+    logic [8:0] run_sum;              // flip sum of the run-tap search
     logic       low_end;
     logic       high_end;
     logic [6:0] saved_code;
@@ -52,7 +53,7 @@ module dcc_loop (
     logic [7:0] flip;
     logic [6:0] mean_position;
     logic [5:0] trim_position;
-    logic [7:0] code_pair;
+    logic [9:0] both_sums;
 
     // SEARCH GEOMETRY
     // The trim needs only the plain and the swapped read. Each DCC step reads both swap states on both
@@ -66,7 +67,10 @@ module dcc_loop (
     // Both fields put the zero crossing at the mean of the flips less half a step.
     assign mean_position = flip_sum[8:2];
     assign trim_position = (flip_sum[7:1] > 7'd63) ? 6'd63 : flip_sum[6:1];
-    assign code_pair     = {1'b0, code_run ^ 7'h40} + {1'b0, mean_position} + 8'd1;
+
+    // The final code is rounded once from all eight flips. Taking the mean of the two rounded search codes
+    // would add up to another half step to the duty residual.
+    assign both_sums = {1'b0, run_sum} + {1'b0, flip_sum};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -79,6 +83,7 @@ module dcc_loop (
             for (int index = 0; index < 4; index++) highest_low[index] <= '0;
             trial        <= '0;
             flip_sum     <= '0;
+            run_sum      <= '0;
             low_end      <= 1'b0;
             high_end     <= 1'b0;
             saved_code   <= '0;
@@ -118,6 +123,7 @@ module dcc_loop (
                 checking     <= 1'b0;
                 for (int index = 0; index < 4; index++) highest_low[index] <= '0;
                 flip_sum     <= '0;
+                run_sum      <= '0;
                 low_end      <= 1'b0;
                 high_end     <= 1'b0;
                 code_run     <= '0;
@@ -199,11 +205,12 @@ module dcc_loop (
                                 end else if (stage == STAGE_RUN) begin
                                     code_run <= mean_position ^ 7'h40;
                                     code     <= mean_position ^ 7'h40;
+                                    run_sum  <= flip_sum;
                                     stage    <= STAGE_OFF;
                                     ffe_off  <= 1'b1;
                                 end else begin
                                     code_ffe_off <= mean_position ^ 7'h40;
-                                    code         <= code_pair[7:1] ^ 7'h40;
+                                    code         <= both_sums[9:3] ^ 7'h40;
                                     done         <= 1'b1;
                                     busy         <= 1'b0;
                                     ffe_off      <= 1'b0;

@@ -25,8 +25,8 @@ module regs (
 
     input  logic [6:0]  code,
     input  logic [5:0]  trim,
-    input  logic [6:0]  code_run,
-    input  logic [6:0]  code_ffe_off,
+    input  logic [6:0]  code_run,       // run-tap search alone, rounded
+    input  logic [6:0]  code_ffe_off,   // FFE-off search alone, rounded
     input  logic        ready,
     input  logic        dcc_done,
     input  logic        dcc_fail,

@@ -77,13 +77,84 @@ def test_pad_pulses_per_unit_and_aligned():
     schedule = blocks.driver_schedule()
     shapes = {"main": bump(6e-3, 50e-12), "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
     time, vd = lone_bit_pads(schedule, shapes)
-    pulses, t0, baseline = blocks.pad_pulses(time, vd, schedule)
+    pulses, t0, baseline, ends, _ = blocks.pad_pulses(time, vd, schedule)
     assert t0 == pytest.approx(-2 * UI)
     assert baseline == pytest.approx(-0.06, abs=1e-9)
     offsets = t0 + np.arange(len(pulses["main"])) * STEP
     for tap, shape in shapes.items():
         assert pulses[tap] == pytest.approx(shape(offsets), abs=1e-9)
+        assert ends[tap] < 1e-6
     assert offsets[np.argmin(pulses["pre"])] < offsets[np.argmax(pulses["main"])] < offsets[np.argmin(pulses["post"])]
+
+
+def test_pad_pulses_follow_a_wandering_level():
+    # The pad level steps between one lone bit's record and the next one's steady level
+    schedule = blocks.driver_schedule()
+    shapes = {"main": bump(6e-3, 50e-12), "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
+    time, vd = lone_bit_pads(schedule, shapes)
+    for index, (tap, slot) in enumerate(schedule.lone[1:]):
+        sent = slot - blocks.TAP_SHIFT[tap]
+        vd += np.where(time > blocks.slot_time(sent - 4) - 0.5e-12, (-1) ** index * 0.8e-3, 0.0)
+    pulses, t0, _, ends, _ = blocks.pad_pulses(time, vd, schedule)
+    offsets = t0 + np.arange(len(pulses["main"])) * STEP
+    for tap, shape in shapes.items():
+        assert pulses[tap] == pytest.approx(shape(offsets), abs=1e-9)
+        assert ends[tap] < 1e-6
+
+
+def test_pad_pulses_ignore_the_first_edge_in_the_warm_up():
+    # A leading edge that starts a UI early must not move the steady level of the first lone bit
+    schedule = blocks.driver_schedule()
+    early = lambda tau: np.interp(tau, [-UI, UI, 3 * UI], [0.0, 6e-3, 0.0])
+    shapes = {"main": early, "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
+    time, vd = lone_bit_pads(schedule, shapes)
+    pulses, t0, baseline, _, _ = blocks.pad_pulses(time, vd, schedule)
+    assert baseline == pytest.approx(-0.06, abs=1e-9)
+    offsets = t0 + np.arange(len(pulses["main"])) * STEP
+    assert pulses["main"] == pytest.approx(early(offsets), abs=1e-9)
+
+
+def summed_area(shapes):
+    offsets = np.arange(-blocks.PULSE_BEFORE_UI * 40, blocks.PULSE_AFTER_UI * 40) * STEP
+    return sum(units * np.sum(shapes[tap](offsets)) * STEP / UI for units, tap in zip(blocks.BENCH_TAPS, blocks.TAPS))
+
+
+@pytest.mark.parametrize("scale, error", [(1.0, 0.0), (1.25, -0.2), (0.8, 0.25)])
+def test_pad_pulses_against_the_steady_level(scale, error, capsys):
+    # The steady level of all zeros is minus the bench taps' summed pulse areas
+    schedule = blocks.driver_schedule()
+    shapes = {"main": bump(6e-3, 50e-12), "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
+    time, vd = lone_bit_pads(schedule, shapes, baseline=-scale * summed_area(shapes))
+    *_, dc_error = blocks.pad_pulses(time, vd, schedule)
+    assert dc_error == pytest.approx(error, abs=1e-6)
+    assert ("off the steady level" in capsys.readouterr().err) == (scale != 1.0)
+
+
+def slow_tail(height, delay, fraction):
+    """Bump with a tail that still holds fraction of its height at the end of the record."""
+    end = blocks.PULSE_AFTER_UI * UI - UI / 2
+    return lambda tau: bump(height, delay)(tau) + height * fraction * np.exp(-(tau - end) / 2e-9) * (tau > delay)
+
+
+def test_pad_pulses_warn_on_a_slow_tail(capsys):
+    schedule = blocks.driver_schedule()
+    # The first pre bit's tail is still there when the second one's steady level is read, so the mean
+    # of the two ends comes out under the 1.5 % that each pulse has
+    shapes = {"main": bump(6e-3, 50e-12), "pre": slow_tail(-5e-3, 10e-12, 0.015), "post": bump(-4e-3, 90e-12)}
+    time, vd = lone_bit_pads(schedule, shapes)
+    _, _, _, ends, _ = blocks.pad_pulses(time, vd, schedule)
+    assert 0.008 < ends["pre"] < 0.015
+    assert ends["main"] < 1e-6
+    warning = capsys.readouterr().err
+    assert "warning: pre pad pulse ends at" in warning and "main" not in warning
+
+
+def test_pad_pulses_fail_on_a_long_tail():
+    schedule = blocks.driver_schedule()
+    shapes = {"main": bump(6e-3, 50e-12), "pre": bump(-5e-3, 10e-12), "post": slow_tail(-4e-3, 90e-12, 0.05)}
+    time, vd = lone_bit_pads(schedule, shapes)
+    with pytest.raises(blocks.BlocksError, match="post pad pulse has not settled"):
+        blocks.pad_pulses(time, vd, schedule)
 
 
 def test_lone_bits_alternate_phase():
@@ -97,7 +168,7 @@ def test_lone_bits_alternate_phase():
 
 def test_pad_pulses_fail_when_unsettled():
     schedule = blocks.driver_schedule()
-    shapes = {"main": bump(6e-3, 300e-12), "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
+    shapes = {"main": bump(6e-3, 550e-12), "pre": bump(-5e-3, 10e-12), "post": bump(-4e-3, 90e-12)}
     time, vd = lone_bit_pads(schedule, shapes)
     with pytest.raises(blocks.BlocksError):
         blocks.pad_pulses(time, vd, schedule)
@@ -216,6 +287,8 @@ def test_missing_blocks_fail(tmp_path):
     (("duty", "dcc_ui_diff_ps"), [-30.0, 0.2]),
     (("pad", "main"), [0.0, math.nan]),
     (("pad", "source"), {"f_hz": [1e9, 1e7], "re": [50.0, 49.0], "im": [0.0, -1.0]}),
+    (("pad", "end_fraction"), {"pre": 0.001, "main": math.inf, "post": 0.0}),
+    (("pad", "end_fraction"), {"pre": 0.001, "main": 0.002}),
 ])
 def test_garbled_blocks_fail(tmp_path, path, value):
     data = minimal_blocks()

@@ -105,9 +105,10 @@ def test_single_post_cursor(post):
     # Crossings where the 4 ps edge is 35 % and 50 % through
     assert figures["worst_eye_ui"] == pytest.approx(0.985, abs=0.003)
     before = "0" if post > 0 else "1"
-    assert text(one) == "0" * 30 + before + "1"
-    assert text(zero) == "1" * 30 + ("1" if post > 0 else "0") + "0"
-    assert figures["sequence_sampled_bit"] == 31
+    assert text(one) == "0" * 6 + before + "1"
+    assert text(zero) == "1" * 6 + ("1" if post > 0 else "0") + "0"
+    assert figures["sequence_bits"] == budget.SEQUENCE_MIN_BITS == 8
+    assert figures["sequence_sampled_bit"] == 7
     assert figures["sequence_isi_pct"] == pytest.approx(100.0)
 
 
@@ -127,7 +128,7 @@ def test_pre_and_post_cursor_both_orders():
     assert late["worst_eye_mv"] == pytest.approx(2 * 31 * 6.0, abs=0.01)
     for figures, one, zero in ((early, one_a, zero_a), (late, one_b, zero_b)):
         sampled = figures["sequence_sampled_bit"]
-        assert sampled == 30
+        assert sampled == len(one) - 2
         assert text(one[sampled - 1:sampled + 2]) == "010"
         assert text(zero[sampled - 1:sampled + 2]) == "101"
 
@@ -226,8 +227,13 @@ def test_channel_budget_below_prbs7(channel_pulses):
     figures, (one, zero) = budget.budget(channel_pulses, taps)
     assert 30 < figures["worst_eye_mv"] < 90
     assert 0.4 < figures["worst_eye_ui"] < 0.9
-    assert len(one) == len(zero) == 32
+    assert len(one) == len(zero) == figures["sequence_bits"]
     assert np.array_equal(one, 1 - zero)
+    assert figures["outside_isi_mv"] <= budget.OUTSIDE_LIMIT * figures["worst_eye_mv"]
+
+    # One bit fewer leaves more than the limit outside
+    shorter, _ = budget.budget(channel_pulses, taps, sequence_bits=len(one) - 1)
+    assert shorter["outside_isi_mv"] > budget.OUTSIDE_LIMIT * figures["worst_eye_mv"]
 
     # PRBS7 repeated long enough to fill the pulse record, sampled at the budget's phase
     cursors = budget.Cursors.build(channel_pulses)
@@ -283,6 +289,13 @@ def test_ui_difference_matches_lane_model_superposition(ui_diff):
     cursors = budget.Cursors.build(pulses, ui_diff)
     row = budget.eye(cursors, budget.FFE_OFF).centre
     lows = []
+
+    # Bits more than EDGE_UI back keep their nominal timing in the budget. The edge shifts dropped there
+    # alternate in sign slot by slot, so about shift / UI of the largest far cursor is left over.
+    nominal = budget.Cursors.build(pulses).weighted(budget.FFE_OFF, 0)[row]
+    far = np.abs(nominal[cursors.offsets < -budget.EDGE_UI]).max()
+    dropped = 2 * abs(ui_diff) / 2 * 1e-12 / UI * far
+    assert 1e-5 < dropped < 1e-4
     for parity in (0, 1):
         h = cursors.weighted(budget.FFE_OFF, parity)[row]
         bits = np.where(h < 0, 1, 0)
@@ -293,7 +306,7 @@ def test_ui_difference_matches_lane_model_superposition(ui_diff):
             bits, sampled = np.concatenate(([0], bits)), sampled + 1
         time, wave = lane_model.waveform(None, budget.FFE_OFF, bits, ui_diff, pulses=data)
         sample = np.interp(sampled * UI + cursors.phases[row] * pulses.dt, time, wave)
-        assert sample == pytest.approx(budget.opening(h, cursors.centre_column) / 2, abs=1e-6)
+        assert sample == pytest.approx(budget.opening(h, cursors.centre_column) / 2, abs=dropped)
         lows.append(sample)
     assert abs(lows[0] - lows[1]) > 1e-3
 
@@ -361,6 +374,86 @@ def test_bad_pulses_fail(change):
         budget.Pulses.from_dict(data)
 
 
+
+# SEQUENCE LENGTH
+
+def tail_set(values):
+    return pulse_set(main={0: 10e-3, **{k + 1: value for k, value in enumerate(values)}}, count=4000)
+
+
+def test_sequence_length_from_the_tail():
+    # Eye 2 x 31 x (10 - 4) = 372 mV, so 11.16 mV may stay outside. One 0.1 mV cursor (6.2 mV) may, two may not.
+    figures, (one, zero) = run_budget(tail_set([0.1e-3] * 40), budget.FFE_OFF)
+    assert figures["worst_eye_mv"] == pytest.approx(372.0, abs=0.01)
+    assert figures["sequence_bits"] == 40
+    assert figures["outside_isi_mv"] == pytest.approx(6.2, abs=0.01)
+    assert figures["outside_isi_pct"] == pytest.approx(100 * 6.2 / 372, abs=0.01)
+    assert figures["sequences_total_bits"] == 80
+    assert text(one) == "0" * 39 + "1" and text(zero) == "1" * 39 + "0"
+
+
+def test_sequence_length_unequal_tail_both_orders():
+    # The small cursor may stay outside only when it is the last one
+    late, (one_a, _) = run_budget(tail_set([0.3e-3] * 19 + [-0.1e-3]), budget.FFE_OFF)
+    early, (one_b, _) = run_budget(tail_set([-0.1e-3] + [0.3e-3] * 19), budget.FFE_OFF)
+    assert late["sequence_bits"] == 20 and early["sequence_bits"] == 21
+    assert text(one_a) == "0" * 19 + "1"
+    assert text(one_b) == "0" * 19 + "11"
+    assert late["outside_isi_mv"] == pytest.approx(6.2, abs=0.01)
+    assert early["outside_isi_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sequence_length_beyond_the_limit_fails(monkeypatch):
+    monkeypatch.setattr(budget, "SEQUENCE_MAX_BITS", 16)
+    with pytest.raises(budget.BudgetError, match="16 bits leave"):
+        run_budget(tail_set([0.1e-3] * 40), budget.FFE_OFF)
+
+
+def test_far_cursors_settle_with_shifted_edges():
+    # A 35 ps lone bit sums to a rippled step. Shifted slot edges must not turn that ripple into cursors
+    # that never decay, so every cursor past the pulse is zero.
+    data = pulse_set(main={0: 10e-3}, count=2400)
+    data["main"] = np.roll(data["main"], -5) * (np.arange(2400) < 4 * 40 + 10)
+    pulses = budget.Pulses.from_dict(data)
+    cursors = budget.Cursors.build(pulses, ui_diff_ps=2.0)
+    far = cursors.offsets < -budget.EDGE_UI
+    for parity in (0, 1):
+        h = cursors.weighted(budget.FFE_OFF, parity)
+        assert np.abs(h[:, far]).max() < 1e-12
+        assert np.abs(h[:, ~far & (cursors.offsets < -2)]).max() > 1e-6
+
+
+# LANE CHECK
+
+def test_lane_bits():
+    bits, first = budget.lane_bits([np.array([0, 0, 1]), np.array([1, 1, 0])])
+    assert first == 128 + 127
+    assert text(bits[:128]) == "1100" * 32
+    assert np.array_equal(bits[128:first], prbs7_bits(127))
+    assert text(bits[first:first + 6]) == "001110"
+    assert len(bits) == 288 and text(bits[first + 6:]) == "1100" * 6 + "110"
+
+
+@pytest.mark.parametrize("post", [3e-3, -3e-3])
+def test_lane_check_single_post_cursor(monkeypatch, post):
+    from model import lane_model
+    data = pulse_set(main={0: 10e-3, 1: post})
+    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, span_ui=None: data)
+    figures, sequences = run_budget(data, budget.FFE_OFF)
+    result = budget.lane_check({}, budget.FFE_OFF, sequences, 0.0)
+    assert result["lane_model_worst_eye_mv"] == pytest.approx(figures["worst_eye_mv"], abs=0.01)
+    assert result["lane_model_budget_phase_eye_mv"] == pytest.approx(434.0, abs=0.01)
+    assert result["lane_model_prbs_eye_mv"] == pytest.approx(434.0, abs=0.01)
+
+
+def test_lane_check_needs_both_levels(monkeypatch):
+    from model import lane_model
+    data = pulse_set(main={0: 10e-3, 1: 3e-3})
+    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, span_ui=None: data)
+    with pytest.raises(budget.BudgetError, match="no 1 or no 0"):
+        budget.lane_check({}, budget.FFE_OFF, [np.ones(8, dtype=int), np.ones(8, dtype=int)])
+
+
 # COMMAND LINE
 
 def test_command_line(tmp_path, capsys, monkeypatch):
@@ -372,7 +465,7 @@ def test_command_line(tmp_path, capsys, monkeypatch):
     figures = dict(line.split(" = ") for line in lines)
     assert float(figures["worst_eye_mv"]) == pytest.approx(434.0, abs=0.01)
     assert float(figures["dcc_quantisation_ps"]) == pytest.approx(0.24, abs=1e-6)
-    assert out.read_text() == "0" * 31 + "1\n" + "1" * 31 + "0\n"
+    assert out.read_text() == "0" * 7 + "1\n" + "1" * 7 + "0\n"
 
 
 def test_command_line_sequence_length(tmp_path, capsys, monkeypatch):
@@ -383,6 +476,18 @@ def test_command_line_sequence_length(tmp_path, capsys, monkeypatch):
     assert out.read_text() == "0" * 11 + "1\n" + "1" * 11 + "0\n"
     assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0",
                         "--sequence-bits", "4"]) == 1
+
+
+
+def test_command_line_lane_check(capsys, monkeypatch):
+    from model import lane_model
+    data = pulse_set(main={0: 10e-3, 1: 3e-3})
+    monkeypatch.setattr(budget, "far_end", lambda blocks: data)
+    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, span_ui=None: data)
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--lane-check"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["lane_model_worst_eye_mv"]) == pytest.approx(434.0, abs=0.01)
+    assert float(figures["lane_model_vs_budget_pct"]) == pytest.approx(0.0, abs=0.01)
 
 
 def test_command_line_choose(capsys, monkeypatch):

@@ -154,6 +154,48 @@ def test_train_without_blocks_fails():
         assert "model.train:" in run.stderr
 
 
+# REFERENCE SEARCH
+
+class FlipModel:
+    """Detector whose flips sit at given codes, (swap, phase) order, for the run taps and for FFE off."""
+
+    def __init__(self, run_flips, off_flips, trim_flips=(0, 0)):
+        self.flips = {False: run_flips, True: off_flips}
+        self.trim_flips = trim_flips
+
+    def decision(self, code, trim, swap, cal, phase, taps):
+        if cal:
+            return int(trim >= self.trim_flips[swap])
+        flip = self.flips[tuple(taps) == tuple(FFE_OFF)][2 * swap + phase]
+        return int(code >= flip) ^ swap ^ phase
+
+
+@pytest.mark.parametrize("run_flips, off_flips, code", [
+    ((4, 4, 4, 4), (1, 1, 1, 1), 2),
+    ((1, 1, 1, 1), (4, 4, 4, 4), 2),
+    ((-5, -5, -5, -5), (-2, -2, -2, -2), -4),
+    ((-2, -2, -2, -2), (-5, -5, -5, -5), -4),
+    ((10, 11, 12, 14), (9, 9, 10, 10), 10),
+])
+def test_reference_rounds_all_eight_flips_once(run_flips, off_flips, code):
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    from harness import expected_calibration
+    result = expected_calibration(FlipModel(run_flips, off_flips), RUN_TAPS)
+    assert result["code"] == code
+    assert result["code_run"] == sum(run_flips) // 4
+    assert result["code_ffe_off"] == sum(off_flips) // 4
+    assert not result["fail"]
+
+
+def test_reference_end_stops():
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    from harness import expected_calibration
+    assert expected_calibration(FlipModel((-64, 0, 0, 0), (0, 0, 0, 0)), RUN_TAPS)["code"] == -64
+    result = expected_calibration(FlipModel((0, 0, 0, 0), (0, 64, 0, 0)), RUN_TAPS)
+    assert result["fail"] and result["code"] == 63 and result["code_run"] == 0
+    assert expected_calibration(FlipModel((0, 0, 0, 0), (0, 0, 0, 0), (-10, 6)), RUN_TAPS)["trim"] == -2
+
+
 # LOGIC BENCH RESULTS
 
 def test_results_count_failures_and_errors():

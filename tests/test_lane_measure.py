@@ -22,7 +22,7 @@ START = 0.2e-9
 RISE = 8e-12
 LEVEL = 0.1
 FIGURES = ["bit_errors", "bits_compared", "eye_height_mv", "eye_width_ui", "latency_ui", "sample_phase_ui",
-           "first_bit_ns", "last_bit_ns", "energy_pj_per_bit"]
+           "first_bit_ns", "last_bit_ns", "energy_pj_per_bit", "first_matching_bit", "lead_matching_bits"]
 
 
 # SYNTHETIC LANE
@@ -355,6 +355,78 @@ def test_too_short_for_one_bit_fails(tmp_path, capsys):
     assert status != 0
     assert figures == {}
     assert "too short" in error
+
+
+# LEAD-IN
+
+@pytest.mark.parametrize("wrong, first", [((0, 1, 2, 3), 4), ((2, 9), 10), ((9, 2), 10), ((), 0)])
+def test_first_matching_bit_of_the_lead_in(tmp_path, capsys, wrong, first):
+    sent = sent_bits()
+    received = sent.copy()
+    for index in wrong:
+        received[index] ^= 1
+    wave, bits = trapezoid_case(tmp_path, levels=levels_of(received))
+
+    status, figures, error = run_measure(wave, bits, capsys, "--lead-required", str(HISTORY - first))
+    assert status == 0, error
+    assert figures["bit_errors"] == 0
+    assert figures["first_matching_bit"] == first
+    assert figures["lead_matching_bits"] == HISTORY - first
+
+
+def test_short_lead_in_fails_after_printing(tmp_path, capsys):
+    sent = sent_bits()
+    received = sent.copy()
+    received[HISTORY - 3] ^= 1
+    wave, bits = trapezoid_case(tmp_path, levels=levels_of(received))
+    status, figures, error = run_measure(wave, bits, capsys, "--lead-required", "16")
+    assert status != 0
+    assert figures["bit_errors"] == 0
+    assert figures["first_matching_bit"] == HISTORY - 2
+    assert figures["lead_matching_bits"] == 2
+    assert "only 2 bits before the compared window" in error
+
+
+# WORST-CASE SEQUENCES
+
+@pytest.mark.parametrize("weak_one, weak_zero", [(3, 20), (20, 3)])
+def test_worst_case_bits_give_their_own_eye(tmp_path, capsys, weak_one, weak_zero):
+    sent = sent_bits()
+    levels = levels_of(sent)
+    first = HISTORY + COMPARE
+    one = next(index for index in range(first + weak_one, len(sent)) if sent[index])
+    zero = next(index for index in range(first + weak_zero, len(sent)) if not sent[index])
+    levels[one] = 0.050
+    levels[zero] = -0.070
+    wave, bits = trapezoid_case(tmp_path, levels=levels)
+
+    status, figures, error = run_measure(wave, bits, capsys, "--worst", str(first), "32")
+    assert status == 0, error
+    assert figures["eye_height_mv"] == pytest.approx(200.0, abs=0.5)
+    assert figures["worst_eye_height_mv"] == pytest.approx(120.0, abs=0.5)
+    assert figures["worst_bit_errors"] == 0
+
+
+def test_worst_case_error_is_counted(tmp_path, capsys):
+    sent = sent_bits()
+    received = sent.copy()
+    first = HISTORY + COMPARE
+    received[first + 7] ^= 1
+    wave, bits = trapezoid_case(tmp_path, levels=levels_of(received))
+    status, figures, error = run_measure(wave, bits, capsys, "--worst", str(first), "32")
+    assert status == 0, error
+    assert figures["bit_errors"] == 0
+    assert figures["worst_bit_errors"] == 1
+    assert figures["worst_eye_height_mv"] == pytest.approx(0.0, abs=0.5)    # the flipped one sits on the zeros
+
+
+@pytest.mark.parametrize("first, size", [(HISTORY + COMPARE - 1, 32), (HISTORY + COMPARE, 65), (HISTORY + COMPARE, 1)])
+def test_worst_case_bits_out_of_place_fail(tmp_path, capsys, first, size):
+    wave, bits = trapezoid_case(tmp_path)
+    status, figures, error = run_measure(wave, bits, capsys, "--worst", str(first), str(size))
+    assert status != 0
+    assert figures == {}
+    assert "worst-case bits" in error
 
 
 # GROUND CURRENT

@@ -86,6 +86,15 @@ def test_stripline_delays_and_attenuates():
     assert 0.05 * 0.01 < far["main"][peak] < 0.5 * 0.01
 
 
+def test_default_record_runs_past_the_prbs7_period():
+    # The line's slow tail adds up over every bit of a pattern period, so the record must hold it
+    blocks = synthetic_blocks(wide_pulse(width=40e-12, edge=10e-12))
+    far = lane_model.far_end_pulses(blocks)
+    after_peak = (len(far["main"]) - int(np.argmax(far["main"]))) / PER_UI
+    assert after_peak > 3 * 127
+    assert far["main"][-1] > 0
+
+
 # WAVEFORM
 
 def direct_sum(pulses, taps, bits):
@@ -140,6 +149,41 @@ def test_ui_difference_sign():
         high = fall - rise
         low = rises[rises > fall][0] - fall
         assert (high - low) * 1e12 == pytest.approx(ui_diff, abs=1.01)
+
+
+def rectangle_pulses():
+    """Each tap's pulse is its own slot, one UI long: pre a UI ahead of the serial bit, post a UI behind."""
+    index = np.arange(8 * PER_UI)
+    slot = lambda offset: np.where((index >= (2 + offset) * PER_UI) & (index < (3 + offset) * PER_UI), 1.0, 0.0)
+    return {"t0_s": -2 * UI, "dt_s": STEP, "ui_s": UI, "pre": -slot(-1), "main": slot(0), "post": -slot(1)}
+
+
+@pytest.mark.parametrize("ui_diff", [6.0, -6.0])
+def test_each_tap_follows_its_own_slots(ui_diff):
+    # Slot s starts at s ui, odd ones d/2 late; the tap with slot offset o holds bit s - o in slot s
+    pulses = rectangle_pulses()
+    bits = np.random.default_rng(11).integers(0, 2, 40)
+    symbols = np.where(bits > 0, 1.0, -1.0)
+    taps = (3, 21, 8)
+    time, v = lane_model.waveform(None, taps, bits, ui_diff_ps=ui_diff, pulses=pulses)
+    slots = np.arange(-1, len(bits) + 2)
+    edges = slots * UI + np.mod(slots, 2) * ui_diff * 1e-12 / 2
+    for centre in (slot * UI + UI / 2 + ui_diff * 1e-12 / 4 for slot in range(2, len(bits) - 2)):
+        slot = slots[np.searchsorted(edges, centre) - 1]
+        expected = -taps[0] * symbols[slot + 1] + taps[1] * symbols[slot] - taps[2] * symbols[slot - 1]
+        assert np.interp(centre, time, v) == pytest.approx(expected, abs=1e-9)
+    # with every tap on the main slot timing, the pre and post levels would change at the wrong edges
+    wrong = lane_model.transitions(lane_model.combine(pulses, taps), PER_UI, symbols,
+                                   lane_model.bit_starts(len(bits) + 1, UI, ui_diff * 1e-12) / STEP, len(time))
+    assert np.max(np.abs(wrong - v)) > 1.0
+
+
+def test_ui_difference_of_zero_matches_equal_slots():
+    pulses = decaying_pulses()
+    bits = np.random.default_rng(7).integers(0, 2, 50)
+    _, equal = lane_model.waveform(None, (3, 21, 8), bits, pulses=pulses)
+    _, tiny = lane_model.waveform(None, (3, 21, 8), bits, ui_diff_ps=1e-9, pulses=pulses)
+    assert np.max(np.abs(equal - tiny)) < 1e-6 * np.max(np.abs(equal))
 
 
 # EYE

@@ -10,6 +10,9 @@ Iref 0 iref 100u
 Rshunt iref 0 50k
 Ven en 0 {vdd}
 
+* RESISTOR SCALE, FOR THE REPLICA CURRENT
+Vrs rscale 0 {res_scale}
+
 * LOADS
 Ncmlt dcml vbn_cml 0 0 nmos_lvt l=20n nfin=22 $ cml_latch tail
 Vdcml dcml 0 0.35
@@ -45,6 +48,13 @@ let v_rtail = v(xbias.rtail)
 let v_mid = v(xunit.mid)
 let v_src = v(xunit.src)
 print v_iref i_pin i_bias i_cml_tail i_unit i_unit_off v_vbn_cml v_vbn_drv v_vbc_drv v_bias_ok v_copy v_vbp v_rtail v_mid v_src
+let v_rtap = v(xbias.rtap)
+let v_sref = v(xbias.sref)
+let v_replica_tail = v(xbias.rtl)
+let v_pg = v(xbias.pg)
+let i_replica = (v(vdd)-v(xbias.rtap))/(1.55k*v(rscale))
+let replica_drop = 2*(v(vdd)-v(xbias.rtap))
+print v_rtap v_sref v_replica_tail v_pg i_replica replica_drop
 print dv_cml v_na1 v_vcas v_atail v(xbias.na2) v(xbias.vbpa) v(xbias.vgin)
 .endc
 .end

@@ -34,7 +34,8 @@ meas tran i_cml_on find i_cml at=5.5n
 meas tran i_bank_disabled find i_bank at=5.5n
 meas tran i_bank_on find i_bank at=15.5n
 meas tran i_bank_off find i_bank at=21.5n
-meas tran t_cml_up when i_cml=4.2m rise=1
+* The CML bias needs only vdd, so it is already up before the reference starts.
+meas tran i_cml_no_ref find i_cml at=0.1n
 meas tran t_en when v(en)=0.35 rise=1
 meas tran t_bank_up when i_bank=7.0m rise=1
 meas tran t_ok when v(bias_ok)=0.35 rise=1

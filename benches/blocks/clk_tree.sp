@@ -1,10 +1,13 @@
 * clock_tree with aligned bench clocks, loaded by the lane's clock inputs
+.include $ROOT/cells/bias_gen.sp
 .include $ROOT/cells/cml_clkbuf.sp
 .include $ROOT/cells/cml_dcc.sp
 .include $ROOT/cells/cml2cmos.sp
 .include $ROOT/cells/load_gen.sp
 .include $ROOT/cells/cml_latch.sp
 .include $ROOT/cells/cml_mux2.sp
+.include $ROOT/cells/seldrv.sp
+.include $ROOT/cells/drv_unit.sp
 .include $ROOT/cells/ser4.sp
 .include $ROOT/blocks/clock_tree.sp
 
@@ -16,8 +19,11 @@
 * The tree has its own supply so that its current can be read apart from the loads.
 Vtree vtree 0 {vdd}
 Vdd vdd 0 {vdd}
-Ibias vdd vbn 250u
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=20 $ bias stand-in, 250 uA into a 20-fin diode
+Iref 0 iref 100u
+Rshunt iref 0 50k
+Vens ens 0 {vdd}
+Ren ens en 1k
+Xbias iref en vbn vbn_drv vbc_drv bias_ok vdd 0 bias_gen
 
 * BENCH CLOCKS
 * Every clock rises at 105 ps. Only CK12 carries the duty error.
@@ -54,37 +60,49 @@ Rc6 cs6 c6 1k
 
 * TREE
 Xtree ck12inp ck12inn ck6inp ck6inn ck1inp ck1inn c0 c1 c2 c3 c4 c5 c6
-+ ck12p ck12n ck6p ck6n ck6cmos ld wck vbn vtree 0 clock_tree
++ ck12p ck12n ck6p ck6n ck6cmos ld wck ck1cmos vbn vtree 0 clock_tree
 
 * CK12 LOAD
-* Seven tap latches, H and L, and the three seldrv clock inputs stood in by one cml_mux2 each.
+* Seven tap latches, H and L, and the three final selectors, each into the switch pairs of its bank.
+* Every selector passes a steady 1 on a and 0 on b, so its output toggles with the clock.
 Vdhi dhi 0 {vdd}
 Vdlo dlo 0 {vdd-swing}
-Xe1 dhi dlo ck12p ck12n e1p e1n vbn vdd 0 cml_latch
-Xe2 dhi dlo ck12n ck12p e2p e2n vbn vdd 0 cml_latch
-Xe3 dhi dlo ck12p ck12n e3p e3n vbn vdd 0 cml_latch
-Xo1 dhi dlo ck12p ck12n o1p o1n vbn vdd 0 cml_latch
-Xo2 dhi dlo ck12n ck12p o2p o2n vbn vdd 0 cml_latch
-Xo3 dhi dlo ck12p ck12n o3p o3n vbn vdd 0 cml_latch
-Xo4 dhi dlo ck12n ck12p o4p o4n vbn vdd 0 cml_latch
-Xsmain dhi dlo dlo dhi ck12p ck12n smp smn vbn vdd 0 cml_mux2
-Xspre dhi dlo dlo dhi ck12p ck12n spp spn vbn vdd 0 cml_mux2
-Xspost dhi dlo dlo dhi ck12p ck12n sqp sqn vbn vdd 0 cml_mux2
+Rdhi dhi dh 1.5k
+Rdlo dlo dl 1.5k
+Xe1 dh dl ck12p ck12n e1p e1n vbn vdd 0 cml_latch
+Xe2 dh dl ck12n ck12p e2p e2n vbn vdd 0 cml_latch
+Xe3 dh dl ck12p ck12n e3p e3n vbn vdd 0 cml_latch
+Xo1 dh dl ck12p ck12n o1p o1n vbn vdd 0 cml_latch
+Xo2 dh dl ck12n ck12p o2p o2n vbn vdd 0 cml_latch
+Xo3 dh dl ck12p ck12n o3p o3n vbn vdd 0 cml_latch
+Xo4 dh dl ck12n ck12p o4p o4n vbn vdd 0 cml_latch
+Xsmain dh dl dl dh ck12p ck12n smp smn vbn vdd 0 seldrv units=31
+Xspre dh dl dl dh ck12p ck12n spp spn vbn vdd 0 seldrv units=3
+Xspost dh dl dl dh ck12p ck12n sqp sqn vbn vdd 0 seldrv units=15
+Xumain smp smn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=31
+Xupre spp spn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=3
+Xupost sqp sqn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=15
+Cwmp smp 0 {3f*wire_scale}
+Cwmn smn 0 {3f*wire_scale}
+Cwrp spp 0 {3f*wire_scale}
+Cwrn spn 0 {3f*wire_scale}
+Cwop sqp 0 {3f*wire_scale}
+Cwon sqn 0 {3f*wire_scale}
 
 * CK6 LOAD
 * Ten 4:2 latches (each first input master-slave, each second input master-slave-master) and the two selectors.
-Xa1 dhi dlo ck6n ck6p a1p a1n vbn vdd 0 cml_latch
-Xa2 dhi dlo ck6p ck6n a2p a2n vbn vdd 0 cml_latch
-Xa3 dhi dlo ck6n ck6p a3p a3n vbn vdd 0 cml_latch
-Xa4 dhi dlo ck6p ck6n a4p a4n vbn vdd 0 cml_latch
-Xa5 dhi dlo ck6n ck6p a5p a5n vbn vdd 0 cml_latch
-Xb1 dhi dlo ck6n ck6p b1p b1n vbn vdd 0 cml_latch
-Xb2 dhi dlo ck6p ck6n b2p b2n vbn vdd 0 cml_latch
-Xb3 dhi dlo ck6n ck6p b3p b3n vbn vdd 0 cml_latch
-Xb4 dhi dlo ck6p ck6n b4p b4n vbn vdd 0 cml_latch
-Xb5 dhi dlo ck6n ck6p b5p b5n vbn vdd 0 cml_latch
-Xeven dhi dlo dlo dhi ck6n ck6p yep yen vbn vdd 0 cml_mux2
-Xodd dhi dlo dlo dhi ck6n ck6p yop yon vbn vdd 0 cml_mux2
+Xa1 dh dl ck6n ck6p a1p a1n vbn vdd 0 cml_latch
+Xa2 dh dl ck6p ck6n a2p a2n vbn vdd 0 cml_latch
+Xa3 dh dl ck6n ck6p a3p a3n vbn vdd 0 cml_latch
+Xa4 dh dl ck6p ck6n a4p a4n vbn vdd 0 cml_latch
+Xa5 dh dl ck6n ck6p a5p a5n vbn vdd 0 cml_latch
+Xb1 dh dl ck6n ck6p b1p b1n vbn vdd 0 cml_latch
+Xb2 dh dl ck6p ck6n b2p b2n vbn vdd 0 cml_latch
+Xb3 dh dl ck6n ck6p b3p b3n vbn vdd 0 cml_latch
+Xb4 dh dl ck6p ck6n b4p b4n vbn vdd 0 cml_latch
+Xb5 dh dl ck6n ck6p b5p b5n vbn vdd 0 cml_latch
+Xeven dh dl dl dh ck6n ck6p yep yen vbn vdd 0 cml_mux2
+Xodd dh dl dl dh ck6n ck6p yop yon vbn vdd 0 cml_mux2
 
 * SER4 LOAD
 Xq0 dlo dhi dlo dhi ld ck6cmos q0 q0b vdd 0 ser4

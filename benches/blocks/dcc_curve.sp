@@ -1,18 +1,25 @@
 * cml_dcc code-to-duty curve on the CK12 path, loaded as in the lane
+.include $ROOT/cells/bias_gen.sp
 .include $ROOT/cells/cml_clkbuf.sp
 .include $ROOT/cells/cml_dcc.sp
 .include $ROOT/cells/cml_latch.sp
-.include $ROOT/cells/cml_mux2.sp
+.include $ROOT/cells/seldrv.sp
+.include $ROOT/cells/drv_unit.sp
 
 .param swing=0.35
 .param period=80p
 .param duty_ps=0
 .param code=0
+.param codeset=13
+.csparam codeset={codeset}
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd vbn 250u
-Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=20 $ bias stand-in, 250 uA into a 20-fin diode
+Iref 0 iref 100u
+Rshunt iref 0 50k
+Vens ens 0 {vdd}
+Ren ens en 1k
+Xbias iref en vbn vbn_drv vbc_drv bias_ok vdd 0 bias_gen
 
 * CLOCK SOURCE
 * Crossings at 105 ps plus 80 ps steps, high half first, high time period/2 + duty_ps.
@@ -44,29 +51,54 @@ Cdp dp 0 {0.15f*wire_scale}
 Cdn dn 0 {0.15f*wire_scale}
 
 * TREE LOAD
-* Seven tap latches, and the three seldrv clock inputs stood in by one cml_mux2 each (0.27 mA selector stage).
+* Seven tap latches and the three final selectors, each selector into the switch pairs of its bank.
+* Every selector passes a steady 1 on a and 0 on b, so its output toggles with the clock.
 Vdhi dhi 0 {vdd}
 Vdlo dlo 0 {vdd-swing}
-Xl1 dhi dlo ck12p ck12n l1p l1n vbn vdd 0 cml_latch
-Xl2 dhi dlo ck12n ck12p l2p l2n vbn vdd 0 cml_latch
-Xl3 dhi dlo ck12p ck12n l3p l3n vbn vdd 0 cml_latch
-Xl4 dhi dlo ck12p ck12n l4p l4n vbn vdd 0 cml_latch
-Xl5 dhi dlo ck12n ck12p l5p l5n vbn vdd 0 cml_latch
-Xl6 dhi dlo ck12p ck12n l6p l6n vbn vdd 0 cml_latch
-Xl7 dhi dlo ck12n ck12p l7p l7n vbn vdd 0 cml_latch
-Xs1 dhi dlo dlo dhi ck12p ck12n s1p s1n vbn vdd 0 cml_mux2
-Xs2 dhi dlo dlo dhi ck12p ck12n s2p s2n vbn vdd 0 cml_mux2
-Xs3 dhi dlo dlo dhi ck12p ck12n s3p s3n vbn vdd 0 cml_mux2
+Rdhi dhi dh 1.5k
+Rdlo dlo dl 1.5k
+Xl1 dh dl ck12p ck12n l1p l1n vbn vdd 0 cml_latch
+Xl2 dh dl ck12n ck12p l2p l2n vbn vdd 0 cml_latch
+Xl3 dh dl ck12p ck12n l3p l3n vbn vdd 0 cml_latch
+Xl4 dh dl ck12p ck12n l4p l4n vbn vdd 0 cml_latch
+Xl5 dh dl ck12n ck12p l5p l5n vbn vdd 0 cml_latch
+Xl6 dh dl ck12p ck12n l6p l6n vbn vdd 0 cml_latch
+Xl7 dh dl ck12n ck12p l7p l7n vbn vdd 0 cml_latch
+Xsmain dh dl dl dh ck12p ck12n smp smn vbn vdd 0 seldrv units=31
+Xspre dh dl dl dh ck12p ck12n spp spn vbn vdd 0 seldrv units=3
+Xspost dh dl dl dh ck12p ck12n sqp sqn vbn vdd 0 seldrv units=15
+Xumain smp smn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=31
+Xupre spp spn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=3
+Xupost sqp sqn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=15
+Cwmp smp 0 {3f*wire_scale}
+Cwmn smn 0 {3f*wire_scale}
+Cwrp spp 0 {3f*wire_scale}
+Cwrn spn 0 {3f*wire_scale}
+Cwop sqp 0 {3f*wire_scale}
+Cwon sqn 0 {3f*wire_scale}
 
 .tran 0.5p 560p
 .control
-set codes = ( -64 -48 -32 -16 -8 -1 0 1 8 16 32 48 63 )
-let ncodes = 13
+* codeset 128 runs every code, 13 the usual spread and 3 the ends and zero
+if codeset = 128
+  let codes = vector(128)-64
+else
+  if codeset = 3
+    compose offsets values 0 64 127
+  else
+    compose offsets values 0 16 32 48 56 63 64 65 72 80 96 112 127
+  end
+  let codes = offsets-64
+end
+let ncodes = length(codes)
 let ui = vector(ncodes)
+let swing_tree = vector(ncodes)
+let swing_mid = vector(ncodes)
 let ends = vector(ncodes)
 let k = 0
-foreach c $codes
-  alterparam code = $c
+while k < ncodes
+  let c = codes[k]
+  alterparam code = $&c
   reset
   run
   let ends[k] = time[length(time)-1]
@@ -74,57 +106,57 @@ foreach c $codes
   meas tran out_r4 when out=0 rise=4
   meas tran out_f4 when out=0 fall=4
   meas tran out_r5 when out=0 rise=5
+  meas tran outp_max max v(ck12p) from=300p to=500p
+  meas tran outp_min min v(ck12p) from=300p to=500p
+  meas tran midp_max max v(dp) from=300p to=500p
+  meas tran midp_min min v(dp) from=300p to=500p
   let ui[k] = (2*out_f4-out_r4-out_r5)*1e12
+  let swing_tree[k] = outp_max-outp_min
+  let swing_mid[k] = midp_max-midp_min
+  let uik = ui[k]
+  let swk = swing_tree[k]
+  if c < 0
+    let a = -c
+    echo "ui_m$&a = $&uik"
+    echo "swing_m$&a = $&swk"
+  else
+    echo "ui_p$&c = $&uik"
+    echo "swing_p$&c = $&swk"
+  end
   let k = k+1
 end
 let tran_end = vecmin(ends)
 print tran_end
 
-* curve, UI difference in ps at each code
-let ui_m64 = ui[0]
-let ui_m48 = ui[1]
-let ui_m32 = ui[2]
-let ui_m16 = ui[3]
-let ui_m8 = ui[4]
-let ui_m1 = ui[5]
-let ui_0 = ui[6]
-let ui_p1 = ui[7]
-let ui_p8 = ui[8]
-let ui_p16 = ui[9]
-let ui_p32 = ui[10]
-let ui_p48 = ui[11]
-let ui_p63 = ui[12]
-print ui_m64 ui_m48 ui_m32 ui_m16 ui_m8 ui_m1 ui_0 ui_p1 ui_p8 ui_p16 ui_p32 ui_p48 ui_p63
-
 * monotonic rise over the codes run, mean step and range
-let steps = ui[1,12]-ui[0,11]
+* The range is taken from the end codes, so codeset 3 gives the same mean step as the others.
+let last = ncodes-1
+let before = last-1
+let steps = ui[1,$&last]-ui[0,$&before]
 let min_step_ps = vecmin(steps)
+let max_step_ps = vecmax(steps)
 let dcc_monotonic = min_step_ps gt 0
-let step_ps = (ui[12]-ui[0])/127
+let step_ps = (ui[$&last]-ui[0])/127
 let range_low_ps = ui[0]
-let range_high_ps = ui[12]
-print min_step_ps dcc_monotonic step_ps range_low_ps range_high_ps
+let range_high_ps = ui[$&last]
+print min_step_ps max_step_ps dcc_monotonic step_ps range_low_ps range_high_ps
+let swing_min_v = vecmin(swing_tree)
+let swing_dcc_min_v = vecmin(swing_mid)
+print swing_min_v swing_dcc_min_v
 
 * delays, levels and current at the last code run (63)
 let ckin = v(ckp)-v(ckn)
 let mid = v(dp)-v(dn)
 meas tran in_r4 when ckin=0 rise=4
 meas tran in_f4 when ckin=0 fall=4
-meas tran mid_r4 when mid=0 rise=4
 let delay_rise_ps = (out_r4-in_r4)*1e12
 let delay_fall_ps = (out_f4-in_f4)*1e12
 print delay_rise_ps delay_fall_ps
-meas tran outp_max max v(ck12p) from=300p to=500p
-meas tran outp_min min v(ck12p) from=300p to=500p
-meas tran midp_max max v(dp) from=300p to=500p
-meas tran midp_min min v(dp) from=300p to=500p
 let swing_out = outp_max-outp_min
 let swing_dcc = midp_max-midp_min
 print swing_dcc swing_out
-meas tran idd avg i(Vdd) from=260p to=500p
 meas tran idcc avg i(Vdcc) from=260p to=500p
-let supply_ma = -idd*1e3
 let dcc_ma = -idcc*1e3
-print supply_ma dcc_ma
+print dcc_ma
 .endc
 .end

@@ -53,6 +53,7 @@ let step_worst_mv = minimum(steps)
 let step_most_mv = maximum(steps)
 print trim_min_mv trim_max_mv trim_step_mv trim_zero_mv step_worst_mv step_most_mv
 op
-meas op idet find i(vdet)
+let idet = i(vdet)
+print idet
 .endc
 .end

@@ -6,6 +6,8 @@
 .include $ROOT/cells/load_gen.sp
 .include $ROOT/cells/cml_latch.sp
 .include $ROOT/cells/cml_mux2.sp
+.include $ROOT/cells/seldrv.sp
+.include $ROOT/cells/drv_unit.sp
 .include $ROOT/cells/ser4.sp
 .include $ROOT/blocks/clock_tree.sp
 
@@ -24,10 +26,6 @@ Cpin iref 0 200f
 Vens ens 0 0
 Ren ens en 1k
 Xbias iref en vbn vbn_drv vbc_drv bias_ok vdd 0 bias_gen
-
-* The three seldrv tails on vbn_cml (4.7 mA at 12.5 uA a fin) load the bias as it comes up.
-Nseld dseld vbn 0 0 nmos_lvt l=20n nfin=376 $ seldrv tails stand-in
-Vseld dseld 0 0.35
 
 * BENCH CLOCKS
 * Every clock rises at 105 ps. Only CK12 carries the duty error.
@@ -64,10 +62,11 @@ Rc6 cs6 c6 1k
 
 * TREE
 Xtree ck12inp ck12inn ck6inp ck6inn ck1inp ck1inn c0 c1 c2 c3 c4 c5 c6
-+ ck12p ck12n ck6p ck6n ck6cmos ld wck vbn vtree 0 clock_tree
++ ck12p ck12n ck6p ck6n ck6cmos ld wck ck1cmos vbn vtree 0 clock_tree
 
 * CK12 LOAD
-* Seven tap latches, H and L, and the three seldrv clock inputs stood in by one cml_mux2 each.
+* Seven tap latches, H and L, and the three final selectors, each into the switch pairs of its bank.
+* The selector tails load vbn_cml as it comes up. With en low the bank tails stay off.
 Vdhi dhi 0 {vdd}
 Vdlo dlo 0 {vdd-swing}
 Xe1 dhi dlo ck12p ck12n e1p e1n vbn vdd 0 cml_latch
@@ -77,9 +76,18 @@ Xo1 dhi dlo ck12p ck12n o1p o1n vbn vdd 0 cml_latch
 Xo2 dhi dlo ck12n ck12p o2p o2n vbn vdd 0 cml_latch
 Xo3 dhi dlo ck12p ck12n o3p o3n vbn vdd 0 cml_latch
 Xo4 dhi dlo ck12n ck12p o4p o4n vbn vdd 0 cml_latch
-Xsmain dhi dlo dlo dhi ck12p ck12n smp smn vbn vdd 0 cml_mux2
-Xspre dhi dlo dlo dhi ck12p ck12n spp spn vbn vdd 0 cml_mux2
-Xspost dhi dlo dlo dhi ck12p ck12n sqp sqn vbn vdd 0 cml_mux2
+Xsmain dhi dlo dlo dhi ck12p ck12n smp smn vbn vdd 0 seldrv units=31
+Xspre dhi dlo dlo dhi ck12p ck12n spp spn vbn vdd 0 seldrv units=3
+Xspost dhi dlo dlo dhi ck12p ck12n sqp sqn vbn vdd 0 seldrv units=15
+Xumain smp smn en vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=31
+Xupre spp spn en vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=3
+Xupost sqp sqn en vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=15
+Cwmp smp 0 {3f*wire_scale}
+Cwmn smn 0 {3f*wire_scale}
+Cwrp spp 0 {3f*wire_scale}
+Cwrn spn 0 {3f*wire_scale}
+Cwop sqp 0 {3f*wire_scale}
+Cwon sqn 0 {3f*wire_scale}
 
 * CK6 LOAD
 * Ten 4:2 latches (each first input master-slave, each second input master-slave-master) and the two selectors.
@@ -123,7 +131,9 @@ let in1 = v(ck1inp)-v(ck1inn)
 meas tran vbn_final find v(vbn) at=9.9n
 let vbn_90 = 0.9*vbn_final
 meas tran t_vbn_up when v(vbn)=$&vbn_90 rise=1
-print vbn_final t_vbn_up
+meas tran vbn_peak max v(vbn) from=0 to=9.9n
+let vbn_overshoot_pct = 100*(vbn_peak/vbn_final-1)
+print vbn_final t_vbn_up vbn_peak vbn_overshoot_pct
 
 * RECEIVER SWING
 meas tran ck12p_max max v(ck12p) from=9n to=10n

@@ -33,7 +33,7 @@ R1n s1n ck1inn 50
 
 * TREE, DCC AT CODE 0
 Xtree ck12inp ck12inn ck6inp ck6inn ck1inp ck1inn 0 0 0 0 0 0 0
-+ ck12p ck12n ck6p ck6n ck6cmos ld wck vbn vdd 0 clock_tree
++ ck12p ck12n ck6p ck6n ck6cmos ld wck ck1cmos vbn vdd 0 clock_tree
 
 * LANES
 * Each word changes 20 ps after the CK1 input edge, as the lane's buffered sources do.

@@ -54,8 +54,8 @@ def expected_trim(model):
     return min(31, (flips[0] + flips[1]) // 2)
 
 
-def expected_code(model, trim, taps):
-    """Mean of the four flip codes at these taps, or ('fail', end stop)."""
+def expected_flips(model, trim, taps):
+    """Sum of the four flip codes at these taps, or ('fail', end stop)."""
     flips = []
     for swap in (0, 1):
         for phase in (0, 1):
@@ -67,23 +67,25 @@ def expected_code(model, trim, taps):
             if flip == 64:
                 return ("fail", 63)
             flips.append(flip)
-    return ("ok", sum(flips) // 4)
+    return ("ok", sum(flips))
 
 
 def expected_calibration(model, taps):
     trim = expected_trim(model)
     result = {"trim": trim, "fail": False, "code_run": None, "code_ffe_off": None}
-    status, code = expected_code(model, trim, taps)
+    status, run_sum = expected_flips(model, trim, taps)
     if status == "fail":
-        result.update(fail=True, code=code, code_run=0, code_ffe_off=0)
+        result.update(fail=True, code=run_sum, code_run=0, code_ffe_off=0)
         return result
-    result["code_run"] = code
-    status, code_off = expected_code(model, trim, FFE_OFF)
+    result["code_run"] = run_sum // 4
+    status, off_sum = expected_flips(model, trim, FFE_OFF)
     if status == "fail":
-        result.update(fail=True, code=code_off, code_ffe_off=0)
+        result.update(fail=True, code=off_sum, code_ffe_off=0)
         return result
-    result["code_ffe_off"] = code_off
-    result["code"] = (code + code_off + 1) // 2
+    result["code_ffe_off"] = off_sum // 4
+
+    # one rounding over all eight flips
+    result["code"] = (run_sum + off_sum) // 8
     return result
 
 

@@ -123,6 +123,31 @@ async def selector_skew(dut):
     assert codes["code_run"] - codes["code_ffe_off"] >= 2, f"skew did not separate the two searches: {codes}"
 
 
+@cocotb.test()
+async def single_rounding(dut):
+    # Pick a clock error at which the mean of the two rounded search codes would land one code off the
+    # rounding of all eight flips, so that the case tells the two apart.
+    chosen = None
+    for step in range(61):
+        clock_error = (step + 1) // 2 * 0.1 * (1 if step % 2 else -1)
+        model = DutyModel(duty_parameters(SKEWED), clock_error_ps=clock_error)
+        expect = expected_calibration(model, RUN_TAPS)
+        if expect["fail"]:
+            continue
+        two_roundings = (expect["code_run"] + expect["code_ffe_off"] + 1) // 2
+        if two_roundings != expect["code"]:
+            chosen = (clock_error, two_roundings)
+            break
+    assert chosen is not None, "no clock error within +-3 ps separates the two roundings"
+
+    clock_error, two_roundings = chosen
+    dut._log.info(f"clock error {clock_error:+.1f} ps, two roundings give {two_roundings}")
+    bench = await bench_for(dut, clock_error_ps=clock_error, skew=SKEWED)
+    await bring_up(bench)
+    codes = await check_calibrated(bench, RUN_TAPS)
+    assert codes["code"] != two_roundings, f"code {codes['code']} is the mean of the two rounded codes"
+
+
 # ERRORS
 
 @cocotb.test()

@@ -14,83 +14,110 @@ word[31:0] -> gearbox -16-> ser16to4 -4-> ser4to2 -e,o-> tap_align -> 3 x seldrv
 ```
 
 Leaf blocks are hand-written SPICE subcircuits in `cells/`, the levels above them in `blocks/`, the benches
-in `benches/`, the channel model and the measurements in `model/` (Python with numpy and scikit-rf), and the
-generated channel ladder in `channel/`. `doc/conventions.rst` gives the netlist conventions and ports,
+in `benches/`, the logic in `rtl/` (SystemVerilog), the channel model, lane model, budget, duty model and
+measurements in `model/` (Python with numpy and scikit-rf), and the generated channel ladder in `channel/`. `doc/conventions.rst` gives the netlist conventions and ports,
 `doc/design_review.rst` the review of the plan, and `doc/design_notes.rst` each design failure with its fix.
 
 ## Set-up and use
 
-The project needs the machine's ngspice (with OSDI), Tcl, the ASAP7 kit under `$PDK_ROOT`, and the
-sign-off tool `signoff`. The Python packages come from PyPI into `build/venv`, which the Makefile builds.
+The project needs the machine's ngspice (with OSDI), Icarus Verilog, Yosys (with read_slang built in), Tcl,
+the ASAP7 kit under `$PDK_ROOT`, and the sign-off tool `signoff`. The Python packages (numpy, scipy,
+scikit-rf, matplotlib, pytest, pyibis-ami and cocotb) come from PyPI into `build/venv`, which the Makefile
+builds. Package versions are pinned in `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make check` | builds the Python environment, regenerates the channel and compares it with the committed one, runs the unit tests, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
-| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): PRBS7 from the 16 CMOS lanes through the pads and the 14 dB channel into the far-end bench model, bits compared. It also runs the corner with every wire load doubled, because the wire-load row asks for it |
-| `make ibis`, `make budget`, `make wireload` | not built yet; each stands on `signoff/pending` |
+| `make check` | builds the Python environment and the gearbox netlist, regenerates the channel and compares it with the committed one, runs the unit tests, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
+| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It also runs the corner with every wire load doubled, because the wire-load row asks for it. It exits 1 while the lane's IBIS-AMI rows are not built (see Status) |
+| `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example |
+| `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
+| `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
+| `make dcc-sweep` | all 128 DCC codes at tt, ss and ff (about 20 CPU minutes a corner), recorded in `runs/dcc.txt` |
+| `make ibis`, `make wireload` | not built yet; each stands on `signoff/pending` |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
 failed stands on `signoff/pending`, which CI prints.
 
 ## Results
 
-The lane figures come from the whole `signoff run signoff/soartx.toml` that `.ci/run` made in a fresh clone
-of commit 84148c5 (bench `lane`, the same bench that `make lane` runs). They are transistor figures on the
-schematic netlists with estimated wire loads. Every block from the 16 CMOS lanes to the far-end pads is
-transistors on the kit's BSIM-CMG models, with the DCC (code 0), the duty detector on the pads, the bias
-generator and the clock tree. The taps are pre 3, main 21, post 8, and the bench clocks have no duty error.
-Each run sends a 64-bit lead-in, the 127 bits of PRBS7 and a tail through the 14 dB channel model, and 127
-bits are compared at the far-end pads. No rate is claimed from these runs: 127 bits in a noiseless
-transient prove no low error rate.
+Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
+The lane, model, budget, launch, return-loss and duty figures were made by `signoff sim` runs of the
+benches that signoff runs, one bench at one corner, on the cells of the commit that added them. Each run is
+recorded in the file named beside it. The lane runs send a 128-bit lead-in, the 127 bits of PRBS7 and the
+budget's two worst-case sequences through the gearbox, and compare the 127 PRBS7 bits at the far-end pads.
+No rate is claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
+| taps pre/main/post, chosen by the budget | 1/21/10 | 0/21/11 | 0/21/11 | | model |
+| DCC code / detector trim, found by the logic on the model at +3 ps | -26 / 0 | -22 / 0 | -29 / 0 | | model |
+| CK12 high minus low at the slice pins | 6.000 ps | 6.000 ps | 6.000 ps | 6 ps set | ngspice |
 | bit errors on 127 PRBS7 bits | 0 | 0 | 0 | 0 | transistors |
-| bits compared | 127 | 127 | 127 | 127 at least | transistors |
-| eye height at the far-end pads | 75.1 mVppd | 52.2 mVppd | 80.6 mVppd | 40 mVppd at ss | transistors |
-| eye width at 0 V differential | 0.81 UI | 0.82 UI | 0.80 UI | 0.35 UI at ss | transistors |
-| energy, slice ground current times VDD | 0.687 pJ/bit | 0.609 pJ/bit | 0.760 pJ/bit | 2.2 pJ/bit at tt | transistors |
-| latency, 16 lanes to far-end pads | 58 UI | 58 UI | 58 UI | | transistors |
-| eye height with every wire load doubled | 76.1 mVppd (1) | 46.2 mVppd, 0 errors | not run | 40 mVppd at ss (stretch) | transistors |
+| eye height at the far-end pads | 84.40 mVppd | 71.55 mVppd | 86.79 mVppd | 40 mVppd at ss | transistors |
+| eye width at 0 V differential | 0.833 UI | 0.806 UI | 0.803 UI | 0.35 UI at ss | transistors |
+| energy, slice and gearbox ground current times VDD | 0.728 pJ/bit | 0.699 pJ/bit | 0.754 pJ/bit | 2.2 pJ/bit at tt | transistors |
+| latency, word to far-end pads | 66 UI | 50 UI | 66 UI | | transistors |
+| first far-end bit matching the sent stream / bits matching before the window | 62 / 66 | 94 / 34 | 62 / 66 | 16 at least | transistors |
+| model eye error on the same PRBS7 bits | 1.21 % | 2.53 % | 0.48 % | 10 % | model against transistors |
+| budget eye error on the worst-case sequences | 12.14 % (1) | 9.96 % | 2.55 % (1) | 20 % | model against transistors |
+| lane runs | `runs/lane_tt.txt` | `runs/lane_ss.txt` | `runs/lane_ff.txt` | | |
 
-(1) From `make lane CORNER=tt` on the commit after 84148c5, which changed no circuit; its tt figures repeat the table above.
+(1) The tt and ff lanes sent 32-bit worst-case sequences; the budget now writes 148 to 177 bits a
+sequence, which the ss lane and CI send.
 
-The lane runs of one corner take 7 minutes (tt, ss) to 25 minutes (ff) on one core each, and the whole
-signoff run took 25 minutes on 8 cores, and the whole of `.ci/run` 27 minutes.
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| model eye height / width, budget's taps | 83.49 mVppd / 0.878 UI | 73.37 mVppd / 0.854 UI | 87.24 mVppd / 0.866 UI | 40 mVppd, 0.35 UI at ss | `runs/model_*.txt` (model) |
+| budget worst-case eye, chosen taps | 67.38 mVppd | 59.52 mVppd | | | `runs/budget_tt.txt`, `runs/budget_ss.txt` (model) |
+| launch swing, FFE off | 388.6 mVppd | 364.3 (res_scale 0.9) / 402.7 (1.1) mVppd | 419.8 mVppd | 320 mVppd at ss | `runs/launch_signoff.txt` |
+| de-emphasis, main 21 post 11 | 9.70 dB | 9.61 / 9.50 dB | 9.55 dB | 9 dB | `runs/launch_signoff.txt` |
+| reference pin, V(iref) / current | 45.4 mV / 99.1 uA | 59.7 mV / 98.8 uA | 37.3 mV / 99.3 uA | 0.1 V | `runs/launch_signoff.txt` |
+| return loss, least from 0.1 to 12.5 GHz | 10.08 dB | 10.04 dB | 9.97 dB | 7 dB | `runs/rl_signoff.txt` |
+| even/odd UI difference after trim, six seeds, +-3 ps | 0.555 ps | not run | not run | 1 ps | `runs/duty_tt.txt` |
+| logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | `make logic` |
+
+The logic and reset figures come from one run with no corner. The duty bench ran at tt only while it was
+built, so its ss and ff figures come from the CI run of the commit that adds it.
 
 Block figures come from the block benches in `benches/blocks` and stand in `runs/`:
 
 | figure | value | limit or plan | run |
 |---|---|---|---|
 | channel loss at 12.5 GHz (ngspice .ac of the ladder) | 13.98 dB | 14 +-0.3 dB | `runs/channel.txt` |
-| channel delay | 41.0 UI | | `runs/channel.txt` (model) |
-| launch swing, FFE off, ss | 354.5 mVppd (397.5 at res_scale 1.1) | 320 mVppd | `runs/launch_first.txt` (transistors, driver alone) |
-| de-emphasis, main 21 post 11 | 9.30 dB tt, 8.96 dB ss, 8.85 dB ss at res_scale 1.1 | 9 dB | `runs/launch_first.txt` (transistors, driver alone) |
+| DCC range / step over all 128 codes | +-21.6 ps or more / 0.323 to 0.372 ps, monotonic | +-20 ps / 0.31 ps | `runs/dcc.txt` |
+| CK12 tree swing, least over all codes | 0.335 V ss, 0.361 V tt, 0.348 V ff | 0.30 V | `runs/dcc.txt` |
+| word clock start after the reference ramp | 4.49 CK1 periods tt, 5.53 ss | 8 | `runs/startup_r3.txt` |
 | main pre-driver edge tau | 6.00 ps tt, 6.15 ps ff | 7 ps tt, 9 ps ff | `runs/seldrv_r7.txt` |
-| reference pin voltage at ss | 59.7 mV (98.8 uA reaches the pin) | 0.1 V | `runs/bias_r6.txt` |
-| word clock start after the reference ramp, tt | 5.47 CK1 periods | 8 | `runs/startup_r3.txt` |
-| DCC range at ss / step | +-23 ps / 0.36 to 0.62 ps over corners | +-20 ps / 0.31 ps | `runs/dcc.txt` |
-| detector at a 3 sigma offset, +-6 ps UI difference | right sign in both swap states at tt, ss, ff | | `runs/duty_det_r1.txt` |
+| gearbox to ser4 setup / hold | 295.9 / 346.7 ps ss, 316.0 / 324.4 ps ff | 100 ps setup | `runs/lane_gearbox_ser4.txt` |
+| crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
-The launch, de-emphasis and return-loss rows of the specification are judged only once their signoff
-benches exist. The block figures above are the drivers' own first checks.
+CPU time of one corner, measured on this machine while it was shared: lane 25 to 35 minutes (model bench
+about 2 of them), duty about 52 minutes, model about 2.2 minutes, launch about 1.2 minutes a point, rl
+under 10 seconds, logic about 3 minutes (no corner). Signoff runs the benches and corners side by side, so
+the duty bench sets the length of a whole run, near an hour on 8 cores.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The eye is the far-end differential over the 127 compared PRBS7 bits of the tt lane, from the same run.
+The eye is the far-end differential over the 127 compared PRBS7 bits of the tt lane of the first lane
+commit, with taps 3/21/8 and DCC code 0.
+
+![Budget at ss](doc/plots/budget_ss.png)
 
 ## Status
 
 `signoff run signoff/soartx.toml` ends `SIGNOFF OPEN`: every item that fails stands on `signoff/pending`,
-which CI prints first. The lane rows that the transistor lane can judge today (prbs_typical, prbs_errors,
-prbs_bits, eye_height, eye_width and energy) are met at every corner that they name, and so is the
-wire-load stretch row at ss. The rows of the model, the budget, IBIS-AMI, the launch, return-loss and duty
-benches, the logic and the flow stand open, because those parts are not built yet.
+which CI prints first. Every binding row that the built parts can judge is met at the corners it names,
+in the runs above. IBIS-AMI, the OpenROAD flow with its fault, and the wire-load study are not built.
 
-The first lane ran without the gearbox: it starts at the 16 CMOS lanes, which the bench drives through the
-kit's buffer cells. The DCC is at code 0 and the bench clocks carry no duty error.
-
-Package versions are pinned in `requirements.txt`. Every package named by the specification is served by
-PyPI here.
+- `make lane` exits 1 while the lane's rows ami_vs_lane and ibis_parse are not measured, because `signoff
+  sim` counts every row of the bench and does not read the pending list.
+- The lane takes about 3 CPU seconds a bit with the gearbox, against the plan's one, and the whole signoff
+  run is near an hour, against the plan's 30 minutes.
+- With every wire load doubled the ss lane now sends wrong bits. The new wires on the gearbox clock, ld and
+  the word clock cut the ld setup at ss from 48 to 24 ps. The wire-load study, not built yet, lists it.
+- The crossed corners (`runs/crossed_*.txt`) found no block that stops working. On the cells before the
+  DCC change the CK12 tree swung 0.295 V at code 63 at ff models with 0.665 V and 85 C, and the final cells
+  give 0.334 V there (`runs/dcc.txt`). At that crossing the detector trim range shrinks to +-43.6 mV and the
+  seldrv bench steers 98.4 % of its bank current against the plan's 99 %, with the bench's fixed tt bias.
