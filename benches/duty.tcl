@@ -355,8 +355,10 @@ foreach seed $seeds {
         foreach name {dcc_code det_trim dcc_done dcc_fail code_run_taps code_ffe_off} {
             say ${run}_$name [figure $trained $name]
         }
-        say ${run}_flip_plain [figure $flips flip_plain]
-        say ${run}_flip_swapped [figure $flips flip_swapped]
+        foreach read {plain swapped} {
+            say ${run}_flip_${read}_found [figure $flips flip_${read}_found]
+            if {[figure $flips flip_${read}_found]} { say ${run}_flip_$read [figure $flips flip_$read] }
+        }
         if {[figure $trained dcc_fail] != 0 || [figure $trained dcc_done] != 1} { incr failures }
 
         set result [verify [file join $base verify_$sign] $seed $duty_ps $code $taps]

@@ -32,14 +32,14 @@ Nfat4_n fas ck6 fasf vss nmos_lvt l=20n nfin=1 $ slave feedback gate, minimum
 Nfat4_p fas k6b fasf vdd pmos_lvt l=20n nfin=1 $ slave feedback gate, minimum
 Nfbt1_n fbm ck6 a vss nmos_lvt l=20n nfin=1 $ master input gate, minimum
 Nfbt1_p fbm k6b a vdd pmos_lvt l=20n nfin=1 $ master input gate, minimum
-Nfbi1_n fbmb fbm vss vss nmos_lvt l=20n nfin=1 $ master, minimum
-Nfbi1_p fbmb fbm vdd vdd pmos_lvt l=20n nfin=1 $ same as the n device
+Nfbi1_n fbmb fbm vss vss nmos_lvt l=20n nfin=2 $ drives the wider slave gate toward the ld nor
+Nfbi1_p fbmb fbm vdd vdd pmos_lvt l=20n nfin=2 $ same as the n device
 Nfbi2_n fbmf fbmb vss vss nmos_lvt l=20n nfin=1 $ master keeper, minimum
 Nfbi2_p fbmf fbmb vdd vdd pmos_lvt l=20n nfin=1 $ same as the n device
 Nfbt2_n fbm k6b fbmf vss nmos_lvt l=20n nfin=1 $ master feedback gate, minimum
 Nfbt2_p fbm ck6 fbmf vdd pmos_lvt l=20n nfin=1 $ master feedback gate, minimum
-Nfbt3_n fbs k6b fbmb vss nmos_lvt l=20n nfin=1 $ slave input gate, minimum
-Nfbt3_p fbs ck6 fbmb vdd pmos_lvt l=20n nfin=1 $ slave input gate, minimum
+Nfbt3_n fbs k6b fbmb vss nmos_lvt l=20n nfin=2 $ fbs drives the 12-fin nor
+Nfbt3_p fbs ck6 fbmb vdd pmos_lvt l=20n nfin=2 $ fbs drives the 12-fin nor
 Nfbi3_n b fbs vss vss nmos_lvt l=20n nfin=1 $ slave, minimum
 Nfbi3_p b fbs vdd vdd pmos_lvt l=20n nfin=1 $ same as the n device
 Nfbi4_n fbsf b vss vss nmos_lvt l=20n nfin=1 $ slave keeper, minimum
@@ -48,25 +48,27 @@ Nfbt4_n fbs ck6 fbsf vss nmos_lvt l=20n nfin=1 $ slave feedback gate, minimum
 Nfbt4_p fbs k6b fbsf vdd pmos_lvt l=20n nfin=1 $ slave feedback gate, minimum
 Nfct1_n fcm ck6 b vss nmos_lvt l=20n nfin=1 $ master input gate, minimum
 Nfct1_p fcm k6b b vdd pmos_lvt l=20n nfin=1 $ master input gate, minimum
-Nfci1_n fcmb fcm vss vss nmos_lvt l=20n nfin=1 $ master, minimum
-Nfci1_p fcmb fcm vdd vdd pmos_lvt l=20n nfin=1 $ same as the n device
+Nfci1_n fcmb fcm vss vss nmos_lvt l=20n nfin=2 $ as Nfbi1, ld fall path
+Nfci1_p fcmb fcm vdd vdd pmos_lvt l=20n nfin=2 $ same as the n device
 Nfci2_n fcmf fcmb vss vss nmos_lvt l=20n nfin=1 $ master keeper, minimum
 Nfci2_p fcmf fcmb vdd vdd pmos_lvt l=20n nfin=1 $ same as the n device
 Nfct2_n fcm k6b fcmf vss nmos_lvt l=20n nfin=1 $ master feedback gate, minimum
 Nfct2_p fcm ck6 fcmf vdd pmos_lvt l=20n nfin=1 $ master feedback gate, minimum
-Nfct3_n fcs k6b fcmb vss nmos_lvt l=20n nfin=1 $ slave input gate, minimum
-Nfct3_p fcs ck6 fcmb vdd pmos_lvt l=20n nfin=1 $ slave input gate, minimum
-Nfci3_n c fcs vss vss nmos_lvt l=20n nfin=1 $ slave, minimum
-Nfci3_p c fcs vdd vdd pmos_lvt l=20n nfin=1 $ same as the n device
+Nfct3_n fcs k6b fcmb vss nmos_lvt l=20n nfin=2 $ as Nfbt3, ld fall path
+Nfct3_p fcs ck6 fcmb vdd pmos_lvt l=20n nfin=2 $ as Nfbt3, ld fall path
+Nfci3_n c fcs vss vss nmos_lvt l=20n nfin=2 $ c drives the 12-fin nor
+Nfci3_p c fcs vdd vdd pmos_lvt l=20n nfin=2 $ same as the n device
 Nfci4_n fcsf c vss vss nmos_lvt l=20n nfin=1 $ slave keeper, minimum
 Nfci4_p fcsf c vdd vdd pmos_lvt l=20n nfin=1 $ same as the n device
 Nfct4_n fcs ck6 fcsf vss nmos_lvt l=20n nfin=1 $ slave feedback gate, minimum
 Nfct4_p fcs k6b fcsf vdd pmos_lvt l=20n nfin=1 $ slave feedback gate, minimum
 * The nor takes not b from the slave node of fb and drives ld directly, to keep ld close to the CK6 falling edge.
-Nld_na ld fbs vss vss nmos_lvt l=20n nfin=2 $ four ser4 load inputs in about 10 ps
-Nld_nb ld c vss vss nmos_lvt l=20n nfin=2 $ same as Nld_na
-Nld_pa ldm fbs vdd vdd pmos_lvt l=20n nfin=4 $ two in series, twice the n fins
-Nld_pb ld c ldm vdd pmos_lvt l=20n nfin=4 $ same as Nld_pa
+* The nor and the fb and fc stages before it are doubled because ld carries 3 fF of wire to the ser4s. At
+* minimum size, ss with wire_scale 2 put ld across the ck6cmos edges and the ser4s sent wrong words.
+Nld_na ld fbs vss vss nmos_lvt l=20n nfin=4 $ four ser4 load inputs and 3 fF of wire x wire_scale
+Nld_nb ld c vss vss nmos_lvt l=20n nfin=4 $ same as Nld_na
+Nld_pa ldm fbs vdd vdd pmos_lvt l=20n nfin=8 $ two in series, twice the n fins
+Nld_pb ld c ldm vdd pmos_lvt l=20n nfin=8 $ same as Nld_pa
 
 * WORD CLOCK
 * Divide by two with no reset. It starts in whichever state the supply ramp leaves it, and both

@@ -242,8 +242,12 @@ Lane
 - ngspice's control language took ``>`` in ``let ... (a > b)`` as an output redirection. The boundary
   bench uses gt and lt.
 - With the new wires on ck1cmos, ld and wck (review finding R15), ld setup to its loading ck6cmos edge
-  fell from 48.2 to 23.8 ps at ss, and with every wire doubled the ss lane sends 19 wrong bits and its
-  latency moves by one CK6 period. The wire-load study is not built yet and lists it.
+  fell from 48.2 to 23.8 ps at ss, and with every wire doubled the ss lane sent 19 wrong bits and its
+  latency moved by one CK6 period. The ld nor was at minimum size, so with 3 fF of wire a leg doubled ld
+  rose 7 ps after its loading edge, and the ser4s sent 36 wrong words of 84 in the wire-load chain. The
+  nor and the stages that drive it are doubled: 24.3 ps of setup at ss with doubled wires and no wrong
+  word, 104.6 ps of hold at ff (``runs/wireload_ss.txt``). The first try doubled only the nor and the fb
+  stages, which left ld low for only 14.9 ps before the next edge.
 
 Launch and return loss
 ----------------------
@@ -270,3 +274,9 @@ Duty bench
   1.012 ps, and every +3 ps residual came out positive and every -3 ps one negative, which pointed at the
   bench's seed model. With five settle cycles, codes at -48 and 48 and the clock gain measured per seed
   and sign, the worst is 0.555 ps (``runs/duty_tt.txt``).
+- The first CI run of the bench stopped at ff: with seed 2 at -3 ps the CK12 path turns the clock error
+  into -12.3 ps at the pads (gain 4.1), and with the seed's own -10.8 ps the 1010 reads keep their sign
+  over the whole DCC range. The loop ended correctly in dcc_fail at code 63, which leaves -0.5 ps on PRBS7
+  in the model, but the bench's flip-code report treated the missing flip as an error. It now prints
+  whether each flip was found, and the verifying transient measures the end-stop code. The DCC range at
+  ff (+-21.6 ps) is short of such a seed by about 1.5 ps.

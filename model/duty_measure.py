@@ -368,10 +368,13 @@ def main(argv=None):
         elif args.command == "flips":
             taps = tuple(abs(int(field)) for field in args.taps.split(","))
             model = DutyModel(load_blocks(args.blocks)["duty"], clock_error_ps=args.clock_error_ps)
-            plain, swapped = flip_codes(model, args.trim, taps)
-            if plain is None or swapped is None:
-                raise MeasureError("a read keeps its sign over the whole DCC range")
-            figures = {"flip_plain": plain, "flip_swapped": swapped}
+            # A read that keeps its sign over the whole range has no flip code. The loop then ends in
+            # dcc_fail at an end stop, and the bench still measures that code on the transistors.
+            figures = {}
+            for name, code in zip(("plain", "swapped"), flip_codes(model, args.trim, taps)):
+                figures[f"flip_{name}_found"] = int(code is not None)
+                if code is not None:
+                    figures[f"flip_{name}"] = code
         else:
             figures = summary([(path, read_figures(path)) for path in args.records])
     except (MeasureError, ValueError) as error:

@@ -312,14 +312,17 @@ def test_segments_file(tmp_path):
             duty_measure.read_segments(bad)
 
 
-def flip_model(clock_error_ps, offset_mv=0.0):
-    from model.duty import DutyModel
-
-    duty = {"dcc_codes": [-64, 63], "dcc_ui_diff_ps": [-32.0, 31.5], "clock_gain": 2.0,
+def flip_duty(offset_mv=0.0):
+    return {"dcc_codes": [-64, 63], "dcc_ui_diff_ps": [-32.0, 31.5], "clock_gain": 2.0,
             "det_gain_mv_per_ps": 1.5, "det_offset_mv": offset_mv,
             "det_trim_codes": [-32, 31], "det_trim_mv": [-48.0, 46.5], "pwd_mv": 0.0,
             "tap_skew_ps": {"pre": 0.0, "main": 0.0, "post": 0.0}}
-    return DutyModel(duty, clock_error_ps=clock_error_ps)
+
+
+def flip_model(clock_error_ps, offset_mv=0.0):
+    from model.duty import DutyModel
+
+    return DutyModel(flip_duty(offset_mv), clock_error_ps=clock_error_ps)
 
 
 @pytest.mark.parametrize("clock_error_ps, expected", [(3.1, -12), (-3.1, 13)])
@@ -334,3 +337,21 @@ def test_flip_codes_split_by_an_offset():
     plain, swapped = duty_measure.flip_codes(flip_model(0.0, offset_mv=6.0), 0, (0, 31, 0))
     assert plain == -7
     assert swapped == 8
+
+
+
+@pytest.mark.parametrize("clock_error_ps, found", [(3.1, 1), (20.0, 0), (-20.0, 0)])
+def test_flips_command_reports_a_missing_flip(tmp_path, capsys, clock_error_ps, found):
+    # Beyond the DCC range every read keeps its sign, so the loop ends in dcc_fail; the command still
+    # exits 0 and says that no flip was found.
+    import json
+
+    blocks = tmp_path / "blocks.json"
+    blocks.write_text(json.dumps({"duty": flip_duty()}))
+    code = duty_measure.main(["flips", "--blocks", str(blocks), "--clock-error-ps", str(clock_error_ps),
+                              "--trim", "0", "--taps", "0,31,0"])
+    printed = capsys.readouterr().out
+    assert code == 0
+    assert f"flip_plain_found = {found}" in printed
+    assert f"flip_swapped_found = {found}" in printed
+    assert ("flip_plain = -12" in printed) == (found == 1)

@@ -115,8 +115,10 @@ in the runs above. IBIS-AMI, the OpenROAD flow with its fault, and the wire-load
   sim` counts every row of the bench and does not read the pending list.
 - The lane takes about 3 CPU seconds a bit with the gearbox, against the plan's one, and the whole signoff
   run is near an hour, against the plan's 30 minutes.
-- With every wire load doubled the ss lane now sends wrong bits. The new wires on the gearbox clock, ld and
-  the word clock cut the ld setup at ss from 48 to 24 ps. The wire-load study, not built yet, lists it.
+- With every wire load doubled the ss lane sent 19 wrong bits once the gearbox clock, ld and word clock
+  carried their wires, because ld crossed the CK6 CMOS edges. The ld gate in load_gen is now twice its
+  size (ld setup 24.3 ps at ss with doubled wires in the clock-tree bench, 0 of 84 wrong words in the
+  wire-load chain, `runs/wireload_ss.txt`). The wire-load study itself is not built yet.
 - The crossed corners (`runs/crossed_*.txt`) found no block that stops working. On the cells before the
   DCC change the CK12 tree swung 0.295 V at code 63 at ff models with 0.665 V and 85 C, and the final cells
   give 0.334 V there (`runs/dcc.txt`). At that crossing the detector trim range shrinks to +-43.6 mV and the
