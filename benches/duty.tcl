@@ -142,7 +142,8 @@ proc verify {dir seed duty_ps dcc_code taps} {
 
     set tstop [expr {$clock_start + ([string length $bits] + 6) * $ui}]
     set lines [concat [clock_lines $duty_ps] [code_lines $dcc_code $taps] [data_lines $bits]]
-    lappend lines ".options klu" ".tran 1p [format %.4e $tstop] 0 $verify_step" ".control" "run" \
+    # The default solver here, because KLU found no operating point for seed 4 at ff.
+    lappend lines ".tran 1p [format %.4e $tstop] 0 $verify_step" ".control" "run" \
         "let tran_end = time\[length(time)-1\]" "print tran_end" \
         "let pad = v(txp)-v(txn)" "let clock = v(ck12p)-v(ck12n)" "let source = v(ck12sp)-v(ck12sn)" \
         "set wr_singlescale" "wrdata wave.txt pad clock source" ".endc"

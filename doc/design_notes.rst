@@ -280,3 +280,8 @@ Duty bench
   in the model, but the bench's flip-code report treated the missing flip as an error. It now prints
   whether each flip was found, and the verifying transient measures the end-stop code. The DCC range at
   ff (+-21.6 ps) is short of such a seed by about 1.5 ps.
+- In the CI run the verifying transient of seed 4 at ff found no operating point under KLU (timestep too
+  small at the even stream input, with the branch currents diverging). The same deck without KLU converged,
+  so the verifying transient uses the default solver. Seeds 4 to 6 at ff then gave 0.24, 0.04 and 0.36 ps,
+  in runs of the changed bench outside signoff with the CI run's header and netlist.
+- The worst residual at ss is 0.866 ps (CI run), against the 0.95 ps of the budget and the 1 ps row.

@@ -41,43 +41,45 @@ failed stands on `signoff/pending`, which CI prints.
 ## Results
 
 Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
-The lane, model, budget, launch, return-loss and duty figures were made by `signoff sim` runs of the
-benches that signoff runs, one bench at one corner, on the cells of the commit that added them. Each run is
-recorded in the file named beside it. The lane runs send a 128-bit lead-in, the 127 bits of PRBS7 and the
-budget's two worst-case sequences through the gearbox, and compare the 127 PRBS7 bits at the far-end pads.
-No rate is claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
+The lane, model, launch, return-loss, logic and duty figures come from the whole `signoff run
+signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit 4056152 (the CI run), except where a
+row names another run. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the budget's two
+worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads. No rate is
+claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | taps pre/main/post, chosen by the budget | 1/21/10 | 0/21/11 | 0/21/11 | | model |
-| DCC code / detector trim, found by the logic on the model at +3 ps | -26 / 0 | -22 / 0 | -29 / 0 | | model |
+| DCC code / detector trim, found by the logic on the model at +3 ps | -26 / 0 | -23 / 0 | -29 / 0 | | model |
 | CK12 high minus low at the slice pins | 6.000 ps | 6.000 ps | 6.000 ps | 6 ps set | ngspice |
 | bit errors on 127 PRBS7 bits | 0 | 0 | 0 | 0 | transistors |
-| eye height at the far-end pads | 84.40 mVppd | 71.55 mVppd | 86.79 mVppd | 40 mVppd at ss | transistors |
-| eye width at 0 V differential | 0.833 UI | 0.806 UI | 0.803 UI | 0.35 UI at ss | transistors |
-| energy, slice and gearbox ground current times VDD | 0.728 pJ/bit | 0.699 pJ/bit | 0.754 pJ/bit | 2.2 pJ/bit at tt | transistors |
+| eye height at the far-end pads | 84.40 mVppd | 72.20 mVppd | 86.78 mVppd | 40 mVppd at ss | transistors |
+| eye width at 0 V differential | 0.833 UI | 0.811 UI | 0.803 UI | 0.35 UI at ss | transistors |
+| energy, slice and gearbox ground current times VDD | 0.728 pJ/bit | 0.699 pJ/bit | 0.753 pJ/bit | 2.2 pJ/bit at tt | transistors |
 | latency, word to far-end pads | 66 UI | 50 UI | 66 UI | | transistors |
 | first far-end bit matching the sent stream / bits matching before the window | 62 / 66 | 94 / 34 | 62 / 66 | 16 at least | transistors |
-| model eye error on the same PRBS7 bits | 1.21 % | 2.53 % | 0.48 % | 10 % | model against transistors |
-| budget eye error on the worst-case sequences | 12.14 % (1) | 9.96 % | 2.55 % (1) | 20 % | model against transistors |
-| lane runs | `runs/lane_tt.txt` | `runs/lane_ss.txt` | `runs/lane_ff.txt` | | |
+| transistor eye on the budget's worst-case sequences, 0 errors | 68.30 mVppd | 55.07 mVppd | 66.53 mVppd | | transistors |
+| budget worst-case eye / error against the transistor eye | 67.38 mVppd / 1.35 % | 59.52 mVppd / 8.08 % | 73.29 mVppd / 10.16 % | 20 % | model |
+| lane model eye on the same PRBS7 bits / error | 83.38 mVppd / 1.20 % | 73.36 mVppd / 1.61 % | 87.21 mVppd / 0.49 % | 10 % | model |
+| model bench eye height / width | 83.49 mVppd / 0.878 UI | 73.37 mVppd / 0.854 UI | 87.24 mVppd / 0.866 UI | 40 mVppd, 0.35 UI at ss | model |
+| launch swing, FFE off | 388.6 mVppd | 364.3 (res_scale 0.9) / 402.7 (1.1) mVppd | 419.8 mVppd | 320 mVppd at ss | transistors |
+| de-emphasis, main 21 post 11 | 9.70 dB | 9.61 / 9.50 dB | 9.55 dB | 9 dB | transistors |
+| return loss, least from 0.1 to 12.5 GHz | 10.08 dB | 10.04 dB | 9.97 dB | 7 dB | transistors |
+| even/odd UI difference after trim, six seeds, +-3 ps, worst | 0.555 ps | 0.866 ps | 0.363 ps (2) | 1 ps | transistors, loop on the model |
+| logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | RTL in Icarus, model |
+| eye height with every wire load doubled (stretch) | | -4.47 mVppd, 1 error | | 40 mVppd at ss | transistors |
+| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter (stretch) | | 48.28 mVppd | | 20 mVppd | model |
 
-(1) The tt and ff lanes sent 32-bit worst-case sequences; the budget now writes 148 to 177 bits a
-sequence, which the ss lane and CI send.
+(2) In the CI run the duty bench stopped at ff on seed 4, whose verifying transient found no operating point
+under KLU. The verifying transient now uses the default solver. Seeds 1 to 3 at ff come from the CI run
+(worst 0.15 ps, seed 2 ending in dcc_fail at code 63 with -0.43 ps left), seeds 4 to 6 from runs of the
+changed bench outside signoff with the CI run's header and netlist (worst 0.363 ps, seed 6 at -3 ps,
+`runs/duty_ff_seeds4to6.txt`).
 
-| figure | tt | ss | ff | limit | run |
-|---|---|---|---|---|---|
-| model eye height / width, budget's taps | 83.49 mVppd / 0.878 UI | 73.37 mVppd / 0.854 UI | 87.24 mVppd / 0.866 UI | 40 mVppd, 0.35 UI at ss | `runs/model_*.txt` (model) |
-| budget worst-case eye, chosen taps | 67.38 mVppd | 59.52 mVppd | | | `runs/budget_tt.txt`, `runs/budget_ss.txt` (model) |
-| launch swing, FFE off | 388.6 mVppd | 364.3 (res_scale 0.9) / 402.7 (1.1) mVppd | 419.8 mVppd | 320 mVppd at ss | `runs/launch_signoff.txt` |
-| de-emphasis, main 21 post 11 | 9.70 dB | 9.61 / 9.50 dB | 9.55 dB | 9 dB | `runs/launch_signoff.txt` |
-| reference pin, V(iref) / current | 45.4 mV / 99.1 uA | 59.7 mV / 98.8 uA | 37.3 mV / 99.3 uA | 0.1 V | `runs/launch_signoff.txt` |
-| return loss, least from 0.1 to 12.5 GHz | 10.08 dB | 10.04 dB | 9.97 dB | 7 dB | `runs/rl_signoff.txt` |
-| even/odd UI difference after trim, six seeds, +-3 ps | 0.555 ps | not run | not run | 1 ps | `runs/duty_tt.txt` |
-| logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | `make logic` |
-
-The logic and reset figures come from one run with no corner. The duty bench ran at tt only while it was
-built, so its ss and ff figures come from the CI run of the commit that adds it.
+The 28 Gb/s stretch rows print nothing yet. The reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and
+37.3 mV (ff) with 98.8 to 99.3 uA into it (`runs/launch_signoff.txt`). Records of the runs made while the
+parts were built stand in `runs/lane_*.txt`, `runs/model_*.txt`, `runs/budget_*.txt`,
+`runs/launch_signoff.txt`, `runs/rl_signoff.txt` and `runs/duty_tt.txt`.
 
 Block figures come from the block benches in `benches/blocks` and stand in `runs/`:
 
@@ -92,9 +94,9 @@ Block figures come from the block benches in `benches/blocks` and stand in `runs
 | crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
 CPU time of one corner, measured on this machine while it was shared: lane 25 to 35 minutes (model bench
-about 2 of them), duty about 52 minutes, model about 2.2 minutes, launch about 1.2 minutes a point, rl
+about 2 of them), duty 53 to 55 minutes, model about 2.2 minutes, launch about 1.2 minutes a point, rl
 under 10 seconds, logic about 3 minutes (no corner). Signoff runs the benches and corners side by side, so
-the duty bench sets the length of a whole run, near an hour on 8 cores.
+the duty bench sets the length of a whole run: the spec check of the CI run took 55 minutes on 8 cores.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -118,7 +120,8 @@ in the runs above. IBIS-AMI, the OpenROAD flow with its fault, and the wire-load
 - With every wire load doubled the ss lane sent 19 wrong bits once the gearbox clock, ld and word clock
   carried their wires, because ld crossed the CK6 CMOS edges. The ld gate in load_gen is now twice its
   size (ld setup 24.3 ps at ss with doubled wires in the clock-tree bench, 0 of 84 wrong words in the
-  wire-load chain, `runs/wireload_ss.txt`). The wire-load study itself is not built yet.
+  wire-load chain, `runs/wireload_ss.txt`), but the CI lane at ss with doubled wires still sends 1 wrong
+  bit and its eye is closed (-4.47 mVppd). The wire-load study, not built yet, must find the boundary.
 - The crossed corners (`runs/crossed_*.txt`) found no block that stops working. On the cells before the
   DCC change the CK12 tree swung 0.295 V at code 63 at ff models with 0.665 V and 85 C, and the final cells
   give 0.334 V there (`runs/dcc.txt`). At that crossing the detector trim range shrinks to +-43.6 mV and the
