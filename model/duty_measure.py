@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from model.duty import DCC_CODES, DutyModel, load_blocks
+from model import wrdata
 from model.wrdata import read_table
 
 
@@ -25,17 +26,7 @@ def read_columns(path, count):
 
 
 def read_bits(path):
-    try:
-        with open(path) as handle:
-            text = "".join(handle.read().split())
-    except OSError as error:
-        raise MeasureError(f"cannot read sent bits {path}: {error.strerror}") from None
-    if not text:
-        raise MeasureError(f"{path} holds no bits")
-    bad = set(text) - {"0", "1"}
-    if bad:
-        raise MeasureError(f"{path}: characters other than 0 and 1 ({''.join(sorted(bad))})")
-    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+    return wrdata.read_bits(path, MeasureError)
 
 
 # CROSSINGS

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from model import wrdata
 from model.wrdata import read_table
 
 GRID_STEP = 0.25e-12
@@ -35,17 +36,7 @@ def read_wave(path):
 
 
 def read_bits(path):
-    try:
-        with open(path) as handle:
-            text = "".join(handle.read().split())
-    except OSError as error:
-        raise MeasureError(f"cannot read sent bits {path}: {error.strerror}") from None
-    if not text:
-        raise MeasureError(f"{path} holds no bits")
-    bad = set(text) - {"0", "1"}
-    if bad:
-        raise MeasureError(f"{path}: characters other than 0 and 1 ({''.join(sorted(bad))})")
-    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+    return wrdata.read_bits(path, MeasureError)
 
 
 # EYE

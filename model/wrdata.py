@@ -36,3 +36,18 @@ def read_table(path, columns, error, header="time", what="waveform", layout=None
     if len(rows) < 2:
         raise error(f"{path} holds {len(rows)} data lines, too few for a {what}")
     return np.array(rows)
+
+
+def read_bits(path, error):
+    """Sent bits as 0 and 1 text, first sent first, whitespace ignored."""
+    try:
+        with open(path) as handle:
+            text = "".join(handle.read().split())
+    except OSError as failure:
+        raise error(f"cannot read sent bits {path}: {failure.strerror}") from None
+    if not text:
+        raise error(f"{path} holds no bits")
+    bad = set(text) - {"0", "1"}
+    if bad:
+        raise error(f"{path}: characters other than 0 and 1 ({''.join(sorted(bad))})")
+    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
