@@ -42,8 +42,12 @@ signoff: venv
 check: all test signoff
 
 # BENCHES
+# signoff sim judges every lane row, and the IBIS-AMI rows stay unmeasured until make ibis exists
 lane: venv gearbox
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	@signoff sim $(CONFIG) lane --corner $(CORNER) || { \
+	    echo "lane: the run failed or a row was not met at $(CORNER); the table above names it." >&2; \
+	    echo "lane: ami_vs_lane and ibis_parse are unmeasured until the IBIS-AMI model is built (signoff/pending)." >&2; \
+	    exit 1; }
 
 # LOGIC
 .PHONY: logic

@@ -14,6 +14,7 @@ set folder $::env(SIGNOFF_DIR)
 # SETTINGS
 set ui 40e-12
 set seeds {1 2 3 4 5 6}
+set seed_workers 3                              ;# one ngspice thread each
 set sigma_mv 10
 set clock_errors {3 -3}
 set forced_seed 6
@@ -30,6 +31,7 @@ set settle_cycles 5                             ;# the DCC takes about four cycl
 set tap_settle_cycles 8
 set measure_cycles 3
 set vdd $::env(SIGNOFF_VDD)
+# Trap in the verifying transient, because gear at 1p read 0.05 ps low at ff against trap at 0.5p.
 set verify_step 1p                             ;# 2p moved the UI difference by 0.06 ps, 1p stayed within 0.005 ps of 0.5p
 set curve_step 2p
 
@@ -288,7 +290,7 @@ proc decision {dir seed code} {
 
 proc detector_flip {dir seed} {
     if {[decision $dir $seed -32] || ![decision $dir $seed 31]} {
-        fail "seed $seed: the detector offset lies beyond the trim range, so the loop could not null it"
+        fail "the detector offset lies beyond the trim range, so the loop could not null it"
     }
     set low -32
     set high 31
@@ -308,27 +310,12 @@ proc figure {text name} {
 
 proc say {name value} { puts "$name = $value" }
 
-set started [clock milliseconds]
-
-# NOMINAL BLOCKS
-# The corner's block parameters without mismatch. Each seed replaces the keys that its draws move.
-set nominal [file join $folder blocks blocks.json]
-run_python -m model.blocks --header $::env(SIGNOFF_HEADER) --netlist $::env(SIGNOFF_NETLIST) \
-    --folder [file join $folder blocks]
-if {![file exists $nominal]} { fail "model.blocks wrote no $nominal" }
-
-# TAPS
-set chosen [run_python -m model.budget --blocks $nominal --choose]
-set taps [list [figure $chosen pre] [figure $chosen main] [figure $chosen post]]
-say taps_pre [lindex $taps 0]
-say taps_main [lindex $taps 1]
-say taps_post [lindex $taps 2]
-set taps_text [join $taps ,]
-
-# SEEDS
-set records {}
-set failures 0
-foreach seed $seeds {
+# ONE SEED
+# Curve and detector on transistors, then for each clock error the seed's parameters, the loop on the
+# model and the verifying transient. Prints the seed's lines and writes one record a run.
+proc seed_run {seed taps nominal} {
+    global folder clock_errors
+    set taps_text [join $taps ,]
     set base [file join $folder seed$seed]
     curve [file join $base curve] $seed $taps
     set flip [detector_flip [file join $base detector] $seed]
@@ -360,14 +347,113 @@ foreach seed $seeds {
             say ${run}_flip_${read}_found [figure $flips flip_${read}_found]
             if {[figure $flips flip_${read}_found]} { say ${run}_flip_$read [figure $flips flip_$read] }
         }
-        if {[figure $trained dcc_fail] != 0 || [figure $trained dcc_done] != 1} { incr failures }
 
         set result [verify [file join $base verify_$sign] $seed $duty_ps $code $taps]
         foreach name {ui_diff_rise_ps ui_diff_fall_ps ui_diff_worst_ps clock_error_ps clock_error_pin_ps} {
             say ${run}_$name [figure $result $name]
         }
-        set record [file join $base $run.txt]
-        spice::spit $record $result\n
+        spice::spit [file join $base $run.txt] $result\n
+    }
+}
+
+# SEED WORKER
+# The bench runs itself as 'duty.tcl seed N PRE MAIN POST' for each seed. A Tcl error is turned into a
+# message on stderr and exit 1, so the parent can show it.
+if {[lindex $argv 0] eq "seed"} {
+    lassign $argv -> seed pre main post
+    if {[catch {seed_run $seed [list $pre $main $post] [file join $folder blocks blocks.json]} message]} {
+        fail $message
+    }
+    exit 0
+}
+
+# CPU of this process and of every child it has waited for, in seconds.
+proc cpu_seconds {} {
+    global clock_ticks
+    set text [spice::slurp /proc/self/stat]
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    set total 0
+    foreach index {11 12 13 14} { incr total [lindex $fields $index] }   ;# utime stime cutime cstime
+    return [expr {double($total) / $clock_ticks}]
+}
+
+set clock_ticks [exec getconf CLK_TCK]
+set started [clock milliseconds]
+
+# NOMINAL BLOCKS
+# The corner's block parameters without mismatch. Each seed replaces the keys that its draws move.
+set nominal [file join $folder blocks blocks.json]
+run_python -m model.blocks --header $::env(SIGNOFF_HEADER) --netlist $::env(SIGNOFF_NETLIST) \
+    --folder [file join $folder blocks]
+if {![file exists $nominal]} { fail "model.blocks wrote no $nominal" }
+
+# TAPS
+set chosen [run_python -m model.budget --blocks $nominal --choose]
+set taps [list [figure $chosen pre] [figure $chosen main] [figure $chosen post]]
+say taps_pre [lindex $taps 0]
+say taps_main [lindex $taps 1]
+say taps_post [lindex $taps 2]
+
+# SEEDS
+# At most seed_workers seeds run at once, one ngspice each. Every seed runs even after one has failed,
+# and the bench fails once all have ended. The workers run at a lower priority, so that in a whole run
+# the lane, the longest single run, keeps its core.
+set script [file normalize [info script]]
+set waiting $seeds
+set running 0
+array set output {}
+array set status {}
+
+proc start_seed {} {
+    global waiting running script taps folder output
+    set seed [lindex $waiting 0]
+    set waiting [lrange $waiting 1 end]
+    set base [file join $folder seed$seed]
+    file mkdir $base
+    set output($seed) ""
+    set channel [open |[list nice -n 10 [info nameofexecutable] $script seed $seed {*}$taps 2> [file join $base worker.err]] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list read_seed $channel $seed]
+    incr running
+}
+
+proc read_seed {channel seed} {
+    global output status running
+    append output($seed) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status($seed) [catch {close $channel}]
+    incr running -1
+}
+
+while {[llength $waiting] || $running} {
+    while {[llength $waiting] && $running < $seed_workers} { start_seed }
+    vwait running
+}
+
+set failed {}
+foreach seed $seeds {
+    if {!$status($seed)} continue
+    set message [string trim [spice::slurp [file join $folder seed$seed worker.err]]]
+    if {$message eq ""} { set message "the worker exited with an error and printed nothing" }
+    lappend failed "seed $seed: [regsub {^duty: } $message {}]"
+}
+if {[llength $failed]} { fail [join $failed "\nduty: "] }
+
+# Each seed's lines in seed order, as one serial run would print them.
+set records {}
+set failures 0
+foreach seed $seeds {
+    puts -nonewline $output($seed)
+    set printed [spice::figures $output($seed)]
+    foreach duty_ps $clock_errors {
+        set run seed${seed}_[expr {$duty_ps > 0 ? "p" : "m"}][expr {abs($duty_ps)}]
+        foreach name {dcc_done dcc_fail} {
+            if {![dict exists $printed ${run}_$name]} { fail "seed $seed printed no ${run}_$name" }
+        }
+        if {[dict get $printed ${run}_dcc_fail] != 0 || [dict get $printed ${run}_dcc_done] != 1} { incr failures }
+        set record [file join $folder seed$seed $run.txt]
+        if {![file exists $record]} { fail "seed $seed wrote no $record" }
         lappend records $record
     }
 }
@@ -379,4 +465,5 @@ say ui_diff_ps [figure $total ui_diff_ps]
 say clock_error_ps [figure $total clock_error_ps]
 say seeds [llength $seeds]
 say vt_sigma_mv $sigma_mv
-say cpu_minutes [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]]
+say cpu_minutes [format %.1f [expr {[cpu_seconds] / 60.0}]]
+say wall_minutes [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]]

@@ -49,7 +49,7 @@ set word_edge 20e-12
 set clock_start 200e-12
 set reset_release 300e-12
 set latency_ui 80                  ;# word to far-end pads with the channel, 51 or 67 UI by the divider's start
-set max_step 2e-12                 ;# with gear integration; runs/lane_runtime.txt
+set max_step 2e-12                 ;# gear, and 3 ps stops short at ss and ff (runs/lane_runtime.txt)
 
 # TAPS, BUDGET AND MODEL
 # The model bench at this corner chooses the taps and writes the budget's worst-case sequences.
