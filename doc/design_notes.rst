@@ -285,3 +285,32 @@ Duty bench
   so the verifying transient uses the default solver. Seeds 4 to 6 at ff then gave 0.24, 0.04 and 0.36 ps,
   in runs of the changed bench outside signoff with the CI run's header and netlist.
 - The worst residual at ss is 0.866 ps (CI run), against the 0.95 ps of the budget and the 1 ps row.
+
+Run time
+--------
+
+A whole signoff run must stay near 30 minutes on 8 cores. The lane (four runs, wire_scale 2 at ss among
+them) and the duty bench (three corners) hold nearly all of its CPU, and the lane at ff is the longest
+single run. We made these attempts:
+
+- Gear integration with a 2 ps maximum step (earlier, ``runs/lane_runtime.txt``) cut the lane of the
+  first commit to about 1.5 CPU seconds a UI. The gearbox then doubled the cost of each iteration, and
+  the budget's 148-bit sequences lengthened the run to 512 to 576 bits: 3.0 to 4.0 CPU seconds a bit in
+  the CI run of commit d490f4b (4.0 at ss and 5.3 at ff on a shared machine).
+- Gear at 3 ps, alone and with reltol 2e-3, stopped with timestep too small on the word input w0 at
+  4.39 ns (ss) and 7.36 ns (ff), before the compared bits, so no eye could be read. The lane stays at 2 ps.
+- A gearbox of flops without reset (1,442 devices against 1,826) passed the logic bench and the gearbox
+  to ser4 boundary, but the ff lane stopped on w0 at 6.728 ns, also with 1 fF on each word net
+  (``runs/lane_gearbox_noreset.txt``). It was dropped.
+- The duty bench spent three quarters of each seed in its two verifying transients. Gear at 1 ps read
+  0.055 ps low at ff against trapezoidal at 0.5 ps, and gear at 2 ps 0.24 ps low, so the transients stay
+  trapezoidal at 1 ps. The bench now runs three seeds at a time at a lower priority than the lanes, which
+  took a corner from 53 to 55 minutes of wall time to 20 to 23 when run alone (``runs/duty_runtime.txt``)
+  and to 35 in the CI run, beside the lanes. Its CPU is unchanged.
+- Shorter worst-case sequences would cut the lane most, but at 64 bits they hold 87 % of the ISI at ss
+  and the model's eye on them rises 4 % above the 148-bit one, which would bend the budget comparison
+  (``runs/budget_sequence_length.txt``). They stay.
+
+The CI run of commit d490f4b took 40.5 minutes and 289 CPU minutes, against 59.6 minutes before. The CPU
+alone needs 36 minutes on 8 cores, so the 30 minutes of the plan stay out of reach until the lane's cost
+a bit falls. The item stays on ``signoff/pending`` (``review_lane_run_time``).

@@ -181,7 +181,7 @@ against the files it names. No limit was eased.
      - The DAC unit current comes from a degenerated rvt source that tracks the corner, and the loop rounds
        the eight flips of its two searches once. Residual budget recomputed with S1.
      - All 128 codes at each corner: step 0.323 to 0.372 ps, monotonic, range +-21.6 ps or more
-       (``runs/dcc.txt``). Duty bench over six seeds: 0.555 ps (tt), 0.866 ps (ss) and 0.363 ps (ff) worst.
+       (``runs/dcc.txt``). Duty bench over six seeds: 0.555 ps (tt), 0.866 ps (ss) and 0.435 ps (ff) worst.
    * - R14
      - lane.sp defined duty_ps=0 after the stimulus set it, so a +3 ps lane simulated 0 ps.
      - high
@@ -200,15 +200,18 @@ against the files it names. No limit was eased.
      - medium
      - The cost was Newton iterations at ff (8.9 a point, 880 rejected points). The lane runs gear
        integration with a 2 ps step, which moves the eye 0.21 % at tt and 0.27 % at ff.
-     - ``runs/lane_runtime.txt``. The gearbox and the budget's longer sequences then raised a corner to 25 to
-       35 CPU minutes, so the CPU target is not met (``review_lane_run_time`` in ``signoff/pending``).
+     - ``runs/lane_runtime.txt``. The gearbox and the budget's longer sequences then raised a corner to 3.0 to
+       4.0 CPU seconds a bit (CI run of d490f4b, 40.5 minutes in all). Gear at 3 ps and a gearbox without reset
+       both stopped on the word input (``runs/lane_gearbox_noreset.txt``), so the CPU target is not met
+       (``review_lane_run_time`` in ``signoff/pending``).
    * - R17
      - ``make lane`` printed a met lane and exited 1.
      - medium
      - The lane's own failures (simulation, measurement, lead-in, duty) exit non-zero inside the bench.
-       ``signoff sim`` also counts the lane's IBIS rows, which are not built, and it does not read the
-       pending list.
-     - Open: ``review_make_lane_exit`` in ``signoff/pending``.
+       ``signoff sim`` also judges the lane's IBIS rows, which are not built, so the lane misses two of its
+       rows and exit 1 is the right answer until they are measured. ``make lane`` now says so after the
+       table.
+     - Open until the IBIS-AMI model exists: ``review_make_lane_exit`` in ``signoff/pending``.
    * - R18
      - At ss valid data reached the far end only between bits 62 and 70 against a 64-bit lead-in.
      - high

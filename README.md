@@ -28,7 +28,7 @@ builds. Package versions are pinned in `requirements.txt`.
 | command | what it does |
 |---|---|
 | `make check` | builds the Python environment and the gearbox netlist, regenerates the channel and compares it with the committed one, runs the unit tests, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
-| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It also runs the corner with every wire load doubled, because the wire-load row asks for it. It exits 1 while the lane's IBIS-AMI rows are not built (see Status) |
+| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It also runs the corner with every wire load doubled, because the wire-load row asks for it. It exits 1, and says why after the table, while the lane's IBIS-AMI rows are not built (see Status) |
 | `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
 | `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
@@ -42,7 +42,7 @@ failed stands on `signoff/pending`, which CI prints.
 
 Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
 The lane, model, launch, return-loss, logic and duty figures come from the whole `signoff run
-signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit 4056152 (the CI run), except where a
+signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit d490f4b (the CI run), except where a
 row names another run. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the budget's two
 worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads. No rate is
 claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
@@ -65,21 +65,20 @@ claimed from these runs: 127 bits in a noiseless transient prove no low error ra
 | launch swing, FFE off | 388.6 mVppd | 364.3 (res_scale 0.9) / 402.7 (1.1) mVppd | 419.8 mVppd | 320 mVppd at ss | transistors |
 | de-emphasis, main 21 post 11 | 9.70 dB | 9.61 / 9.50 dB | 9.55 dB | 9 dB | transistors |
 | return loss, least from 0.1 to 12.5 GHz | 10.08 dB | 10.04 dB | 9.97 dB | 7 dB | transistors |
-| even/odd UI difference after trim, six seeds, +-3 ps, worst | 0.555 ps | 0.866 ps | 0.363 ps (2) | 1 ps | transistors, loop on the model |
+| even/odd UI difference after trim, six seeds, +-3 ps, worst | 0.555 ps | 0.866 ps | 0.435 ps (2) | 1 ps | transistors, loop on the model |
 | logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | RTL in Icarus, model |
 | eye height with every wire load doubled (stretch) | | -4.47 mVppd, 1 error | | 40 mVppd at ss | transistors |
 | 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter (stretch) | | 48.28 mVppd | | 20 mVppd | model |
 
-(2) In the CI run the duty bench stopped at ff on seed 4, whose verifying transient found no operating point
-under KLU. The verifying transient now uses the default solver. Seeds 1 to 3 at ff come from the CI run
-(worst 0.15 ps, seed 2 ending in dcc_fail at code 63 with -0.43 ps left), seeds 4 to 6 from runs of the
-changed bench outside signoff with the CI run's header and netlist (worst 0.363 ps, seed 6 at -3 ps,
-`runs/duty_ff_seeds4to6.txt`).
+(2) At ff, seed 2 at -3 ps ends in dcc_fail at code 63, the end of the DCC range, and leaves -0.435 ps on
+PRBS7, which is the worst of the twelve runs there (see Status).
 
 The 28 Gb/s stretch rows print nothing yet. The reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and
 37.3 mV (ff) with 98.8 to 99.3 uA into it (`runs/launch_signoff.txt`). Records of the runs made while the
 parts were built stand in `runs/lane_*.txt`, `runs/model_*.txt`, `runs/budget_*.txt`,
-`runs/launch_signoff.txt`, `runs/rl_signoff.txt` and `runs/duty_tt.txt`.
+`runs/launch_signoff.txt`, `runs/rl_signoff.txt` and `runs/duty_tt.txt`, and the run-time studies in
+`runs/lane_runtime.txt`, `runs/duty_runtime.txt`, `runs/lane_gearbox_noreset.txt` and
+`runs/budget_sequence_length.txt`.
 
 Block figures come from the block benches in `benches/blocks` and stand in `runs/`:
 
@@ -93,10 +92,14 @@ Block figures come from the block benches in `benches/blocks` and stand in `runs
 | gearbox to ser4 setup / hold | 295.9 / 346.7 ps ss, 316.0 / 324.4 ps ff | 100 ps setup | `runs/lane_gearbox_ser4.txt` |
 | crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
-CPU time of one corner, measured on this machine while it was shared: lane 25 to 35 minutes (model bench
-about 2 of them), duty 53 to 55 minutes, model about 2.2 minutes, launch about 1.2 minutes a point, rl
-under 10 seconds, logic about 3 minutes (no corner). Signoff runs the benches and corners side by side, so
-the duty bench sets the length of a whole run: the spec check of the CI run took 55 minutes on 8 cores.
+Run time in the CI run, on 8 cores: the whole `.ci/run` took 40.5 minutes of wall time and 289 CPU minutes,
+of which the spec check took 36.7 minutes and the three faults 1.8. The lane transients took 1,761 s (tt),
+1,814 s (ss), 2,073 s (ff) and 1,560 s (ss, wire_scale 2) of CPU, 3.0 to 4.0 CPU seconds a sent bit, with
+the model bench about 2 minutes more a corner. The duty bench took 45 to 47 CPU minutes a corner, three
+seeds at a time at a lower priority than the lanes, and 35 minutes of wall time. The model bench takes
+about 2.2 minutes a corner, launch about 1.2 minutes a point, rl under 10 seconds and logic about 3 minutes
+(no corner; the last three from earlier runs). Signoff runs the benches and corners side by side, so the
+total CPU and the ff lane set the length of a whole run.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -113,10 +116,15 @@ commit, with taps 3/21/8 and DCC code 0.
 which CI prints first. Every binding row that the built parts can judge is met at the corners it names,
 in the runs above. IBIS-AMI, the OpenROAD flow with its fault, and the wire-load study are not built.
 
-- `make lane` exits 1 while the lane's rows ami_vs_lane and ibis_parse are not measured, because `signoff
-  sim` counts every row of the bench and does not read the pending list.
-- The lane takes about 3 CPU seconds a bit with the gearbox, against the plan's one, and the whole signoff
-  run is near an hour, against the plan's 30 minutes.
+- `make lane` exits 1, and says why, while the lane's rows ami_vs_lane and ibis_parse are not measured,
+  because `signoff sim` judges every row of the bench. It can exit 0 once the IBIS-AMI model exists.
+- The lane takes 3.0 to 4.0 CPU seconds a bit with the gearbox, against the plan's one, and a whole CI run
+  takes 40.5 minutes, against the plan's 30. Its 289 CPU minutes alone need 36 minutes on 8 cores. A 3 ps
+  step and a gearbox without reset both stopped the ff lane on the word input, and shorter worst-case
+  sequences would bend the budget comparison (Run time in `doc/design_notes.rst`).
+- At ff, seed 2 of the duty bench at -3 ps runs out of DCC range (code 63), because the CK12 path
+  multiplies the clock error by 4.1 there. The duty row is met (0.435 ps), but the plan asks for no
+  dcc_fail over the six seeds.
 - With every wire load doubled the ss lane sent 19 wrong bits once the gearbox clock, ld and word clock
   carried their wires, because ld crossed the CK6 CMOS edges. The ld gate in load_gen is now twice its
   size (ld setup 24.3 ps at ss with doubled wires in the clock-tree bench, 0 of 84 wrong words in the
