@@ -42,7 +42,6 @@ signoff: venv
 check: all test signoff
 
 # BENCHES
-# signoff sim judges every lane row, and the IBIS-AMI rows stay unmeasured until make ibis exists
 lane: venv gearbox
 	@signoff sim $(CONFIG) lane --corner $(CORNER) || { \
 	    echo "lane: the run failed or a row was not met at $(CORNER); the table above names it." >&2; \

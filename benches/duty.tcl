@@ -31,8 +31,9 @@ set settle_cycles 5                             ;# the DCC takes about four cycl
 set tap_settle_cycles 8
 set measure_cycles 3
 set vdd $::env(SIGNOFF_VDD)
-# Trap in the verifying transient, because gear at 1p read 0.05 ps low at ff against trap at 0.5p.
-set verify_step 1p                             ;# 2p moved the UI difference by 0.06 ps, 1p stayed within 0.005 ps of 0.5p
+# The verifying transient stays trapezoidal at 1p, within 0.01 ps of 0.5p. Trap at 2p read 0.06 ps low,
+# and gear at 1p 0.05 ps low at ff.
+set verify_step 1p
 set curve_step 2p
 
 proc fail {message} {
