@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "duty.tcl"
 MARKER = "# SEED WORKER"
 
-# The bench with its transistor runs replaced by stubs. Each seed sleeps, burns 2 s of CPU
-# in a child, logs when it ran, and prints its lines for both clock errors.
+# The bench with its transistor runs replaced by stubs. Each seed burns 2 s of CPU in a child (user and
+# system ticks at 100 a second, so a busy machine stretches the wall time only), logs when it ran, and
+# prints its lines for both clock errors.
 STUBS = r"""
 rename run_python run_python_real
 proc run_python {args} {
@@ -28,7 +29,16 @@ proc seed_run {seed taps nominal} {
     close $log
     if {$seed == $::env(STUB_FAIL)} { fail "stub failure" }
     if {$seed == $::env(STUB_ERROR)} { error "stub error" }
-    exec [info nameofexecutable] << {set end [expr {[clock milliseconds] + 2000}]; while {[clock milliseconds] < $end} {}}
+    exec [info nameofexecutable] << {
+        proc seconds {} {
+            set file [open /proc/self/stat]
+            set text [read $file]
+            close $file
+            set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+            return [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]
+        }
+        while {[seconds] < 2.0} {}
+    }
     foreach duty_ps $clock_errors {
         set run seed${seed}_[expr {$duty_ps > 0 ? "p" : "m"}][expr {abs($duty_ps)}]
         set value [expr {0.1 * $seed * $duty_ps / 3.0}]
