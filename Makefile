@@ -58,8 +58,20 @@ logic: venv
 budget: venv
 	tclsh benches/budget.tcl $(CORNER) $(TAPS)
 
-ibis wireload:
+ibis:
 	@$(NOT_BUILT)
+
+# WIRE-LOAD STUDY
+# Every bench that judges a lane row, and the boundary timing at ss and ff, at wire_scale 1 and WIRE_SCALE.
+# JOBS counts cores; a duty job takes three. LEAVE_OUT drops benches while testing, and the study then fails.
+CORNERS ?= tt ss ff
+WIRE_SCALE ?= 2
+JOBS ?= $(shell nproc)
+LEAVE_OUT ?=
+
+wireload: venv gearbox
+	@tclsh benches/wireload.tcl --corners "$(CORNERS)" --wire-scale "$(WIRE_SCALE)" --jobs "$(JOBS)" \
+	    --leave-out "$(LEAVE_OUT)"
 
 # DCC SWEEP
 # Every one of the 128 codes at ss, tt and ff, about 20 CPU minutes a corner. Not part of CI; the
