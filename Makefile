@@ -48,6 +48,24 @@ lane: venv gearbox
 	    echo "lane: ami_vs_lane and ibis_parse are unmeasured until the IBIS-AMI model is built (signoff/pending)." >&2; \
 	    exit 1; }
 
+# LANE OVER 17 DB
+# The lane at one corner over the 17 dB line, with the budget's taps for that line. signoff judges the
+# 14 dB rows at this point too, so the target reads the run's own output instead. It passes when the run
+# ends, sends no wrong bit and compares the model with the transistor eye. wire_scale=1.0 keeps the
+# wire-load point out.
+.PHONY: lane17
+lane17: venv gearbox
+	@out=build/lane17/$(CORNER); mkdir -p build/lane17; \
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at channel_db=17 --at wire_scale=1.0 --out $$out \
+	    > $$out.txt 2>&1; cat $$out.txt; \
+	log=$$(find $$out/spec/lane -name command.log 2>/dev/null | head -n 1); \
+	if ! grep -Eq '^lane $(CORNER) channel_db=17(\.0)? wire_scale=1(\.0)?: (.*, )?bit_errors=0(,|$$)' $$out.txt; then \
+	    echo "lane17: the lane over 17 dB at $(CORNER) did not run to its end or sent wrong bits; see $$out.txt and $${log:-$$out}" >&2; \
+	    exit 1; fi; \
+	if ! grep -q '^model_eye_error_pct = ' $$log; then \
+	    echo "lane17: the model was not compared with the transistor eye; see $$log" >&2; exit 1; fi; \
+	grep -E '^(pre|main|post|sent_bits|bits_compared|bit_errors|eye_height_mv|eye_width_ui|model_eye_height_mv|model_eye_error_pct) = ' $$log
+
 # LOGIC
 .PHONY: logic
 logic: venv

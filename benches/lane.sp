@@ -10,7 +10,7 @@
 .include $ROOT/blocks/tx_driver.sp
 .include $ROOT/blocks/clock_tree.sp
 .include $ROOT/blocks/tx_slice.sp
-.include $ROOT/channel/channel14.sp
+.include $ROOT/channel/$CHANNEL.sp
 .include stimulus.inc
 
 * Gear integration, because with the trapezoidal rule the ff lane took 8.9 Newton iterations a time point
@@ -73,7 +73,7 @@ xdetload det_out vddb 0 det_logic BUFx2_ASAP7_75t_R
 
 * CHANNEL AND FAR END
 * The far end is 150 fF and 50 ohm to a 0.7 V termination on each leg. These bench parts do not scale.
-xchannel txp txn farp farn 0 channel14
+xchannel txp txn farp farn 0 $CHANNEL
 cfarp farp 0 150f
 cfarn farn 0 150f
 rfarp farp vterm 50

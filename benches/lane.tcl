@@ -20,6 +20,21 @@ proc fail {message} {
     exit 1
 }
 
+# CHANNEL
+# The 14 dB line unless the run sets channel_db (signoff sim ... --at channel_db=17).
+set channel channel14
+if {[info exists ::env(SIGNOFF_CHANNEL_DB)]} {
+    set db $::env(SIGNOFF_CHANNEL_DB)
+    set known [lsort [lmap path [glob -nocomplain -directory [file join $root channel] channel*.sp] {
+        string range [file rootname [file tail $path]] 7 end
+    }]]
+    if {![string is double -strict $db] || $db != round($db) || [format %.0f $db] ni $known} {
+        fail "there is no channel of '$db' dB: channel_db takes [join $known { or }]"
+    }
+    set channel channel[format %.0f $db]
+}
+if {$channel ni {channel14 channel17}} { fail "the model bench chooses taps for channel14 and channel17 only" }
+
 # GEARBOX NETLIST
 # Every kit cell of the synthesised gearbox must reach the deck through signoff's netlist.
 set gearbox [file join $root build gearbox gearbox.sp]
@@ -49,6 +64,7 @@ set word_edge 20e-12
 set clock_start 200e-12
 set reset_release 300e-12
 set latency_ui 80                  ;# word to far-end pads with the channel, 51 or 67 UI by the divider's start
+if {$channel eq "channel17"} { incr latency_ui 9 }   ;# its line is 345 ps longer
 set max_step 2e-12                 ;# gear, and 3 ps stops short at ss and ff (runs/lane_runtime.txt)
 
 # TAPS, BUDGET AND MODEL
@@ -57,12 +73,19 @@ if {[catch {model::run [file join $folder model] $::env(SIGNOFF_HEADER) $::env(S
     fail "model bench: $model"
 }
 set blocks [dict get $model blocks]
-lassign [dict get $model taps] pre main post
 set model_figures [dict get $model figures]
-set budget_eye [figure $model_figures budget_worst_eye_mv model.budget]
+if {$channel eq "channel14"} {
+    lassign [dict get $model taps] pre main post
+    set budget_eye [figure $model_figures budget_worst_eye_mv model.budget]
+    set sequence_file [dict get $model sequences]
+} else {
+    lassign [dict get $model taps_17db] pre main post
+    set budget_eye [figure $model_figures budget_17db_worst_eye_mv model.budget]
+    set sequence_file [dict get $model sequences_17db]
+}
 
 set sequences {}
-foreach line [split [spice::slurp [dict get $model sequences]] \n] {
+foreach line [split [spice::slurp $sequence_file] \n] {
     set line [string trim $line]
     if {$line eq ""} continue
     if {![regexp {^[01]+$} $line]} { fail "budget sequence '$line' is not 0/1 text" }
@@ -149,7 +172,7 @@ lappend lines "let ck12 = v(ck12p) - v(ck12n)" \
 spice::spit [file join $folder stimulus.inc] [join $lines \n]\n
 
 # DECK
-set deck [string map [list {$ROOT} $root] [spice::slurp [file join $root benches lane.sp]]]
+set deck [string map [list {$ROOT} $root {$CHANNEL} $channel] [spice::slurp [file join $root benches lane.sp]]]
 file copy -force $::env(SIGNOFF_HEADER) [file join $folder header.spice]
 file copy -force $::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
 file copy -force $gearbox [file join $folder gearbox.sp]
@@ -167,6 +190,7 @@ set status [catch {exec {*}$measure 2>@stderr} result]
 set lane [spice::figures $result]
 
 puts "run_ns = [format %.3f [expr {$tstop * 1e9}]]"
+puts "channel_db = [string range $channel 7 end]"
 puts "sent_bits = $sent_bits"
 puts "devices = [spice::device_count [file join $folder lane.sp]]"
 puts "pre = $pre"
@@ -193,10 +217,11 @@ set worst_eye [figure $lane worst_eye_height_mv model.lane_measure]
 if {$lane_eye <= 0 || $worst_eye <= 0} {
     puts stderr "lane: the transistor eye is closed, so the model and budget errors cannot be read"
 } else {
-    if {[catch {model::eye $blocks [list $pre $main $post] [file join $folder sent.txt] $lead_bits $compare_bits} eye]} {
+    if {[catch {model::python -m model.lane_model --blocks $blocks --taps $pre,$main,$post \
+            --bits [file join $folder sent.txt] --history $lead_bits --compare $compare_bits --channel $channel} eye]} {
         fail "lane model: $eye"
     }
-    set model_eye [dict get $eye eye_height_mv]
+    set model_eye [figure [spice::figures $eye] eye_height_mv model.lane_model]
     puts "model_eye_height_mv = $model_eye"
     puts "model_eye_error_pct = [format %.3f [expr {abs($model_eye - $lane_eye) / $lane_eye * 100}]]"
     puts "budget_worst_eye_mv = $budget_eye"

@@ -67,14 +67,32 @@ proc model::run {folder header netlist corner} {
     set window [list --bits $bits_file --history $history_bits --compare $compare_bits]
 
     # STRETCH, 17 DB
-    # The best legal taps on the lossier line, and the least eye within 7 sigma of 0.4 ps rms jitter
-    set stretch [spice::figures [model::python -m model.lane_model --blocks $blocks --taps best {*}$window \
-        --channel channel17 --jitter-rms-ps 0.4]]
-    if {![dict exists $stretch eye_1e12_mv]} { error "model.lane_model printed no eye_1e12_mv on channel17" }
-    dict set figures eye_17db_1e12_mv [dict get $stretch eye_1e12_mv]
-    foreach name {pre main post} { dict set figures eye_17db_$name [dict get $stretch $name] }
+    # The budget's taps for the lossier line, then the eye at 1e-12 and the bathtub of the lane model with
+    # 0.4 ps rms random jitter and this corner's even/odd UI residual. The residuals are the worst of six
+    # seeds at +-3 ps in the duty bench, CI run of d490f4b.
+    set duty_residual_ps {tt 0.555 ss 0.866 ff 0.435}
+    if {![dict exists $duty_residual_ps $corner]} { error "no duty residual is known for corner $corner" }
+    set sequences_17db [file join $folder sequences_17db.txt]
+    set chosen_17db [spice::figures [model::python -m model.budget --blocks $blocks --choose \
+        --channel channel17 --sequences $sequences_17db]]
+    foreach name {pre main post worst_eye_mv} {
+        if {![dict exists $chosen_17db $name]} { error "model.budget --choose printed no $name on channel17" }
+    }
+    set taps_17db [list [dict get $chosen_17db pre] [dict get $chosen_17db main] [dict get $chosen_17db post]]
+    dict set figures budget_17db_worst_eye_mv [dict get $chosen_17db worst_eye_mv]
+    set output [model::python -m model.bathtub --blocks $blocks --taps [join $taps_17db ,] {*}$window \
+        --channel channel17 --jitter-rms-ps 0.4 --duty-residual-ps [dict get $duty_residual_ps $corner] \
+        --plot [file join $folder bathtub_17db.png]]
+    set stretch [spice::figures $output]
+    foreach name {eye_1e12_mv eye_1e12_ui} {
+        if {![dict exists $stretch $name]} { error "model.bathtub printed no $name on channel17" }
+        dict set figures eye_17db_[string range $name 4 end] [dict get $stretch $name]
+    }
+    foreach name {pre main post} { dict set figures eye_17db_$name [dict get $chosen_17db $name] }
+    set estimate [lindex [split [string trim $output] \n] end]
 
-    return [dict create blocks $blocks taps $taps sequences $sequences bits $bits_file figures $figures]
+    return [dict create blocks $blocks taps $taps sequences $sequences bits $bits_file figures $figures \
+        taps_17db $taps_17db sequences_17db $sequences_17db estimate_17db $estimate]
 }
 
 # BENCH
@@ -97,3 +115,4 @@ puts "pre = $pre"
 puts "main = $main"
 puts "post = $post"
 dict for {name value} [dict get $result figures] { puts "$name = $value" }
+puts "eye_17db_1e12_mv and eye_17db_1e12_ui are an [dict get $result estimate_17db]"

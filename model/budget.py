@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.channel import VARIANTS
+
 TAP_NAMES = ("pre", "main", "post")
 SLOT_OFFSET = {"pre": -1, "main": 0, "post": 1}  # UI slot that carries a bit on each tap
 UNITS = 32
@@ -437,13 +439,13 @@ def lane_bits(sequences):
     return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0"), first
 
 
-def lane_check(blocks, taps, sequences, sample_offset_s=None):
+def lane_check(blocks, taps, sequences, sample_offset_s=None, channel="channel14"):
     """Lane model eye on the sequence bits as the lane sends and samples them, and at the budget's phase."""
     from model import lane_model
     bits, first = lane_bits(sequences)
     count = sum(len(sequence) for sequence in sequences)
     try:
-        pulses = lane_model.far_end_pulses(blocks, span_ui=RECORD_UI)
+        pulses = lane_model.far_end_pulses(blocks, lambda f: lane_model.channel_network(f, channel), RECORD_UI)
         prbs = lane_model.model_eye(blocks, taps, bits, history=len(LANE_LEAD), compare=LANE_PRBS_BITS,
                                     pulses=pulses)
         time, v = lane_model.waveform(blocks, taps, bits, pulses=pulses)
@@ -485,10 +487,10 @@ def load_blocks(path):
     return blocks
 
 
-def far_end(blocks):
-    from model.lane_model import far_end_pulses
+def far_end(blocks, channel="channel14"):
+    from model.lane_model import channel_network, far_end_pulses
     try:
-        return far_end_pulses(blocks, span_ui=RECORD_UI)
+        return far_end_pulses(blocks, lambda f: channel_network(f, channel), RECORD_UI)
     except (KeyError, IndexError, TypeError, ValueError) as error:
         raise BudgetError(f"the lane model read no far-end pulses from the blocks ({error!r})") from None
 
@@ -589,6 +591,7 @@ def main(argv=None):
     parser.add_argument("--sequence-bits", type=int,
                         help="length of each worst-case sequence (default: the shortest that leaves under "
                              f"{OUTSIDE_LIMIT * 100:g} % of the eye outside)")
+    parser.add_argument("--channel", default="channel14", help="line between the pads (channel14 or channel17)")
     parser.add_argument("--plot", help="write a PNG of the eye against phase and the cursors")
     parser.add_argument("--lane-check", action="store_true",
                         help="also send the sequences through the lane model as the lane bench does")
@@ -609,9 +612,11 @@ def main(argv=None):
         for name in ("ui_diff_ps", "duty_residual_ps", "jitter_ps"):
             if not math.isfinite(getattr(arguments, name)):
                 raise BudgetError(f"--{name.replace('_', '-')} is not finite")
+        if arguments.channel not in VARIANTS:
+            raise BudgetError(f"there is no channel '{arguments.channel}' (there are {', '.join(VARIANTS)})")
         blocks = load_blocks(arguments.blocks)
         skew, dcc_step = duty_terms(blocks)
-        pulses = Pulses.from_dict(far_end(blocks))
+        pulses = Pulses.from_dict(far_end(blocks, arguments.channel))
 
         ranked = []
         if taps is None:
@@ -629,7 +634,7 @@ def main(argv=None):
             figures["runner_up_eye_mv"] = runner.height[runner.centre] * 1e3
             figures["runner_up_eye_ui"] = runner.width_ui
         if arguments.lane_check:
-            figures.update(lane_check(blocks, taps, sequences, figures["sample_offset_ps"] * 1e-12))
+            figures.update(lane_check(blocks, taps, sequences, figures["sample_offset_ps"] * 1e-12, arguments.channel))
             error = figures["lane_model_worst_eye_mv"] - figures["worst_eye_mv"]
             figures["lane_model_vs_budget_pct"] = 100.0 * error / figures["worst_eye_mv"]
         if arguments.sequences:

@@ -271,22 +271,17 @@ def model_eye(blocks, taps, bits, ui_diff_ps=0.0, history=HISTORY_BITS, pulses=N
     return result
 
 
-def legal_taps():
-    settings = [(0, 31, 0)]
-    for pre in range(4):
-        for post in range(16):
-            if 32 - pre - post <= 31:
-                settings.append((pre, 32 - pre - post, post))
-    return settings
+def best_taps(blocks, channel="channel14"):
+    """The budget's choice over every legal setting on this line: the highest worst-case eye."""
+    from model import budget
 
-
-def best_taps(blocks, bits, history=HISTORY_BITS, pulses=None, compare=None):
-    """The legal setting with the highest eye on these bits."""
-    if pulses is None:
-        pulses = far_end_pulses(blocks)
-    heights = {taps: model_eye(blocks, taps, bits, 0.0, history, pulses, compare=compare)["eye_height_mv"]
-               for taps in legal_taps()}
-    return max(heights, key=heights.get)
+    try:
+        pulses = budget.Pulses.from_dict(budget.far_end(blocks, channel))
+        skew, _ = budget.duty_terms(blocks)
+        _, ranked = budget.choose(pulses, 0.0, skew)
+    except budget.BudgetError as error:
+        raise ModelError(f"budget: {error}") from None
+    return ranked[0].taps
 
 
 def read_bits(path):
@@ -339,7 +334,7 @@ def main(argv=None):
         bits = read_bits(arguments.bits)
         pulses = far_end_pulses(blocks, line=lambda f: channel_network(f, arguments.channel))
         compare = arguments.compare
-        taps = best_taps(blocks, bits, arguments.history, pulses, compare) if arguments.taps == "best" \
+        taps = best_taps(blocks, arguments.channel) if arguments.taps == "best" \
             else parse_taps(arguments.taps)
         figures = model_eye(blocks, taps, bits, arguments.ui_diff_ps, arguments.history, pulses,
                             arguments.jitter_rms_ps * 1e-12, compare)

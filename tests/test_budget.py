@@ -347,7 +347,7 @@ def test_negative_taps_without_equals_sign():
 @pytest.mark.parametrize("name", ["budget_missing.json", "budget_garbled.json", "budget_no_duty.json",
                                   "budget_duty_text.json", "budget_no_skew.json"])
 def test_bad_blocks_fail(name, capsys, monkeypatch):
-    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3}))
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": pulse_set(main={0: 10e-3}))
     assert budget.main(["--blocks", str(CASES / name), "--taps", "3,21,8"]) == 1
     message = capsys.readouterr().err.strip()
     assert message.startswith("model.budget:") and "\n" not in message
@@ -438,7 +438,7 @@ def test_lane_bits():
 def test_lane_check_single_post_cursor(monkeypatch, post):
     from model import lane_model
     data = pulse_set(main={0: 10e-3, 1: post})
-    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, span_ui=None: data)
+    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, line=None, span_ui=None: data)
     figures, sequences = run_budget(data, budget.FFE_OFF)
     result = budget.lane_check({}, budget.FFE_OFF, sequences, 0.0)
     assert result["lane_model_worst_eye_mv"] == pytest.approx(figures["worst_eye_mv"], abs=0.01)
@@ -449,7 +449,7 @@ def test_lane_check_single_post_cursor(monkeypatch, post):
 def test_lane_check_needs_both_levels(monkeypatch):
     from model import lane_model
     data = pulse_set(main={0: 10e-3, 1: 3e-3})
-    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, span_ui=None: data)
+    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, line=None, span_ui=None: data)
     with pytest.raises(budget.BudgetError, match="no 1 or no 0"):
         budget.lane_check({}, budget.FFE_OFF, [np.ones(8, dtype=int), np.ones(8, dtype=int)])
 
@@ -457,7 +457,7 @@ def test_lane_check_needs_both_levels(monkeypatch):
 # COMMAND LINE
 
 def test_command_line(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3, 1: 3e-3}))
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": pulse_set(main={0: 10e-3, 1: 3e-3}))
     out = tmp_path / "sequences.txt"
     assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0",
                         "--sequences", str(out)]) == 0
@@ -469,7 +469,7 @@ def test_command_line(tmp_path, capsys, monkeypatch):
 
 
 def test_command_line_sequence_length(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3, 1: 3e-3}))
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": pulse_set(main={0: 10e-3, 1: 3e-3}))
     out = tmp_path / "sequences.txt"
     assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--sequence-bits", "12",
                         "--sequences", str(out)]) == 0
@@ -482,8 +482,8 @@ def test_command_line_sequence_length(tmp_path, capsys, monkeypatch):
 def test_command_line_lane_check(capsys, monkeypatch):
     from model import lane_model
     data = pulse_set(main={0: 10e-3, 1: 3e-3})
-    monkeypatch.setattr(budget, "far_end", lambda blocks: data)
-    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, span_ui=None: data)
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": data)
+    monkeypatch.setattr(lane_model, "far_end_pulses", lambda blocks, line=None, span_ui=None: data)
     assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--lane-check"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["lane_model_worst_eye_mv"]) == pytest.approx(434.0, abs=0.01)
@@ -491,8 +491,8 @@ def test_command_line_lane_check(capsys, monkeypatch):
 
 
 def test_command_line_choose(capsys, monkeypatch):
-    monkeypatch.setattr(budget, "far_end",
-                        lambda blocks: pulse_set(main={0: 10e-3, 1: 2.5e-3}, post={1: -10e-3}, pre={-1: -10e-3}))
+    data = pulse_set(main={0: 10e-3, 1: 2.5e-3}, post={1: -10e-3}, pre={-1: -10e-3})
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": data)
     assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--choose"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert (figures["pre"], figures["main"], figures["post"]) == ("0", "26", "6")
@@ -500,8 +500,26 @@ def test_command_line_choose(capsys, monkeypatch):
     assert figures["settings"] == "64"
 
 
+def test_command_line_channel(capsys, monkeypatch):
+    # The line named reaches the pulses: the post-cursor case on channel17, none on channel14
+    cases = {"channel14": pulse_set(main={0: 10e-3}, post={1: -10e-3}, pre={-1: -10e-3}),
+             "channel17": pulse_set(main={0: 10e-3, 1: 2.5e-3}, post={1: -10e-3}, pre={-1: -10e-3})}
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": cases[channel])
+    for extra, taps in (([], ("0", "31", "0")), (["--channel", "channel17"], ("0", "26", "6")),
+                        (["--channel", "channel14"], ("0", "31", "0"))):
+        assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--choose", *extra]) == 0
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert (figures["pre"], figures["main"], figures["post"]) == taps
+
+
+def test_unknown_channel_fails(capsys):
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--choose", "--channel", "channel20"]) == 1
+    message = capsys.readouterr().err.strip()
+    assert message.startswith("model.budget:") and "channel20" in message and "\n" not in message
+
+
 def test_plot(tmp_path, monkeypatch):
-    monkeypatch.setattr(budget, "far_end", lambda blocks: pulse_set(main={0: 10e-3, 1: 3e-3}))
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": pulse_set(main={0: 10e-3, 1: 3e-3}))
     out = tmp_path / "budget.png"
     assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--plot", str(out)]) == 0
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
