@@ -87,6 +87,35 @@ foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         exit 2
     }
 }
+
+# STRETCH, 28 GB/S
+# The driver bench again at a 35.7 ps UI, the budget's best legal taps for it, and the lane model on the
+# same bits. The detector bench is left out, because neither the budget nor the lane model reads it.
+proc model::rate_28g {folder header netlist bits_file} {
+    variable history_bits
+    variable compare_bits
+    file mkdir $folder
+    set blocks [file join $folder blocks.json]
+    set measured [spice::figures [model::python -m model.blocks --header $header --netlist $netlist \
+        --folder $folder --rate-gbps 28 --driver-only]]
+    set chosen [spice::figures [model::python -m model.budget --blocks $blocks --choose]]
+    foreach name {pre main post worst_eye_mv worst_eye_ui} {
+        if {![dict exists $chosen $name]} { error "model.budget --choose printed no $name at 28 Gb/s" }
+    }
+    set taps [list [dict get $chosen pre] [dict get $chosen main] [dict get $chosen post]]
+    set eye [model::eye $blocks $taps $bits_file $history_bits $compare_bits]
+
+    set figures [dict create eye_28g_mv [dict get $eye eye_height_mv] eye_28g_ui [dict get $eye eye_width_ui]]
+    foreach name {pre main post} value $taps { dict set figures eye_28g_$name $value }
+    dict set figures eye_28g_budget_mv [dict get $chosen worst_eye_mv]
+    dict set figures eye_28g_budget_ui [dict get $chosen worst_eye_ui]
+    foreach name {pulse_main_mv ui_even_ps ui_odd_ps tree_delay_ps dcc_m64_ps dcc_p63_ps} {
+        if {![dict exists $measured $name]} { error "model.blocks printed no $name at 28 Gb/s" }
+        dict set figures [string map {_mv _28g_mv _ps _28g_ps} $name] [dict get $measured $name]
+    }
+    return $figures
+}
+
 if {[catch {model::run $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER)} \
         result]} {
     puts stderr "model bench: $result"
@@ -97,3 +126,10 @@ puts "pre = $pre"
 puts "main = $main"
 puts "post = $post"
 dict for {name value} [dict get $result figures] { puts "$name = $value" }
+
+if {[catch {model::rate_28g [file join $::env(SIGNOFF_DIR) rate_28g] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        [dict get $result bits]} figures_28g]} {
+    puts stderr "model bench at 28 Gb/s: $figures_28g"
+    exit 1
+}
+dict for {name value} $figures_28g { puts "$name = $value" }

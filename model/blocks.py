@@ -15,7 +15,6 @@ DECKS = ROOT / "benches" / "model"
 
 UI = 40e-12
 PERIOD = 2 * UI
-STEP = 1e-12              # grid of the pulses, ui / 40
 MAX_STEP = 2e-12
 BENCH_TAPS = (3, 21, 8)   # all 32 units steer while the pulses are taken
 LOAD_OHM = 100.0          # bench load across the pads, 50 ohm per leg
@@ -122,19 +121,19 @@ def read_columns(path, count):
 
 # STIMULUS
 
-def slot_time(slot):
+def slot_time(slot, ui=UI):
     """Nominal start of serial slot s at the tap latch clock. Even slots go out while CK12 is high."""
-    return FIRST_CROSSING + TREE_DELAY + slot * UI
+    return FIRST_CROSSING + TREE_DELAY + slot * ui
 
 
-def level_points(values, slots):
-    """PWL points of a latch input that holds values[k] from slot slots[k], changing 60 ps before it.
+def level_points(values, slots, ui=UI):
+    """PWL points of a latch input that holds values[k] from slot slots[k], changing 1.5 UI before it.
 
     The change falls in the middle of the half in which the latch is opaque."""
     points = [(0.0, values[0])]
     for previous, value, slot in zip(values, values[1:], slots[1:]):
         if value != previous:
-            change = slot_time(slot) - 60e-12
+            change = slot_time(slot, ui) - 1.5 * ui
             points += [(change - EDGE / 2, previous), (change + EDGE / 2, value)]
     return points
 
@@ -144,11 +143,11 @@ def pwl(name, node, points):
     return f"{name} {node} 0 pwl({body})"
 
 
-def cml_pair(name, node, bits, slots):
+def cml_pair(name, node, bits, slots, ui=UI):
     """Differential CML data through 50 ohm, true is vdd on the p side."""
     high, low = "{vdd}", "{vdd-swing}"
-    positive = level_points([high if bit else low for bit in bits], slots)
-    negative = level_points([low if bit else high for bit in bits], slots)
+    positive = level_points([high if bit else low for bit in bits], slots, ui)
+    negative = level_points([low if bit else high for bit in bits], slots, ui)
     return [pwl(f"V{name}p", f"s{name}p", positive), f"R{name}p s{name}p {node}p 50",
             pwl(f"V{name}n", f"s{name}n", negative), f"R{name}n s{name}n {node}n 50"]
 
@@ -165,7 +164,8 @@ def logic_source(name, node, levels):
 class Schedule:
     """The driver transient: a warm-up, lone bits on each tap, then three-period segments of 1010."""
 
-    def __init__(self):
+    def __init__(self, ui=UI):
+        self.ui = ui
         self.slots = 0
         self.tap_bits = {tap: [] for tap in TAPS}
         self.codes = []          # (first slot, code)
@@ -188,6 +188,13 @@ class Schedule:
         self.tap_bits[tap][slot] = 1
         self.lone.append((tap, slot + TAP_SHIFT[tap]))
 
+    def time(self, slot):
+        return slot_time(slot, self.ui)
+
+    @property
+    def step(self):
+        return self.ui / 40
+
 
 def alternating(phase):
     """Bits that each tap sends on a 1010 serial pattern. Phase 1 puts the ones in the CK12-high slots."""
@@ -195,8 +202,8 @@ def alternating(phase):
     return {"main": main, "pre": main[::-1], "post": main[::-1]}
 
 
-def driver_schedule():
-    schedule = Schedule()
+def driver_schedule(ui=UI):
+    schedule = Schedule(ui)
     segment = 2 * SEGMENT_PERIODS
     schedule.hold(2 * WARMUP_PERIODS + PULSE_BEFORE_UI + 2, name="baseline")
     first = schedule.slots
@@ -224,22 +231,23 @@ def driver_stimulus(schedule):
         bits = schedule.tap_bits[tap]
         even = list(range(0, len(bits), 2))
         odd = list(range(1, len(bits), 2))
-        lines += cml_pair(f"a{tap}", a_node, [bits[s] for s in even], even)
-        lines += cml_pair(f"b{tap}", b_node, [bits[s] for s in odd], odd)
+        lines += cml_pair(f"a{tap}", a_node, [bits[s] for s in even], even, schedule.ui)
+        lines += cml_pair(f"b{tap}", b_node, [bits[s] for s in odd], odd, schedule.ui)
 
     # Codes change as their segment starts, so the last period of the one before keeps its own code
     for bit in range(7):
-        levels = [(slot_time(slot), ((code & 127) >> bit) & 1) for slot, code in schedule.codes]
+        levels = [(schedule.time(slot), ((code & 127) >> bit) & 1) for slot, code in schedule.codes]
         lines.append(logic_source(f"Vcode{bit}", f"c{bit}", levels))
 
-    # Bench CK12, crossing to crossing: high 40 ps + duty_ps, low 40 ps - duty_ps
+    # Bench CK12, crossing to crossing: high one UI + duty_ps, low one UI - duty_ps
     duty = dict(schedule.duty)
+    period = 2 * schedule.ui
     points = [(0.0, "{vdd-swing}")]
     current = 0.0
     for cycle in range(schedule.slots // 2 + 2):
         current = duty.get(2 * cycle, current)
-        rise = FIRST_CROSSING + cycle * PERIOD
-        fall = rise + PERIOD / 2 + current * 1e-12
+        rise = FIRST_CROSSING + cycle * period
+        fall = rise + period / 2 + current * 1e-12
         points += [(rise - EDGE / 2, "{vdd-swing}"), (rise + EDGE / 2, "{vdd}"),
                    (fall - EDGE / 2, "{vdd}"), (fall + EDGE / 2, "{vdd-swing}")]
     lines.append(pwl("Vck12p", "ck12sp", points))
@@ -279,8 +287,8 @@ def crossings(time, values, level, start, stop, direction):
 
 def last_period(schedule, name):
     first, count = schedule.segments[name]
-    end = slot_time(first + count)
-    return end - PERIOD, end
+    end = schedule.time(first + count)
+    return end - 2 * schedule.ui, end
 
 
 def period_ui(time, vd, schedule, name, mid_level=False):
@@ -290,7 +298,7 @@ def period_ui(time, vd, schedule, name, mid_level=False):
     A tap toggling alone rides on the others' steady levels, so its crossings are taken at its own mid level.
     """
     start, stop = last_period(schedule, name)
-    start -= PERIOD
+    start -= 2 * schedule.ui
     window = (time >= start) & (time <= stop)
     level = 0.5 * (vd[window].max() + vd[window].min()) if mid_level else 0.0
     rises = crossings(time, vd, level, start, stop, +1)
@@ -301,7 +309,8 @@ def period_ui(time, vd, schedule, name, mid_level=False):
     if len(falls) != 1:
         raise BlocksError(f"segment {name}: {len(falls)} downward crossings in one period")
     even, odd = falls[0] - rise, rises[-1] - falls[0]
-    if not (0.5 * UI < even < 1.5 * UI and 0.5 * UI < odd < 1.5 * UI):
+    ui = schedule.ui
+    if not (0.5 * ui < even < 1.5 * ui and 0.5 * ui < odd < 1.5 * ui):
         raise BlocksError(f"segment {name}: UI of {even * 1e12:.2f} and {odd * 1e12:.2f} ps, not a 1010 pattern")
     return even * 1e12, odd * 1e12
 
@@ -312,8 +321,8 @@ def period_mean(time, values, schedule, name):
     return float(np.mean(np.interp(grid[:-1], time, values)))
 
 
-def level(time, vd, first_slot, last_slot):
-    grid = np.arange(slot_time(first_slot), slot_time(last_slot), STEP)
+def level(time, vd, first_slot, last_slot, ui=UI):
+    grid = np.arange(slot_time(first_slot, ui), slot_time(last_slot, ui), ui / 40)
     return float(np.mean(np.interp(grid, time, vd)))
 
 
@@ -325,14 +334,15 @@ def pad_pulses(time, vd, schedule):
     Returns the pulses, their first offset, the first steady level, each pulse's end over its peak and the
     error of their summed area against the steady level.
     """
-    offsets = np.arange(-PULSE_BEFORE_UI * 40, PULSE_AFTER_UI * 40) * STEP
+    step = schedule.step
+    offsets = np.arange(-PULSE_BEFORE_UI * 40, PULSE_AFTER_UI * 40) * step
     pulses = {tap: [] for tap in TAPS}
     references = []
     for tap, slot in schedule.lone:
         sent = slot - TAP_SHIFT[tap]
-        reference = level(time, vd, sent - 2 - REFERENCE_UI, sent - 2)
+        reference = level(time, vd, sent - 2 - REFERENCE_UI, sent - 2, schedule.ui)
         references.append(reference)
-        window = np.interp(slot_time(slot) + offsets, time, vd)
+        window = np.interp(schedule.time(slot) + offsets, time, vd)
         pulses[tap].append((window - reference) / 2 / BENCH_TAPS[TAPS.index(tap)])
 
     result, ends = {}, {}
@@ -354,7 +364,7 @@ def pad_pulses(time, vd, schedule):
         ends[tap] = float(end)
 
     # By superposition the bench taps' pulses add up to the all-ones level, the opposite of the steady one
-    area = sum(units * np.sum(result[tap]) * STEP / UI for units, tap in zip(BENCH_TAPS, TAPS))
+    area = sum(units * np.sum(result[tap]) * step / schedule.ui for units, tap in zip(BENCH_TAPS, TAPS))
     dc_error = float(area / -np.mean(references) - 1)
     if abs(dc_error) > DC_WARN:
         print(f"blocks: warning: the pad pulses at the bench taps add up to {area * 1e3:.2f} mV, "
@@ -371,7 +381,7 @@ def measure_driver(folder, schedule):
     vd = txp - txn
 
     pulses, t0, baseline, ends, dc_error = pad_pulses(time, vd, schedule)
-    pad = {"dt_s": STEP, "t0_s": float(t0), "load_ohm": LOAD_OHM, "end_fraction": ends, "dc_error": dc_error,
+    pad = {"dt_s": schedule.step, "t0_s": float(t0), "load_ohm": LOAD_OHM, "end_fraction": ends, "dc_error": dc_error,
            "source": {"f_hz": frequency.tolist(), "re": z_real.tolist(), "im": z_imag.tolist()}}
     pad.update({tap: pulses[tap].tolist() for tap in TAPS})
 
@@ -394,12 +404,13 @@ def measure_driver(folder, schedule):
     window = (time >= start) & (time <= stop)
     levels = {"txp_high": float(txp[window].max()), "txp_low": float(txp[window].min()),
               "txn_high": float(txn[window].max()), "txn_low": float(txn[window].min())}
-    # The latch inputs change 60 ps ahead of each slot, which leaves 20 ps either way about TREE_DELAY
-    clock = crossings(time, ckp - ckn, 0.0, start - PERIOD, stop, +1)
+    # The latch inputs change 1.5 UI ahead of each slot, which leaves half a UI either way about TREE_DELAY
+    period = 2 * schedule.ui
+    clock = crossings(time, ckp - ckn, 0.0, start - period, stop, +1)
     if len(clock) == 0:
         raise BlocksError("the tap latch clock did not rise in phase_1010")
-    tree = float(np.median(np.mod(clock - FIRST_CROSSING + PERIOD / 2, PERIOD) - PERIOD / 2))
-    if abs(tree - TREE_DELAY) > 20e-12:
+    tree = float(np.median(np.mod(clock - FIRST_CROSSING + period / 2, period) - period / 2))
+    if abs(tree - TREE_DELAY) > period / 4:
         raise BlocksError(f"tap latch clock {tree * 1e12:.1f} ps after the bench clock, too far from "
                           f"{TREE_DELAY * 1e12:.0f} ps for the latch input timing")
 
@@ -512,15 +523,21 @@ def corner_name(header):
     raise BlocksError(f"{header} names no corner on its first comment line")
 
 
-def run(header, netlist, folder, extras=()):
-    """Measures the blocks at the corner that header sets and writes folder/blocks.json."""
+def run(header, netlist, folder, extras=(), ui=UI, detector=True):
+    """Measures the blocks at the corner that header sets and writes folder/blocks.json.
+
+    Without the detector the file holds what the budget and the lane model read, and says driver_only."""
     from model.lane_model import far_end_pulses
 
+    # The detector deck's 1010 pattern has its period written in, so it runs at the 25 Gb/s UI alone
+    if detector and ui != UI:
+        raise BlocksError(f"the duty detector runs at a {UI * 1e12:g} ps UI only, so a {ui * 1e12:.4g} ps UI "
+                          "needs the driver alone")
     folder = Path(folder)
 
     # DRIVER
-    schedule = driver_schedule()
-    tstop = slot_time(schedule.slots) + UI
+    schedule = driver_schedule(ui)
+    tstop = schedule.time(schedule.slots) + ui
     driver_folder = folder / "driver"
     prepare_folder(driver_folder, header, netlist, extras)
     write_deck(driver_folder, "driver.sp")
@@ -529,35 +546,32 @@ def run(header, netlist, folder, extras=()):
     run_ngspice(driver_folder, "driver.sp", tstop)
     driver = measure_driver(driver_folder, schedule)
 
-    # DETECTOR
-    detector_folder = folder / "detector"
-    prepare_folder(detector_folder, header, netlist, extras)
-    write_deck(detector_folder, "detector.sp")
-    (detector_folder / "stimulus.inc").write_text(
-        "\n".join(detector_params(driver["levels"], 0.0) + detector_control(driver["levels"])) + "\n")
-    detector = measure_detector(run_ngspice(detector_folder, "detector.sp"))
+    duty = {"dcc_codes": driver["dcc_codes"], "dcc_ui_diff_ps": driver["dcc_ui_diff_ps"],
+            "clock_gain": driver["clock_gain"]}
+    blocks = {"corner": corner_name(header), "ui_s": ui, "bench_taps": list(BENCH_TAPS), "pad": driver["pad"],
+              "duty": duty, "ui": driver["ui"], "pad_levels_v": driver["levels"]}
 
-    blocks = {
-        "corner": corner_name(header),
-        "ui_s": UI,
-        "bench_taps": list(BENCH_TAPS),
-        "pad": driver["pad"],
-        "duty": {
-            "dcc_codes": driver["dcc_codes"],
-            "dcc_ui_diff_ps": driver["dcc_ui_diff_ps"],
-            "clock_gain": driver["clock_gain"],
-            "det_gain_mv_per_ps": detector["det_gain_mv_per_ps"],
-            "det_offset_mv": detector["det_offset_mv"],
+    # DETECTOR
+    if detector:
+        detector_folder = folder / "detector"
+        prepare_folder(detector_folder, header, netlist, extras)
+        write_deck(detector_folder, "detector.sp")
+        (detector_folder / "stimulus.inc").write_text(
+            "\n".join(detector_params(driver["levels"], 0.0) + detector_control(driver["levels"])) + "\n")
+        measured = measure_detector(run_ngspice(detector_folder, "detector.sp"))
+        duty.update({
+            "det_gain_mv_per_ps": measured["det_gain_mv_per_ps"],
+            "det_offset_mv": measured["det_offset_mv"],
             "det_trim_codes": list(TRIM_CODES),
-            "det_trim_mv": detector["det_trim_mv"],
-            "pwd_mv": driver["pwd_pad_v"] * detector["dc_gain"] * 1e3,
-            "tap_skew_ps": driver["tap_skew_ps"],
-        },
-        "ui": driver["ui"],
-        "pad_levels_v": driver["levels"],
-        "detector_dc_gain": detector["dc_gain"],
-        "tree_delay_ps": driver["tree_delay_ps"],
-    }
+            "det_trim_mv": measured["det_trim_mv"],
+            "pwd_mv": driver["pwd_pad_v"] * measured["dc_gain"] * 1e3,
+        })
+        blocks["detector_dc_gain"] = measured["dc_gain"]
+    else:
+        blocks["driver_only"] = True
+    duty["tap_skew_ps"] = driver["tap_skew_ps"]
+    blocks["tree_delay_ps"] = driver["tree_delay_ps"]
+
     far = far_end_pulses(blocks)
     blocks["pulses"] = {"dt_s": far["dt_s"], "t0_s": far["t0_s"]}
     blocks["pulses"].update({tap: far[tap].tolist() for tap in TAPS})
@@ -569,7 +583,9 @@ def run(header, netlist, folder, extras=()):
 # READING
 
 def check(blocks):
-    """Raises BlocksError unless blocks holds every key that the model and the duty model read."""
+    """Raises BlocksError unless blocks holds every key that the model and the duty model read.
+
+    A driver_only file needs no detector figures, because the duty model never reads one."""
     def need(mapping, key, where):
         if not isinstance(mapping, dict) or key not in mapping:
             raise BlocksError(f"blocks.json has no {where}{key}")
@@ -611,10 +627,15 @@ def check(blocks):
     duty = need(blocks, "duty", "")
     codes = numbers(need(duty, "dcc_codes", "duty."), "duty.dcc_codes")
     numbers(need(duty, "dcc_ui_diff_ps", "duty."), "duty.dcc_ui_diff_ps", len(codes))
-    trims = numbers(need(duty, "det_trim_codes", "duty."), "duty.det_trim_codes")
-    numbers(need(duty, "det_trim_mv", "duty."), "duty.det_trim_mv", len(trims))
-    for key in ("clock_gain", "det_gain_mv_per_ps", "det_offset_mv", "pwd_mv"):
-        number(need(duty, key, "duty."), f"duty.{key}")
+    number(need(duty, "clock_gain", "duty."), "duty.clock_gain")
+    driver_only = blocks.get("driver_only", False)
+    if driver_only is not False and driver_only is not True:
+        raise BlocksError("blocks.json driver_only is not true or false")
+    if not driver_only:
+        trims = numbers(need(duty, "det_trim_codes", "duty."), "duty.det_trim_codes")
+        numbers(need(duty, "det_trim_mv", "duty."), "duty.det_trim_mv", len(trims))
+        for key in ("det_gain_mv_per_ps", "det_offset_mv", "pwd_mv"):
+            number(need(duty, key, "duty."), f"duty.{key}")
     skew = need(duty, "tap_skew_ps", "duty.")
     for tap in TAPS:
         number(need(skew, tap, "duty.tap_skew_ps."), f"duty.tap_skew_ps.{tap}")
@@ -648,12 +669,16 @@ def figures(blocks):
         "ui_even_ps": blocks["ui"]["even_ps"],
         "ui_odd_ps": blocks["ui"]["odd_ps"],
         "clock_gain": duty["clock_gain"],
-        "det_gain_mv_per_ps": duty["det_gain_mv_per_ps"],
-        "det_offset_mv": duty["det_offset_mv"],
-        "pwd_mv": duty["pwd_mv"],
-        "det_trim_step_mv": (duty["det_trim_mv"][-1] - duty["det_trim_mv"][0]) / (len(duty["det_trim_mv"]) - 1),
-        "det_trim_least_step_mv": float(np.min(np.diff(duty["det_trim_mv"]))),
     }
+    if not blocks.get("driver_only"):
+        trims = duty["det_trim_mv"]
+        result.update({
+            "det_gain_mv_per_ps": duty["det_gain_mv_per_ps"],
+            "det_offset_mv": duty["det_offset_mv"],
+            "pwd_mv": duty["pwd_mv"],
+            "det_trim_step_mv": (trims[-1] - trims[0]) / (len(trims) - 1),
+            "det_trim_least_step_mv": float(np.min(np.diff(trims))),
+        })
     for code, value in zip(duty["dcc_codes"], duty["dcc_ui_diff_ps"]):
         result[f"dcc_{'m' if code < 0 else 'p'}{abs(code)}_ps"] = value
     for tap in TAPS:
@@ -673,9 +698,20 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True, help="cells netlist")
     parser.add_argument("--folder", required=True, help="run folder, receives blocks.json")
     parser.add_argument("--netlist-extra", action="extend", nargs="+", default=[], help="more netlists to include")
+    parser.add_argument("--rate-gbps", type=float, help=f"bit rate of the driver bench (default {1e-9 / UI:g})")
+    parser.add_argument("--driver-only", action="store_true", help="leave out the duty detector bench")
     arguments = parser.parse_args(argv)
     try:
-        blocks = run(arguments.header, arguments.netlist, arguments.folder, arguments.netlist_extra)
+        ui = UI
+        rate = arguments.rate_gbps
+        if rate is not None:
+            if not (math.isfinite(rate) and rate > 0 and 1e-9 / rate >= 2 * EDGE):
+                raise BlocksError(f"--rate-gbps {rate:g} leaves no UI of {2 * EDGE * 1e12:g} ps or more for the "
+                                  "bench's edges")
+            if not math.isclose(1e-9 / rate, UI, rel_tol=1e-9):
+                ui = 1e-9 / rate
+        blocks = run(arguments.header, arguments.netlist, arguments.folder, arguments.netlist_extra, ui,
+                     not arguments.driver_only)
     except BlocksError as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1

@@ -337,3 +337,133 @@ def test_missing_header_fails_on_the_command_line(tmp_path):
     code = blocks.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none.sp"),
                         "--folder", str(tmp_path / "run")])
     assert code == 1
+
+
+# OTHER RATES
+
+UI_28G = 1e-9 / 28
+
+
+def test_schedule_at_28g_keeps_its_slots_and_shortens_them():
+    schedule = blocks.driver_schedule(UI_28G)
+    assert schedule.slots == blocks.driver_schedule().slots
+    assert schedule.step == pytest.approx(UI_28G / 40)
+    assert schedule.time(10) - schedule.time(0) == pytest.approx(10 * UI_28G)
+    points = blocks.level_points([0, 1], [4, 6], UI_28G)
+    assert points[1][0] == pytest.approx(blocks.slot_time(6, UI_28G) - 1.5 * UI_28G - blocks.EDGE / 2)
+
+
+def test_clock_at_28g_is_14ghz():
+    schedule = blocks.driver_schedule(UI_28G)
+    clock = next(line for line in blocks.driver_stimulus(schedule) if line.startswith("Vck12p"))
+    values = clock[clock.index("(") + 1:-1].split()
+    rises = [float(t) + blocks.EDGE / 2 for t, v, after in zip(values[0::2], values[1::2], values[3::2])
+             if v == "{vdd-swing}" and after == "{vdd}"]
+    assert np.diff(rises[:5]) == pytest.approx([2 * UI_28G] * 4, abs=1e-16)
+    falls = [float(t) + blocks.EDGE / 2 for t, v, after in zip(values[0::2], values[1::2], values[3::2])
+             if v == "{vdd}" and after == "{vdd-swing}"]
+    assert falls[0] - rises[0] == pytest.approx(UI_28G, abs=1e-16)
+
+
+@pytest.mark.parametrize("even, odd", [(37.0, 34.5), (34.0, 37.5)])
+def test_period_ui_at_28g(even, odd):
+    schedule = blocks.driver_schedule(UI_28G)
+    first, count = schedule.segments["phase_1010"]
+    start, stop = schedule.time(first) + 13e-12, schedule.time(first + count) + 60e-12
+    time, vd = square_1010(even, odd, start, stop)
+    high, low = blocks.period_ui(time, vd, schedule, "phase_1010")
+    assert high == pytest.approx(even, abs=0.01)
+    assert low == pytest.approx(odd, abs=0.01)
+
+
+def test_period_ui_at_28g_rejects_a_25g_pattern():
+    schedule = blocks.driver_schedule(UI_28G)
+    first, count = schedule.segments["phase_1010"]
+    time, vd = square_1010(60.0, 20.0, schedule.time(first), schedule.time(first + count) + 60e-12)
+    with pytest.raises(blocks.BlocksError, match="not a 1010 pattern"):
+        blocks.period_ui(time, vd, schedule, "phase_1010")
+
+
+def test_pad_pulses_at_28g_on_their_own_grid():
+    schedule = blocks.driver_schedule(UI_28G)
+    step = schedule.step
+    shapes = {"main": bump(6e-3, 45e-12), "pre": bump(-5e-3, 9e-12), "post": bump(-4e-3, 80e-12)}
+    time = np.arange(0, schedule.time(schedule.slots) + UI_28G, step / 4)
+    vd = np.full_like(time, -0.06)
+    for tap, slot in schedule.lone:
+        units = blocks.BENCH_TAPS[blocks.TAPS.index(tap)]
+        vd += 2 * units * shapes[tap](time - schedule.time(slot))
+    pulses, t0, baseline, _, _ = blocks.pad_pulses(time, vd, schedule)
+    assert t0 == pytest.approx(-2 * UI_28G)
+    assert len(pulses["main"]) == 40 * (blocks.PULSE_BEFORE_UI + blocks.PULSE_AFTER_UI)
+    offsets = t0 + np.arange(len(pulses["main"])) * step
+    for tap, shape in shapes.items():
+        assert pulses[tap] == pytest.approx(shape(offsets), abs=1e-9)
+
+
+def test_detector_is_refused_at_another_rate(tmp_path):
+    with pytest.raises(blocks.BlocksError, match="needs the driver alone"):
+        blocks.run(tmp_path / "none.spice", tmp_path / "none.sp", tmp_path / "run", ui=UI_28G)
+
+
+@pytest.mark.parametrize("argv, ui, detector", [
+    ([], blocks.UI, True),
+    (["--rate-gbps", "25"], blocks.UI, True),
+    (["--rate-gbps", "28", "--driver-only"], UI_28G, False),
+])
+def test_rate_on_the_command_line(monkeypatch, tmp_path, argv, ui, detector):
+    seen = {}
+
+    def fake_run(header, netlist, folder, extras, ui, detector):
+        seen.update(ui=ui, detector=detector)
+        raise blocks.BlocksError("stopped")
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    code = blocks.main(["--header", "h", "--netlist", "n", "--folder", str(tmp_path), *argv])
+    assert code == 1
+    assert seen["ui"] == ui and seen["detector"] == detector
+
+
+@pytest.mark.parametrize("rate", ["0", "-28", "nan", "60"])
+def test_bad_rate_fails(tmp_path, rate, capsys):
+    code = blocks.main(["--header", "h", "--netlist", "n", "--folder", str(tmp_path), "--rate-gbps", rate])
+    assert code == 1
+    assert "--rate-gbps" in capsys.readouterr().err
+
+
+def driver_only_blocks():
+    data = minimal_blocks()
+    for key in ("det_gain_mv_per_ps", "det_offset_mv", "det_trim_codes", "det_trim_mv", "pwd_mv"):
+        del data["duty"][key]
+    data["driver_only"] = True
+    data["ui_s"] = UI_28G
+    return data
+
+
+def test_driver_only_blocks_load(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(driver_only_blocks()))
+    assert blocks.load(path)["ui_s"] == UI_28G
+    data = driver_only_blocks()
+    data["tree_delay_ps"] = 20.0
+    result = blocks.figures(data)
+    assert "clock_gain" in result and not any(name.startswith("det_") or name == "pwd_mv" for name in result)
+
+
+@pytest.mark.parametrize("change", ["no flag", "flag false", "flag text", "no clock gain", "no dcc curve"])
+def test_driver_only_blocks_garbled(tmp_path, change):
+    data = driver_only_blocks()
+    if change == "no flag":
+        del data["driver_only"]
+    elif change == "flag false":
+        data["driver_only"] = False
+    elif change == "flag text":
+        data["driver_only"] = "yes"
+    elif change == "no clock gain":
+        del data["duty"]["clock_gain"]
+    else:
+        del data["duty"]["dcc_ui_diff_ps"]
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(blocks.BlocksError):
+        blocks.load(path)

@@ -1,0 +1,97 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "model.tcl"
+MARKER = "# BENCH\n"
+
+# The bench with every Python step replaced by a stub that logs its arguments and prints canned figures.
+# STUB_BUDGET_28G=short makes the budget at 28 Gb/s print no taps.
+STUBS = r"""
+proc model::python {args} {
+    set log [open [file join $::env(STUB_LOG)] a]
+    puts $log $args
+    close $log
+    set fast [expr {[lsearch $args *rate_28g*] >= 0}]
+    switch -- [lindex $args 1] {
+        model.blocks {
+            if {[lsearch $args --rate-gbps] >= 0} {
+                return "pulse_main_mv = 2.2\nui_even_ps = 35.8\nui_odd_ps = 35.6\ntree_delay_ps = 21\ndcc_m64_ps = -20.4\ndcc_p63_ps = 20.6"
+            }
+            return "pulse_main_mv = 2.4\nui_even_ps = 40.1\nui_odd_ps = 39.9"
+        }
+        model.budget {
+            if {$fast && $::env(STUB_BUDGET_28G) eq "short"} { return "worst_eye_mv = 49" }
+            if {$fast} { return "pre = 1\nmain = 20\npost = 11\nworst_eye_mv = 49.3\nworst_eye_ui = 0.71" }
+            return "pre = 0\nmain = 21\npost = 11\nworst_eye_mv = 59.5\nworst_eye_ui = 0.73"
+        }
+        model.prbs { return [string repeat 10 80] }
+        model.lane_model {
+            if {$fast} { return "pre = 1\nmain = 20\npost = 11\neye_height_mv = 62.3\neye_width_ui = 0.853" }
+            return "pre = 2\nmain = 19\npost = 11\neye_height_mv = 73.4\neye_width_ui = 0.854\neye_1e12_mv = 48.3"
+        }
+    }
+    error "unexpected python $args"
+}
+"""
+
+
+def run_bench(tmp_path, budget_28g="full"):
+    text = BENCH.read_text()
+    if MARKER not in text or not text.startswith("source "):
+        pytest.fail("benches/model.tcl has changed shape: no leading source line or no BENCH section")
+    first, rest = text.split("\n", 1)
+    text = f"source {ROOT / 'benches' / 'spice.tcl'}\n" + rest.replace(MARKER, STUBS + MARKER, 1)
+    script = tmp_path / "model.tcl"
+    script.write_text(text)
+    log = tmp_path / "calls.txt"
+    environment = dict(os.environ, SIGNOFF_CORNER="ss", SIGNOFF_HEADER="header.spice",
+                       SIGNOFF_NETLIST="cells.spice", SIGNOFF_DIR=str(tmp_path / "run"), STUB_LOG=str(log),
+                       STUB_BUDGET_28G=budget_28g)
+    result = subprocess.run(["tclsh", str(script)], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=60)
+    calls = log.read_text().splitlines() if log.exists() else []
+    return result, calls
+
+
+def printed(result):
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = value
+    return figures
+
+
+def test_28g_figures_follow_the_25g_ones(tmp_path):
+    result, calls = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result)
+    assert figures["eye_height_mv"] == "73.4" and figures["main"] == "21"
+    assert figures["eye_28g_mv"] == "62.3" and figures["eye_28g_ui"] == "0.853"
+    assert (figures["eye_28g_pre"], figures["eye_28g_main"], figures["eye_28g_post"]) == ("1", "20", "11")
+    assert figures["eye_28g_budget_mv"] == "49.3" and figures["ui_even_28g_ps"] == "35.8"
+    assert figures["dcc_p63_28g_ps"] == "20.6" and figures["pulse_main_28g_mv"] == "2.2"
+    names = list(figures)
+    assert names.index("eye_height_mv") < names.index("eye_28g_mv")
+
+    fast = [call for call in calls if "rate_28g" in call]
+    assert any("model.blocks" in call and "--rate-gbps 28" in call and "--driver-only" in call for call in fast)
+    assert any("model.lane_model" in call and "--taps 1,20,11" in call for call in fast)
+    assert not any("--rate-gbps" in call for call in calls if "rate_28g" not in call)
+
+
+def test_28g_budget_without_taps_fails(tmp_path):
+    result, _ = run_bench(tmp_path, budget_28g="short")
+    assert result.returncode == 1
+    assert "28 Gb/s" in result.stderr and "printed no pre" in result.stderr
+    assert "eye_height_mv = 73.4" in result.stdout and "eye_28g_mv" not in result.stdout
+
+
+def test_lane_library_takes_no_28g_step():
+    script = f"set ::model_library 1\nsource {BENCH}\nputs [llength [info procs model::rate_28g]]\n"
+    result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "0"
