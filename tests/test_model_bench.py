@@ -28,6 +28,7 @@ proc model::python {args} {
             if {$fast} { return "pre = 1\nmain = 20\npost = 11\nworst_eye_mv = 49.3\nworst_eye_ui = 0.71" }
             return "pre = 0\nmain = 21\npost = 11\nworst_eye_mv = 59.5\nworst_eye_ui = 0.73"
         }
+        model.bathtub { return "eye_1e12_mv = 46.7\neye_1e12_ui = 0.659\nestimate with 0.4 ps rms jitter" }
         model.prbs { return [string repeat 10 80] }
         model.lane_model {
             if {$fast} { return "pre = 1\nmain = 20\npost = 11\neye_height_mv = 62.3\neye_width_ui = 0.853" }
