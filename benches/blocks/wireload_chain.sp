@@ -9,6 +9,8 @@
 .include $ROOT/blocks/clock_tree.sp
 .include $ROOT/blocks/ser16to4.sp
 .include $ROOT/blocks/ser4to2.sp
+.include $ROOT/blocks/tap_align.sp
+.include $ROOT/cells/seldrv.sp
 
 .param swing=0.35
 
@@ -75,20 +77,18 @@ Xser16 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 ld ck6cmos
 + q0 q0b q1 q1b q2 q2b q3 q3b vdd 0 ser16to4
 Xser42 q0 q0b q1 q1b q2 q2b q3 q3b ck6p ck6n evp evn odp odn vbn vdd 0 ser4to2
 
-* CK12 LOAD
-* Seven tap latches, E1 and O1 on the 4:2 outputs, and one cml_mux2 for each seldrv clock input.
-Vdhi dhi 0 {vdd}
-Vdlo dlo 0 {vdd-swing}
-Xe1 evp evn ck12p ck12n e1p e1n vbn vdd 0 cml_latch
-Xe2 dhi dlo ck12n ck12p e2p e2n vbn vdd 0 cml_latch
-Xe3 dhi dlo ck12p ck12n e3p e3n vbn vdd 0 cml_latch
-Xo1 odp odn ck12p ck12n o1p o1n vbn vdd 0 cml_latch
-Xo2 dhi dlo ck12n ck12p o2p o2n vbn vdd 0 cml_latch
-Xo3 dhi dlo ck12p ck12n o3p o3n vbn vdd 0 cml_latch
-Xo4 dhi dlo ck12n ck12p o4p o4n vbn vdd 0 cml_latch
-Xsmain dhi dlo dlo dhi ck12p ck12n smp smn vbn vdd 0 cml_mux2
-Xspre dhi dlo dlo dhi ck12p ck12n spp spn vbn vdd 0 cml_mux2
-Xspost dhi dlo dlo dhi ck12p ck12n sqp sqn vbn vdd 0 cml_mux2
+* TAP LATCHES AND SELECTORS
+* The pre-driver outputs carry only their wire to the banks.
+Xtap evp evn odp odn ck12p ck12n e1p e1n e2p e2n e3p e3n o1p o1n o2p o2n o3p o3n o4p o4n vbn vdd 0 tap_align
+Xselmain e2p e2n o3p o3n ck12p ck12n mainyp mainyn vbn vdd 0 seldrv units=31
+Xselpre o2p o2n e1p e1n ck12p ck12n preyp preyn vbn vdd 0 seldrv units=3
+Xselpost o4p o4n e3p e3n ck12p ck12n postyp postyn vbn vdd 0 seldrv units=15
+Cwmp mainyp 0 {3f*wire_scale}
+Cwmn mainyn 0 {3f*wire_scale}
+Cwrp preyp 0 {3f*wire_scale}
+Cwrn preyn 0 {3f*wire_scale}
+Cwop postyp 0 {3f*wire_scale}
+Cwon postyn 0 {3f*wire_scale}
 
 * WORD CLOCK LOAD
 Nwck_n wckb wck 0 0 nmos_lvt l=20n nfin=2 $ logic clock buffer stand-in
@@ -100,14 +100,29 @@ Cwck wck 0 {2f*wire_scale}
 run
 let tran_end = time[length(time)-1]
 print tran_end
-let ck6d = v(ck6p)-v(ck6n)
-let ck12d = v(ck12p)-v(ck12n)
-let e0m = v(xser42.e0mp)-v(xser42.e0mn)
-let o1m = v(xser42.o1mp)-v(xser42.o1mn)
-let e2m = v(xser42.e2mp)-v(xser42.e2mn)
-let o3m = v(xser42.o3mp)-v(xser42.o3mn)
-let evd = v(evp)-v(evn)
-let odd = v(odp)-v(odn)
-wrdata wave.txt ck6d ck12d v(ck6cmos) v(ld) v(xser16.xser0.ckn) v(xser16.xser0.ldb) v(q0) v(q0b) v(q1) v(q1b) v(q2) v(q2b) v(q3) v(q3b) e0m o1m e2m o3m evd odd v(ck6inp)
+let ck6 = v(ck6p)-v(ck6n)
+let ck12 = v(ck12p)-v(ck12n)
+let ck1 = v(ck1inp)-v(ck1inn)
+let ckn = v(xser16.xser0.ckn)
+let ev = v(evp)-v(evn)
+let od = v(odp)-v(odn)
+let stream0 = v(q0)-v(q0b)
+let stream1 = v(q1)-v(q1b)
+let stream2 = v(q2)-v(q2b)
+let stream3 = v(q3)-v(q3b)
+let latch0 = v(xser42.e0mp)-v(xser42.e0mn)
+let latch1 = v(xser42.o1mp)-v(xser42.o1mn)
+let latch2 = v(xser42.e2mp)-v(xser42.e2mn)
+let latch3 = v(xser42.o3mp)-v(xser42.o3mn)
+let e1 = v(e1p)-v(e1n)
+let e2 = v(e2p)-v(e2n)
+let e3 = v(e3p)-v(e3n)
+let o1 = v(o1p)-v(o1n)
+let o2 = v(o2p)-v(o2n)
+let o3 = v(o3p)-v(o3n)
+let o4 = v(o4p)-v(o4n)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt ck6 ck12 ck1 ck6cmos ld ckn ev od stream0 stream1 stream2 stream3 latch0 latch1 latch2 latch3 e1 e2 e3 o1 o2 o3 o4 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 .endc
 .end
