@@ -146,12 +146,25 @@ proc verify {dir seed duty_ps dcc_code taps} {
     set tstop [expr {$clock_start + ([string length $bits] + 6) * $ui}]
     set lines [concat [clock_lines $duty_ps] [code_lines $dcc_code $taps] [data_lines $bits]]
     # The default solver here, because KLU found no operating point for seed 4 at ff.
-    lappend lines ".tran 1p [format %.4e $tstop] 0 $verify_step" ".control" "run" \
+    set control [list ".tran 1p [format %.4e $tstop] 0 $verify_step" ".control" "run" \
         "let tran_end = time\[length(time)-1\]" "print tran_end" \
         "let pad = v(txp)-v(txn)" "let clock = v(ck12p)-v(ck12n)" "let source = v(ck12sp)-v(ck12sn)" \
-        "set wr_singlescale" "wrdata wave.txt pad clock source" ".endc"
-    build_deck $dir verify [join $lines \n] $seed
-    spice::run_in $dir verify.sp $tstop
+        "set wr_singlescale" "wrdata wave.txt pad clock source" ".endc"]
+    build_deck $dir verify [join [concat $lines $control] \n] $seed
+    if {[catch {spice::run_in $dir verify.sp $tstop} message]} {
+        # Seed 4 at ff with code 33 at -3 ps found no operating point with the default solver either, and
+        # 1 Tohm from every node to ground let it converge. Such a run is made once more with that shunt.
+        # Runs that converge are left as they are.
+        set log [file join $dir verify.log]
+        if {![file readable $log] || ![regexp {Transient op failed|initial timepoint} [spice::slurp $log]]} {
+            error $message
+        }
+        puts stderr "duty: seed $seed at $duty_ps ps: no operating point, verify.sp is run again with rshunt=1e12"
+        file rename -force $log [file join $dir verify.no_op.log]
+        build_deck $dir verify [join [concat $lines [list ".options rshunt=1e12"] $control] \n] $seed
+        spice::run_in $dir verify.sp $tstop
+        say seed${seed}_[expr {$duty_ps > 0 ? "p" : "m"}][expr {abs($duty_ps)}]_rshunt 1
+    }
 
     set first [expr {$lead_bits + $history_bits}]
     set result [run_python -m model.duty_measure run --wave [file join $dir wave.txt] --sent [file join $dir sent.txt] \
