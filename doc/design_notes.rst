@@ -149,6 +149,39 @@ Wire-load study at ss
   ``ser16to4_tran`` measured a crossing in every bit window and relied on the failed measures of the windows
   where the bit repeats, which also kept stale values. They now read q at both ends of a window and measure
   only where it changes.
+- With the gearbox and the larger ld gate the CI lane at ss with doubled wires (commit 1e28495) still
+  sent 1 wrong bit of 127 and 2 on the worst-case sequences, and its eye was closed (-4.47 mVppd). Each
+  wrong bit was full swing and equal to the bit sent 4 UI before, the mark of a first 4:2 latch that
+  misses its setup and keeps the last q value. The chain deck, which now carries the real tap_align and
+  the three seldrv cells, gave 18.1 ps of setup there against the 40 ps budget.
+- Three changes bring it to 52.5 ps (``runs/timing_boundaries.txt``). ``cml2cmos`` has twice the tail
+  and a larger output stage (10 ps, CK6 converter current 0.110 against 0.073 mA at tt). The ser4 clock
+  chain is lvt and register 0, which drives q and qb, has wider master inverters, slave gates and output
+  inverters (24 ps). The hold at ff with normal wires falls from 57.1 to 47.3 ps against 20 ps.
+- The faster ser4 clock then loaded every word twice (d0 d0 d1 d2), with ld clearing 60 ps before the
+  internal clock edge where the old cell had 70 ps. After ld falls each master input is rewritten from
+  the next register's slave keeper, a 1-fin device behind two pass gates. Registers 1 to 3 now drive the
+  shift path through a 2-fin buffer of the slave, and ldb is a 2-fin lvt inverter. Taking out the two
+  delay inverters of the ser4 clock as well gave 74.9 ps of setup but still loaded twice (ld clear
+  38.8 ps), so they stay.
+- With the fix the lane at ss with doubled wires sends no wrong bit, with a 68.21 mVppd eye and 0.793 UI
+  (``signoff sim`` of the lane at ss on the fixed cells, recorded in ``runs/timing_boundaries.txt``).
+- In the wire-load study (``make wireload``, ``runs/wireload.txt``) the duty bench at ss with doubled
+  wires left 1.086 ps after trim (seed 6 at +3 ps), against the 1 ps row, where normal wires leave
+  0.866 ps. The residual follows the sign of the clock error at both loads (+0.35 to +1.09 ps at +3 ps,
+  -0.32 to +0.51 ps at -3 ps with doubled wires), which points at the loop's end point rather than at
+  mismatch, but the cause was not isolated and no fix was tried. It stands on ``signoff/pending``.
+- In the same study the duty bench at ff with doubled wires stopped because seed 4's verifying transient
+  at -3 ps (DCC code 33) found no operating point: gmin stepping, source stepping, a transient operating
+  point and larger iteration limits all failed on node evp. The same deck fails with normal wires too, so
+  the wires only moved the loop to that code. With 1 Tohm from every node to ground it converges, so the
+  bench now runs such a run once more with that shunt and leaves every run that converges as it was. In
+  the rerun seed 4 converged that way, but seed 3 at -3 ps (code 41) found no operating point with the
+  shunt either, so the duty rows at ff with doubled wires are still not measured
+  (``runs/wireload_reruns.txt``).
+- The lane at ff with doubled wires did not finish within signoff's 75 minutes. It had used 57 CPU
+  minutes at 58 minutes of wall time, against 33 with normal wires, so its transient costs at least twice
+  as much there. The ff lane was already the stiffest (Run time, below).
 
 CML bias and DCC step
 ---------------------
@@ -314,3 +347,26 @@ single run. We made these attempts:
 The CI run of commit d490f4b took 40.5 minutes and 289 CPU minutes, against 59.6 minutes before. The CPU
 alone needs 36 minutes on 8 cores, so the 30 minutes of the plan stay out of reach until the lane's cost
 a bit falls. The item stays on ``signoff/pending`` (``review_lane_run_time``).
+
+Stretch cases
+-------------
+
+- Over 17 dB the model bench first chose its taps by the PRBS7 eye and gave the eye at 1e-12 with the
+  jitter alone. The taps now come from the budget on the 17 dB line over the 64 legal settings (2/19/11
+  at every corner, the same as before), and the estimate carries the even/odd UI residual that the duty
+  bench measured (0.555, 0.866 and 0.435 ps at tt, ss and ff in the CI run of commit d490f4b), with the
+  worse of its two signs. The ss estimate fell from 48.28 to 46.71 mVppd (``runs/stretch_17db.txt``).
+- The lane model reads 6.1 % above the transistor eye over 17 dB at ss (53.48 against 50.39 mVppd,
+  ``runs/lane_17db.txt``), against 1.6 % over 14 dB. It stays within the 10 % of the model rows, but
+  the 17 dB estimate at 1e-12 is likely to read high by a similar share. The cause was not studied.
+- At 28 Gb/s the 25 Gb/s driver bench could not be reused as it stood, because its times were written
+  for a 40 ps UI. It takes the UI as an argument, and at 25 Gb/s it writes the same files byte for byte.
+  The detector deck has the 80 ps period written in and is not run at 28 Gb/s, since neither the budget
+  nor the lane model reads it (``runs/rate_28g.txt``).
+- At 14 GHz the CK12 path multiplies a clock duty error by 4.52 at ff (3.99 at 12.5 GHz) while the DCC
+  reaches +19.8 ps, so the DCC range would likely fall short at ff at 28 Gb/s, as it already does for one
+  seed at 25 Gb/s. This is read from the driver runs at 14 GHz. The duty bench was not run at 28 Gb/s.
+- The ser4 to 4:2 boundary loses the whole 17.1 ps of the shorter CK6 period at 28 Gb/s, because the
+  first 4:2 latch needs the same 4.5 to 5 ps before its edge at both rates. From the setup that the
+  boundary bench gives at 25 Gb/s this leaves about 35 ps at ss with doubled wires, under the 40 ps
+  budget but above the 5 to 11 ps that the latch needed at 25 Gb/s. This is arithmetic on the 25 Gb/s figures, not a run at 7 GHz.

@@ -28,12 +28,14 @@ builds. Package versions are pinned in `requirements.txt`.
 | command | what it does |
 |---|---|
 | `make check` | builds the Python environment and the gearbox netlist, regenerates the channel and compares it with the committed one, runs the unit tests, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
-| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It also runs the corner with every wire load doubled, because the wire-load row asks for it. It exits 1, and says why after the table, while the lane's IBIS-AMI rows are not built (see Status) |
+| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. At ss it also runs with every wire load doubled, because the wire-load row asks for it. It exits 1, and says why after the table, while the lane's IBIS-AMI rows are not built (see Status) |
 | `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
 | `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
 | `make dcc-sweep` | all 128 DCC codes at tt, ss and ff (about 20 CPU minutes a corner), recorded in `runs/dcc.txt` |
-| `make ibis`, `make wireload` | not built yet; each stands on `signoff/pending` |
+| `make lane17 CORNER=ss` | the same lane over the 17 dB channel, with the budget's taps for that line and without the doubled-wire point. It prints the taps, the bits sent and compared, the bit errors, the eye and the lane model's eye on the same bits, and exits 0 when the lane ran, sent no wrong bit and the model was compared |
+| `make wireload` | the wire-load study: the lane, duty, model, launch and return-loss benches at tt, ss and ff with every wire load doubled and at normal load, and the boundary timing bench (`benches/timing.tcl`) at ss and ff, then a report of each row's figure at both loads, its move and its margin to the limit, with the boundary margins, in `runs/wireload.txt`. CORNERS, WIRE_SCALE (2) and JOBS (the core count, a duty job takes three) may be set. About 7 CPU hours and 100 minutes on 8 cores. It exits 1 while the lane's IBIS-AMI rows are not measured, as `make lane` does |
+| `make ibis` | not built yet; it stands on `signoff/pending` |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
 failed stands on `signoff/pending`, which CI prints.
@@ -42,7 +44,7 @@ failed stands on `signoff/pending`, which CI prints.
 
 Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
 The lane, model, launch, return-loss, logic and duty figures come from the whole `signoff run
-signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit d490f4b (the CI run), except where a
+signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit 8a7a686 (the CI run), except where a
 row names another run. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the budget's two
 worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads. No rate is
 claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
@@ -55,7 +57,7 @@ claimed from these runs: 127 bits in a noiseless transient prove no low error ra
 | bit errors on 127 PRBS7 bits | 0 | 0 | 0 | 0 | transistors |
 | eye height at the far-end pads | 84.40 mVppd | 72.20 mVppd | 86.78 mVppd | 40 mVppd at ss | transistors |
 | eye width at 0 V differential | 0.833 UI | 0.811 UI | 0.803 UI | 0.35 UI at ss | transistors |
-| energy, slice and gearbox ground current times VDD | 0.728 pJ/bit | 0.699 pJ/bit | 0.753 pJ/bit | 2.2 pJ/bit at tt | transistors |
+| energy, slice and gearbox ground current times VDD | 0.730 pJ/bit | 0.701 pJ/bit | 0.757 pJ/bit | 2.2 pJ/bit at tt | transistors |
 | latency, word to far-end pads | 66 UI | 50 UI | 66 UI | | transistors |
 | first far-end bit matching the sent stream / bits matching before the window | 62 / 66 | 94 / 34 | 62 / 66 | 16 at least | transistors |
 | transistor eye on the budget's worst-case sequences, 0 errors | 68.30 mVppd | 55.07 mVppd | 66.53 mVppd | | transistors |
@@ -67,13 +69,15 @@ claimed from these runs: 127 bits in a noiseless transient prove no low error ra
 | return loss, least from 0.1 to 12.5 GHz | 10.08 dB | 10.04 dB | 9.97 dB | 7 dB | transistors |
 | even/odd UI difference after trim, six seeds, +-3 ps, worst | 0.555 ps | 0.866 ps | 0.435 ps (2) | 1 ps | transistors, loop on the model |
 | logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | RTL in Icarus, model |
-| eye height with every wire load doubled (stretch) | | -4.47 mVppd, 1 error | | 40 mVppd at ss | transistors |
-| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter (stretch) | | 48.28 mVppd | | 20 mVppd | model |
+| eye height / width with every wire load doubled, 0 errors (stretch) | | 68.21 mVppd / 0.793 UI | | 40 mVppd at ss | transistors |
+| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 50.93 mVppd / 0.666 UI | 46.71 mVppd / 0.659 UI | 55.22 mVppd / 0.679 UI | 20 mVppd | model |
+| 28 Gb/s eye height / width over 14 dB, taps 1/20/11 (stretch) | 68.30 mVppd / 0.847 UI | 62.30 mVppd / 0.853 UI | 74.23 mVppd / 0.854 UI | 40 mVppd, 0.35 UI | model |
+| lane over 17 dB: bit errors on 127 PRBS7 bits / eye / model error (`runs/lane_17db.txt`) | | 0 / 50.39 mVppd, 0.773 UI / 6.1 % | | | transistors |
 
 (2) At ff, seed 2 at -3 ps ends in dcc_fail at code 63, the end of the DCC range, and leaves -0.435 ps on
 PRBS7, which is the worst of the twelve runs there (see Status).
 
-The 28 Gb/s stretch rows print nothing yet. The reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and
+The reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and
 37.3 mV (ff) with 98.8 to 99.3 uA into it (`runs/launch_signoff.txt`). Records of the runs made while the
 parts were built stand in `runs/lane_*.txt`, `runs/model_*.txt`, `runs/budget_*.txt`,
 `runs/launch_signoff.txt`, `runs/rl_signoff.txt` and `runs/duty_tt.txt`, and the run-time studies in
@@ -92,14 +96,16 @@ Block figures come from the block benches in `benches/blocks` and stand in `runs
 | gearbox to ser4 setup / hold | 295.9 / 346.7 ps ss, 316.0 / 324.4 ps ff | 100 ps setup | `runs/lane_gearbox_ser4.txt` |
 | crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
-Run time in the CI run, on 8 cores: the whole `.ci/run` took 40.5 minutes of wall time and 289 CPU minutes,
-of which the spec check took 36.7 minutes and the three faults 1.8. The lane transients took 1,761 s (tt),
-1,814 s (ss), 2,073 s (ff) and 1,560 s (ss, wire_scale 2) of CPU, 3.0 to 4.0 CPU seconds a sent bit, with
-the model bench about 2 minutes more a corner. The duty bench took 45 to 47 CPU minutes a corner, three
-seeds at a time at a lower priority than the lanes, and 35 minutes of wall time. The model bench takes
-about 2.2 minutes a corner, launch about 1.2 minutes a point, rl under 10 seconds and logic about 3 minutes
-(no corner; the last three from earlier runs). Signoff runs the benches and corners side by side, so the
-total CPU and the ff lane set the length of a whole run.
+Run time in the CI run, on 8 cores: the whole `.ci/run` took 49.1 minutes of wall time and 287 CPU minutes,
+of which the spec check took 43.6 minutes and the three faults 3.2. The machine also carried two reruns of
+the wire-load study (the duty bench at ff and the lane at ff, both with doubled wires, at a lower priority)
+for the whole run, so the wall time reads long against the 40.5 minutes of the CI run of d490f4b. The lane
+transients took 1,625 s (tt), 1,677 s (ss), 2,089 s (ff) and 1,485 s (ss, wire_scale 2) of CPU, 2.6 to 4.1
+CPU seconds a sent bit. The duty bench took 45 to 48 CPU minutes a corner, three seeds at a time at a lower
+priority than the lanes. The model bench now takes about 3.5 minutes a corner with its 28 Gb/s step, launch
+about 1.2 minutes a point, rl under 10 seconds and logic about 3 minutes (no corner; the last three from
+earlier runs). Signoff runs the benches and corners side by side, so the total CPU and the ff lane set the
+length of a whole run.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -110,26 +116,105 @@ commit, with taps 3/21/8 and DCC code 0.
 
 ![Budget at ss](doc/plots/budget_ss.png)
 
+## Margins
+
+### Wire load
+
+On this kit nothing analog is drawn, so the layout step of the slice is the wire-load study: `make wireload`
+runs every bench that judges a binding row, and the boundary timing bench, with every estimated wire load
+doubled (wire_scale 2) and at normal load, and reports each row's move and its margin to the limit. The
+figures below are from its run on commit 65e799e (`runs/wireload.txt`, 100 minutes on 8 cores). Two of
+its 34 jobs gave no figures, both at ff with doubled wires: the lane did not finish within signoff's 75
+minutes, and the duty bench stopped on a verifying transient that found no operating point, also when run
+again with the bench's 1 Tohm fallback of commit 8a7a686 (`runs/wireload_reruns.txt`).
+
+| row | corner | wire_scale 1 | wire_scale 2 | move | margin at 2 | limit |
+|---|---|---|---|---|---|---|
+| bit errors on 127 PRBS7 bits | tt, ss, ff | 0, 0, 0 | 0, 0, not measured | | | 0 |
+| eye height at the far-end pads | ss | 72.20 mVppd | 68.21 mVppd | -3.99 | 28.21 | 40 mVppd |
+| eye width | ss | 0.811 UI | 0.793 UI | -0.017 | 0.443 | 0.35 UI |
+| launch swing, FFE off, res_scale 0.9 | ss | 364.3 mVppd | 364.5 mVppd | +0.2 | 44.5 | 320 mVppd |
+| return loss, least | ff | 9.97 dB | 9.78 dB | -0.20 | 2.78 | 7 dB |
+| de-emphasis | ff | 9.55 dB | 9.54 dB | -0.02 | 0.54 | 9 dB |
+| even/odd UI difference after trim, worst of six seeds | ss | 0.866 ps | 1.086 ps | +0.220 | -0.086 | 1 ps |
+| same | tt, ff | 0.555, 0.435 ps | 0.657 ps, not measured | | | 1 ps |
+| energy | tt | 0.730 pJ/bit | 0.732 pJ/bit | +0.002 | 1.468 | 2.2 pJ/bit |
+| lane model against the transistor eye | ss | 1.61 % | 6.30 % | +4.69 | 3.70 | 10 % |
+| budget against the transistor eye | tt | 1.35 % | 10.05 % | +8.70 | 9.95 | 20 % |
+| model eye height (model) | ss | 73.37 mVppd | 72.51 mVppd | -0.86 | 32.51 | 40 mVppd |
+
+The boundaries of the plan's timing table, from the boundary bench (`benches/timing.tcl`, the clock tree,
+ser16to4, ser4to2, tap_align and the three seldrv cells on seven random words, and the synthesised gearbox
+into ser16to4), all within budget at both loads:
+
+| boundary | budget | ss, 1 | ss, 2 | ff, 1 | ff, 2 |
+|---|---|---|---|---|---|
+| gearbox to ser4 setup | 100 ps | 300.1 ps | 297.2 ps | 318.3 ps | 318.6 ps |
+| ser4 to 4:2 setup | 40 ps | 82.2 ps | 52.5 ps | 112.0 ps | 99.3 ps |
+| ser4 to 4:2 hold | 20 ps | 76.9 ps | 102.3 ps | 47.3 ps | 60.0 ps |
+| 4:2 to tap latches, sample from the bit centre | +-20 ps | -6.7 ps | -8.2 ps | -10.1 ps | -11.9 ps |
+| tap latches to selectors, least quiet time in the selected half | 0 ps | 4.9 ps | 4.8 ps | 6.9 ps | 7.0 ps |
+| loaded words wrong / 4:2 captures missed | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+
+With doubled wires the lane at ss first sent a wrong bit whenever a first 4:2 latch missed its setup
+(18.1 ps). A faster CK6 converter, an lvt ser4 clock chain and a wider output path bring the setup to
+52.5 ps (`runs/timing_boundaries.txt`, `doc/design_notes.rst`). The duty row is missed at ss with doubled
+wires (seed 6 at +3 ps) and stays on `signoff/pending`.
+
+### Stretch cases
+
+The stretch rows are model figures and gate nothing. Over the 17 dB channel the model bench takes the
+budget's best taps for that line (2/19/11 at every corner) and estimates the eye at 1e-12 from the lane
+model on the PRBS7 bits, with 0.4 ps rms Gaussian random jitter (7.03 sigma at 1e-12) and the even/odd UI
+residual that the duty bench measured (0.555, 0.866 and 0.435 ps at tt, ss and ff, in the CI run of commit
+d490f4b), with the worse of its two signs. It assumes no voltage noise, because the model adds none and
+ngspice's devices are silent in transient. The transistor lane over 17 dB at ss (`make lane17 CORNER=ss`,
+`runs/lane_17db.txt`, on 1e28495 with the channel choice and before the ser4 change) sent 576 bits and
+compared 127 PRBS7 bits with no error, with an eye of 50.39 mVppd and 0.773 UI, where the lane model gives
+53.48 mVppd on the same bits (6.1 % high). The estimate at 1e-12 carries the same model, so it may read
+high by a similar share.
+
+![Bathtub over 17 dB at ss](doc/plots/bathtub_17db.png)
+
+The bathtub is the lane model's bit error ratio against sampling phase over 17 dB at ss, taps 2/19/11,
+with the jitter and residual above, made by `python -m model.bathtub` from the blocks of the model bench
+at ss on commit 1e28495 with the 17 dB changes (`runs/stretch_17db.txt`). Its eye width at 1e-12 is
+0.659 UI.
+
+At 28 Gb/s (UI 35.7 ps) the model bench runs the driver bench again with CK12 at 14 GHz, takes the
+budget's best taps for that rate (1/20/11) and gives the lane model's eye on the same PRBS7 bits over the
+14 dB channel. The tap latches, selectors and tap_align work at 14 GHz at every corner with their delays
+unchanged and swings 1 to 3.6 % lower (0.304 V latch swing at ss). The rest of the slice was checked by
+arithmetic and block runs only (`runs/rate_28g.txt`): the CK12 path multiplies a clock duty error by 4.5 at
+ff while the DCC reaches +19.8 ps, so the DCC range would likely fall short there, and the ser4 to 4:2
+boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run at 28 Gb/s.
+
 ## Status
 
 `signoff run signoff/soartx.toml` ends `SIGNOFF OPEN`: every item that fails stands on `signoff/pending`,
 which CI prints first. Every binding row that the built parts can judge is met at the corners it names,
-in the runs above. IBIS-AMI, the OpenROAD flow with its fault, and the wire-load study are not built.
+in the runs above. IBIS-AMI and the OpenROAD flow with its fault are not built.
 
-- `make lane` exits 1, and says why, while the lane's rows ami_vs_lane and ibis_parse are not measured,
-  because `signoff sim` judges every row of the bench. It can exit 0 once the IBIS-AMI model exists.
-- The lane takes 3.0 to 4.0 CPU seconds a bit with the gearbox, against the plan's one, and a whole CI run
-  takes 40.5 minutes, against the plan's 30. Its 289 CPU minutes alone need 36 minutes on 8 cores. A 3 ps
+- `make lane` and `make wireload` exit 1, and say why, while the lane's rows ami_vs_lane and ibis_parse
+  are not measured, because `signoff sim` judges every row of the bench. They can exit 0 once the IBIS-AMI
+  model exists.
+- The lane takes 2.6 to 4.1 CPU seconds a bit with the gearbox, against the plan's one, and a whole CI run
+  takes 40.5 minutes on an idle machine (commit d490f4b), against the plan's 30. Its 287 CPU minutes alone
+  need 36 minutes on 8 cores. A 3 ps
   step and a gearbox without reset both stopped the ff lane on the word input, and shorter worst-case
   sequences would bend the budget comparison (Run time in `doc/design_notes.rst`).
 - At ff, seed 2 of the duty bench at -3 ps runs out of DCC range (code 63), because the CK12 path
   multiplies the clock error by 4.1 there. The duty row is met (0.435 ps), but the plan asks for no
   dcc_fail over the six seeds.
-- With every wire load doubled the ss lane sent 19 wrong bits once the gearbox clock, ld and word clock
-  carried their wires, because ld crossed the CK6 CMOS edges. The ld gate in load_gen is now twice its
-  size (ld setup 24.3 ps at ss with doubled wires in the clock-tree bench, 0 of 84 wrong words in the
-  wire-load chain, `runs/wireload_ss.txt`), but the CI lane at ss with doubled wires still sends 1 wrong
-  bit and its eye is closed (-4.47 mVppd). The wire-load study, not built yet, must find the boundary.
+- With every wire load doubled the lane sends no wrong bit at tt and ss, and every boundary of
+  the plan's timing table is within budget at ss and ff. The duty row is missed at ss with doubled wires
+  (1.086 ps, seed 6 at +3 ps, against 1 ps), and the residual follows the sign of the clock error (+0.35
+  to +1.09 ps at +3 ps, -0.32 to +0.51 ps at -3 ps). Its cause was not isolated, and it stands on
+  `signoff/pending`. At ff with doubled wires the lane did not finish within 75 minutes and the duty
+  bench found no operating point for seed 3 at -3 ps, so those rows are not measured there.
+- The records of the ser4 and converter block benches (`runs/ser4.txt`, `runs/clock_tree.txt`,
+  `runs/wireload_ss.txt`) describe the cells before the ser4 change. The boundary bench and the lane were
+  run on the new cells.
 - The crossed corners (`runs/crossed_*.txt`) found no block that stops working. On the cells before the
   DCC change the CK12 tree swung 0.295 V at code 63 at ff models with 0.665 V and 85 C, and the final cells
   give 0.334 V there (`runs/dcc.txt`). At that crossing the detector trim range shrinks to +-43.6 mV and the
