@@ -194,7 +194,8 @@ against the files it names. No limit was eased.
      - clock_tree exports ck1cmos with its wire to the gearbox. ld, wck and det_out carry their wires and
        loads.
      - Boundary bench ``gearbox_ser4``: 295.9 ps setup at ss and 316.0 ps at ff against 100 ps
-       (``runs/lane_gearbox_ser4.txt``).
+       (``runs/lane_gearbox_ser4.txt``). In ``benches/timing.tcl`` of the wire-load study, 297.2 ps at ss
+       and 318.6 ps at ff with doubled wires (``runs/wireload.txt``).
    * - R16
      - The ff lane took about 25 CPU minutes against 7 at tt.
      - medium
