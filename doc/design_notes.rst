@@ -179,9 +179,10 @@ Wire-load study at ss
   the rerun seed 4 converged that way, but seed 3 at -3 ps (code 41) found no operating point with the
   shunt either, so the duty rows at ff with doubled wires are still not measured
   (``runs/wireload_reruns.txt``).
-- The lane at ff with doubled wires did not finish within signoff's 75 minutes. It had used 57 CPU
-  minutes at 58 minutes of wall time, against 33 with normal wires, so its transient costs at least twice
-  as much there. The ff lane was already the stiffest (Run time, below).
+- The lane at ff with doubled wires did not finish within signoff's 75 minutes, nor in 68 CPU minutes
+  when its prepared deck was run again by hand, against 33 CPU minutes with normal wires. Its transient
+  costs more than twice as much there, and the cause was not studied. The ff lane was already the
+  stiffest (Run time, below).
 
 CML bias and DCC step
 ---------------------
