@@ -21,19 +21,16 @@ proc fail {message} {
 }
 
 # CHANNEL
-# The 14 dB line unless the run sets channel_db (signoff sim ... --at channel_db=17).
+# The 14 dB line unless the run sets channel_db (signoff sim ... --at channel_db=17). The model bench
+# chooses taps for these two lines only.
 set channel channel14
 if {[info exists ::env(SIGNOFF_CHANNEL_DB)]} {
     set db $::env(SIGNOFF_CHANNEL_DB)
-    set known [lsort [lmap path [glob -nocomplain -directory [file join $root channel] channel*.sp] {
-        string range [file rootname [file tail $path]] 7 end
-    }]]
-    if {![string is double -strict $db] || $db != round($db) || [format %.0f $db] ni $known} {
-        fail "there is no channel of '$db' dB: channel_db takes [join $known { or }]"
+    if {![string is double -strict $db] || [format %g $db] ni {14 17}} {
+        fail "there is no channel of '$db' dB: channel_db takes 14 or 17"
     }
-    set channel channel[format %.0f $db]
+    set channel channel[format %g $db]
 }
-if {$channel ni {channel14 channel17}} { fail "the model bench chooses taps for channel14 and channel17 only" }
 
 # GEARBOX NETLIST
 # Every kit cell of the synthesised gearbox must reach the deck through signoff's netlist.
@@ -217,11 +214,11 @@ set worst_eye [figure $lane worst_eye_height_mv model.lane_measure]
 if {$lane_eye <= 0 || $worst_eye <= 0} {
     puts stderr "lane: the transistor eye is closed, so the model and budget errors cannot be read"
 } else {
-    if {[catch {model::python -m model.lane_model --blocks $blocks --taps $pre,$main,$post \
-            --bits [file join $folder sent.txt] --history $lead_bits --compare $compare_bits --channel $channel} eye]} {
+    if {[catch {model::eye $blocks [list $pre $main $post] [file join $folder sent.txt] $lead_bits $compare_bits \
+            $channel} eye]} {
         fail "lane model: $eye"
     }
-    set model_eye [figure [spice::figures $eye] eye_height_mv model.lane_model]
+    set model_eye [dict get $eye eye_height_mv]
     puts "model_eye_height_mv = $model_eye"
     puts "model_eye_error_pct = [format %.3f [expr {abs($model_eye - $lane_eye) / $lane_eye * 100}]]"
     puts "budget_worst_eye_mv = $budget_eye"

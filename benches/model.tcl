@@ -31,9 +31,9 @@ proc model::bits {} {
 }
 
 # Lane model eye on a given bit file, for example the lane's own sent bits
-proc model::eye {blocks taps bits_file history compare} {
+proc model::eye {blocks taps bits_file history compare {channel channel14}} {
     set figures [spice::figures [model::python -m model.lane_model --blocks $blocks --taps [join $taps ,] \
-        --bits $bits_file --history $history --compare $compare]]
+        --bits $bits_file --history $history --compare $compare --channel $channel]]
     foreach name {eye_height_mv eye_width_ui} {
         if {![dict exists $figures $name]} { error "model.lane_model printed no $name" }
     }

@@ -102,6 +102,6 @@ foreach name [concat $order [lsort [dict keys $figures]]] {
         } else {
             set margin [expr {$limit - abs($value)}]
         }
-        puts "${name}_margin_ps = [format %.2f $margin]"
+        puts "[string range $name 0 end-3]_margin_ps = [format %.2f $margin]"
     }
 }

@@ -271,19 +271,6 @@ def model_eye(blocks, taps, bits, ui_diff_ps=0.0, history=HISTORY_BITS, pulses=N
     return result
 
 
-def best_taps(blocks, channel="channel14"):
-    """The budget's choice over every legal setting on this line: the highest worst-case eye."""
-    from model import budget
-
-    try:
-        pulses = budget.Pulses.from_dict(budget.far_end(blocks, channel))
-        skew, _ = budget.duty_terms(blocks)
-        _, ranked = budget.choose(pulses, 0.0, skew)
-    except budget.BudgetError as error:
-        raise ModelError(f"budget: {error}") from None
-    return ranked[0].taps
-
-
 def read_bits(path):
     try:
         with open(path) as handle:
@@ -317,7 +304,7 @@ def wave_eye(path, bits, ui, vdd, history=HISTORY_BITS, start_s=0.0, compare=Non
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.lane_model")
     parser.add_argument("--blocks", required=True, help="blocks.json from model.blocks")
-    parser.add_argument("--taps", required=True, help="pre,main,post unit counts, e.g. 3,21,8, or best")
+    parser.add_argument("--taps", required=True, help="pre,main,post unit counts, e.g. 3,21,8")
     parser.add_argument("--bits", required=True, help="bits sent as 0/1 text, the first --history not compared")
     parser.add_argument("--history", type=int, default=HISTORY_BITS, help="leading bits sent but not compared")
     parser.add_argument("--compare", type=int, help="bits compared after the history (default: all the rest)")
@@ -334,8 +321,7 @@ def main(argv=None):
         bits = read_bits(arguments.bits)
         pulses = far_end_pulses(blocks, line=lambda f: channel_network(f, arguments.channel))
         compare = arguments.compare
-        taps = best_taps(blocks, arguments.channel) if arguments.taps == "best" \
-            else parse_taps(arguments.taps)
+        taps = parse_taps(arguments.taps)
         figures = model_eye(blocks, taps, bits, arguments.ui_diff_ps, arguments.history, pulses,
                             arguments.jitter_rms_ps * 1e-12, compare)
         if arguments.compare_wave:

@@ -209,12 +209,9 @@ def boundary_figures(figures, path):
         result[name] = figures[name]
         if name in NO_BUDGET:
             continue
-        for margin in (margin_name(name), name + "_margin_ps"):
-            if margin in figures:
-                result[margin_name(name)] = figures[margin]
-                break
-        else:
+        if margin_name(name) not in figures:
             raise ReportError(f"{path} has no {margin_name(name)}")
+        result[margin_name(name)] = figures[margin_name(name)]
     for name in BOUNDARY_COUNTS:
         if name not in figures:
             raise ReportError(f"{path} has no {name}")

@@ -179,20 +179,6 @@ def test_budget_line_defaults_to_14_db():
     assert 0.5 < ratio < 0.95
 
 
-def test_lane_model_best_is_the_budget_choice(monkeypatch):
-    # A first post-cursor of 0.25 main on every tap's own pulse: the budget takes post 6
-    time = np.arange(640) * PS
-
-    def bit(start):
-        return np.clip((time - start + 2 * PS) / (4 * PS), 0, 1) - np.clip((time - start - UI + 2 * PS) / (4 * PS), 0, 1)
-
-    main = 10e-3 * bit(3.5 * UI) + 2.5e-3 * bit(4.5 * UI)
-    data = {"t0_s": 0.0, "dt_s": PS, "ui_s": UI, "main": main, "pre": -10e-3 * bit(2.5 * UI),
-            "post": -10e-3 * bit(4.5 * UI)}
-    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": data)
-    assert lane_model.best_taps(synthetic_blocks(), "channel17") == (0, 26, 6)
-
-
 def stretch(blocks_file, bits_file, residual, sigma_ps=0.4):
     blocks = lane_model.block_data.load(blocks_file)
     bits = lane_model.read_bits(bits_file)

@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-import pytest
+from stubbed_bench import stubbed_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "duty.tcl"
@@ -55,13 +55,7 @@ proc seed_run {seed taps nominal} {
 
 
 def run_bench(tmp_path, fail=0, error=0):
-    text = BENCH.read_text()
-    if MARKER not in text or not text.startswith("source "):
-        pytest.fail("benches/duty.tcl has changed shape: no leading source line or no SEED WORKER section")
-    first, rest = text.split("\n", 1)
-    text = f"source {ROOT / 'benches' / 'spice.tcl'}\n" + rest.replace(MARKER, STUBS + MARKER, 1)
-    script = tmp_path / "duty.tcl"
-    script.write_text(text)
+    script = stubbed_bench(BENCH, MARKER, STUBS, tmp_path)
     folder = tmp_path / "run"
     environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_HEADER="header.spice",
                        SIGNOFF_NETLIST="cells.spice", SIGNOFF_DIR=str(folder), SIGNOFF_VDD="0.7",

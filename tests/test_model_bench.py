@@ -2,7 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
-import pytest
+from stubbed_bench import stubbed_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "model.tcl"
@@ -41,13 +41,7 @@ proc model::python {args} {
 
 
 def run_bench(tmp_path, budget_28g="full"):
-    text = BENCH.read_text()
-    if MARKER not in text or not text.startswith("source "):
-        pytest.fail("benches/model.tcl has changed shape: no leading source line or no BENCH section")
-    first, rest = text.split("\n", 1)
-    text = f"source {ROOT / 'benches' / 'spice.tcl'}\n" + rest.replace(MARKER, STUBS + MARKER, 1)
-    script = tmp_path / "model.tcl"
-    script.write_text(text)
+    script = stubbed_bench(BENCH, MARKER, STUBS, tmp_path)
     log = tmp_path / "calls.txt"
     environment = dict(os.environ, SIGNOFF_CORNER="ss", SIGNOFF_HEADER="header.spice",
                        SIGNOFF_NETLIST="cells.spice", SIGNOFF_DIR=str(tmp_path / "run"), STUB_LOG=str(log),
