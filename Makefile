@@ -71,6 +71,12 @@ lane17: venv gearbox
 logic: venv
 	signoff sim $(CONFIG) logic --corner tt
 
+# LOGIC FLOW
+# The stock OpenROAD flow on the logic, timed at its slow and fast corners
+.PHONY: flow
+flow: venv
+	signoff sim $(CONFIG) flow --corner tt
+
 # BUDGET
 # Without TAPS the budget chooses the taps
 budget: venv

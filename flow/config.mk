@@ -27,10 +27,12 @@ export SETUP_SLACK_MARGIN = 5
 
 export OR_SEED = 11
 
+# PORTS
+# Outputs get no port buffer. A lane has 238 ps from the ck1 port edge to the ser4, and the buffer took
+# about 35 ps of it at slow, where the flop's own inverter can be sized for the 4 fF load instead.
+export BUFFER_PORTS_ARGS = -inputs
+
 # CLOCK TREE
-# The 16 lane flops on ck1 fit in one sink cluster, which keeps a buffer level out of the lane outputs.
-export CTS_CLUSTER_SIZE = 24
-export CTS_CLUSTER_DIAMETER = 60
 # The flow's own repair after the tree is skipped; post_cts.tcl reads the constraints again and repairs.
 export SKIP_CTS_REPAIR_TIMING = 1
 export LOGIC_SDC = $(SDC_FILE)
