@@ -371,3 +371,73 @@ Stretch cases
   first 4:2 latch needs the same 4.5 to 5 ps before its edge at both rates. From the setup that the
   boundary bench gives at 25 Gb/s this leaves about 35 ps at ss with doubled wires, under the 40 ps
   budget but above the 5 to 11 ps that the latch needed at 25 Gb/s. This is arithmetic on the 25 Gb/s figures, not a run at 7 GHz.
+
+Logic flow
+----------
+
+The logic (top ``soartx_logic``) goes through the stock OpenROAD flow for asap7 by ``tclsh flow/flow.tcl``,
+the command of bench ``flow``. Synthesis reads the RTL with slang and maps on the slow libraries.
+Placement, the clock trees and routing repair the slow and fast corners together. The final database is
+then timed again in openroad (``flow/timing.tcl``) with each corner's libraries taken from the platform,
+not from the design's own corner list, and ``model.flow_report`` reads the figures. Every output stays in
+the bench's run folder.
+
+The constraints are in ``flow/constraint.sdc`` (ps and fF):
+
+- ck1 (640 ps) and wck (1280 ps) are one synchronous family, because wck is ck1 divided by two in the
+  slice. The clock tree record gives wck 55.5 to 94.0 ps after the CK1 input edge and ck1cmos about
+  13 ps after it, so wck lags ck1 by about 40 to 80 ps at the logic. wck carries 30 ps of source latency,
+  and the remaining 70 ps of spread is added to the setup uncertainty of wck to ck1 paths.
+- The gearbox's half select reads wck as data into the ck1 lane flops. OpenSTA times that path from the
+  wck edge through its tree, so the lag above is what keeps its hold.
+- Word-clock ports count from the mean wck arrival at the registers (``at_mean_arrival`` of signoff's
+  SDC helper), since the host registers sit on a wck tree as well. The flow's repair after the tree is
+  skipped, and ``flow/post_cts.tcl`` reads the constraints again on the built tree before it repairs.
+- Lanes must settle within 238 ps of the ck1 edge (output delay 402 ps), because the ser4s load them
+  337.8 ps after ck1cmos at ss with 100 ps of setup in the budget.
+- rst_n has 200 ps from its synchroniser flop, because it also releases the ck1 lane flops.
+- bias_ok and det_out keep a one-period bound into their synchronisers, with no hold check.
+- A derate of 5 % early and late is set on cell and net delays. The bench reads it back from the delays
+  of the worst setup paths at slow and hold paths at fast, timed with the derate and without it.
+
+The bench run of commit 4733c20 met every flow row (``runs/flow.txt``):
+
+=====================  ==========
+figure                 value
+=====================  ==========
+setup slack, slow      19.32 ps
+hold slack, slow       20.82 ps
+setup slack, fast      130.74 ps
+hold slack, fast       7.46 ps
+route violations       0
+derate read back       5.00 %
+standard cells         2,575
+cell area              312.8 um2
+=====================  ==========
+
+The picture ``doc/plots/flow_routed.png`` is the flow's own ``final_routing`` image from that run,
+reduced to 640 pixels and 64 colours by ``flow/flow.tcl``.
+
+Failures and attempts on the way:
+
+1. The first constraints gave wck an early and a late source latency (30 and 100 ps) and timed the ports
+   against the ideal clock. OpenSTA took the 70 ps between them as skew on every wck to wck path, and the
+   inputs arrived ahead of a tree of about 200 ps at slow, so the repair after the tree inserted 504 hold
+   buffers and stopped with RSZ-0060. wck now has one source latency, and port budgets follow the tree.
+2. The first routed run missed setup by 9.52 ps at slow on the recovery of the ck1 lane flops, where
+   rst_n had the 380 ps input budget of the other word-clock inputs and only half a word period to the
+   next ck1 edge. rst_n has 200 ps.
+3. With the lane budget raised from 395 to 402 ps, the lane outputs missed setup at slow by 14.76 ps
+   after the repair at global routing. Larger sink clusters (24 sinks within 60 um), meant to take a
+   buffer level out of the ck1 tree, left it at two levels. The run was stopped in detailed routing.
+4. Without port buffers on the outputs, the lanes meet 402 ps with 19.32 ps to spare at slow. Each lane
+   flop's own output inverter now drives the 4 fF load, where the port buffer had cost about 35 ps.
+
+The flow takes about 15 minutes of wall time and 23 CPU minutes on 2 cores, against 6 minutes in the
+plan. Detailed routing is 507 s of the 812 s, with about 400 violations after its first pass that clear
+in three more. A lower utilisation and placement density (40 to 30 %, 0.60 to 0.45) did not shorten it
+(16.4 against 14.4 minutes on a shared machine). The cause was not found.
+
+The fault ``tests/faults/flow_early_derate_dropped.patch`` leaves the early derate out of the constraints.
+The flow then routes cleanly with every slack positive, and only the derate read back shows the slip
+(0 %, row ``flow_derate``). It costs another flow run, about 15 minutes and 23 CPU minutes.

@@ -64,4 +64,6 @@ image = Image.open(sys.argv[1]).convert("RGB")
 image.thumbnail((640, 640))
 image.quantize(colors=64).save(sys.argv[2], optimize=True)
 } $picture [file join $folder flow_routed.png]
+} else {
+    puts stderr "flow: the flow left no picture of the routed layout"
 }
