@@ -33,7 +33,7 @@ export OR_SEED = 11
 export BUFFER_PORTS_ARGS = -inputs
 
 # CLOCK TREE
-# The flow's own repair after the tree is skipped; post_cts.tcl reads the constraints again and repairs.
+# The flow's own repair after the tree is skipped. post_cts.tcl reads the constraints again and repairs.
 export SKIP_CTS_REPAIR_TIMING = 1
 export LOGIC_SDC = $(SDC_FILE)
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
