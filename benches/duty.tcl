@@ -26,10 +26,13 @@ set tail_bits 8
 set clock_start 100e-12
 set data_lead 25e-12                           ;# data edges near the tree's CK12 rise, E1 and O1 capture at its fall
 set data_edge 15e-12
-set curve_codes {-64 -48 -32 -16 0 16 32 48 63}
+set coarse_codes {-64 0 63}
+set window_half 8                               ;# fine codes at the expected code and this far either side
+set split_pattern 1110000                       ;# each selector steps alone, on both clock phases over 14 bits
 set settle_cycles 5                             ;# the DCC takes about four cycles to settle after a code step
 set tap_settle_cycles 8
 set measure_cycles 3
+set split_cycles 7
 set vdd $::env(SIGNOFF_VDD)
 # The verifying transient stays trapezoidal at 1p, within 0.01 ps of 0.5p. Trap at 2p read 0.06 ps low,
 # and gear at 1p 0.05 ps low at ff.
@@ -173,32 +176,64 @@ proc verify {dir seed duty_ps dcc_code taps} {
 }
 
 # CURVE
-# One transient of 1010 segments with main alone: the DCC codes, then code 0 at +3 and -3 ps of clock
-# error, then the run taps at code 0. Phase b puts the ones in the CK12-low bits, so that the pulse-width
-# part can be taken out.
-proc curve_segments {} {
-    global curve_codes
+# Transients of segments with main alone or at the run taps. Phase a is 1010 with the ones in the CK12-high
+# bits, phase b is 0101, so that the pulse-width part can be taken out, and phase s is the split pattern.
+# The coarse transient spans the DCC range with no clock error and takes each clock error at code 0 for
+# the gain. The fine one measures, for each clock error, three codes about the code that the loop is
+# expected to reach and the run taps at that code, with the clock error applied.
+proc coarse_segments {} {
+    global coarse_codes clock_errors
     set segments {}
-    foreach code $curve_codes { lappend segments [list main a $code 0] }
-    lappend segments {main b 0 0} {main a 0 3} {main b 0 3} {main a 0 -3} {main b 0 -3} {run a 0 0} {run b 0 0}
+    foreach code $coarse_codes {
+        lappend segments [list main a $code 0]
+        if {$code == 0} { lappend segments {main b 0 0} }
+    }
+    foreach duty_ps $clock_errors { lappend segments [list main a 0 $duty_ps] }
     return $segments
 }
 
-proc curve {dir seed taps} {
-    global clock_start data_lead data_edge curve_step settle_cycles tap_settle_cycles measure_cycles
+proc fine_segments {centres} {
+    global clock_errors window_half
+    set segments {}
+    foreach duty_ps $clock_errors centre $centres {
+        foreach code [list [expr {$centre - $window_half}] [expr {$centre + $window_half}] $centre] {
+            lappend segments [list main a $code $duty_ps]
+        }
+        lappend segments [list main b $centre $duty_ps] [list run a $centre $duty_ps] \
+            [list run b $centre $duty_ps] [list run s $centre $duty_ps]
+    }
+    return $segments
+}
+
+proc segment_bits {phase cycles} {
+    global split_pattern
+    switch -- $phase {
+        a { set unit 10 }
+        b { set unit 01 }
+        s { set unit $split_pattern }
+    }
+    set bits [string repeat $unit [expr {2 * $cycles / [string length $unit] + 1}]]
+    return [string range $bits 0 [expr {2 * $cycles - 1}]]
+}
+
+proc curve {dir seed taps segments} {
+    global clock_start data_lead data_edge curve_step settle_cycles tap_settle_cycles measure_cycles split_cycles
     set units [dict create main {0 31 0} run $taps]
     set table {}
     set changes {}
     set duties {}
+    set bits ""
     set cycle 0
     set previous_tap main
-    foreach segment [curve_segments] {
+    foreach segment $segments {
         lassign $segment tap phase code duty_ps
-        set length [expr {($tap eq $previous_tap ? $settle_cycles : $tap_settle_cycles) + $measure_cycles}]
-        lappend changes [list [expr {$clock_start + $cycle * 80e-12 + $data_lead}] $tap $phase $code]
+        set measure [expr {$phase eq "s" ? $split_cycles : $measure_cycles}]
+        set length [expr {($tap eq $previous_tap ? $settle_cycles : $tap_settle_cycles) + $measure}]
+        lappend changes [list [expr {$clock_start + $cycle * 80e-12 + $data_lead}] $tap $code]
         for {set index 0} {$index < $length} {incr index} { lappend duties $duty_ps }
+        append bits [segment_bits $phase $length]
         set stop [expr {$clock_start + ($cycle + $length) * 80e-12 + 40e-12}]
-        set start [expr {$stop - $measure_cycles * 80e-12}]
+        set start [expr {$stop - $measure * 80e-12}]
         lappend table "${tap}_${phase}_${code}_$duty_ps $tap $phase $code $duty_ps [format %.5e $start] [format %.5e $stop]"
         incr cycle $length
         set previous_tap $tap
@@ -223,49 +258,37 @@ proc curve {dir seed taps} {
     }
     set lines [list "vck12p ck12sp 0 pwl([join $pointsp { }])" "vck12n ck12sn 0 pwl([join $pointsn { }])"]
 
-    # Every control is a CMOS step at the segment's start, every data input a CML level.
+    # Every control is a CMOS step at the segment's start, the data the segment's bits as CML levels.
     set sources {}
     for {set bit 0} {$bit < 7} {incr bit} { dict set sources dc$bit {} }
     foreach {name width} {pre 2 main 5 post 4} {
         for {set bit 0} {$bit < $width} {incr bit} { dict set sources $name$bit {} }
     }
-    foreach node {evp evn odp odn} { dict set sources $node {} }
     foreach change $changes {
-        lassign $change time tap phase code
+        lassign $change time tap code
         lassign [dict get $units $tap] pre main post
         set levels {}
         for {set bit 0} {$bit < 7} {incr bit} { dict set levels dc$bit [expr {(($code & 127) >> $bit) & 1}] }
         foreach {name count width} [list pre $pre 2 main $main 5 post $post 4] {
             for {set bit 0} {$bit < $width} {incr bit} { dict set levels $name$bit [expr {($count >> $bit) & 1}] }
         }
-        set even [expr {$phase eq "a"}]
-        dict set levels evp $even
-        dict set levels evn [expr {!$even}]
-        dict set levels odp [expr {!$even}]
-        dict set levels odn $even
         dict for {node value} $levels {
             dict set sources $node [concat [dict get $sources $node] [list $time $value]]
         }
     }
     dict for {node steps} $sources {
-        set cml [expr {[string match ev* $node] || [string match od* $node]}]
-        set high "{vdd}"
-        set low [expr {$cml ? "{vdd-cml_swing}" : "0"}]
         set current [lindex $steps 1]
-        set points [list 0 [expr {$current ? $high : $low}]]
+        set points [list 0 [expr {$current ? "{vdd}" : 0}]]
         foreach {time value} [lrange $steps 2 end] {
             if {$value == $current} continue
-            lappend points [format %.4e $time] [expr {$current ? $high : $low}] \
-                [format %.4e [expr {$time + $data_edge}]] [expr {$value ? $high : $low}]
+            lappend points [format %.4e $time] [expr {$current ? "{vdd}" : 0}] \
+                [format %.4e [expr {$time + $data_edge}]] [expr {$value ? "{vdd}" : 0}]
             set current $value
         }
         set value [expr {[llength $points] == 2 ? [lindex $points 1] : "pwl([join $points { }])"}]
-        if {$cml} {
-            lappend lines "v$node ${node}s 0 $value" "r$node ${node}s $node 50"
-        } else {
-            lappend lines "v$node $node 0 $value"
-        }
+        lappend lines "v$node $node 0 $value"
     }
+    lappend lines {*}[data_lines $bits]
     for {set bit 0} {$bit < 6} {incr bit} { lappend lines "vdt$bit dt$bit 0 0" }
     lappend lines "vden den 0 {vdd}" "vdswap dswap 0 0" "vdcal dcal 0 0" "vwck wck 0 0"
     lappend lines ".options klu" ".tran 1p [format %.4e $tstop] 0 $curve_step" ".control" "run" \
@@ -325,28 +348,48 @@ proc figure {text name} {
 proc say {name value} { puts "$name = $value" }
 
 # ONE SEED
-# Curve and detector on transistors, then for each clock error the seed's parameters, the loop on the
-# model and the verifying transient. Prints the seed's lines and writes one record a run.
+# Coarse curve, fine curve about each run's expected code and detector on transistors, then for each clock
+# error the seed's parameters, the loop on the model and the verifying transient. Prints the seed's lines
+# and writes one record a run.
 proc seed_run {seed taps nominal} {
-    global folder clock_errors
+    global folder clock_errors window_half
     set taps_text [join $taps ,]
     set base [file join $folder seed$seed]
-    curve [file join $base curve] $seed $taps
+    set coarse [file join $base coarse]
+    set fine [file join $base fine]
+    curve $coarse $seed $taps [coarse_segments]
+    set centres {}
+    foreach duty_ps $clock_errors {
+        set window [run_python -m model.duty_measure window --wave [file join $coarse wave.txt] \
+            --segments [file join $coarse segments.txt] --nominal $nominal --taps $taps_text \
+            --clock-error-ps $duty_ps --half-width $window_half]
+        lappend centres [expr {int([figure $window expected_code])}]
+    }
+    curve $fine $seed $taps [fine_segments $centres]
     set flip [detector_flip [file join $base detector] $seed]
 
     foreach duty_ps $clock_errors {
         set sign [expr {$duty_ps > 0 ? "p" : "m"}][expr {abs($duty_ps)}]
         set run seed${seed}_$sign
         set blocks [file join $base blocks_$sign.json]
-        set measured [run_python -m model.duty_measure seed --wave [file join $base curve wave.txt] \
-            --segments [file join $base curve segments.txt] --nominal $nominal --trim-flip $flip \
+        set measured [run_python -m model.duty_measure seed --coarse-wave [file join $coarse wave.txt] \
+            --coarse-segments [file join $coarse segments.txt] --wave [file join $fine wave.txt] \
+            --segments [file join $fine segments.txt] --nominal $nominal --trim-flip $flip \
             --taps $taps_text --clock-error-ps $duty_ps --out $blocks]
         if {$duty_ps == [lindex $clock_errors 0]} {
-            foreach name {ui_diff_code0_ps pwd_ps run_taps_skew_ps det_offset_mv} {
+            foreach name {ui_diff_code0_ps pwd_ps det_offset_mv} {
                 say seed${seed}_$name [figure $measured $name]
             }
         }
-        say ${run}_clock_gain [figure $measured clock_gain]
+        foreach name {window_low window_high ui_diff_centre_ps pwd_centre_ps clock_gain run_taps_skew_ps \
+                      skew_pre_ps skew_post_ps split_closure_ps} {
+            say ${run}_$name [figure $measured $name]
+        }
+        foreach tap {pre main post} {
+            if {[dict exists [spice::figures $measured] split_${tap}_ps]} {
+                say ${run}_split_${tap}_ps [figure $measured split_${tap}_ps]
+            }
+        }
 
         set trained [run_python -m model.train --blocks $blocks --clock-error-ps $duty_ps --taps $taps_text \
             --folder [file join $base train_$sign]]
@@ -357,6 +400,10 @@ proc seed_run {seed taps nominal} {
         foreach name {dcc_code det_trim dcc_done dcc_fail code_run_taps code_ffe_off} {
             say ${run}_$name [figure $trained $name]
         }
+        # The model is measured with the clock error applied only inside the window, so say whether the
+        # loop ended there.
+        set inside [expr {$code >= [figure $measured window_low] && $code <= [figure $measured window_high]}]
+        say ${run}_code_in_window $inside
         foreach read {plain swapped} {
             say ${run}_flip_${read}_found [figure $flips flip_${read}_found]
             if {[figure $flips flip_${read}_found]} { say ${run}_flip_$read [figure $flips flip_$read] }

@@ -97,6 +97,8 @@ class DutyModel:
         self.dcc_codes, self.dcc_ui_diff = _table(duty, "dcc_codes", "dcc_ui_diff_ps", DCC_CODES)
         self.trim_codes, self.trim_mv_table = _table(duty, "det_trim_codes", "det_trim_mv", TRIM_CODES)
         self.clock_gain = _number(duty, "clock_gain")
+        # A curve taken with a clock error applied carries that error, and the gain adds only the rest
+        self.curve_error = _number(duty, "dcc_clock_error_ps") if "dcc_clock_error_ps" in duty else 0.0
         self.det_gain = _number(duty, "det_gain_mv_per_ps")
         self.det_offset = _number(duty, "det_offset_mv")
         self.pwd = _number(duty, "pwd_mv")
@@ -125,7 +127,8 @@ class DutyModel:
 
     def ui_diff_ps(self, code, taps, pattern="1010"):
         """UI launched while CK12 is high less UI launched while it is low, at the pads."""
-        return self.dcc_ps(code) + self.clock_gain * self.clock_error + self.skew_ps(taps, pattern)
+        clock = self.clock_gain * (self.clock_error - self.curve_error)
+        return self.dcc_ps(code) + clock + self.skew_ps(taps, pattern)
 
     def comparator_mv(self, dcc_code, trim_code, swap, cal, phase, taps):
         """Comparator input a - b with trim and offset. Phase 0 is 1010 (a 1 while CK12 is high)."""

@@ -26,6 +26,14 @@ def test_ui_difference_adds_twice_the_clock_error():
     assert DutyModel(duty(), clock_error_ps=-3.0).ui_diff_ps(0, RUN_TAPS) == pytest.approx(-5.77)
 
 
+@pytest.mark.parametrize("curve_error, run_error, added", [(3.0, 3.0, 0.0), (3.0, -3.0, -12.0), (-3.0, 3.0, 12.0),
+                                                           (-3.0, -3.0, 0.0)])
+def test_curve_taken_at_a_clock_error_adds_only_the_rest(curve_error, run_error, added):
+    parameters = duty()
+    parameters["dcc_clock_error_ps"] = curve_error
+    assert DutyModel(parameters, clock_error_ps=run_error).ui_diff_ps(0, RUN_TAPS) == pytest.approx(0.23 + added)
+
+
 def test_dcc_curve_is_interpolated_between_codes():
     model = DutyModel(duty())
     assert model.dcc_ps(4) == pytest.approx(0.69 + 3.0 / 7.0 * 3.2)
@@ -104,6 +112,8 @@ def test_missing_and_garbled_inputs_fail():
     ("det_trim_codes", list(range(-31, 33)), "not the whole range"),
     ("tap_skew_ps", {"pre": 0.0, "main": 0.0}, "pre, main and post"),
     ("det_gain_mv_per_ps", -1.436, "positive"),
+    ("dcc_clock_error_ps", "3", "not a finite"),
+    ("dcc_clock_error_ps", float("inf"), "not a finite"),
 ])
 def test_bad_parameters_fail(key, value, message):
     parameters = duty()

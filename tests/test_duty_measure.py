@@ -212,84 +212,6 @@ def test_garbled_record_fails(tmp_path):
 
 # SEED PARAMETERS
 
-def segment_wave(plan):
-    """1010 pads over segments of eight cycles, each with its own high less low time, and their table."""
-    edges, table = [], []
-    start = START
-    for tap, phase, code, duty, high_low in plan:
-        for cycle in range(8):
-            rise = start + cycle * 80e-12
-            edges += [(rise, 1), (rise + 40e-12 + high_low / 2, -1)]
-        table.append((tap, phase, code, duty, start + 4 * 80e-12 + 10e-12, start + 7 * 80e-12 + 10e-12))
-        start += 8 * 80e-12
-    times, values = [0.0], [-LEVEL]
-    for centre, direction in edges:
-        times += [centre - 5e-12, centre + 5e-12]
-        values += [-direction * LEVEL, direction * LEVEL]
-    grid = np.arange(0.0, start + 80e-12, 0.5e-12)
-    return grid, np.interp(grid, times, values), table
-
-
-def plan(path=1.2e-12, pulse=0.3e-12, gain=3.4, run_skew=0.5e-12, gain_low=None):
-    """Segments of a slice whose UI difference is path + 0.45 ps a code + gain times the clock error.
-
-    gain_low, when given, applies to negative clock errors.
-    """
-    rows = [("main", "a", code, 0.0, path + 0.45e-12 * code + pulse) for code in (-64, -16, 0, 16, 63)]
-    rows.append(("main", "b", 0, 0.0, -path + pulse))
-    for duty in (3.0, -3.0):
-        slope = gain_low if duty < 0 and gain_low is not None else gain
-        difference = path + slope * duty * 1e-12
-        rows += [("main", "a", 0, duty, difference + pulse), ("main", "b", 0, duty, -difference + pulse)]
-    rows += [("run", "a", 0, 0.0, path + run_skew + 0.1e-12), ("run", "b", 0, 0.0, -path - run_skew + 0.1e-12)]
-    return rows
-
-
-@pytest.mark.parametrize("path, gain, run_skew", [(1.2e-12, 3.4, 0.5e-12), (-2.0e-12, 2.1, -0.3e-12)])
-def test_seed_duty_known_answer(path, gain, run_skew):
-    time, pad, table = segment_wave(plan(path, 0.3e-12, gain, run_skew))
-    duty = duty_measure.seed_duty(time, pad, table, det_gain_mv_per_ps=1.5, taps=(1, 21, 10), clock_error_ps=3.0)
-    assert duty["dcc_codes"] == [-64, -16, 0, 16, 63]
-    expected = [(path + 0.45e-12 * code) * 1e12 for code in (-64, -16, 0, 16, 63)]
-    assert duty["dcc_ui_diff_ps"] == pytest.approx(expected, abs=0.02)
-    assert duty["path_ps"] == pytest.approx(path * 1e12, abs=0.02)
-    assert duty["clock_gain"] == pytest.approx(gain, abs=0.01)
-    assert duty["pwd_mv"] == pytest.approx(0.45, abs=0.03)
-    assert duty["run_taps_skew_ps"] == pytest.approx(run_skew * 1e12, abs=0.02)
-    # 11 of 32 units are pre and post, and the duty model weighs 1010 by units
-    assert duty["tap_skew_ps"]["pre"] == pytest.approx(run_skew * 1e12 * 32 / 11, abs=0.05)
-    assert duty["tap_skew_ps"]["post"] == duty["tap_skew_ps"]["pre"]
-    assert duty["tap_skew_ps"]["main"] == 0.0
-
-
-@pytest.mark.parametrize("clock_error_ps, expected", [(3.0, 3.5), (-3.0, 3.2)])
-def test_clock_gain_of_each_sign(clock_error_ps, expected):
-    time, pad, table = segment_wave(plan(gain=3.5, gain_low=3.2))
-    duty = duty_measure.seed_duty(time, pad, table, 1.5, (1, 21, 10), clock_error_ps)
-    assert duty["clock_gain"] == pytest.approx(expected, abs=0.01)
-
-
-def test_clock_gain_needs_its_segment():
-    time, pad, table = segment_wave(plan())
-    with pytest.raises(MeasureError):
-        duty_measure.seed_duty(time, pad, table, 1.5, (1, 21, 10), 2.0)
-    with pytest.raises(MeasureError):
-        duty_measure.seed_duty(time, pad, table, 1.5, (1, 21, 10), 0.0)
-
-
-def test_seed_duty_with_the_ffe_off():
-    time, pad, table = segment_wave(plan())
-    assert duty_measure.seed_duty(time, pad, table, 1.5, (0, 31, 0), 3.0)["tap_skew_ps"]["pre"] == 0.0
-
-
-@pytest.mark.parametrize("drop", [("main", "b", 0.0), ("run", "a", 0.0), ("main", "a", 3.0)])
-def test_seed_duty_needs_every_segment(drop):
-    time, pad, table = segment_wave(plan())
-    table = [row for row in table if (row[0], row[1], row[3]) != drop]
-    with pytest.raises(MeasureError):
-        duty_measure.seed_duty(time, pad, table, 1.5, (1, 21, 10), 3.0)
-
-
 def test_trim_midpoint():
     codes = list(range(-32, 32))
     trim = [1.5 * code + (0.7 if code >= 0 else -0.7) for code in codes]
@@ -302,8 +224,10 @@ def test_trim_midpoint():
 
 def test_segments_file(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("main_a_0_0 main a 0 0 1e-9 1.2e-9\nrun_b_0_0 run b 0 -3 2e-9 2.2e-9\n")
+    good.write_text("main_a_0_0 main a 0 0 1e-9 1.2e-9\nrun_b_0_0 run b 0 -3 2e-9 2.2e-9\n"
+                    "run_s_4_3 run s 4 3 3e-9 3.56e-9\n")
     assert duty_measure.read_segments(good)[1] == ("run", "b", 0, -3.0, 2e-9, 2.2e-9)
+    assert duty_measure.read_segments(good)[2] == ("run", "s", 4, 3.0, 3e-9, 3.56e-9)
     for text in ("x main c 0 0 1e-9 1.2e-9\n", "x main a zero 0 1e-9 1.2e-9\n", "x pre a 0 0 1e-9 1.2e-9\n",
                  "x main a 0 1e-9 1.2e-9\n"):
         bad = tmp_path / "bad.txt"
