@@ -165,7 +165,7 @@ def clock_error(time, clock, start, stop=None):
 # 1010 and on the split pattern at that code, all with the clock error applied.
 
 WINDOW_HALF = 8      # codes from the expected code to each end of the fine window
-WINDOW_MARGIN = 4    # coarse codes closer than this to the window are left out of the curve
+WINDOW_MARGIN = 4    # coarse codes nearer than this to the window are left out of the curve
 
 
 def read_segments(path):
@@ -378,7 +378,7 @@ def seed_duty(coarse, fine, det_gain_mv_per_ps, taps, clock_error_ps, ui=40e-12,
 
     gain = (path - float(np.interp(centre, curve["codes"], curve["values"]))) / error
     merged = {code: value + gain * error for code, value in zip(curve["codes"], curve["values"])
-              if code < window[0] - margin or code > window[-1] + margin}
+              if code <= window[0] - margin or code >= window[-1] + margin}
     merged.update(measured)
     codes = sorted(merged)
     if codes[0] > DCC_CODES[0] or codes[-1] < DCC_CODES[1]:

@@ -304,6 +304,18 @@ def test_seed_puts_main_at_run_taps_on_pre_and_post():
     assert duty["tap_skew_ps"]["post"] - duty["tap_skew_ps"]["pre"] == pytest.approx(-2.6, abs=0.03)
 
 
+@pytest.mark.parametrize("error, centre, ends", [(-3.0, 51, (-64, 0, 43, 51, 59, 63)),
+                                                (3.0, -52, (-64, -60, -52, -44, 0, 63)),
+                                                (-3.0, 55, (-64, 0, 47, 55, 63))])
+def test_seed_keeps_a_coarse_end_exactly_the_margin_away(error, centre, ends):
+    # a window that expected_code leaves in place must keep the coarse end beyond it
+    slice_ = Slice()
+    other = 30 if error > 0 else -20
+    centres = (centre, other) if error > 0 else (other, centre)
+    duty = seed(slice_, error, centres)
+    assert tuple(duty["dcc_codes"]) == ends
+
+
 def test_seed_needs_the_split_segment():
     slice_ = Slice()
     with pytest.raises(MeasureError, match="split"):
