@@ -371,3 +371,57 @@ Stretch cases
   first 4:2 latch needs the same 4.5 to 5 ps before its edge at both rates. From the setup that the
   boundary bench gives at 25 Gb/s this leaves about 35 ps at ss with doubled wires, under the 40 ps
   budget but above the 5 to 11 ps that the latch needed at 25 Gb/s. This is arithmetic on the 25 Gb/s figures, not a run at 7 GHz.
+
+Duty model at the run's clock error
+-----------------------------------
+
+The duty bench builds each seed's duty model from two transients. The coarse transient takes main alone
+at codes -64, 0 and 63 with no clock error (both 1010 phases at code 0), and phase a at code 0 with +3
+and -3 ps for the clock gain of each sign. From it and the nominal skews the bench finds the code that
+the loop is expected to reach for each clock error. The fine transient then measures, with that clock
+error applied, main alone at the expected code and 8 codes either side, phase b at the expected code,
+and the run taps on 1010 and on a split pattern. The seed's curve for that clock error is the three fine
+codes and the coarse codes at least 4 codes outside them, the latter shifted by the secant gain from the
+coarse curve to the fine centre. A window that would end within 4 codes of a range end is moved onto
+that end, so a seed beyond the range still reads its end stop as measured and ends in dcc_fail.
+
+The duty model carries the clock error at which its curve was measured (``dcc_clock_error_ps``) and adds
+the clock gain only for the rest. At the run's own clock error the loop's reads near its end point are
+transistor measurements at that error, with no superposition of a curve and a gain.
+
+Pre and post skew come from the split pattern, 1110000 at the run taps. Every data change steps pre, main
+and post one UI apart, each while the other two hold, and each step has a twin seven bits later on the
+other clock phase with the same direction and the same bits before it. Main's steps are read at zero,
+pre's and post's at the mid level of their own step, and odd less even gives each selector's UI
+difference with the pulse width and the pattern memory cancelled. The loop reads 1010 at the run taps,
+so the weighted sum of pre and post skew is taken from the 1010 run segments and the split pattern sets
+post less pre. A tap without units keeps a skew of 0.
+
+- Attempt 1. A run of the seed worker outside signoff (seed 6, ss, wire_scale 2, with the model bench's
+  header and netlist, before commit ea3d763) centred the window from the nominal clock gain of
+  ``model.blocks``, 2.75, where the seed's own secant gain is 3.35. At +3 ps the window was centred at
+  code -7 and the loop ended at -11, 4 codes off. The coarse transient now measures each clock error at
+  code 0.
+- Attempt 2. The first signoff run (commit ea3d763) stopped on seed 2 at -3 ps, whose window (43 to 59)
+  ended exactly 4 codes below the range end. The window rule kept it, and the curve dropped the coarse
+  code 63 as too near, so the range was not covered. A coarse end code exactly 4 codes away is now kept.
+- Attempt 3. With the fix (commit 3a7273a) the bench at ss with doubled wires leaves 1.0859 ps (seed 6 at
+  +3 ps, rising edges), against the specification's 1 ps, the same as before. The residuals are +0.35 to
+  +1.09 ps at +3 ps and -0.32 to +0.51 ps at -3 ps, the old ranges to their two decimals, and the loop's
+  final code lay inside the measured window in all twelve runs (``runs/duty_wireload.txt``). The model's
+  superposition and the equal split of pre and post were not the cause.
+
+The residual splits into two parts, each measured. The loop ends at the mean of its run-tap and FFE-off
+searches, which leaves +0.44 to +0.85 ps on the run-tap 1010 read for five of six seeds, about half of
+their run-tap 1010 difference (+0.86 to +1.28 ps). On top of that, the PRBS7 UI difference less the 1010
+run-tap read at the same code is +0.07 to +0.52 ps at +3 ps and -0.26 to -0.58 ps at -3 ps, in every
+seed. This second part follows the sign of the clock error, and the split pattern shows it too (main
+reads +0.40 to +1.37 ps above main alone on 1010 at +3 ps, and -1.05 to +0.09 ps at -3 ps). Patterns with
+runs answer the clock error at the end point differently from 1010, which is all the loop reads. The
+duty model reproduces the loop's reads, so it cannot move the end point, and the row stays missed at ss
+with doubled wires by 0.086 ps. A DCC stage that settles (review finding R19) would roughly halve the
+correction, and the bench is to be run again on it at ss and ff with doubled wires.
+
+The coarse and fine transients take about 180 s a seed where the single curve took about 130 s, about 5
+CPU minutes more a corner. The bench printed 60.8 CPU minutes at ss with doubled wires, on a machine
+running other jobs.
