@@ -422,6 +422,12 @@ duty model reproduces the loop's reads, so it cannot move the end point, and the
 with doubled wires by 0.086 ps. A DCC stage that settles (review finding R19) would roughly halve the
 correction, and the bench is to be run again on it at ss and ff with doubled wires.
 
+- Attempt 4. At ff with doubled wires the bench now measures all twelve runs, where the wire-load study
+  lost seed 3 at -3 ps to an operating point: 0.4388 ps worst (seed 2 at -3 ps, dcc_fail at code 63, the
+  range shortfall of review finding R19), so the row is met there. Seed 4 at -3 ps needed the 1 Tohm
+  shunt. At ff the two parts mostly cancel: the loop leaves +0.25 to +0.86 ps on the run-tap 1010 read,
+  and PRBS7 reads 0.38 to 0.91 ps below 1010 at the run taps at both clock errors.
+
 The coarse and fine transients take about 180 s a seed where the single curve took about 130 s, about 5
-CPU minutes more a corner. The bench printed 60.8 CPU minutes at ss with doubled wires, on a machine
-running other jobs.
+CPU minutes more a corner. The bench printed 60.8 CPU minutes at ss and 67.4 at ff with doubled wires,
+on a machine running other jobs.
