@@ -409,7 +409,8 @@ post less pre. A tap without units keeps a skew of 0.
   +3 ps, rising edges), against the specification's 1 ps, the same as before. The residuals are +0.35 to
   +1.09 ps at +3 ps and -0.32 to +0.51 ps at -3 ps, the old ranges to their two decimals, and the loop's
   final code lay inside the measured window in all twelve runs (``runs/duty_wireload.txt``). The model's
-  superposition and the equal split of pre and post were not the cause.
+  superposition was not the cause, and the skew split cannot be, because the loop reads 1010 only and the
+  split moves just the model's PRBS7 estimate.
 
 The residual splits into two parts, each measured. The loop ends at the mean of its run-tap and FFE-off
 searches, which leaves +0.44 to +0.85 ps on the run-tap 1010 read for five of six seeds, about half of
@@ -417,8 +418,8 @@ their run-tap 1010 difference (+0.86 to +1.28 ps). On top of that, the PRBS7 UI 
 run-tap read at the same code is +0.07 to +0.52 ps at +3 ps and -0.26 to -0.58 ps at -3 ps, in every
 seed. This second part follows the sign of the clock error, and the split pattern shows it too (main
 reads +0.40 to +1.37 ps above main alone on 1010 at +3 ps, and -1.05 to +0.09 ps at -3 ps). Patterns with
-runs answer the clock error at the end point differently from 1010, which is all the loop reads. The
-duty model reproduces the loop's reads, so it cannot move the end point, and the row stays missed at ss
+runs answer the clock error at the end point differently from 1010, which is all the loop reads. Where
+in the slice this comes from was not isolated. The duty model reproduces the loop's reads, so it cannot move the end point, and the row stays missed at ss
 with doubled wires by 0.086 ps. A DCC stage that settles (review finding R19) would roughly halve the
 correction, and the bench is to be run again on it at ss and ff with doubled wires.
 
