@@ -371,3 +371,33 @@ Stretch cases
   first 4:2 latch needs the same 4.5 to 5 ps before its edge at both rates. From the setup that the
   boundary bench gives at 25 Gb/s this leaves about 35 ps at ss with doubled wires, under the 40 ps
   budget but above the 5 to 11 ps that the latch needed at 25 Gb/s. This is arithmetic on the 25 Gb/s figures, not a run at 7 GHz.
+
+Lane cost
+---------
+
+The lane runs gear with a 2 ps maximum step and spends 87 % of its CPU evaluating the BSIM-CMG devices.
+Its 2,982 devices give 11,963 circuit equations, because each device brings internal nodes. On commit
+4f9898a the transient took 2,170 s at tt (4.0 s a sent bit, 3.65 Newton iterations a point) and 2,745 s
+at ff (5.4 s a bit, 4.65 a point, 141 rejected points), with other parts' runs on the machine. We made
+these attempts, each on a copy of the run folder that signoff left (``runs/lane_runtime.txt``):
+
+1. Saving only the five vectors that the lane reads (v(farp), v(farn) and i(vsense) for the waveform,
+   v(ck12p) and v(ck12n) for the CK12 measure). SAVE_RESULT
+2. A 3 ps step stopped at ff at 2.90 ns, and 2.5 ps at 2.23 ns. The stop names w0 only because w0 is
+   the first free node in the matrix: with the stimulus included last, the same run stopped at the same
+   instant and named ck12p. The whole solution fails to converge, whatever the step cut, under Sparse as
+   under KLU, with ten times the iteration limit, and with the step control by truncation error switched
+   off. The node voltages at the stop place it in the gearbox flops at word-clock edges, where the
+   floating inner nodes of their series stacks are coupled 90 to 170 mV beyond the rails while 16 or 32
+   identical flops switch in one step. The word input was steady at both stops, so its PWL edges are not
+   the cause. Why Newton fails from an accepted point was not found, so no maximum step above 2 ps ran
+   through and the lane keeps 2 ps.
+3. A third of the time points are the short steps after source breakpoints. ngspice restarts at a tenth
+   of the step after each one, and the clock sources put one every 10 to 33 ps, which costs about 3,400
+   of the 15,570 points at tt. Removing them would need clock edges without slope corners, so it was not
+   tried.
+
+The time points and iterations are unchanged, so the lane stays near 4 CPU seconds a bit at tt and
+5.4 at ff on a loaded machine, far from the 8 minutes a corner that the soartx architecture gives it
+(Corners, mismatch and CPU). Its cost is the gearbox's share of the device evaluations and the 2 ps
+step, since the runs at 2.5 and 3 ps stopped in the gearbox flops.
