@@ -62,7 +62,7 @@ set clock_start 200e-12
 set reset_release 300e-12
 set latency_ui 80                  ;# word to far-end pads with the channel, 51 or 67 UI by the divider's start
 if {$channel eq "channel17"} { incr latency_ui 9 }   ;# its line is 345 ps longer
-set max_step 2e-12                 ;# gear, and 3 ps stops short at ss and ff (runs/lane_runtime.txt)
+set max_step 2e-12                 ;# gear; 2.5 and 3 ps stop short in the gearbox flops (runs/lane_runtime.txt)
 
 # TAPS, BUDGET AND MODEL
 # The model bench at this corner chooses the taps and writes the budget's worst-case sequences.
@@ -154,6 +154,8 @@ set sent_bits [string length $bits]
 set tstop [expr {$word_phase + ($worst_first + $worst_bits + $latency_ui + 2) * $ui}]
 set duty_cycle [expr {int(($tstop - $clock_start) / 80e-12) - 2}]
 
+# Only what the measures below and model.lane_measure read. Saving every node held about 1.5 GB a run.
+lappend lines ".save v(farp) v(farn) i(vsense) v(ck12p) v(ck12n)"
 lappend lines ".tran [format %.4e $max_step] [format %.4e $tstop] 0 [format %.4e $max_step] uic"
 lappend lines ".control" "run" "let tran_end = time\[length(time)-1\]" "print tran_end" "rusage all"
 

@@ -382,17 +382,24 @@ at ff (5.4 s a bit, 4.65 a point, 141 rejected points), with other parts' runs o
 these attempts, each on a copy of the run folder that signoff left (``runs/lane_runtime.txt``):
 
 1. Saving only the five vectors that the lane reads (v(farp), v(farn) and i(vsense) for the waveform,
-   v(ck12p) and v(ck12n) for the CK12 measure). SAVE_RESULT
+   v(ck12p) and v(ck12n) for the CK12 measure). The run at tt and the signoff run at ff with the
+   changed bench gave the same time points, iterations, eye and energy to the last digit. ngspice's size
+   fell from about 1.48 GB to 65 MB, but the CPU did not move beyond the machine's spread. It is kept.
 2. A 3 ps step stopped at ff at 2.90 ns, and 2.5 ps at 2.23 ns. The stop names w0 only because w0 is
    the first free node in the matrix: with the stimulus included last, the same run stopped at the same
    instant and named ck12p. The whole solution fails to converge, whatever the step cut, under Sparse as
    under KLU, with ten times the iteration limit, and with the step control by truncation error switched
    off. The node voltages at the stop place it in the gearbox flops at word-clock edges, where the
    floating inner nodes of their series stacks are coupled 90 to 170 mV beyond the rails while 16 or 32
-   identical flops switch in one step. The word input was steady at both stops, so its PWL edges are not
+   identical flops switch in one step. The run at 2 ps reaches the same voltages there, so they are the
+   circuit's and not an artefact of the longer step. The word input was steady at both stops, so its PWL edges are not
    the cause. Why Newton fails from an accepted point was not found, so no maximum step above 2 ps ran
    through and the lane keeps 2 ps.
-3. A third of the time points are the short steps after source breakpoints. ngspice restarts at a tenth
+3. At ff the first 3 ns (power-up, bias settling, the divider's start and the first word-clock edges)
+   take 28 % of the transient's CPU and 97 of its 141 rejected points, at 7.3 to 8.0 iterations a point
+   against 4.1 later. Starting from node voltages saved by an earlier run (.ic) could save most of it,
+   but the clocks and the word stream would have to start in step with that state, so it was not tried.
+4. A third of the time points are the short steps after source breakpoints. ngspice restarts at a tenth
    of the step after each one, and the clock sources put one every 10 to 33 ps, which costs about 3,400
    of the 15,570 points at tt. Removing them would need clock edges without slope corners, so it was not
    tried.
