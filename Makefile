@@ -92,12 +92,15 @@ wireload: venv gearbox
 	    --leave-out "$(LEAVE_OUT)"
 
 # DCC SWEEP
-# Every one of the 128 codes at ss, tt and ff, about 20 CPU minutes a corner. Not part of CI; the
-# results are kept in runs/dcc.txt.
+# Every one of the 128 codes, about 20 CPU minutes a corner. Not part of CI; the results are kept in
+# runs/dcc.txt. Each corner has its own run folder, so corners can run as separate makes side by side
+# (make dcc-sweep DCC_CORNERS=ff).
+DCC_CORNERS ?= ss tt ff
+
 .PHONY: dcc-sweep
 dcc-sweep:
 	@mkdir -p build/dcc-sweep
-	@for corner in ss tt ff; do \
+	@for corner in $(DCC_CORNERS); do \
 	  tclsh benches/block.tcl benches/blocks/dcc_curve.sp $$corner codeset=128 > build/dcc-sweep/$$corner.txt \
 	    || { echo "dcc-sweep: the $$corner run failed, see build/dcc-sweep/$$corner.txt" >&2; exit 1; }; \
 	  awk -v corner=$$corner -f benches/blocks/dcc_sweep.awk build/dcc-sweep/$$corner.txt || exit 1; \

@@ -1,25 +1,31 @@
 * CML duty-cycle corrector
 .subckt cml_dcc inp inn outp outn c0 c1 c2 c3 c4 c5 c6 vbn vdd vss
 
-* LOADS AND SLOPE CAPACITORS
-Rp vdd outp {700*res_scale}
-Rn vdd outn {700*res_scale}
-Cslp outp vss {14f*cap_scale}
-Csln outn vss {14f*cap_scale}
+* CORE STAGE
+* The offset DAC works on this light node, so its edges settle within a half period and the range comes
+* from DAC current, not from slow edges.
+Rcp vdd corep {1k*res_scale} $ 0.27 V with the core tail, low enough that the heavy leg keeps the pair steering at the end codes
+Rcn vdd coren {1k*res_scale} $ same as Rcp
+N1 coren inp src vss nmos_slvt l=20n nfin=24 $ about 11 uA a fin, steers fully on the receiver swing
+N2 corep inn src vss nmos_slvt l=20n nfin=24 $ same as N1
+Nt src vbn vss vss nmos_lvt l=20n nfin=21 $ 20 fins of the mirror for 0.25 mA plus 1 for DIBL
 
-* INPUT PAIR AND TAIL
-N1 outn inp src vss nmos_slvt l=20n nfin=48 $ steers 0.5 mA fully on the 0.35 V receiver swing
-N2 outp inn src vss nmos_slvt l=20n nfin=48 $ same as N1
-Nt src vbn vss vss nmos_lvt l=20n nfin=43 $ 40 fins of the mirror for 0.5 mA plus 3 for DIBL
+* OUTPUT BUFFER
+* Drives the 192-fin input of the tree buffer, which would otherwise load the core.
+Rbp vdd outp {520*res_scale} $ settles the tree input and its own drains to 93 % or more in a half period at ff
+Rbn vdd outn {520*res_scale} $ same as Rbp
+N3 outn corep srcb vss nmos_slvt l=20n nfin=128 $ wide for a low overdrive, so it steers on the smaller half of the core swing at the end codes
+N4 outp coren srcb vss nmos_slvt l=20n nfin=128 $ same as N3
+Ntb srcb vbn vss vss nmos_lvt l=20n nfin=46 $ 44 fins for 0.55 mA plus 2 for DIBL
 
 * UNIT CURRENT BIAS
 * Nb1 is degenerated, so the unit current follows vbn minus a threshold. vbn is highest at ss, where the
-* DCC moves the clock least per unit, and lowest at ff, so the ps per code stays nearly flat over corners.
-Nb1 pb vbn sb vss nmos_rvt l=20n nfin=8 $ about 7.6 uA at tt, rvt for a larger threshold to subtract
-Rb sb vss {15k*res_scale} $ 0.11 V at tt, sets how strongly the unit current tracks vbn
+* core tail is largest, so the offset keeps its share of the tail and the ps per code stays nearly flat.
+Nb1 pb vbn sb vss nmos_rvt l=20n nfin=8 $ rvt for a larger threshold to subtract
+Rb sb vss {8.6k*res_scale} $ sets how strongly the unit current tracks vbn, against the corner spread of the range
 Npb1 pb pb vdd vdd pmos_lvt l=20n nfin=1 $ diode for the unit current copy
 Npb2 ub pb vdd vdd pmos_lvt l=20n nfin=1 $ copies it into the unit diode
-Nb2 ub ub vss vss nmos_lvt l=20n nfin=11 $ one DAC fin then carries about 0.7 uA, for +-22 ps of UI difference
+Nb2 ub ub vss vss nmos_lvt l=20n nfin=15 $ one DAC fin then carries about 1.2 uA, for about +-21 ps of UI difference
 
 * CODE BUFFERS
 * Both switch gates of a bit come from like local inverters, sized with the weight, so gate bounce
@@ -68,35 +74,40 @@ Nh6n h6 g6 vss vss nmos_lvt l=20n nfin=8 $ same as Ng6n
 Nh6p h6 g6 vdd vdd pmos_lvt l=20n nfin=8 $ same as the n device
 
 * OFFSET DAC
-* Every cell is always on and steered to one side, so the output common mode does not move with the code.
-* A set bit pulls its current from outn, except the sign bit, which pulls from outp. Code v then gives
-* (2v+1) units of offset, symmetric about half a step.
+* Every cell is always on and steered to one side, so the core common mode does not move with the code.
+* A set bit pulls its current from coren, except the sign bit, which pulls from corep. Code v then gives
+* (2v+1) units of offset, symmetric about half a step. The switches are rvt, so the d nodes sit below the
+* low level of the heavy leg and stay off it. With slvt switches the d-node wiring followed the heavy leg
+* and slowed it.
 Nu0 d0 ub vss vss nmos_lvt l=20n nfin=1 $ weight 1
-Na0 outn g0 d0 vss nmos_slvt l=20n nfin=1 $ same fins as the source, so every d node sits at the same voltage
-Nz0 outp h0 d0 vss nmos_slvt l=20n nfin=1 $ as Na0
+Na0 coren g0 d0 vss nmos_rvt l=20n nfin=1 $ same fins as the source, so every d node sits at the same voltage
+Nz0 corep h0 d0 vss nmos_rvt l=20n nfin=1 $ as Na0
 Nu1 d1 ub vss vss nmos_lvt l=20n nfin=2 $ weight 2
-Na1 outn g1 d1 vss nmos_slvt l=20n nfin=2 $ as Na0
-Nz1 outp h1 d1 vss nmos_slvt l=20n nfin=2 $ as Na0
+Na1 coren g1 d1 vss nmos_rvt l=20n nfin=2 $ as Na0
+Nz1 corep h1 d1 vss nmos_rvt l=20n nfin=2 $ as Na0
 Nu2 d2 ub vss vss nmos_lvt l=20n nfin=4 $ weight 4
-Na2 outn g2 d2 vss nmos_slvt l=20n nfin=4 $ as Na0
-Nz2 outp h2 d2 vss nmos_slvt l=20n nfin=4 $ as Na0
+Na2 coren g2 d2 vss nmos_rvt l=20n nfin=4 $ as Na0
+Nz2 corep h2 d2 vss nmos_rvt l=20n nfin=4 $ as Na0
 Nu3 d3 ub vss vss nmos_lvt l=20n nfin=8 $ weight 8
-Na3 outn g3 d3 vss nmos_slvt l=20n nfin=8 $ as Na0
-Nz3 outp h3 d3 vss nmos_slvt l=20n nfin=8 $ as Na0
+Na3 coren g3 d3 vss nmos_rvt l=20n nfin=8 $ as Na0
+Nz3 corep h3 d3 vss nmos_rvt l=20n nfin=8 $ as Na0
 Nu4 d4 ub vss vss nmos_lvt l=20n nfin=16 $ weight 16
-Na4 outn g4 d4 vss nmos_slvt l=20n nfin=16 $ as Na0
-Nz4 outp h4 d4 vss nmos_slvt l=20n nfin=16 $ as Na0
+Na4 coren g4 d4 vss nmos_rvt l=20n nfin=16 $ as Na0
+Nz4 corep h4 d4 vss nmos_rvt l=20n nfin=16 $ as Na0
 Nu5 d5 ub vss vss nmos_lvt l=20n nfin=32 $ weight 32
-Na5 outn g5 d5 vss nmos_slvt l=20n nfin=32 $ as Na0
-Nz5 outp h5 d5 vss nmos_slvt l=20n nfin=32 $ as Na0
+Na5 coren g5 d5 vss nmos_rvt l=20n nfin=32 $ as Na0
+Nz5 corep h5 d5 vss nmos_rvt l=20n nfin=32 $ as Na0
 Nu6 d6 ub vss vss nmos_lvt l=20n nfin=64 $ sign, weight 64
-Na6 outp g6 d6 vss nmos_slvt l=20n nfin=64 $ as Na0
-Nz6 outn h6 d6 vss nmos_slvt l=20n nfin=64 $ as Na0
+Na6 corep g6 d6 vss nmos_rvt l=20n nfin=64 $ as Na0
+Nz6 coren h6 d6 vss nmos_rvt l=20n nfin=64 $ as Na0
 
 * WIRING
+Ccorep corep vss {0.15f*wire_scale}
+Ccoren coren vss {0.15f*wire_scale}
 Coutp outp vss {0.15f*wire_scale}
 Coutn outn vss {0.15f*wire_scale}
 Csrc src vss {0.15f*wire_scale}
+Csrcb srcb vss {0.15f*wire_scale}
 Cpb pb vss {0.15f*wire_scale}
 Csb sb vss {0.15f*wire_scale}
 Cub ub vss {0.15f*wire_scale}

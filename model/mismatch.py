@@ -12,7 +12,7 @@ PAIRS = {
     "cml_mux2": ["Na1", "Na2", "Nb1", "Nb2", "Nc1", "Nc2"],
     "seldrv": ["Na1", "Na2", "Nb1", "Nb2", "Nc1", "Nc2", "Np1", "Np2"],
     "cml_clkbuf": ["N1", "N2"],
-    "cml_dcc": ["N1", "N2"],
+    "cml_dcc": ["N1", "N2", "N3", "N4"],
     "cml2cmos": ["N1", "N2"],
     "drv_unit": ["Nsw1", "Nsw2"],
     "duty_det": ["Npair_a", "Npair_b"],

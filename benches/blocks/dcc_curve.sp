@@ -22,9 +22,13 @@ Ren ens en 1k
 Xbias iref en vbn vbn_drv vbc_drv bias_ok vdd 0 bias_gen
 
 * CLOCK SOURCE
-* Crossings at 105 ps plus 80 ps steps, high half first, high time period/2 + duty_ps.
-Vckp ckps 0 pulse({vdd-swing} {vdd} 100p 10p 10p {period/2+duty_ps*1p-10p} {period})
-Vckn ckns 0 pulse({vdd} {vdd-swing} 100p 10p 10p {period/2+duty_ps*1p-10p} {period})
+* Crossings at 105 ps plus 80 ps steps, high half first, high time period/2 + duty_ps. hold=1 or -1 holds
+* ckp high or low, for the settled levels.
+.param hold=0
+.param ckp1={hold > 0 ? vdd : vdd-swing}
+.param ckp2={hold < 0 ? vdd-swing : vdd}
+Vckp ckps 0 pulse({ckp1} {ckp2} 100p 10p 10p {period/2+duty_ps*1p-10p} {period})
+Vckn ckns 0 pulse({2*vdd-swing-ckp1} {2*vdd-swing-ckp2} 100p 10p 10p {period/2+duty_ps*1p-10p} {period})
 Rckp ckps ckp 50
 Rckn ckns ckn 50
 
@@ -94,8 +98,19 @@ let ncodes = length(codes)
 let ui = vector(ncodes)
 let swing_tree = vector(ncodes)
 let swing_mid = vector(ncodes)
-let ends = vector(ncodes)
+let ends = vector(ncodes+2)*0
 let k = 0
+* Loop state lives in vectors made before the first run, because a vector made after one stays in that
+* run's plot and is lost at the next.
+let j = 0
+let high = vector(4)
+let settle_codes = vector(3)
+let settle_codes[1] = 0
+let settle_codes[0] = -64
+let settle_codes[2] = 63
+let gain_errors = vector(2)
+let gain_errors[0] = 3
+let gain_errors[1] = -3
 while k < ncodes
   let c = codes[k]
   alterparam code = $&c
@@ -110,23 +125,35 @@ while k < ncodes
   meas tran outp_min min v(ck12p) from=300p to=500p
   meas tran midp_max max v(dp) from=300p to=500p
   meas tran midp_min min v(dp) from=300p to=500p
+  meas tran midn_max max v(dn) from=300p to=500p
+  meas tran midn_min min v(dn) from=300p to=500p
+  meas tran corep_max max v(xdcc.corep) from=300p to=500p
+  meas tran corep_min min v(xdcc.corep) from=300p to=500p
+  meas tran coren_max max v(xdcc.coren) from=300p to=500p
+  meas tran coren_min min v(xdcc.coren) from=300p to=500p
   let ui[k] = (2*out_f4-out_r4-out_r5)*1e12
   let swing_tree[k] = outp_max-outp_min
   let swing_mid[k] = midp_max-midp_min
   let uik = ui[k]
   let swk = swing_tree[k]
+  let outp = midp_max-midp_min
+  let outn = midn_max-midn_min
+  let corep = corep_max-corep_min
+  let coren = coren_max-coren_min
   if c < 0
     let a = -c
-    echo "ui_m$&a = $&uik"
-    echo "swing_m$&a = $&swk"
+    set tag = m$&a
   else
-    echo "ui_p$&c = $&uik"
-    echo "swing_p$&c = $&swk"
+    set tag = p$&c
   end
+  echo "ui_$tag = $&uik"
+  echo "swing_$tag = $&swk"
+  echo "outp_swing_$tag = $&outp"
+  echo "outn_swing_$tag = $&outn"
+  echo "corep_swing_$tag = $&corep"
+  echo "coren_swing_$tag = $&coren"
   let k = k+1
 end
-let tran_end = vecmin(ends)
-print tran_end
 
 * monotonic rise over the codes run, mean step and range
 * The range is taken from the end codes, so codeset 3 gives the same mean step as the others.
@@ -158,5 +185,75 @@ print swing_dcc swing_out
 meas tran idcc avg i(Vdcc) from=260p to=500p
 let dcc_ma = -idcc*1e3
 print dcc_ma
+
+* settled levels at the end codes and code 0, with the clock input held high and then low
+let j = 0
+while j < 3
+  let c = settle_codes[j]
+  alterparam code = $&c
+  alterparam hold = 1
+  reset
+  op
+  let high[0] = v(dp)
+  let high[1] = v(dn)
+  let high[2] = v(xdcc.corep)
+  let high[3] = v(xdcc.coren)
+  alterparam hold = -1
+  reset
+  op
+  let outp = abs(high[0]-v(dp))
+  let outn = abs(high[1]-v(dn))
+  let corep = abs(high[2]-v(xdcc.corep))
+  let coren = abs(high[3]-v(xdcc.coren))
+  if c < 0
+    let a = -c
+    set tag = m$&a
+  else
+    set tag = p$&c
+  end
+  echo "outp_settled_$tag = $&outp"
+  echo "outn_settled_$tag = $&outn"
+  echo "corep_settled_$tag = $&corep"
+  echo "coren_settled_$tag = $&coren"
+  let j = j+1
+end
+
+* duty gain at code 0, from the pins to the DCC output and to the tree
+alterparam hold = 0
+alterparam code = 0
+let j = 0
+while j < 2
+  let e = gain_errors[j]
+  if e < 0
+    set tag = m3
+  else
+    set tag = p3
+  end
+  alterparam duty_ps = $&e
+  reset
+  run
+  let ends[ncodes+j] = time[length(time)-1]
+  let pin = v(ckp)-v(ckn)
+  let mid = v(dp)-v(dn)
+  let out = v(ck12p)-v(ck12n)
+  meas tran pin_r4 when pin=0 rise=4
+  meas tran pin_f4 when pin=0 fall=4
+  meas tran pin_r5 when pin=0 rise=5
+  meas tran mid_r4 when mid=0 rise=4
+  meas tran mid_f4 when mid=0 fall=4
+  meas tran mid_r5 when mid=0 rise=5
+  meas tran out_r4 when out=0 rise=4
+  meas tran out_f4 when out=0 fall=4
+  meas tran out_r5 when out=0 rise=5
+  let pin_ps = (2*pin_f4-pin_r4-pin_r5)*1e12
+  let mid_ps = (2*mid_f4-mid_r4-mid_r5)*1e12
+  let out_ps = (2*out_f4-out_r4-out_r5)*1e12
+  echo "pin_hl_$tag = $&pin_ps"
+  echo "dcc_hl_$tag = $&mid_ps"
+  echo "tree_hl_$tag = $&out_ps"
+  let j = j+1
+end
+let tran_end = vecmin(ends)
+print tran_end
 .endc
 .end
