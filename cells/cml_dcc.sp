@@ -4,11 +4,11 @@
 * CORE STAGE
 * The offset DAC works on this light node, so its edges settle within a half period and the range comes
 * from DAC current, not from slow edges.
-Rcp vdd corep {1k*res_scale} $ 0.27 V with the core tail, low enough that the heavy leg keeps the pair steering at the end codes
+Rcp vdd corep {1k*res_scale} $ 0.28 V at tt, low enough that the heavy leg keeps the pair steering at the end codes
 Rcn vdd coren {1k*res_scale} $ same as Rcp
 N1 coren inp src vss nmos_slvt l=20n nfin=24 $ about 11 uA a fin, steers fully on the receiver swing
 N2 corep inn src vss nmos_slvt l=20n nfin=24 $ same as N1
-Nt src vbn vss vss nmos_lvt l=20n nfin=21 $ 20 fins of the mirror for 0.25 mA plus 1 for DIBL
+Nt src vbn vss vss nmos_lvt l=20n nfin=21 $ 0.28 mA at tt, enough to settle the core against the buffer's 128-fin input
 
 * OUTPUT BUFFER
 * Drives the 192-fin input of the tree buffer, which would otherwise load the core.
@@ -16,7 +16,7 @@ Rbp vdd outp {520*res_scale} $ settles the tree input and its own drains to 93 %
 Rbn vdd outn {520*res_scale} $ same as Rbp
 N3 outn corep srcb vss nmos_slvt l=20n nfin=128 $ wide for a low overdrive, so it steers on the smaller half of the core swing at the end codes
 N4 outp coren srcb vss nmos_slvt l=20n nfin=128 $ same as N3
-Ntb srcb vbn vss vss nmos_lvt l=20n nfin=46 $ 44 fins for 0.55 mA plus 2 for DIBL
+Ntb srcb vbn vss vss nmos_lvt l=20n nfin=46 $ 0.63 mA at tt for the 520 ohm loads
 
 * UNIT CURRENT BIAS
 * Nb1 is degenerated, so the unit current follows vbn minus a threshold. vbn is highest at ss, where the
@@ -25,7 +25,7 @@ Nb1 pb vbn sb vss nmos_rvt l=20n nfin=8 $ rvt for a larger threshold to subtract
 Rb sb vss {8.6k*res_scale} $ sets how strongly the unit current tracks vbn, against the corner spread of the range
 Npb1 pb pb vdd vdd pmos_lvt l=20n nfin=1 $ diode for the unit current copy
 Npb2 ub pb vdd vdd pmos_lvt l=20n nfin=1 $ copies it into the unit diode
-Nb2 ub ub vss vss nmos_lvt l=20n nfin=15 $ one DAC fin then carries about 1.2 uA, for about +-21 ps of UI difference
+Nb2 ub ub vss vss nmos_lvt l=20n nfin=15 $ one DAC fin then carries 0.8 uA at tt (0.1 mA in all), for about +-21 ps of UI difference
 
 * CODE BUFFERS
 * Both switch gates of a bit come from like local inverters, sized with the weight, so gate bounce

@@ -371,3 +371,48 @@ Stretch cases
   first 4:2 latch needs the same 4.5 to 5 ps before its edge at both rates. From the setup that the
   boundary bench gives at 25 Gb/s this leaves about 35 ps at ss with doubled wires, under the 40 ps
   budget but above the 5 to 11 ps that the latch needed at 25 Gb/s. This is arithmetic on the 25 Gb/s figures, not a run at 7 GHz.
+
+DCC stage
+---------
+
+The DCC output never settled within a half period of CK12. It swung 0.168 to 0.190 V of its 0.35 V
+I·R, so each edge started from a level that depended on the previous half period and the CK12 path
+multiplied the clock duty error (about 2 from the pins to the pads at ff). ``cml_dcc`` now has a light
+core stage that carries the offset DAC and a buffer that drives the 192-fin tree input. The range comes
+from DAC current against settled edges, and the 14 fF slope capacitors are gone. The ports are
+unchanged, so every deck that includes the cell follows.
+
+The attempts, each run on the DCC sweep deck at codes -64, 0 and 63 (``runs/dcc.txt``, sizing steps):
+
+1. A core of 1 kohm with a 26-fin tail and a 600 ohm buffer with a 48-fin pair gave +-30 to +-43 ps,
+   but at the end codes the core leg that carries the whole DAC current swung only 0.14 to 0.15 V and
+   the tree swing fell to 0.214 V at ss. Less DAC current (+-19 to +-27 ps) still left 0.278 V at ss,
+   and the heavy leg rose slowly after each fall.
+2. The slow rise came from the DAC. With slvt switches the d nodes sat above the low level of the heavy
+   leg, so the switches left saturation and the d-node wiring (127 units of 0.15 fF) followed the leg.
+   Smaller or lvt core pairs did not help, because the pair then did not steer on the receiver swing
+   (0.19 to 0.23 V of core swing at code 0). rvt switches keep the d nodes below the heavy leg, and the
+   tree swing at ss at -64 rose from 0.279 to 0.358 V. The range fell to +-13 to +-18 ps, because the
+   slow d nodes had supplied part of it, and the DAC current was raised again.
+3. A buffer of 800 ohm with a 32-fin tail saved 0.14 mA but settled only 86 % at ff. The buffer pair is
+   now 128 fins, so it steers fully on the smaller half of the core swing at the end codes, with 520 ohm
+   and a 46-fin tail (93.4 % at ff).
+4. The unit bias kept its degenerated rvt source, but with 8.6 kohm instead of 15 kohm. With 15 kohm the
+   range at ss was 1.35 times the ff range, because the core tail, not the edge rate, now sets how far
+   an offset moves an edge. 6.5 kohm gave 0.93 and 8.2 kohm put the tt range at 22.48 ps, a mean step of
+   0.354 ps.
+
+``make dcc-sweep`` at ss, tt and ff (commit 19340d9) gives +-20.2 to +-21.7 ps of UI difference at a mean
+step of 0.318 to 0.341 ps, monotonic over all 128 codes, with at least 0.354 V of tree swing. At code 0
+the DCC output settles to 93.4 to 97.5 % of its settled swing and the core to 94.7 to 98.1 %. The duty
+gain from the pins to the tree fell to 1.07, 1.13 and 1.22 at ss, tt and ff. These effects remain:
+
+- The curve is less straight. The step grows from about 0.29 ps near code 0 to 0.41 to 0.43 ps at the
+  end codes at ss and tt, because the shift that a settled edge gives for an offset grows faster than
+  the offset. Within codes -40 to 40 the largest step is 0.365 ps.
+- The ff range is +-20.2 ps, 0.2 ps above the plan's +-20 ps, because tt sets the upper bound through
+  the 0.35 ps step and the ff range is 7 % below tt.
+- The cell draws 1.03 mA at tt (0.68 mA before), 0.23 mA over the 0.8 mA of the plan, and the CK6 path
+  carries a second copy at code 0.
+- At the end codes one half period of the DCC output lasts about 30 ps, and there the core settles to
+  only 83 to 90 % and the output to 91 to 95 %.
