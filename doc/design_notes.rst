@@ -416,3 +416,12 @@ gain from the pins to the tree fell to 1.07, 1.13 and 1.22 at ss, tt and ff. The
   carries a second copy at code 0.
 - At the end codes one half period of the DCC output lasts about 30 ps, and there the core settles to
   only 83 to 90 % and the output to 91 to 95 %.
+
+The duty bench at ff, ss and tt (``runs/duty_dcc.txt``) ends with no dcc_fail over the six seeds, where
+seed 2 at -3 ps ran out of range at ff before. The worst residual is 0.472, 0.486 and 0.431 ps at ff, ss
+and tt. The clock gain from duty_ps to the pads fell from about 4.0 to 2.43 to 2.55 at ff, and the codes
+that the loop sets stay within -51 to +39. At ss every residual at +3 ps is still positive. The model
+bench at ss gives a clock gain of 2.056 against 2.727 and a model eye of 75.42 mVppd
+(``runs/model_ss.txt``). At the crossed corner of ff models with 0.665 V at 85 C the mean step is
+0.418 ps, and the duty bench took 61.5 to 66.7 CPU minutes a corner against 45 to 47 before, on a fully
+loaded machine.
