@@ -92,7 +92,7 @@ wireload: venv gearbox
 	    --leave-out "$(LEAVE_OUT)"
 
 # DCC SWEEP
-# Every one of the 128 codes, about 20 CPU minutes a corner. Not part of CI; the results are kept in
+# Every one of the 128 codes, about 25 minutes on one thread a corner. Not part of CI; the results are kept in
 # runs/dcc.txt. Each corner has its own run folder, so corners can run as separate makes side by side
 # (make dcc-sweep DCC_CORNERS=ff).
 DCC_CORNERS ?= ss tt ff
