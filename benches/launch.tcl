@@ -32,7 +32,9 @@ dict for {name setting} $taps {
     file copy -force $::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
     spice::spit [file join $folder taps.inc] ".param pre=$pre main=$main post=$post\n"
     spice::spit [file join $folder launch.sp] $deck
-    if {[catch {spice::run_in $folder launch.sp $tstop} log]} { puts stderr $log; exit 1 }
+    if {[catch {spice::run_shunted $folder launch.sp $tstop} result]} { puts stderr $result; exit 1 }
+    lassign $result log shunted
+    if {$shunted} { puts "${name}_rshunt = 1" }
     set figures [spice::figures $log]
     foreach key {v_iref_mv i_pin_ua i_vdd_ma i_bank_ma pad_min_v} {
         if {![dict exists $figures $key]} {

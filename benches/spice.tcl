@@ -102,6 +102,24 @@ proc spice::run_in {folder deck {tstop {}}} {
     return -options $options $result
 }
 
+# Runs a deck in its folder, and once more with 1 Tohm from every node to ground when the transient found
+# no operating point. Some fault patches leave an ASAP7 deck without one, and the shunt (1 pA at 1 V) lets
+# it converge. Returns the log and whether the shunt was needed.
+proc spice::run_shunted {folder deck tstop} {
+    if {![catch {spice::run_in $folder $deck $tstop} log]} { return [list $log 0] }
+    set path [file join $folder [file rootname [file tail $deck]].log]
+    if {![file readable $path] || ![regexp {Transient op failed|initial timepoint} [spice::slurp $path]]} {
+        error $log
+    }
+    file rename -force $path [file join $folder [file rootname [file tail $deck]].no_op.log]
+    set text [spice::slurp [file join $folder $deck]]
+    if {![regsub -nocase -line {^(\s*\.tran\s)} $text ".options rshunt=1e12\n\\1" text]} {
+        error "$deck has no .tran line for the shunt"
+    }
+    spice::spit [file join $folder $deck] $text
+    return [list [spice::run_in $folder $deck $tstop] 1]
+}
+
 # The 'name = number' lines of a log, as a dict.
 proc spice::figures {text} {
     set result {}

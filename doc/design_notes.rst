@@ -293,6 +293,12 @@ Launch and return loss
   (9.50 dB at res_scale 1.1), where the old check gave 8.96 dB, with no circuit change.
 - The detector trim bench ended on ``meas op``, which ngspice refuses, so it failed at every corner after
   printing good figures. It prints the detector current with ``let`` and ``print``.
+- With the settling DCC stage, the fault that flips the post bank's polarity left the launch deck at tt
+  without an operating point (gmin and source stepping and the transient start all failed), so the
+  deemphasis row gave no value there and the fault check failed in the CI run of commit f4790b2. The same
+  deck with 1 Tohm from every node to ground converged and read -10.00 dB. The launch bench now runs such
+  a deck once more with that shunt (``spice::run_shunted``), as the duty bench does for its verifying
+  transient, and prints ``rshunt = 1`` for the point. Without the patch no launch point needs it.
 
 Duty bench
 ----------
@@ -313,12 +319,14 @@ Duty bench
   over the whole DCC range. The loop ended correctly in dcc_fail at code 63, which leaves -0.5 ps on PRBS7
   in the model, but the bench's flip-code report treated the missing flip as an error. It now prints
   whether each flip was found, and the verifying transient measures the end-stop code. The DCC range at
-  ff (+-21.6 ps) is short of such a seed by about 1.5 ps.
+  ff (+-21.6 ps) is short of such a seed by about 1.5 ps. With the settling DCC stage the path gain falls
+  and no seed ends in dcc_fail at any corner (DCC stage, and the CI run of commit f4790b2).
 - In the CI run the verifying transient of seed 4 at ff found no operating point under KLU (timestep too
   small at the even stream input, with the branch currents diverging). The same deck without KLU converged,
   so the verifying transient uses the default solver. Seeds 4 to 6 at ff then gave 0.24, 0.04 and 0.36 ps,
   in runs of the changed bench outside signoff with the CI run's header and netlist.
-- The worst residual at ss is 0.866 ps (CI run), against the 0.95 ps of the budget and the 1 ps row.
+- The worst residual at ss was 0.866 ps on the previous DCC stage, against the 0.95 ps of the budget and
+  the 1 ps row. With the settling stage it is 0.486 ps (CI run of commit f4790b2).
 
 Run time
 --------
@@ -331,10 +339,11 @@ single run. We made these attempts:
   first commit to about 1.5 CPU seconds a UI. The gearbox then doubled the cost of each iteration, and
   the budget's 148-bit sequences lengthened the run to 512 to 576 bits: 3.0 to 4.0 CPU seconds a bit in
   the CI run of commit d490f4b (4.0 at ss and 5.3 at ff on a shared machine).
-- Gear at 3 ps, alone and with reltol 2e-3, stopped with timestep too small on the word input w0 at
-  4.39 ns (ss) and 7.36 ns (ff), before the compared bits, so no eye could be read. The lane stays at 2 ps.
+- Gear at 3 ps, alone and with reltol 2e-3, stopped with timestep too small at 4.39 ns (ss) and
+  7.36 ns (ff), before the compared bits, so no eye could be read. ngspice named the word input w0, which
+  was later found to be only the first node in matrix order (Lane cost, attempt 2). The lane stays at 2 ps.
 - A gearbox of flops without reset (1,442 devices against 1,826) passed the logic bench and the gearbox
-  to ser4 boundary, but the ff lane stopped on w0 at 6.728 ns, also with 1 fF on each word net
+  to ser4 boundary, but the ff lane stopped at 6.728 ns (named at w0), also with 1 fF on each word net
   (``runs/lane_gearbox_noreset.txt``). It was dropped.
 - The duty bench spent three quarters of each seed in its two verifying transients. Gear at 1 ps read
   0.055 ps low at ff against trapezoidal at 0.5 ps, and gear at 2 ps 0.24 ps low, so the transients stay
@@ -490,14 +499,21 @@ seed. This second part follows the sign of the clock error, and the split patter
 reads +0.40 to +1.37 ps above main alone on 1010 at +3 ps, and -1.05 to +0.09 ps at -3 ps). Patterns with
 runs answer the clock error at the end point differently from 1010, which is all the loop reads. Where
 in the slice this comes from was not isolated. The duty model reproduces the loop's reads, so it cannot move the end point, and the row stays missed at ss
-with doubled wires by 0.086 ps. A DCC stage that settles (review finding R19) would roughly halve the
-correction, and the bench is to be run again on it at ss and ff with doubled wires.
+with doubled wires by 0.086 ps. A DCC stage that settles (review finding R19) roughly halves the
+correction, so the bench was run again on it at ss and ff with doubled wires (attempt 5).
 
 - Attempt 4. At ff with doubled wires the bench now measures all twelve runs, where the wire-load study
   lost seed 3 at -3 ps to an operating point: 0.4388 ps worst (seed 2 at -3 ps, dcc_fail at code 63, the
   range shortfall of review finding R19), so the row is met there. Seed 4 at -3 ps needed the 1 Tohm
   shunt. At ff the two parts mostly cancel: the loop leaves +0.25 to +0.86 ps on the run-tap 1010 read,
   and PRBS7 reads 0.38 to 0.91 ps below 1010 at the run taps at both clock errors.
+
+- Attempt 5. With the settling DCC (DCC stage, tree of commit 506795d) the bench at ss with doubled
+  wires leaves 0.5226 ps (seed 6 at +3 ps), and the row is met there. Every run at +3 ps still reads
+  positive (+0.06 to +0.52 ps), and the runs at -3 ps read -0.16 to +0.30 ps, so a lean to the sign of
+  the clock error is left at half its size. At ff with doubled wires the same tree gives
+  0.5059 ps (seed 1 at -3 ps) with no dcc_fail, and every verifying transient found its operating point
+  without the 1 Tohm shunt (``runs/duty_wireload.txt``).
 
 The coarse and fine transients take about 180 s a seed where the single curve took about 130 s, about 5
 CPU minutes more a corner. The bench printed 60.8 CPU minutes at ss and 67.4 at ff with doubled wires,

@@ -36,11 +36,10 @@ First round
        for a seed that adds +5 ps at ss.
      - high
      - ``cml_dcc`` is 7-bit signed with +-20 ps of UI difference at 0.31 ps a step.
-     - All 128 codes at each corner in ``runs/dcc.txt`` (``make dcc-sweep``): +-21.6 ps or more, monotonic.
-       The duty bench prints the UI difference at code 0 for each seed, -9.3 to +5.3 ps at tt, and no
-       seed ended in dcc_fail at tt (``runs/duty_tt.txt``). At ff, seed 2 at -3 ps needs more than the
-       range and ends in dcc_fail at code 63, with -0.43 ps left on PRBS7 (``review_dcc_range_ff`` in
-       ``signoff/pending``).
+     - All 128 codes at each corner in ``runs/dcc.txt`` (``make dcc-sweep``): +-20.2 ps or more with the
+       settling stage of R19, monotonic. The duty bench prints the UI difference at code 0 for each seed.
+       With the previous stage seed 2 at -3 ps ended in dcc_fail at ff. With the settling stage no seed
+       ends in dcc_fail at any corner (CI run of f4790b2, README, Results).
    * - R3
      - The word clock came through a receiver biased by the sequencer's first step, so with en low nothing
        ever ran.
@@ -220,3 +219,64 @@ against the files it names. No limit was eased.
        before the compared window match those sent.
      - At ss the far end first matches at bit 94, 34 bits ahead of the window (``runs/lane_ss.txt``).
        Measurement tests on a short lead-in.
+
+Review after the third landing
+------------------------------
+
+After the logic, model, corners and wire-load study landed, one reviewer read the cells, blocks, benches,
+logic and run records and ran the DCC curve deck at ss with doubled wires, reading high minus low at each
+stage of the CK12 path. Each finding was checked against the run records that it names. No limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R19
+     - The DCC output swung 0.168 to 0.190 V of its 0.35 V settled level, so the CK12 path multiplied the
+       clock duty error (6.02 ps at the receiver became 9.42 ps after the DCC at ss with doubled wires,
+       and the pad UI difference was 2.05 times the pin's high minus low at ff). Seed 2 at -3 ps at ff
+       needed 23.1 ps against the 21.6 ps range and ended in dcc_fail.
+     - high
+     - ``cml_dcc`` has a light core stage that carries the offset DAC and a 128-fin buffer that drives the
+       tree input. The range comes from DAC current on settled edges (rvt DAC switches, 8.6 kohm unit
+       degeneration), and the slope capacitors are gone. The cell draws 1.03 mA at tt, 0.23 mA over the
+       plan.
+     - ``make dcc-sweep`` at ss, tt and ff (``runs/dcc.txt``): the DCC output settles to 97.5, 97.4 and
+       93.4 % at code 0, range +-20.9, +-21.7 and +-20.2 ps, mean step 0.329, 0.341 and 0.318 ps, monotonic,
+       tree swing 0.354 V or more, duty gain from the pins to the tree 1.07, 1.13 and 1.22. The duty bench
+       in the CI run of commit f4790b2 ends with no dcc_fail over six seeds at any corner, with 0.431, 0.486
+       and 0.472 ps at tt, ss and ff (``runs/duty_dcc.txt`` has the runs of the DCC stage on the
+       duty bench before R20, which gave the same three figures).
+   * - R20
+     - With doubled wires at ss the duty bench left 1.086 ps (seed 6 at +3 ps), and the residual followed
+       the sign of the clock error.
+     - medium-high
+     - The duty bench measures each seed's curve about the code that the loop is expected to reach, with
+       the run's own clock error applied, and pre and post skew apart on a split pattern. On the old DCC
+       cell the loop ended on the same codes and the row stayed at 1.0859 ps. The residual was half the
+       difference between the run-tap and FFE-off searches, which the loop averages, plus PRBS7 less the
+       1010 read at the run taps, which follows the sign. The settling DCC of R19 roughly halves the
+       correction that the loop must make.
+     - ``runs/duty_wireload.txt``: with both changes, 0.523 ps at ss with doubled wires (+0.06 to +0.52 ps
+       at +3 ps, -0.16 to +0.30 ps at -3 ps, no dcc_fail), and ff with doubled wires in the same record.
+   * - R21
+     - Device evaluation took 83 to 85 % of the lane's CPU, and the gearbox and its word buffers held 63 %
+       of the devices.
+     - medium
+     - The lane saves only the five vectors that its measures read (65 MB against 1.5 GB, with the same
+       time points, iterations and eye). Gear at 2.5 and 3 ps stops at ff at word-clock edges inside the
+       gearbox flops, where 16 or 32 flops switch in one step. w0 was only the first node in matrix
+       order. No fix was found, so the lane stays at 2 ps.
+     - ``runs/lane_runtime.txt`` (Lane cost with the gearbox). The lane's cost stays open as
+       ``review_lane_run_time`` in ``signoff/pending``.
+
+Checked and sound at that review: the DCC loop's successive approximation, the sequencer's handling of a
+TAPS write during calibration and its time-outs, the 32-unit rule, the calibration time against its wait,
+the DCC curve's interpolation, and the benches' honesty (no ideal element in cells or blocks, clocks and
+data through 50 ohm, the CK12 duty measured at the pins).

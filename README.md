@@ -21,7 +21,8 @@ measurements in `model/` (Python with numpy and scikit-rf), and the generated ch
 ## Set-up and use
 
 The project needs the machine's ngspice (with OSDI), Icarus Verilog, Yosys (with read_slang built in), Tcl,
-the ASAP7 kit under `$PDK_ROOT`, and the sign-off tool `signoff`. The Python packages (numpy, scipy,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 kit under `$PDK_ROOT`, and the
+sign-off tool `signoff`. The Python packages (numpy, scipy,
 scikit-rf, matplotlib, pytest, pyibis-ami and cocotb) come from PyPI into `build/venv`, which the Makefile
 builds. Package versions are pinned in `requirements.txt`.
 
@@ -32,7 +33,8 @@ builds. Package versions are pinned in `requirements.txt`.
 | `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
 | `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
-| `make dcc-sweep` | all 128 DCC codes at tt, ss and ff (about 20 CPU minutes a corner), recorded in `runs/dcc.txt` |
+| `make flow` | the stock OpenROAD flow on the logic (`flow/flow.tcl`, top `soartx_logic` with the gearbox), routed and timed at the kit's slow and fast libraries with a 5 % derate; it prints the slacks, route violations, derate and its CPU time (about 23 CPU minutes on 2 cores) |
+| `make dcc-sweep` | all 128 DCC codes at ss, tt and ff (about 25 minutes a corner on one thread), checked by `benches/blocks/dcc_sweep.awk` for range, step, monotonicity, swing, settling and duty gain and recorded in `runs/dcc.txt`. `DCC_CORNERS=ff` runs one corner, so corners can run side by side |
 | `make lane17 CORNER=ss` | the same lane over the 17 dB channel, with the budget's taps for that line and without the doubled-wire point. It prints the taps, the bits sent and compared, the bit errors, the eye and the lane model's eye on the same bits, and exits 0 when the lane ran, sent no wrong bit and the model was compared |
 | `make wireload` | the wire-load study: the lane, duty, model, launch and return-loss benches at tt, ss and ff with every wire load doubled and at normal load, and the boundary timing bench (`benches/timing.tcl`) at ss and ff, then a report of each row's figure at both loads, its move and its margin to the limit, with the boundary margins, in `runs/wireload.txt`. CORNERS, WIRE_SCALE (2) and JOBS (the core count, a duty job takes three) may be set. About 7 CPU hours and 100 minutes on 8 cores. It exits 1 while the lane's IBIS-AMI rows are not measured, as `make lane` does |
 | `make ibis` | not built yet; it stands on `signoff/pending` |
@@ -43,39 +45,44 @@ failed stands on `signoff/pending`, which CI prints.
 ## Results
 
 Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
-The lane, model, launch, return-loss, logic and duty figures come from the whole `signoff run
-signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit 8a7a686 (the CI run), except where a
+The lane, model, launch, return-loss, logic, duty and flow figures come from the whole `signoff run
+signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit f4790b2 (the CI run), except where a
 row names another run. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the budget's two
 worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads. No rate is
 claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| taps pre/main/post, chosen by the budget | 1/21/10 | 0/21/11 | 0/21/11 | | model |
-| DCC code / detector trim, found by the logic on the model at +3 ps | -26 / 0 | -23 / 0 | -29 / 0 | | model |
+| taps pre/main/post, chosen by the budget | 1/21/10 | 0/21/11 | 1/21/10 | | model |
+| DCC code / detector trim, found by the logic on the model at +3 ps | -22 / 0 | -22 / 0 | -24 / 0 | | model |
 | CK12 high minus low at the slice pins | 6.000 ps | 6.000 ps | 6.000 ps | 6 ps set | ngspice |
 | bit errors on 127 PRBS7 bits | 0 | 0 | 0 | 0 | transistors |
-| eye height at the far-end pads | 84.40 mVppd | 72.20 mVppd | 86.78 mVppd | 40 mVppd at ss | transistors |
-| eye width at 0 V differential | 0.833 UI | 0.811 UI | 0.803 UI | 0.35 UI at ss | transistors |
-| energy, slice and gearbox ground current times VDD | 0.730 pJ/bit | 0.701 pJ/bit | 0.757 pJ/bit | 2.2 pJ/bit at tt | transistors |
+| eye height at the far-end pads | 84.71 mVppd | 73.71 mVppd | 91.46 mVppd | 40 mVppd at ss | transistors |
+| eye width at 0 V differential | 0.843 UI | 0.824 UI | 0.836 UI | 0.35 UI at ss | transistors |
+| energy, slice and gearbox ground current times VDD | 0.751 pJ/bit | 0.726 pJ/bit | 0.776 pJ/bit | 2.2 pJ/bit at tt | transistors |
 | latency, word to far-end pads | 66 UI | 50 UI | 66 UI | | transistors |
 | first far-end bit matching the sent stream / bits matching before the window | 62 / 66 | 94 / 34 | 62 / 66 | 16 at least | transistors |
-| transistor eye on the budget's worst-case sequences, 0 errors | 68.30 mVppd | 55.07 mVppd | 66.53 mVppd | | transistors |
-| budget worst-case eye / error against the transistor eye | 67.38 mVppd / 1.35 % | 59.52 mVppd / 8.08 % | 73.29 mVppd / 10.16 % | 20 % | model |
-| lane model eye on the same PRBS7 bits / error | 83.38 mVppd / 1.20 % | 73.36 mVppd / 1.61 % | 87.21 mVppd / 0.49 % | 10 % | model |
-| model bench eye height / width | 83.49 mVppd / 0.878 UI | 73.37 mVppd / 0.854 UI | 87.24 mVppd / 0.866 UI | 40 mVppd, 0.35 UI at ss | model |
-| launch swing, FFE off | 388.6 mVppd | 364.3 (res_scale 0.9) / 402.7 (1.1) mVppd | 419.8 mVppd | 320 mVppd at ss | transistors |
-| de-emphasis, main 21 post 11 | 9.70 dB | 9.61 / 9.50 dB | 9.55 dB | 9 dB | transistors |
+| transistor eye on the budget's worst-case sequences, 0 errors | 67.35 mVppd | 60.73 mVppd | 71.48 mVppd | | transistors |
+| budget worst-case eye / error against the transistor eye | 67.90 mVppd / 0.82 % | 61.43 mVppd / 1.15 % | 73.32 mVppd / 2.57 % | 20 % | model |
+| lane model eye on the same PRBS7 bits / error | 83.98 mVppd / 0.86 % | 75.40 mVppd / 2.29 % | 89.62 mVppd / 2.01 % | 10 % | model |
+| model bench eye height / width | 83.99 mVppd / 0.877 UI | 75.42 mVppd / 0.855 UI | 89.66 mVppd / 0.879 UI | 40 mVppd, 0.35 UI at ss | model |
+| launch swing, FFE off | 388.4 mVppd | 363.8 (res_scale 0.9) / 402.2 (1.1) mVppd | 419.4 mVppd | 320 mVppd at ss | transistors |
+| de-emphasis, main 21 post 11 | 9.71 dB | 9.64 / 9.51 dB | 9.55 dB | 9 dB | transistors |
 | return loss, least from 0.1 to 12.5 GHz | 10.08 dB | 10.04 dB | 9.97 dB | 7 dB | transistors |
-| even/odd UI difference after trim, six seeds, +-3 ps, worst | 0.555 ps | 0.866 ps | 0.435 ps (2) | 1 ps | transistors, loop on the model |
+| even/odd UI difference after trim, six seeds, +-3 ps, worst / runs ending in dcc_fail | 0.431 ps / 0 | 0.486 ps / 0 | 0.472 ps / 0 | 1 ps | transistors, loop on the model |
 | logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | RTL in Icarus, model |
-| eye height / width with every wire load doubled, 0 errors (stretch) | | 68.21 mVppd / 0.793 UI | | 40 mVppd at ss | transistors |
-| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 50.93 mVppd / 0.666 UI | 46.71 mVppd / 0.659 UI | 55.22 mVppd / 0.679 UI | 20 mVppd | model |
-| 28 Gb/s eye height / width over 14 dB, taps 1/20/11 (stretch) | 68.30 mVppd / 0.847 UI | 62.30 mVppd / 0.853 UI | 74.23 mVppd / 0.854 UI | 40 mVppd, 0.35 UI | model |
+| routed logic: setup / hold slack at the kit's slow corner, 5 % derate | 19.32 / 20.82 ps | | | 0 ps | OpenROAD flow |
+| routed logic: setup / hold slack at the kit's fast corner, 5 % derate | 130.74 / 7.46 ps | | | 0 ps | OpenROAD flow |
+| routed logic: detailed-route violations / derate read back | 0 / 5.00 % | | | 0 / 5 % | OpenROAD flow |
+| eye height / width with every wire load doubled, 0 errors (stretch) | | 71.73 mVppd / 0.808 UI | | 40 mVppd at ss | transistors |
+| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 50.77 mVppd / 0.664 UI | 47.18 mVppd / 0.652 UI | 54.88 mVppd / 0.677 UI | 20 mVppd | model |
+| 28 Gb/s eye height / width over 14 dB, taps 1/20/11 (stretch) | 69.29 mVppd / 0.845 UI | 64.04 mVppd / 0.845 UI | 74.73 mVppd / 0.853 UI | 40 mVppd, 0.35 UI | model |
 | lane over 17 dB: bit errors on 127 PRBS7 bits / eye / model error (`runs/lane_17db.txt`) | | 0 / 50.39 mVppd, 0.773 UI / 6.1 % | | | transistors |
 
-(2) At ff, seed 2 at -3 ps ends in dcc_fail at code 63, the end of the DCC range, and leaves -0.435 ps on
-PRBS7, which is the worst of the twelve runs there (see Status).
+The routed logic (2,575 cells, 312.8 um2 on a 34 um square die, `doc/plots/flow_routed.png`) is the
+stock OpenROAD flow on `soartx_logic` with the gearbox, timed again in openroad on the final database
+with the platform's slow (0.63 V, 100 C) and fast (0.77 V, 25 C) libraries (`runs/flow.txt`). The lane
+over 17 dB ran on commit 1e28495, before the ser4 and DCC changes, and was not run again.
 
 The reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and
 37.3 mV (ff) with 98.8 to 99.3 uA into it (`runs/launch_signoff.txt`). Records of the runs made while the
@@ -89,23 +96,32 @@ Block figures come from the block benches in `benches/blocks` and stand in `runs
 | figure | value | limit or plan | run |
 |---|---|---|---|
 | channel loss at 12.5 GHz (ngspice .ac of the ladder) | 13.98 dB | 14 +-0.3 dB | `runs/channel.txt` |
-| DCC range / step over all 128 codes | +-21.6 ps or more / 0.323 to 0.372 ps, monotonic | +-20 ps / 0.31 ps | `runs/dcc.txt` |
-| CK12 tree swing, least over all codes | 0.335 V ss, 0.361 V tt, 0.348 V ff | 0.30 V | `runs/dcc.txt` |
+| DCC range / mean step over all 128 codes | +-20.87 ps ss, +-21.65 tt, +-20.20 ff / 0.329, 0.341, 0.318 ps, monotonic (steps 0.287 to 0.432 ps) | +-20 ps / 0.35 ps or finer | `runs/dcc.txt` |
+| DCC output settled at code 0, share of its settled swing within a half period | 97.5 % ss, 97.4 % tt, 93.4 % ff | 90 % | `runs/dcc.txt` |
+| duty gain, pins' high minus low to the CK12 tree output | 1.07 ss, 1.13 tt, 1.22 ff (1.43, 1.68, 1.97 with the previous cell in the same deck) | | `runs/dcc.txt` |
+| CK12 tree swing, least over all codes | 0.354 V ss, 0.367 V tt, 0.360 V ff | 0.30 V | `runs/dcc.txt` |
+| cml_dcc current at tt | 1.03 mA (core 0.28, buffer 0.63, DAC 0.10) | 0.8 mA planned | `runs/dcc.txt` |
 | word clock start after the reference ramp | 4.49 CK1 periods tt, 5.53 ss | 8 | `runs/startup_r3.txt` |
 | main pre-driver edge tau | 6.00 ps tt, 6.15 ps ff | 7 ps tt, 9 ps ff | `runs/seldrv_r7.txt` |
 | gearbox to ser4 setup / hold | 295.9 / 346.7 ps ss, 316.0 / 324.4 ps ff | 100 ps setup | `runs/lane_gearbox_ser4.txt` |
 | crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
-Run time in the CI run, on 8 cores: the whole `.ci/run` took 49.1 minutes of wall time and 287 CPU minutes,
-of which the spec check took 43.6 minutes and the three faults 3.2. The machine also carried two reruns of
-the wire-load study (the duty bench at ff and the lane at ff, both with doubled wires, at a lower priority)
-for the whole run, so the wall time reads long against the 40.5 minutes of the CI run of d490f4b. The lane
-transients took 1,625 s (tt), 1,677 s (ss), 2,089 s (ff) and 1,485 s (ss, wire_scale 2) of CPU, 2.6 to 4.1
-CPU seconds a sent bit. The duty bench took 45 to 48 CPU minutes a corner, three seeds at a time at a lower
-priority than the lanes. The model bench now takes about 3.5 minutes a corner with its 28 Gb/s step, launch
-about 1.2 minutes a point, rl under 10 seconds and logic about 3 minutes (no corner; the last three from
-earlier runs). Signoff runs the benches and corners side by side, so the total CPU and the ff lane set the
-length of a whole run.
+Run time in the CI run, on 8 cores: the whole `.ci/run` took 68.6 minutes of wall time and 424 CPU minutes,
+of which the spec check took 53.1 minutes and the four faults 12.9. The machine also carried the duty
+bench at ff with doubled wires at the lowest priority for the whole run. The lane transients took 2,057 s
+(tt), 2,047 s (ss), 2,775 s (ff) and 2,017 s (ss, wire_scale 2) of CPU, 3.7 to 5.4 CPU seconds a sent
+bit. The duty bench took 63 to 66 CPU minutes a corner, three seeds at a time at a lower priority than the
+lanes. The flow took 20.9 CPU minutes and 13.3 minutes of wall time on 2 threads, and its fault as long
+again. The model bench takes about 4 minutes a corner, launch about 1.2 minutes a point, rl under 10
+seconds and logic about 3 minutes. Signoff runs the benches and corners side by side, so the total CPU and
+the ff lane set the length of a whole run.
+
+In that run the fault check failed on one item: with the post bank's polarity patched in, the launch deck
+at tt found no operating point, so the row gave no value there instead of a miss. The launch bench now
+runs a deck that finds no operating point once more with 1 Tohm from every node to ground, as the duty
+bench does. With the patch the tt deck then converges and reads -10.00 dB, and without it the bench
+needs no shunt and gives the figures above (runs of `signoff sim ... launch --corner tt` on the fixed
+bench).
 
 ![Channel loss](doc/plots/channel_loss.png)
 
@@ -115,6 +131,11 @@ The eye is the far-end differential over the 127 compared PRBS7 bits of the tt l
 commit, with taps 3/21/8 and DCC code 0.
 
 ![Budget at ss](doc/plots/budget_ss.png)
+
+![Routed logic](doc/plots/flow_routed.png)
+
+The routed logic is the flow's own final routing picture from the bench run of commit 4733c20, reduced by
+`flow/flow.tcl`. The CI run gave the same figures.
 
 ## Margins
 
@@ -158,8 +179,16 @@ into ser16to4), all within budget at both loads:
 
 With doubled wires the lane at ss first sent a wrong bit whenever a first 4:2 latch missed its setup
 (18.1 ps). A faster CK6 converter, an lvt ser4 clock chain and a wider output path bring the setup to
-52.5 ps (`runs/timing_boundaries.txt`, `doc/design_notes.rst`). The duty row is missed at ss with doubled
-wires (seed 6 at +3 ps) and stays on `signoff/pending`.
+52.5 ps (`runs/timing_boundaries.txt`, `doc/design_notes.rst`).
+
+The study above ran on the previous DCC stage. The duty row there was missed at ss with doubled wires
+(1.086 ps, seed 6 at +3 ps), and the CK12 path multiplied the clock duty error by 1.4 to 2 on its way to
+the tree. With the settling DCC stage and the duty model taken at the run's clock error, the duty bench was
+run again with doubled wires (`runs/duty_wireload.txt`, tree of commit 506795d, outside CI): 0.523 ps at
+ss with no dcc_fail, and 0.506 ps with no dcc_fail at ff. The boundary chain with the new DCC delays gives 51.4 ps of
+ser4 to 4:2 setup at ss with doubled wires and 46.8 ps of hold at ff (`runs/dcc.txt`). The lane at ss with
+doubled wires is in the CI run (71.73 mVppd). The other rows of the table were not run again with doubled
+wires.
 
 ### Stretch cases
 
@@ -192,30 +221,36 @@ boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run
 ## Status
 
 `signoff run signoff/soartx.toml` ends `SIGNOFF OPEN`: every item that fails stands on `signoff/pending`,
-which CI prints first. Every binding row that the built parts can judge is met at the corners it names,
-in the runs above. IBIS-AMI and the OpenROAD flow with its fault are not built.
+which CI prints first. In the CI run 26 of the 28 spec items passed, and the two that failed are the
+IBIS-AMI rows, which are not built. Every binding row that the built parts can judge is met at the corners
+it names, and the four faults are caught. IBIS-AMI (`make ibis`) is the part of the specification that is
+left.
 
 - `make lane` and `make wireload` exit 1, and say why, while the lane's rows ami_vs_lane and ibis_parse
   are not measured, because `signoff sim` judges every row of the bench. They can exit 0 once the IBIS-AMI
   model exists.
-- The lane takes 2.6 to 4.1 CPU seconds a bit with the gearbox, against the plan's one, and a whole CI run
-  takes 40.5 minutes on an idle machine (commit d490f4b), against the plan's 30. Its 287 CPU minutes alone
-  need 36 minutes on 8 cores. A 3 ps
-  step and a gearbox without reset both stopped the ff lane on the word input, and shorter worst-case
-  sequences would bend the budget comparison (Run time in `doc/design_notes.rst`).
-- At ff, seed 2 of the duty bench at -3 ps runs out of DCC range (code 63), because the CK12 path
-  multiplies the clock error by 4.1 there. The duty row is met (0.435 ps), but the plan asks for no
-  dcc_fail over the six seeds.
-- With every wire load doubled the lane sends no wrong bit at tt and ss, and every boundary of
-  the plan's timing table is within budget at ss and ff. The duty row is missed at ss with doubled wires
-  (1.086 ps, seed 6 at +3 ps, against 1 ps), and the residual follows the sign of the clock error (+0.35
-  to +1.09 ps at +3 ps, -0.32 to +0.51 ps at -3 ps). Its cause was not isolated, and it stands on
-  `signoff/pending`. At ff with doubled wires the lane did not finish within 75 minutes and the duty
-  bench found no operating point for seed 3 at -3 ps, so those rows are not measured there.
+- The lane takes 3.7 to 5.4 CPU seconds a sent bit with the gearbox, against the plan's one, and a whole
+  CI run takes 68.6 minutes against the plan's 30 (424 CPU minutes, at least 53 minutes on 8 cores).
+  Saving only the vectors that the lane reads cut its
+  memory from 1.5 GB to 65 MB but not its time. Gear at 2.5 and 3 ps stops at ff at word-clock edges
+  inside the gearbox flops, and shorter worst-case sequences would bend the budget comparison (Run time
+  and Lane cost in `doc/design_notes.rst`).
+- The settling DCC stage draws 1.03 mA at tt against the plan's 0.8 mA, in both the CK12 and the CK6
+  path, and its steps grow to 0.41 to 0.43 ps at the end codes (0.18 ps of quantisation within codes -40
+  to 40). The energy row is met with 0.751 pJ/bit at tt.
+- The duty bench now takes 62 to 66 CPU minutes a corner, against 45 to 48 before, because each seed
+  runs a coarse and a fine curve transient.
+- With every wire load doubled the lane sends no wrong bit at tt and ss, every boundary of the plan's
+  timing table is within budget at ss and ff, and the duty row is met at ss and ff. At ff with doubled
+  wires the lane did not finish within 75 minutes on the previous DCC stage and was not run again, so the
+  lane rows are not measured there.
+- The stretch estimate over 17 dB takes the duty residuals of the previous DCC stage (0.555, 0.866 and
+  0.435 ps, CI run of d490f4b), which are larger than those of the CI run above. The 28 Gb/s notes on the
+  DCC range (Stretch cases) also describe the previous stage.
 - The records of the ser4 and converter block benches (`runs/ser4.txt`, `runs/clock_tree.txt`,
   `runs/wireload_ss.txt`) describe the cells before the ser4 change. The boundary bench and the lane were
   run on the new cells.
-- The crossed corners (`runs/crossed_*.txt`) found no block that stops working. On the cells before the
-  DCC change the CK12 tree swung 0.295 V at code 63 at ff models with 0.665 V and 85 C, and the final cells
-  give 0.334 V there (`runs/dcc.txt`). At that crossing the detector trim range shrinks to +-43.6 mV and the
-  seldrv bench steers 98.4 % of its bank current against the plan's 99 %, with the bench's fixed tt bias.
+- The crossed corners (`runs/crossed_*.txt`) found no block that stops working. The DCC at ff models with
+  0.665 V and 85 C has a mean step of 0.418 ps with the settling stage, and the cause was not studied
+  (`runs/dcc.txt`). At that crossing the detector trim range shrinks to +-43.6 mV and the seldrv bench
+  steers 98.4 % of its bank current against the plan's 99 %, with the bench's fixed tt bias.
