@@ -221,10 +221,11 @@ boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run
 ## Status
 
 `signoff run signoff/soartx.toml` ends `SIGNOFF OPEN`: every item that fails stands on `signoff/pending`,
-which CI prints first. In the CI run 26 of the 28 spec items passed, and the two that failed are the
-IBIS-AMI rows, which are not built. Every binding row that the built parts can judge is met at the corners
-it names, and the four faults are caught. IBIS-AMI (`make ibis`) is the part of the specification that is
-left.
+which CI prints first. In the CI run of f4790b2, 26 of the 28 spec items passed, and the two that failed
+are the IBIS-AMI rows, which are not built. Every binding row that the built parts can judge is met at the
+corners it names. Three of the four faults were caught there, and the fourth gave no value at tt, which
+the launch bench's shunted rerun of commit ab4af0d mends (Run time, above). IBIS-AMI (`make ibis`) is
+the part of the specification that is left.
 
 - `make lane` and `make wireload` exit 1, and say why, while the lane's rows ami_vs_lane and ibis_parse
   are not measured, because `signoff sim` judges every row of the bench. They can exit 0 once the IBIS-AMI
