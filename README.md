@@ -224,7 +224,7 @@ boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run
 which CI prints first. In the CI run of f4790b2, 26 of the 28 spec items passed, and the two that failed
 are the IBIS-AMI rows, which are not built. Every binding row that the built parts can judge is met at the
 corners it names. Three of the four faults were caught there, and the fourth gave no value at tt, which
-the launch bench's shunted rerun of commit ab4af0d mends (Run time, above). IBIS-AMI (`make ibis`) is
+the launch bench's shunted rerun of commit ab4af0d mends (Run time, above). A second whole CI run on ab4af0d ended `SIGNOFF OPEN` in 65.6 minutes with the same 26 of 28 spec items and all four faults caught. IBIS-AMI (`make ibis`) is
 the part of the specification that is left.
 
 - `make lane` and `make wireload` exit 1, and say why, while the lane's rows ami_vs_lane and ibis_parse
