@@ -1,0 +1,715 @@
+soartx datasheet
+================
+
+soartx is a 25 Gb/s NRZ current-mode transmitter slice on the ASAP7 predictive 7 nm PDK, the host-facing
+output of an optical module's retimer. The logic takes a 32-bit word at 781.25 MHz and a gearbox hands it
+to the slice as 16 CMOS lanes at 1.5625 GHz. The slice serialises them 16:4 in CMOS and 4:2 in CML,
+retimes the half-rate streams into three FFE taps and drives a 100 ohm pair from three binary-weighted
+current-steering banks of 250 uA units (pre 3, main 31, post 15, 32 units enabled). A duty detector on the
+pads lets the logic trim the half-rate clock with a duty-cycle corrector (DCC). Bits leave least
+significant first.
+
+The design is pre-layout, on the PDK's predictive models. "Transistors" below means the PDK's BSIM-CMG
+devices on the schematic netlists with estimated wire loads. Nothing analog is drawn or extracted.
+
+::
+
+   word[31:0] -> gearbox -16-> ser16to4 -4-> ser4to2 -e,o-> tap_align -> 3 x seldrv -> banks -> txp/txn
+   781.25 MHz    (RTL)  1.5625G  (CMOS)  6.25G (CML,CK6)  12.5G (CK12)  (CK12 via DCC)  3/31/15  150 fF
+                                                                                        x 250 uA  50 ohm
+                         duty detector on the pads -> det_out -> DCC loop (RTL) -> c[6:0] -> cml_dcc
+
+Each leg has an on-die 50 ohm termination to vdd and 150 fF of pad and ESD capacitance. The far end must
+be DC-coupled, with 50 ohm per leg to a 0.7 V termination supply. An AC-coupled partner would drop 400 mV
+on the on-die termination and is not supported.
+
+Ports
+-----
+
+The analog slice (``tx_slice`` in ``blocks/tx_slice.sp``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - pin
+     - dir
+     - function
+   * - ``l0`` .. ``l15``
+     - in
+     - CMOS lanes from the gearbox, 1.5625 Gb/s. Serialiser register i loads lanes i, i+4, i+8, i+12.
+   * - ``ck12inp``, ``ck12inn``
+     - in
+     - CK12, 12.5 GHz CML clock (receiver, DCC, tap latches, final selectors)
+   * - ``ck6inp``, ``ck6inn``
+     - in
+     - CK6, 6.25 GHz CML clock (4:2 stage, CMOS shift clock)
+   * - ``ck1inp``, ``ck1inn``
+     - in
+     - CK1, 1.5625 GHz CML clock (16:4 load, gearbox output, word clock)
+   * - ``iref``
+     - in
+     - 100 uA bias reference. The CML clock path is biased whenever it is present.
+   * - ``en``
+     - in
+     - driver bias enable (CMOS)
+   * - ``c0`` .. ``c6``
+     - in
+     - DCC code, two's complement. A positive code lengthens the CK12 high time.
+   * - ``pre_en0..1``, ``main_en0..4``, ``post_en0..3``
+     - in
+     - bank segment enables, binary weights (pre 1, 2; main 1 to 16; post 1 to 8)
+   * - ``swap``, ``cal``
+     - in
+     - detector controls: swap the comparator inputs, give both inputs the same average
+   * - ``t0`` .. ``t5``
+     - in
+     - detector offset trim, two's complement, (code + 0.5) x 1.5 mV
+   * - ``txp``, ``txn``
+     - out
+     - pads, open-drain current steering under the on-die termination
+   * - ``det_out``
+     - out
+     - detector decision, clocked by ``wck``; high when the first input plus the trim is above the second
+   * - ``wck``
+     - out
+     - word clock, CK1 divided by 2 (781.25 MHz), CMOS
+   * - ``ck1cmos``
+     - out
+     - CK1 as CMOS, for the gearbox output
+   * - ``bias_ok``
+     - out
+     - driver bias settled
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V
+
+The logic (``soartx_logic`` in ``rtl/soartx_logic.sv``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - port
+     - dir
+     - function
+   * - ``wck``
+     - in
+     - word clock from the slice
+   * - ``ck1``
+     - in
+     - ``ck1cmos`` from the slice
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low
+   * - ``reg_write``, ``reg_address[2:0]``, ``reg_write_data[31:0]``
+     - in
+     - register write, taken on the rising edge of ``wck``
+   * - ``reg_read_data[31:0]``
+     - out
+     - the register at ``reg_address``, combinational
+   * - ``data[31:0]``
+     - in
+     - user word, bit 0 first, sent in data mode
+   * - ``lane[15:0]``
+     - out
+     - to ``l0`` .. ``l15``, bits 15..0 of the word first
+   * - ``bias_ok``, ``det_out``
+     - in
+     - from the slice, each through two synchronising flops
+   * - ``en``, ``c[6:0]``, ``pre_en[1:0]``, ``main_en[4:0]``, ``post_en[3:0]``, ``swap``, ``cal``, ``t[5:0]``
+     - out
+     - to the slice pins of the same names
+
+Registers
+---------
+
+All fields are in the word-clock domain. Codes are two's complement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 12 18 12 40
+
+   * - address
+     - register
+     - bits
+     - field
+     - reset
+     - function
+   * - 0
+     - CTRL
+     - 0
+     - ``start``
+     - 0
+     - leave idle and bring the slice up
+   * -
+     -
+     - 2:1
+     - ``mode``
+     - 0
+     - 0 user data, 1 PRBS7 (x^7 + x^6 + 1), 2 the 1010 pattern, 3 fixed word
+   * -
+     -
+     - 3
+     - ``ffe_off``
+     - 0
+     - main 31 alone. A change calibrates the DCC again.
+   * -
+     -
+     - 4
+     - ``dcc_manual``
+     - 0
+     - skip the loop and apply the codes written to DCC
+   * - 1
+     - TAPS
+     - 1:0
+     - ``pre``
+     - 3
+     - pre-cursor units, 0 to 3
+   * -
+     -
+     - 6:2
+     - ``main``
+     - 21
+     - main units, 14 to 31
+   * -
+     -
+     - 10:7
+     - ``post``
+     - 8
+     - post-cursor units, 0 to 15
+   * - 2
+     - DCC
+     - 6:0
+     - ``code``
+     - 0
+     - DCC code in use (read), manual code (write, when ``dcc_manual``)
+   * -
+     -
+     - 13:8
+     - ``trim``
+     - 0
+     - detector trim in use (read), manual trim (write, when ``dcc_manual``)
+   * -
+     -
+     - 22:16
+     - ``code_run``
+     - 0
+     - read only, result of the search at the run taps
+   * -
+     -
+     - 30:24
+     - ``code_ffe_off``
+     - 0
+     - read only, result of the search with the FFE off
+   * - 3
+     - STATUS
+     - 0
+     - ``ready``
+     - 0
+     - read only, in the run state
+   * -
+     -
+     - 1
+     - ``dcc_done``
+     - 0
+     - the last calibration finished in range
+   * -
+     -
+     - 2
+     - ``dcc_fail``
+     - 0
+     - a search met the end of the code range, sticky until reset
+   * -
+     -
+     - 3
+     - ``timeout``
+     - 0
+     - a wait ran out, sticky until reset
+   * -
+     -
+     - 4
+     - ``tap_error``
+     - 0
+     - an illegal TAPS write was refused, sticky until reset
+   * -
+     -
+     - 10:8
+     - ``state``
+     - 0
+     - 0 idle, 1 bias, 2 tap load, 3 calibration, 4 run, 5 error
+   * - 4
+     - WAITS
+     - 9:0
+     - ``bias_wait``
+     - 800
+     - word clocks allowed for ``bias_ok``
+   * -
+     -
+     - 15:10
+     - ``settle``
+     - 32
+     - word clocks from a new loop setting to its detector read
+   * -
+     -
+     - 31:16
+     - ``cal_wait``
+     - 8192
+     - word clocks allowed for a calibration
+   * - 5
+     - FIXED
+     - 31:0
+     - ``fixed``
+     - 0x00ff00ff
+     - word sent in fixed mode
+
+A TAPS write is legal when pre + main + post = 32, or for main 31 alone (FFE off), which gives 64 legal
+settings. Pre and post are wired inverted, so their taps are negative. A legal write, or a change of
+``ffe_off``, clears ``dcc_done`` and calibrates the DCC again before data resumes. The DCC code moves the
+CK12 high time less the low time at the clock tree by a mean step of 0.329 ps (ss), 0.341 ps (tt) and
+0.318 ps (ff), monotonic over all 128 codes, with a range of +-20.87 ps at ss, +-21.65 ps at tt and
++-20.20 ps at ff (``runs/dcc.txt``, transistors). The detector trim steps 1.512 mV at the comparator
+over -47.6 to +47.6 mV at tt (``runs/duty_det_r1.txt``).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - value
+   * - supply ``vdd``
+     - 0.7 V +-5 % (0.665 to 0.735 V)
+   * - junction temperature
+     - 0 to 85 C
+   * - data rate, unit interval
+     - 25 Gb/s, 40 ps
+   * - CK12, CK6, CK1
+     - 12.5, 6.25 and 1.5625 GHz, aligned differential CML (vdd to vdd - 0.35 V) through 50 ohm, 10 ps edges
+   * - word clock ``wck``
+     - 781.25 MHz, made in the slice from CK1
+   * - CK12 duty error
+     - +-3 ps in the duty runs, +3 ps in the lane
+   * - bias reference ``iref``
+     - 100 uA. The testbench puts 50 kohm in parallel. The pin sits at 45.4 mV (tt), 59.7 mV (ss) and
+       37.3 mV (ff) with 98.8 to 99.3 uA into it (``runs/launch_signoff.txt``)
+   * - load
+     - 50 ohm per leg to a 0.7 V termination supply, DC-coupled
+   * - channel in the results
+     - the project's own 100 ohm stripline model with a connector, 13.98 dB at 12.5 GHz in the SPICE ladder
+       (``runs/channel.txt``), 150 fF per leg at each end
+
+The corners that were simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - vdd
+     - temperature
+     - resistors
+     - capacitors
+     - wire loads
+   * - tt
+     - tt
+     - 0.70 V
+     - 25 C
+     - nominal
+     - nominal
+     - estimate
+   * - ss
+     - ss
+     - 0.665 V
+     - 85 C
+     - -10 %
+     - +5 %
+     - estimate
+   * - ff
+     - ff
+     - 0.735 V
+     - 0 C
+     - +10 %
+     - -5 %
+     - estimate
+
+Resistors and capacitors are ideal (the PDK has none) and scaled by ``res_scale`` and ``cap_scale``. Every
+local net carries 0.15 fF and the long nets their estimates, all scaled by ``wire_scale``. The launch row
+also runs ss with resistors at +10 %, and the wire-load study doubles every wire load. The block benches
+were also run at crossed corners (ss devices at 0 C, ff devices at 0.665 V and 85 C, and the passive
+spreads against the device corner, ``runs/crossed_*.txt``), and no block stopped working there.
+Mismatch is a 10 mV threshold sigma on every CML pair and the detector pair, applied from six fixed seeds
+in the duty runs only, because the PDK has no mismatch models.
+
+Start-up and training
+---------------------
+
+The CML clock bias runs from vdd alone, so the word clock starts once the supply and the reference are up,
+before the logic enables anything. It started 4.49 CK1 periods after the reference began to ramp at tt and
+5.53 at ss (``runs/startup_r3.txt``, transistors, ff not run). The logic then brings the slice up:
+
+1. Release ``rst_n``, write TAPS and set CTRL ``start``.
+2. Bias. The sequencer raises ``en`` and waits up to ``bias_wait`` for ``bias_ok``, which came 1.38 ns
+   after ``en`` at tt, 1.53 ns at ss and 1.32 ns at ff (``runs/bias_r6.txt``).
+3. Tap load. The TAPS setting goes to the bank enables.
+4. Calibration. The word source sends 1010 while the DCC loop runs. It first nulls the detector offset
+   with ``cal`` set, searching the trim for the flip of the plain and of the swapped decision and keeping
+   their midpoint. It then searches the DCC code at the run taps and again with the FFE off. Each step
+   reads the detector with the comparator inputs plain and swapped and the pattern in both phases (1010
+   and 0101), so the comparator offset left after the trim and the pulse-width distortion cancel. The
+   final code is rounded once from all eight flips of the two searches.
+5. Run. ``ready`` is set and the word source follows CTRL ``mode``.
+
+A search that reaches the end of the code range without a flip leaves the end-stop code, sets ``dcc_fail``
+and goes on to run. A wait that runs out sets ``timeout`` and stops in the error state, with the driver on
+and the last good codes.
+
+.. image:: plots/training_tt.png
+
+The trace is the logic's training on the model at tt with the lane's +3 ps clock error and taps 1/21/10.
+It runs the RTL in Icarus around the duty model, as the lane does. The loop made 78 detector reads, 35 or
+36 word clocks apart, and ended at DCC code -22 and trim 0 without ``dcc_fail`` (``runs/training_tt.txt``,
+model). The transistor lane runs no loop. It applies the codes of this training as fixed levels.
+
+Latency
+-------
+
+From the word at the logic to the far-end pads, the transistor lane measured 66 UI at tt and ff and 50 UI
+at ss. The word-clock divider has no reset, so after each power-up the word clock takes one CK1 phase or
+the other, and the latency is 50 or 66 UI. The figure includes the 14 dB channel, whose delay in the model is
+1640.5 ps (41.0 UI, ``runs/channel.txt``). In the lane, which starts from power-up, the far-end pads first
+matched the sent stream at bit 62 at tt and ff and at bit 94 at ss.
+
+Results
+-------
+
+The figures are from the CI run of commit f4790b2, the whole ``signoff run signoff/soartx.toml`` in a fresh
+clone (README, Results), unless a row names another run. A second CI run, on commit ab4af0d, ended
+with the same 26 of 28 spec items met and all four faults caught. Its figures are not recorded in the
+repository. In the CI run the budget chose taps 1/21/10 (tt), 0/21/11 (ss) and 1/21/10 (ff), and the
+logic, trained on the model at +3 ps, set DCC codes -22, -22 and -24 with trim 0. The bench clocks carried
+6.000 ps of CK12 high minus low at the slice pins. The lane sends a 128-bit lead-in, the 127 bits of PRBS7
+and the budget's two worst-case sequences, and compares the PRBS7 bits at the far-end pads.
+
+Binding rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 16 12 16
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - from
+   * - bit errors on 127 PRBS7 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - eye height at the far-end pads
+     - 40 mVppd at ss
+     - 84.71 mVppd
+     - 73.71 mVppd
+     - 91.46 mVppd
+     - transistors
+   * - eye width at 0 V differential
+     - 0.35 UI at ss
+     - 0.843 UI
+     - 0.824 UI
+     - 0.836 UI
+     - transistors
+   * - launch swing, FFE off, 50 ohm per leg
+     - 320 mVppd at ss
+     - 388.4 mVppd
+     - 363.8 (res_scale 0.9) / 402.2 (1.1) mVppd
+     - 419.4 mVppd
+     - transistors
+   * - return loss, least from 0.1 to 12.5 GHz
+     - 7 dB
+     - 10.08 dB
+     - 10.04 dB
+     - 9.97 dB
+     - transistors
+   * - even/odd UI difference after trim, +-3 ps, six seeds, worst / runs ending in dcc_fail
+     - 1 ps
+     - 0.431 ps / 0
+     - 0.486 ps / 0
+     - 0.472 ps / 0
+     - transistors, loop on the model
+   * - de-emphasis, main 21 post 11
+     - 9 dB
+     - 9.71 dB
+     - 9.64 (res_scale 0.9) / 9.51 (1.1) dB
+     - 9.55 dB
+     - transistors
+   * - energy, slice and gearbox ground current times vdd
+     - 2.2 pJ/bit at tt
+     - 0.751 pJ/bit
+     - 0.726 pJ/bit
+     - 0.776 pJ/bit
+     - transistors
+   * - budget worst-case eye / its error against the transistor eye on the same sequences
+     - 20 %
+     - 67.90 mVppd / 0.82 %
+     - 61.43 mVppd / 1.15 %
+     - 73.32 mVppd / 2.57 %
+     - model
+   * - IBIS-AMI eye against the transistor eye
+     - 20 %
+     - not measured
+     - not measured
+     - not measured
+     - model
+
+The IBIS-AMI row is unmet because the model is not built yet (``signoff/pending``).
+
+Rows that the project adds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 16 12 16
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - from
+   * - IBIS parser messages on the .ibs
+     - 0
+     - not measured
+     - not measured
+     - not measured
+     - model
+   * - lane model eye on the same PRBS7 bits / error against the transistor eye
+     - 10 %
+     - 83.98 mVppd / 0.86 %
+     - 75.40 mVppd / 2.29 %
+     - 89.62 mVppd / 2.01 %
+     - model
+   * - model bench eye height / width
+     - 40 mVppd, 0.35 UI at ss
+     - 83.99 mVppd / 0.877 UI
+     - 75.42 mVppd / 0.855 UI
+     - 89.66 mVppd / 0.879 UI
+     - model
+   * - logic bench cases / failures / unknown outputs after reset
+     - 8 cases, 0, 0
+     - 17 / 0 / 0
+     -
+     -
+     - RTL in Icarus, model
+   * - routed logic, setup / hold slack, 5 % derate
+     - 0 ps
+     - slow 19.32 / 20.82 ps, fast 130.74 / 7.46 ps
+     -
+     -
+     - OpenROAD flow
+   * - routed logic, route violations / derate read back
+     - 0 / 5 %
+     - 0 / 5.00 %
+     -
+     -
+     - OpenROAD flow
+
+The logic rows run once, not at a corner. The flow times the routed logic at the PDK's own slow (0.63 V,
+100 C) and fast (0.77 V, 25 C) libraries (``runs/flow.txt``).
+
+Stretch rows, which gate nothing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 16 12 16
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - from
+   * - 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11
+     - 20 mVppd
+     - 50.77 mVppd / 0.664 UI
+     - 47.18 mVppd / 0.652 UI
+     - 54.88 mVppd / 0.677 UI
+     - model
+   * - 28 Gb/s eye height / width over 14 dB, taps 1/20/11
+     - 40 mVppd, 0.35 UI
+     - 69.29 mVppd / 0.845 UI
+     - 64.04 mVppd / 0.845 UI
+     - 74.73 mVppd / 0.853 UI
+     - model
+   * - eye height / width with every wire load doubled, 0 errors
+     - 40 mVppd at ss
+     -
+     - 71.73 mVppd / 0.808 UI
+     -
+     - transistors
+
+The 17 dB estimate assumes no voltage noise and takes the duty residuals of the previous DCC stage (0.555,
+0.866 and 0.435 ps at tt, ss and ff, CI run of commit d490f4b), with the worse of the two signs. The
+transistor lane over 17 dB at ss (``runs/lane_17db.txt``, commit 1e28495, before the ser4 and DCC changes)
+sent no wrong bit of 127, with an eye of 50.39 mVppd and 0.773 UI, where the lane model read 6.1 % high, so
+the estimate may read high by a similar share. At 28 Gb/s no transistor lane was run, and the DCC range at
+ff and the ser4 to 4:2 setup were checked by arithmetic and block runs only (``runs/rate_28g.txt``).
+
+.. image:: plots/channel_loss.png
+
+The differential loss of the channel model, written by ``python -m model.channel --plot`` (model).
+
+.. image:: plots/eye_tt.png
+
+The far-end eye over the 127 compared PRBS7 bits of an early tt lane, with taps 3/21/8 and DCC code 0
+(transistors), drawn by ``model.lane_measure --plot``, which writes ``eye.png`` in every lane run folder.
+It predates the cells of the CI run, whose eye at tt is in the table above.
+
+.. image:: plots/bathtub_17db.png
+
+The 17 dB bathtub at ss, taps 2/19/11, from ``python -m model.bathtub`` on the model bench of commit 1e28495
+(``runs/stretch_17db.txt``, model). Its width at 1e-12 is 0.659 UI.
+
+Energy
+------
+
+The energy row counts the ground current of the slice and the gearbox times vdd over 25 Gb/s, clock
+buffers included. It is 0.751 pJ/bit at tt in the CI run. No run splits this current by block. The block
+benches recorded each block's own supply current in its own testbench and at its own stage of the design,
+so the figures below are not a breakdown of the lane's energy and are not added up. The plan column is the
+block table of the soartx architecture (Blocks), which summed to 24 mA and about 1.5 mW of gearbox cells,
+0.74 pJ/bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 36 22
+
+   * - block
+     - plan at tt
+     - recorded at tt (transistors)
+     - run
+   * - ser16to4 (four ser4)
+     - 2.0 mA
+     - 118.8 uA (lvt data path, before the clock-chain change)
+     - ``runs/ser4.txt``
+   * - ser4to2 (ten latches, two selectors)
+     - 0.25 mA a cell
+     - 2.995 mA
+     - ``runs/ser4to2.txt``
+   * - tap_align (seven latches)
+     - 0.25 mA a latch
+     - 1.754 mA
+     - ``runs/tap_align.txt``
+   * - clock_tree (receivers, buffers, both DCCs, converters, load pulse)
+     - 0.6 mA a buffer, 0.8 mA DCC, 0.5 mA a converter
+     - 6.16 mA, before the settling DCC stage and the converter change
+     - ``runs/clock_tree.txt``
+   * - cml_dcc, settling stage
+     - 0.8 mA
+     - 1.034 mA at code 63
+     - ``runs/dcc.txt``
+   * - cml2cmos, CK6 / CK1
+     - 0.5 mA each
+     - 0.110 / 0.083 mA
+     - ``runs/timing_boundaries.txt``
+   * - seldrv main / pre / post
+     - 4.7 mA for three
+     - 3.36 / 0.72 / 1.77 mA
+     - ``runs/seldrv_r7.txt``
+   * - banks, main 21 post 11 / FFE off
+     - 8.0 mA
+     - 7.937 / 7.674 mA
+     - ``runs/launch_signoff.txt``
+   * - bias_gen
+     - 0.5 mA
+     - 573 uA
+     - ``runs/bias_r6.txt``
+   * - duty_det
+     - 0.1 mA
+     - 3.2 uA (250 mVppd pad stand-in)
+     - ``runs/duty_det_r1.txt``
+   * - gearbox
+     - about 1.5 mW
+     - not measured alone
+     -
+
+IBIS-AMI model
+--------------
+
+``make ibis`` writes ``soartx.ibs`` and ``soartx_tx.ami`` under ``ibis/``, and ``make ami`` builds the
+library ``soartx_tx.so`` from ``ami/soartx_tx.cpp`` with g++. The typical, minimum and maximum columns come
+from the tt, ss and ff corners.
+
+- Each leg is a switched current sink under its always-on 50 ohm termination, not a push-pull stage. The
+  termination's current stands in both [Pullup] and [Pulldown], because pyibis-ami reads the output
+  impedance from those slopes alone.
+- The V-I and V-t tables and C_comp come from transistor benches with all three banks enabled and their 32
+  units steered together, so the FFE hardware loads the pads while the equalisation is counted once, in
+  the AMI taps.
+- The V-t tables are taken into 50 ohm fixtures to the 0.7 V termination supply. The pad capacitance is
+  counted once, in C_comp.
+- The AMI parameters are ``tx_pre`` 0 to 3, ``tx_main`` 14 to 31 and ``tx_post`` 0 to 15, limited to the 64
+  legal settings. Each tap is the measured step response of one unit of its bank. GetWave applies the
+  even/odd UI difference of the duty bench.
+- The model is NRZ, with Init_Returns_Impulse and GetWave_Exists.
+- It is checked against the transistor lane at each corner by the rows ibis_parse (the .ibs through
+  pyibis-ami's IBIS parser) and ami_vs_lane (the AMI eye against the transistor eye).
+
+Limits of use: the model is die-level with no package, pre-layout, and carries no crosstalk aggressors.
+The duty error in GetWave is the worst of six mismatch seeds, not a distribution.
+
+What was not run
+----------------
+
+- Layout. The slice is pre-layout, nothing analog is drawn and no analog block is extracted. Wire loads
+  are estimates, and the wire-load study doubles them. The lane takes the gearbox as the synthesised
+  netlist, not the routed one.
+- Noise. ngspice's devices are silent in transient, so no transistor run carries device noise.
+- Error rate. 127 bits in a noiseless transient prove no low error rate. A rate from the model is an
+  estimate with its stated jitter (0.4 ps rms random jitter and the duty residual, no voltage noise).
+- Channels. The 14 and 17 dB channels are the project's own models, and no compliance with a standard is
+  claimed.
+- Mismatch outside the duty runs. The lane and the other benches run without mismatch.
+- The logic on transistors. The lane drives the codes that the logic found on the model as fixed levels,
+  and the DCC loop closes on the duty model only.
+- Start-up at ff (``runs/startup_r3.txt``) and the lane at 28 Gb/s.
+- An energy breakdown by block.
+- The items on ``signoff/pending``:
+
+  - ``ibis``, ``ibis_parse`` and ``ami_vs_lane``. The IBIS-AMI model is not built, so the lane prints no
+    figure for either row.
+  - ``review_ibis_ffe_twice``. The V-I and V-t tables with all 32 units steered together, and the AMI run
+    built only from the parsed .ibs, are not built either.
+  - ``review_make_lane_exit``. ``make lane`` and ``make wireload`` exit 1 while the two IBIS-AMI rows are
+    not measured, because ``signoff sim`` judges every row of the bench.
+  - ``wireload_ff``. With every wire load doubled at ff the lane did not finish within 75 minutes on the
+    previous DCC stage and was not run again, so no lane row is measured there. The duty row there is met
+    with 0.506 ps (``runs/duty_wireload.txt``).
+  - ``review_lane_run_time``. The lane takes 3.7 to 5.4 CPU seconds a sent bit and a whole CI run 68.6
+    minutes, against the plan's one second a bit and 30 minutes.
+
+Plots
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - picture
+     - generator
+     - run
+   * - ``training_tt.png``
+     - ``python -m model.train --trace``, then ``python -m doc.training_trace``, by hand
+     - ``runs/training_tt.txt``
+   * - ``channel_loss.png``
+     - ``python -m model.channel --plot``
+     - the channel model
+   * - ``eye_tt.png``
+     - ``model.lane_measure --plot``, from ``benches/lane.tcl``
+     - an early tt lane, taps 3/21/8
+   * - ``bathtub_17db.png``
+     - ``python -m model.bathtub --plot``
+     - ``runs/stretch_17db.txt``
