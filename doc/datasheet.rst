@@ -268,8 +268,8 @@ settings. Pre and post are wired inverted, so their taps are negative. A legal w
 ``ffe_off``, clears ``dcc_done`` and calibrates the DCC again before data resumes. The DCC code moves the
 CK12 high time less the low time at the clock tree by a mean step of 0.329 ps (ss), 0.341 ps (tt) and
 0.318 ps (ff), monotonic over all 128 codes, from -20.88 to +20.87 ps at ss, -21.66 to +21.65 ps at tt
-and -20.21 to +20.20 ps at ff (``runs/dcc.txt``, transistors). The detector trim steps 1.512 mV at the comparator
-over -47.6 to +47.6 mV at tt (``runs/duty_det_r1.txt``).
+and -20.21 to +20.20 ps at ff (``runs/dcc.txt``, transistors). The detector trim steps 1.512 mV at the
+comparator over -47.6 to +47.6 mV at tt (``runs/duty_det_r1.txt``).
 
 Operating conditions
 --------------------
