@@ -5,9 +5,9 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/soartx.toml
 NOT_BUILT = echo "$@: not built yet; it stands on signoff/pending" >&2; exit 2
 
-.PHONY: all venv channel gearbox test check signoff lane ibis budget wireload clean
+.PHONY: all venv channel gearbox ami test check signoff lane ibis budget wireload clean
 
-all: venv channel gearbox
+all: venv channel gearbox ami
 
 # PYTHON ENVIRONMENT
 build/venv/.done: requirements.txt
@@ -31,6 +31,15 @@ gearbox: build/gearbox/gearbox.sp
 build/gearbox/gearbox.sp: rtl/gearbox.sv rtl/synth/gearbox.tcl
 	mkdir -p build/gearbox
 	yosys -q -l build/gearbox/yosys.log -c rtl/synth/gearbox.tcl
+
+# AMI LIBRARY
+AMI_FLAGS := -std=c++17 -O2 -fPIC -shared -Wall -Wextra
+
+ami: build/ami/soartx_tx.so
+
+build/ami/soartx_tx.so: ami/soartx_tx.cpp
+	mkdir -p build/ami
+	g++ $(AMI_FLAGS) -o $@ $<
 
 # CHECKS
 test: venv

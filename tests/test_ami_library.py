@@ -1,0 +1,244 @@
+import ctypes
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "ami" / "soartx_tx.cpp"
+DT = 1e-12
+UI = 40e-12
+
+
+# LIBRARY
+
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    if shutil.which("g++") is None:
+        pytest.fail("g++ is not on the PATH, so the AMI library can not be built")
+    target = tmp_path_factory.mktemp("ami") / "soartx_tx.so"
+    subprocess.run(["g++", "-std=c++17", "-O2", "-fPIC", "-shared", "-Wall", "-Wextra", "-Werror", "-o",
+                    str(target), str(SOURCE)], check=True)
+    handle = ctypes.CDLL(str(target))
+    handle.AMI_Init.restype = ctypes.c_long
+    handle.AMI_Init.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.c_long, ctypes.c_double,
+                                ctypes.c_double, ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p),
+                                ctypes.POINTER(ctypes.c_void_p), ctypes.POINTER(ctypes.c_char_p)]
+    handle.AMI_GetWave.restype = ctypes.c_long
+    handle.AMI_GetWave.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.POINTER(ctypes.c_double),
+                                   ctypes.POINTER(ctypes.c_char_p), ctypes.c_void_p]
+    handle.AMI_Close.restype = ctypes.c_long
+    handle.AMI_Close.argtypes = [ctypes.c_void_p]
+    return handle
+
+
+class Session:
+    def __init__(self, library, impulse, parameters):
+        self.library = library
+        self.row = (ctypes.c_double * len(impulse))(*impulse)
+        self.out = ctypes.c_char_p()
+        self.memory = ctypes.c_void_p()
+        self.msg = ctypes.c_char_p()
+        self.status = library.AMI_Init(self.row, len(impulse), 0, DT, UI, parameters.encode(),
+                                       ctypes.byref(self.out), ctypes.byref(self.memory), ctypes.byref(self.msg))
+
+    @property
+    def impulse(self):
+        return np.array(self.row[:])
+
+    @property
+    def message(self):
+        return (self.msg.value or b"").decode()
+
+    def get_wave(self, wave, chunk=None):
+        wave = np.asarray(wave, dtype=float)
+        chunk = chunk or len(wave)
+        result = []
+        clocks = (ctypes.c_double * 64)()
+        for start in range(0, len(wave), chunk):
+            piece = (ctypes.c_double * len(wave[start:start + chunk]))(*wave[start:start + chunk])
+            assert self.library.AMI_GetWave(piece, len(piece), clocks, ctypes.byref(self.out), self.memory) == 1
+            result.extend(piece)
+        return np.array(result)
+
+    def close(self):
+        self.library.AMI_Close(self.memory)
+
+
+# PARAMETER STRINGS
+
+def ramp(time_ps, level, crossing_ps):
+    """A step from 0 to level over 10 ps, with its 50 % point at crossing_ps."""
+    return level * np.clip((time_ps - crossing_ps + 5.0) / 10.0, 0.0, 1.0)
+
+
+def unit_step(levels, crossings):
+    """256 rows at 2.5 ps: time_ps, then pre, main, post at typ, min and max."""
+    time_ps = 2.5 * np.arange(256)
+    columns = [time_ps]
+    for corner in range(3):
+        columns += [ramp(time_ps, levels[corner][tap], crossings[corner][tap]) for tap in range(3)]
+    return np.column_stack(columns).ravel()
+
+
+LEVELS = [(-1.0, 2.0, -0.5), (-0.8, 1.6, -0.4), (-1.2, 2.4, -0.6)]
+CROSSINGS = [(12.0, 10.0, 13.0), (14.5, 11.0, 12.0), (10.0, 10.0, 10.0)]
+
+
+def parameters(taps=(2, 22, 8), corner=0, ui_diff=0.0, table=None, reference=None, extra=""):
+    if table is None:
+        table = unit_step(LEVELS, CROSSINGS)
+    if reference is None:
+        pre, main, post = LEVELS[corner]
+        reference = 3 * abs(pre) + 21 * abs(main) + 8 * abs(post)
+    values = " ".join(repr(float(value)) for value in table)
+    return (f"(soartx_tx (tx_pre {taps[0]})(tx_main {taps[1]})(tx_post {taps[2]})(unit_step {values})"
+            f"(unit_reference {reference})(corner_column {corner})(ui_diff {ui_diff}){extra})")
+
+
+def delta(size=600, at=100):
+    impulse = np.zeros(size)
+    impulse[at] = 1 / DT
+    return impulse
+
+
+# INIT
+
+def test_init_places_each_tap_weight_at_its_delay(library):
+    session = Session(library, delta(), parameters())
+    assert session.status == 1, session.message
+    assert session.message == ""
+    out = session.impulse * DT
+    session.close()
+
+    # typ: reference 3 x 1 + 21 x 2 + 8 x 0.5 = 49, pre 2 ps and post 3 ps behind main
+    expected = np.zeros(600)
+    expected[100 + 2] = 2 * -1.0 / 49
+    expected[100 + 40] = 22 * 2.0 / 49
+    expected[100 + 80 + 3] = 8 * -0.5 / 49
+    assert out == pytest.approx(expected, abs=1e-9)
+
+
+def test_init_reads_the_corner_column_and_splits_a_fractional_delay(library):
+    session = Session(library, delta(), parameters(taps=(3, 21, 8), corner=1))
+    assert session.status == 1, session.message
+    out = session.impulse * DT
+    session.close()
+
+    # min: pre 3.5 ps, post 1 ps behind main, reference 0.8 x 3 + 1.6 x 21 + 0.4 x 8 = 39.2
+    reference = 39.2
+    expected = np.zeros(600)
+    expected[103] = expected[104] = 0.5 * 3 * -0.8 / reference
+    expected[140] = 21 * 1.6 / reference
+    expected[181] = 8 * -0.4 / reference
+    assert out == pytest.approx(expected, abs=1e-9)
+
+
+def test_init_reports_the_weights_it_used(library):
+    session = Session(library, delta(), parameters())
+    text = session.out.value.decode()
+    session.close()
+    assert text.startswith("(soartx_tx ")
+    assert "(w_pre -0.0408163" in text
+    assert "(w_main 0.897959" in text
+    assert "(w_post -0.0816326" in text
+
+
+# GETWAVE
+
+def bits_wave(bits, per_ui=40):
+    return np.repeat(np.asarray(bits, dtype=float) - 0.5, per_ui)
+
+
+BITS = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0]
+
+
+@pytest.mark.parametrize("chunk", [None, 37, 80])
+def test_get_wave_equals_the_init_convolution(library, chunk):
+    table = unit_step(LEVELS, [(12.5, 10.0, 13.0)] * 3)
+    init = Session(library, delta(400, 0), parameters(table=table))
+    kernel = init.impulse * DT
+    init.close()
+
+    wave = bits_wave(BITS)
+    session = Session(library, delta(400, 0), parameters(table=table))
+    out = session.get_wave(wave, chunk)
+    session.close()
+    assert out == pytest.approx(np.convolve(wave, kernel)[:len(wave)], abs=1e-12)
+
+
+def crossings(wave):
+    """Fractional sample indices where the wave changes sign."""
+    index = np.nonzero(np.sign(wave[:-1]) * np.sign(wave[1:]) < 0)[0]
+    return index + wave[index] / (wave[index] - wave[index + 1])
+
+
+@pytest.mark.parametrize("ui_diff, odd_shift", [(4.0, 2.0), (-4.0, -2.0)])
+def test_ui_diff_moves_odd_slot_edges(library, ui_diff, odd_shift):
+    table = unit_step(LEVELS, [(10.0, 10.0, 10.0)] * 3)
+    wave = bits_wave([1, 0] * 8)
+    edges = {}
+    for value in (0.0, ui_diff):
+        session = Session(library, delta(400, 0), parameters(taps=(0, 31, 0), table=table, ui_diff=value))
+        assert session.status == 1, session.message
+        edges[value] = crossings(session.get_wave(wave))
+        session.close()
+
+    # Slot p starts an edge after the one-UI latency, near sample 40 (p + 1)
+    nominal = edges[0.0]
+    slots = np.round(nominal / 40).astype(int) - 1
+    assert list(slots) == list(range(1, 15))
+    shift = edges[ui_diff][:len(nominal)] - nominal
+    assert shift[slots % 2 == 1] == pytest.approx(odd_shift, abs=0.1)
+    assert shift[slots % 2 == 0] == pytest.approx(0.0, abs=0.1)
+
+
+# BAD PARAMETERS
+
+@pytest.mark.parametrize("taps", [(4, 21, 7), (0, 32, 0), (3, 20, 8), (1, 30, 0), (2, 14, 16)])
+def test_illegal_taps_are_rejected(library, taps):
+    impulse = delta()
+    session = Session(library, impulse, parameters(taps=taps))
+    assert session.status == 0
+    assert f"taps {taps[0]},{taps[1]},{taps[2]} are not a legal setting" in session.message
+    assert np.array_equal(session.impulse, impulse)
+    session.close()
+
+
+def test_ffe_off_is_legal(library):
+    session = Session(library, delta(), parameters(taps=(0, 31, 0)))
+    assert session.status == 1, session.message
+    session.close()
+
+
+GOOD = parameters()
+
+
+@pytest.mark.parametrize("text, problem", [
+    (GOOD[:-1], "ends inside a list"),
+    (GOOD.replace("(tx_post 8)", ""), "tx_post is missing"),
+    (GOOD.replace("(unit_reference 49.0)", "(unit_reference 7.0xA)"), "'7.0xA' is not a number"),
+    (GOOD.replace("(tx_pre 2)", "(tx_pre 2.5)"), "'2.5' is not an integer"),
+    (GOOD.replace("(unit_step 0.0 ", "(unit_step "), "not a multiple of 10"),
+    (GOOD.replace("(corner_column 0)", "(corner_column 3)"), "corner_column 3"),
+    (GOOD.replace("(soartx_tx ", "(other_tx ", 1), "root is not soartx_tx"),
+    (GOOD.replace("(ui_diff 0.0)", "(ui_diff 0.0)(ui_diff 1.0)"), "ui_diff is given twice"),
+    ("", "does not start with '('"),
+])
+def test_malformed_parameters_are_rejected(library, text, problem):
+    impulse = delta()
+    session = Session(library, impulse, text)
+    assert session.status == 0
+    assert problem in session.message
+    assert np.array_equal(session.impulse, impulse)
+    session.close()
+
+
+def test_get_wave_after_failed_init_returns_zero(library):
+    session = Session(library, delta(), parameters(taps=(4, 21, 7)))
+    wave = (ctypes.c_double * 40)(*([0.5] * 40))
+    clocks = (ctypes.c_double * 8)()
+    assert library.AMI_GetWave(wave, 40, clocks, ctypes.byref(session.out), session.memory) == 0
+    session.close()
