@@ -1,0 +1,200 @@
+import dataclasses
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from model import ami_tx, ibis_file
+import ami_case
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = Path(__file__).parent / "cases" / "ibis_ideal.ibs"
+LEVELS = [(-1.0, 2.0, -0.5), (-0.8, 1.6, -0.4), (-1.2, 2.4, -0.6)]
+CROSSINGS = [(12.0, 10.0, 13.0)] * 3
+BITS = "0110100011101011" * 2 + "1100101001111000"
+
+
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    if shutil.which("g++") is None:
+        pytest.fail("g++ is not on the PATH, so the AMI library can not be built")
+    target = tmp_path_factory.mktemp("ami") / "soartx_tx.so"
+    subprocess.run(["g++", "-std=c++17", "-O2", "-fPIC", "-shared", "-Wall", "-Wextra", "-o", str(target),
+                    str(ROOT / "ami" / "soartx_tx.cpp")], check=True)
+    return target
+
+
+@pytest.fixture
+def model_folder(tmp_path, library):
+    shutil.copy(CASE, tmp_path / "soartx.ibs")
+    shutil.copy(library, tmp_path / "soartx_tx.so")
+    (tmp_path / "soartx_tx.ami").write_text(ami_case.ami_text(LEVELS, CROSSINGS))
+    (tmp_path / "bits.txt").write_text(BITS + "\n")
+    return tmp_path
+
+
+def run(folder, *extra, taps="1,21,10"):
+    return ami_tx.main(["--ibs", str(folder / "soartx.ibs"), "--taps", taps, "--bits", str(folder / "bits.txt"),
+                        "--history", "8", *extra])
+
+
+def thru(f):
+    s = np.zeros((len(f), 2, 2), dtype=complex)
+    s[:, 0, 1] = s[:, 1, 0] = 1.0
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=s, z0=100.0)
+
+
+# ANALOG MODEL
+
+def test_full_switch_of_an_ideal_leg():
+    # 2 x 8 mA x (50 || 50) into 100 ohm
+    assert ami_tx.full_switch(50.0, 8e-3, 0.0, [1e6], np.array([100.0]))[0] == pytest.approx(0.4, rel=1e-9)
+    assert ami_tx.full_switch(50.0, 8e-3, 0.0, [1e6], np.array([200.0]))[0] == pytest.approx(2 * 8e-3 * 100 / 3)
+
+
+def test_leg_of_the_ideal_tables():
+    ibis, errors, failure = ami_tx.load_ibis(CASE)
+    assert failure is None and errors == 0
+    tables = ami_tx.leg(ibis.model, "typ")
+    r_leg, i_switch, v_operating = ami_tx.operating_point(tables)
+    assert (tables.vdd, tables.c_comp) == (0.7, 0.0)
+    assert r_leg == pytest.approx(50.0, rel=1e-6)
+    assert i_switch == pytest.approx(8e-3, rel=1e-6)
+    assert v_operating == pytest.approx(0.6, abs=1e-6)
+    assert tables.i_high(0.7) == pytest.approx(0.0, abs=1e-12)
+    assert tables.i_high(0.5) == pytest.approx(-4e-3)
+
+
+def test_edge_of_the_ideal_tables_rises_over_its_ramp():
+    ibis, _, _ = ami_tx.load_ibis(CASE)
+    tables_file = ibis_file.read(CASE)
+    for corner, middle in (("typ", 10e-12), ("min", 15e-12)):
+        shape, start = ami_tx.edge(tables_file, corner, ami_tx.leg(ibis.model, corner))
+        time = start + ami_tx.DT * np.arange(len(shape))
+        assert shape[0] == 0.0 and shape[-1] == pytest.approx(1.0)
+        assert np.interp(middle, time, shape) == pytest.approx(0.5, abs=1e-6)
+        assert np.interp(middle - 5e-12, time, shape) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_switching_fraction_recovers_a_ramp_through_a_known_c_comp():
+    # Ideal leg: C dV/dt = (0.7 - V) / 25 - 8 mA s, with s ramping 1 to 0 over 0..20 ps
+    c_comp = 200e-15
+    step = 0.01e-12
+    time = np.arange(-10e-12, 60e-12, step)
+    s = np.clip(1 - time / 20e-12, 0, 1)
+    v = np.empty(len(time))
+    v[0] = 0.5
+    for k in range(1, len(time)):
+        final = 0.7 - 25 * 8e-3 * s[k - 1]
+        v[k] = final + (v[k - 1] - final) * np.exp(-step / (25 * c_comp))
+    kept = slice(None, None, 20)
+    shape = ibis_file.Waveform("rising waveform", 50.0, {"typ": 0.7}, {}, time[kept], {"typ": v[kept]})
+    ibis, _, _ = ami_tx.load_ibis(CASE)
+    tables = dataclasses.replace(ami_tx.leg(ibis.model, "typ"), c_comp=c_comp)
+
+    recovered = ami_tx.switching_fraction(shape, "typ", tables)
+    inside = (time[kept] > 1e-12) & (time[kept] < 19e-12)
+    assert recovered[inside] == pytest.approx(s[kept][inside], abs=0.01)
+
+    halved = ami_tx.switching_fraction(shape, "typ", dataclasses.replace(tables, c_comp=c_comp / 2))
+    assert np.max(np.abs(halved[inside] - s[kept][inside])) > 0.1
+
+
+def test_far_end_step_through_a_thru_line():
+    ibis, _, _ = ami_tx.load_ibis(CASE)
+    tables = ami_tx.leg(ibis.model, "typ")
+    shape, start = ami_tx.edge(ibis_file.read(CASE), "typ", tables)
+    impulse = ami_tx.analog_impulse(shape, 50.0, 8e-3, 0.0, thru, span_ui=8)
+    step = np.cumsum(impulse) * ami_tx.DT
+    assert step[-1] == pytest.approx(0.4, rel=0.005)
+    middle = start + np.interp(0.2, step[:100], np.arange(100)) * ami_tx.DT
+    # 10 ps into the edge, plus 25 ohm x 150 fF of the far-end load
+    assert 10e-12 + 3.75e-12 - 1e-12 < middle < 10e-12 + 3.75e-12 + 1e-12
+
+
+# WHOLE RUN
+
+def test_run_prints_the_figures(model_folder, capsys):
+    assert run(model_folder) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert out["ibis_errors"] == "0"
+    assert float(out["ami_w_pre"]) == pytest.approx(-1.0 / 49, rel=1e-5)
+    assert float(out["ami_w_main"]) == pytest.approx(21 * 2.0 / 49, rel=1e-5)
+    assert float(out["ami_w_post"]) == pytest.approx(10 * -0.5 / 49, rel=1e-5)
+    assert float(out["ami_r_leg_ohm"]) == pytest.approx(50.0, rel=1e-4)
+    assert float(out["ami_i_switch_ma"]) == pytest.approx(8.0, rel=1e-4)
+    height = float(out["ami_eye_height_mv"])
+    assert 0 < height < 400
+    # With no duty error GetWave and Init must give the same eye
+    assert float(out["ami_init_eye_height_mv"]) == pytest.approx(height, abs=0.05)
+
+
+def test_duty_error_moves_the_getwave_eye_only(model_folder, capsys):
+    (model_folder / "soartx_tx.ami").write_text(ami_case.ami_text(LEVELS, CROSSINGS, ui_diff=(8.0, 8.0, 8.0)))
+    assert run(model_folder) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["ami_eye_width_ui"]) < 0.98 * ami_tx_init_width(model_folder)
+
+
+def ami_tx_init_width(folder):
+    bits = np.array([int(bit) for bit in BITS])
+    (folder / "soartx_tx.ami").write_text(ami_case.ami_text(LEVELS, CROSSINGS))
+    return ami_tx.ami_eye(folder / "soartx.ibs", "typ", (1, 21, 10), bits, 8, None)["eye_width_ui"]
+
+
+# BAD INPUT
+
+def test_missing_library_fails(model_folder, capsys):
+    (model_folder / "soartx_tx.so").unlink()
+    assert run(model_folder) == 1
+    assert "missing AMI library" in capsys.readouterr().err
+
+
+def test_taps_out_of_range_fail(model_folder, capsys):
+    assert run(model_folder, taps="4,21,7") == 1
+    assert "tx_pre = 4 is not accepted by soartx_tx.ami" in capsys.readouterr().err
+
+
+def test_illegal_tap_setting_fails_in_the_library(model_folder, capsys):
+    assert run(model_folder, taps="3,20,8") == 1
+    assert "taps 3,20,8 are not a legal setting" in capsys.readouterr().err
+
+
+def test_ami_with_parsing_errors_fails(model_folder, capsys):
+    text = (model_folder / "soartx_tx.ami").read_text().replace("(Range 1 0 3)", "(Range 1 0)")
+    (model_folder / "soartx_tx.ami").write_text(text)
+    assert run(model_folder) == 1
+    assert "soartx_tx.ami" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("[Model]         soartx_tx", "[Model]         soartx_tx\nModel_type      Outputt", "could not parse"),
+    ("15p             0.65      0.60      0.70", "15p             7.0xA     0.60      0.70", "'7.0xA' is not a number"),
+    ("[End]", "", "could not parse"),
+])
+def test_malformed_ibis_fails(model_folder, capsys, old, new, problem):
+    path = model_folder / "soartx.ibs"
+    path.write_text(path.read_text().replace(old, new, 1))
+    assert run(model_folder) == 1
+    captured = capsys.readouterr()
+    assert problem in captured.err
+    assert "ibis_errors = " in captured.out
+
+
+def test_missing_bits_fail(model_folder, capsys):
+    (model_folder / "bits.txt").unlink()
+    assert run(model_folder) == 1
+    assert "cannot read bits" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(reason="pyibis-ami 10.1 reads Platform_Compiler_Bits as three fields, so the Executable line "
+                          "Linux_gcc_x86_64 leaves the [Algorithmic Model] outside the [Model] with a warning",
+                   strict=True)
+def test_executable_line_with_x86_64_platform(model_folder, capsys):
+    path = model_folder / "soartx.ibs"
+    path.write_text(path.read_text().replace("Linux_gcc_64", "Linux_gcc_x86_64"))
+    assert run(model_folder) == 0
+    assert "ibis_errors = 0" in capsys.readouterr().out
