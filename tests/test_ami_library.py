@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import ami_case
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "ami" / "soartx_tx.cpp"
 DT = 1e-12
@@ -69,27 +71,13 @@ class Session:
 
 # PARAMETER STRINGS
 
-def ramp(time_ps, level, crossing_ps):
-    """A step from 0 to level over 10 ps, with its 50 % point at crossing_ps."""
-    return level * np.clip((time_ps - crossing_ps + 5.0) / 10.0, 0.0, 1.0)
-
-
-def unit_step(levels, crossings):
-    """256 rows at 2.5 ps: time_ps, then pre, main, post at typ, min and max."""
-    time_ps = 2.5 * np.arange(256)
-    columns = [time_ps]
-    for corner in range(3):
-        columns += [ramp(time_ps, levels[corner][tap], crossings[corner][tap]) for tap in range(3)]
-    return np.column_stack(columns).ravel()
-
-
 LEVELS = [(-1.0, 2.0, -0.5), (-0.8, 1.6, -0.4), (-1.2, 2.4, -0.6)]
 CROSSINGS = [(12.0, 10.0, 13.0), (14.5, 11.0, 12.0), (10.0, 10.0, 10.0)]
 
 
 def parameters(taps=(2, 22, 8), corner=0, ui_diff=0.0, table=None, reference=None, extra=""):
     if table is None:
-        table = unit_step(LEVELS, CROSSINGS)
+        table = ami_case.unit_step(LEVELS, CROSSINGS).ravel()
     if reference is None:
         pre, main, post = LEVELS[corner]
         reference = 3 * abs(pre) + 21 * abs(main) + 8 * abs(post)
@@ -157,7 +145,7 @@ BITS = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1, 0]
 
 @pytest.mark.parametrize("chunk", [None, 37, 80])
 def test_get_wave_equals_the_init_convolution(library, chunk):
-    table = unit_step(LEVELS, [(12.5, 10.0, 13.0)] * 3)
+    table = ami_case.unit_step(LEVELS, [(12.5, 10.0, 13.0)] * 3).ravel()
     init = Session(library, delta(400, 0), parameters(table=table))
     kernel = init.impulse * DT
     init.close()
@@ -177,7 +165,7 @@ def crossings(wave):
 
 @pytest.mark.parametrize("ui_diff, odd_shift", [(4.0, 2.0), (-4.0, -2.0)])
 def test_ui_diff_moves_odd_slot_edges(library, ui_diff, odd_shift):
-    table = unit_step(LEVELS, [(10.0, 10.0, 10.0)] * 3)
+    table = ami_case.unit_step(LEVELS, [(10.0, 10.0, 10.0)] * 3).ravel()
     wave = bits_wave([1, 0] * 8)
     edges = {}
     for value in (0.0, ui_diff):
