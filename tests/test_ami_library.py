@@ -230,3 +230,20 @@ def test_get_wave_after_failed_init_returns_zero(library):
     clocks = (ctypes.c_double * 8)()
     assert library.AMI_GetWave(wave, 40, clocks, ctypes.byref(session.out), session.memory) == 0
     session.close()
+
+
+def test_get_wave_with_a_leading_pre_tap_matches_init_within_one_call(library):
+    # pre crosses 0.5 ps ahead of main, so the FIR looks half a sample ahead
+    table = ami_case.unit_step(LEVELS, [(9.5, 10.0, 13.0)] * 3).ravel()
+    init = Session(library, delta(400, 10), parameters(table=table))
+    assert "(delay_pre_ps -0.5)" in init.out.value.decode()
+    kernel = init.impulse * DT
+    init.close()
+
+    wave = bits_wave(BITS)
+    session = Session(library, delta(400, 0), parameters(table=table))
+    out = session.get_wave(wave)
+    session.close()
+    # The Init kernel starts 10 samples late. The last sample would need the stimulus after the call.
+    expected = np.convolve(wave, kernel)[10:10 + len(wave)]
+    assert out[:-1] == pytest.approx(expected[:-1], abs=1e-12)
