@@ -59,6 +59,75 @@ proc spice::spit {path text} {
     close $handle
 }
 
+# CELL NETLIST
+# Built as signoff builds $SIGNOFF_NETLIST: every cell of [library] from its own schematic, and a kit cell
+# taken from the CDL with its device lines renamed to the N prefix that the OSDI models need.
+proc spice::library {} {
+    variable root
+    set text [spice::slurp [file join $root signoff soartx.toml]]
+    set sections [regsub -all -line {^\[} $text "\x01\["]
+    set cells {}
+    set pattern {}
+    set sources {}
+    foreach section [split $sections "\x01"] {
+        if {[string match {\[library\]*} $section]} {
+            if {![regexp {cells\s*=\s*\[([^\]]*)\]} $section -> list]} { error "signoff/soartx.toml lists no cells" }
+            set cells [regexp -all -inline {[A-Za-z_]\w*} $list]
+            regexp {schematic\s*=\s*"([^"]+)"} $section -> pattern
+        } elseif {[string match {\[\[cell\]\]*} $section]} {
+            if {[regexp {name\s*=\s*"([^"]+)"} $section -> name] &&
+                [regexp {schematic\s*=\s*"([^"]+)"} $section -> path]} {
+                dict set sources $name $path
+            }
+        }
+    }
+    if {$pattern eq ""} { error "signoff/soartx.toml gives no schematic pattern for its cells" }
+    set result {}
+    foreach cell $cells {
+        if {[dict exists $sources $cell]} {
+            set path [dict get $sources $cell]
+        } else {
+            set path [string map [list "{cell}" $cell] $pattern]
+        }
+        set path [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
+        if {[file pathtype $path] ne "absolute"} { set path [file join $root $path] }
+        lappend result $cell $path
+    }
+    return $result
+}
+
+proc spice::from_cdl {path cell} {
+    set text [spice::slurp $path]
+    if {![regexp -nocase -indices -line "^\\.subckt\[ \t\]+$cell\[ \t\]" $text start]} {
+        error "$cell is not in $path"
+    }
+    set start [lindex $start 0]
+    if {![regexp -nocase -indices -line -start $start {^\.ends\M.*$} $text end]} {
+        error "$cell has no .ends in $path"
+    }
+    set lines {}
+    foreach line [split [string range $text $start [lindex $end 1]] \n] {
+        if {[regexp -nocase {^M\S*\s} $line]} {
+            regsub -nocase {\s+w=\S+} $line {} line
+            set line N$line
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc spice::netlist {path} {
+    set parts [list "* cells of the project library"]
+    foreach {cell source} [spice::library] {
+        if {[string match -nocase *.cdl $source]} {
+            lappend parts "* $cell" [spice::from_cdl $source $cell]
+        } else {
+            lappend parts "* $cell" [string trimright [spice::slurp $source]]
+        }
+    }
+    spice::spit $path [join $parts \n]\n
+}
+
 # RUN FOLDER
 # One folder a run, with its own start-up file: one thread, and the kit's OSDI models.
 proc spice::folder {name} {

@@ -1,0 +1,390 @@
+import json
+import logging
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from model import ibis
+from model.blocks import UI
+
+pyibisami_parser = pytest.importorskip("pyibisami.ibis.parser")
+from pyibisami.ami.configurator import AMIParamConfigurator  # noqa: E402
+from pyibisami.ibis.file import IBISModel  # noqa: E402
+
+CORNERS = {"tt": (0.70, 25.0, 1.0, 190e-15), "ss": (0.665, 85.0, 0.9, 200e-15), "ff": (0.735, 0.0, 1.1, 180e-15)}
+
+
+# SYNTHETIC CORNER DATA
+
+def sink(volts):
+    """An 8 mA sink that collapses below 0.1 V, as a current into the pin."""
+    return 8e-3 * np.clip(np.asarray(volts) / 0.1, 0, 1)
+
+
+def linear_edge(first, last, start=20e-12, width=50e-12, length=1000):
+    """Edge record on a 1 ps grid from -80 ps, linear between start and start + width after the change."""
+    time = -80e-12 + np.arange(length) * 1e-12
+    fraction = np.clip((time - start) / width, 0, 1)
+    return time, first + (last - first) * fraction
+
+
+def corner_result(name):
+    vdd, temp, res_scale, capacitance = CORNERS[name]
+    rows = np.array(ibis.PIN_VOLTS)
+    term = 50 * res_scale
+    pulldown = (rows - vdd) / term + sink(rows)
+    pullup = -rows / term            # Vdd - Vpin rows, termination alone
+    high = ibis.fixture_level(*ibis.pullup_pin(pullup, rows, vdd))
+    low = ibis.fixture_level(rows, pulldown)
+    edges = {}
+    for kind, first, last in (("rising", low, high), ("falling", high, low)):
+        time, values = linear_edge(first, last)
+        edges[kind] = {"v_start": first, "v_end": last, "t20_s": 30e-12, "t80_s": 60e-12, "start_s": 19e-12,
+                       "settled_s": 71e-12, "band_v": 1e-3, "t0_s": float(time[0]), "dt_s": 1e-12,
+                       "v": values.tolist()}
+    return {"corner": name, "vdd": vdd, "temp": temp, "res_scale": res_scale, "cap_scale": 1.0,
+            "bench_taps": [3, 21, 8], "pin_v": rows.tolist(), "pulldown_a": pulldown.tolist(),
+            "pullup_a": pullup.tolist(), "i_sink_a": 8e-3, "r_leg_ohm": term,
+            "c_comp_f": capacitance, "c_comp_spread": 0.01, "c_low_f": capacitance, "c_low_spread": 0.01,
+            "edges": edges, "dc_high_v": high, "dc_low_v": low, "cpu_s": {"vi": 1.0}}
+
+
+def corner_blocks(name, scale=1.0):
+    """blocks.json of a driver-only run whose unit pulses are 1 UI rectangles of 6.25 mV (pre, post negative)."""
+    count = 640
+    pulse = np.zeros(count)
+    pulse[100:140] = 6.25e-3 * scale
+    pad = {"dt_s": 1e-12, "t0_s": -80e-12, "load_ohm": 100.0,
+           "source": {"f_hz": [1e7, 1e9], "re": [50.0, 50.0], "im": [0.0, -1.0]},
+           "main": pulse.tolist(), "pre": (-pulse).tolist(), "post": (-pulse).tolist()}
+    return {"corner": name, "ui_s": UI, "bench_taps": [3, 21, 8], "pad": pad,
+            "pulses": {"dt_s": 1e-12, "t0_s": 0.0, "main": [0.0, 1.0], "pre": [0.0, 0.0], "post": [0.0, 0.0]},
+            "duty": {"dcc_codes": [0], "dcc_ui_diff_ps": [0.1], "clock_gain": 2.0,
+                     "tap_skew_ps": {"pre": 0.0, "main": 0.0, "post": 0.0}},
+            "ui": {"even_ps": 40.1, "odd_ps": 39.9}, "driver_only": True}
+
+
+def write_corner(folder, name, result=None, blocks=None):
+    paths = folder / f"{name}_ibis.json", folder / f"{name}_blocks.json"
+    paths[0].write_text(json.dumps(result or corner_result(name)))
+    paths[1].write_text(json.dumps(blocks or corner_blocks(name)))
+    return f"{paths[0]},{paths[1]}"
+
+
+@pytest.fixture
+def three(tmp_path):
+    return [write_corner(tmp_path, name) for name in ("tt", "ss", "ff")]
+
+
+def parse_quietly(path, caplog):
+    caplog.set_level(logging.WARNING, logger="pyibisami")
+    status, parsed = pyibisami_parser.parse_ibis_file(path.read_text())
+    return status, parsed
+
+
+# MEASUREMENTS
+
+def test_pad_capacitance_of_known_rc():
+    frequency = np.logspace(8, np.log10(25e9), 49)
+    admittance = 1 / 50 + 1 / 50 + 2j * np.pi * frequency * 190e-15
+    impedance = 1 / admittance
+    mean, spread, conductance = ibis.pad_capacitance(frequency, impedance.real, impedance.imag)
+    assert mean == pytest.approx(190e-15, rel=1e-4)
+    assert spread < 1e-6
+    assert conductance == pytest.approx(0.04, rel=1e-6)
+
+
+def test_pad_capacitance_of_inductive_node_fails():
+    frequency = np.logspace(8, np.log10(25e9), 49)
+    impedance = 25 + 2j * np.pi * frequency * 1e-9
+    with pytest.raises(ibis.IbisError, match="not capacitive"):
+        ibis.pad_capacitance(frequency, impedance.real, impedance.imag)
+
+
+def sweep(state, vdd=0.7, steering=0.4):
+    """A DC sweep record: pin voltages, i(vpin) and six latch outputs of the state's sign."""
+    volts = np.array(ibis.sweep_volts(state, vdd))
+    into = (volts - vdd) / 50 + (sink(volts) if state == "low" else 0)
+    signs = [1 if ibis.STATES[state][tap][0] else -1 for tap in ibis.TAPS for _ in "ab"]
+    return volts, -into, [np.full(len(volts), sign * steering) for sign in signs]
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_sweep_gives_the_current_into_the_pin(state):
+    volts, branch, latches = sweep(state, vdd=0.665)
+    # the simulator may step a little off the rows, and in either direction
+    table = ibis.sweep_table(volts[::-1] + 1e-4, branch[::-1], [row[::-1] for row in latches],
+                             ibis.sweep_volts(state, 0.665), state)
+    expected = (volts - 0.665) / 50 + (sink(volts) if state == "low" else 0)
+    assert table == pytest.approx(expected, abs=1e-12)
+    if state == "low":
+        assert table[ibis.PIN_VOLTS.index(0.7)] == pytest.approx(0.035 / 50 + 8e-3)
+
+
+def test_high_state_sweep_sits_on_the_pullup_rows():
+    volts = ibis.sweep_volts("high", 0.735)
+    assert volts[0] == pytest.approx(0.735 + 0.7) and volts[-1] == pytest.approx(0.735 - 1.4)
+    assert ibis.sweep_volts("low", 0.735) == list(ibis.PIN_VOLTS)
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_half_steered_latch_fails(state):
+    volts, branch, latches = sweep(state)
+    latches[3][5] *= 0.1
+    with pytest.raises(ibis.IbisError, match="mainb latch"):
+        ibis.sweep_table(volts, branch, latches, ibis.sweep_volts(state, 0.7), state)
+
+
+def test_latch_of_the_other_state_fails():
+    volts, branch, latches = sweep("high")
+    with pytest.raises(ibis.IbisError, match="not fully steered"):
+        ibis.sweep_table(volts, branch, latches, ibis.sweep_volts("low", 0.7), "low")
+
+
+def test_sweep_missing_a_row_fails():
+    volts, branch, latches = sweep("low")
+    with pytest.raises(ibis.IbisError, match="0 points at 1.400 V"):
+        ibis.sweep_table(volts[:-1], branch[:-1], [row[:-1] for row in latches], ibis.sweep_volts("low", 0.7),
+                         "low")
+
+
+@pytest.mark.parametrize("first, last", [(0.5, 0.7), (0.7, 0.5)])
+def test_edge_of_linear_ramp(first, last):
+    change, hold = 200e-12, 24 * UI
+    time = np.arange(0, change + hold + 1e-12, 0.5e-12)
+    values = first + (last - first) * np.clip((time - change - 20e-12) / 50e-12, 0, 1)
+    found = ibis.edge(time, values, change, hold)
+    assert found["t80_s"] - found["t20_s"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert found["t20_s"] == pytest.approx(30e-12, abs=0.1e-12)
+    assert found["v_start"] == pytest.approx(first) and found["v_end"] == pytest.approx(last)
+    assert 19e-12 <= found["start_s"] <= 21e-12
+    assert 69e-12 <= found["settled_s"] <= 71e-12
+
+
+def test_edge_still_moving_at_its_end_fails():
+    change, hold = 200e-12, 24 * UI
+    time = np.arange(0, change + hold + 1e-12, 0.5e-12)
+    values = 0.7 - 0.2 * np.clip((time - change) / (hold - 2 * UI), 0, 1)
+    with pytest.raises(ibis.IbisError, match="not settled"):
+        ibis.edge(time, values, change, hold)
+
+
+def test_fixture_level_of_resistor():
+    rows = np.array(ibis.PIN_VOLTS)
+    # 50 ohm to 0.7 V against a 50 ohm leg to 0.7 V sinking 8 mA: 0.7 - 8 mA x 25 ohm
+    assert ibis.fixture_level(rows, (rows - 0.7) / 50 + 8e-3) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_unit_steps_of_rectangular_pulses():
+    times, steps = ibis.unit_steps(corner_blocks("tt"))
+    assert len(times) == 256 and times[0] == pytest.approx(-80) and times[1] - times[0] == pytest.approx(2.5)
+    # a 1 UI pulse summed every UI gives a step of the pulse height from its start, 20 ps into the record
+    assert steps["main"][-1] == pytest.approx(6.25) and steps["pre"][-1] == pytest.approx(-6.25)
+    assert steps["main"][int(95 / 2.5)] == 0 and steps["main"][int(105 / 2.5)] == pytest.approx(6.25)
+    assert ibis.unit_reference(steps) == pytest.approx(32 * 6.25)
+
+
+def test_wrapped_notes_never_open_a_keyword():
+    text = "word " * 14 + "[Pullup] and [Pulldown] carry " + "x" * 70 + " [Ramp]"
+    lines = ibis.wrap(text, width=78)
+    assert all(len(line) <= 78 and not line.startswith("[") for line in lines)
+    assert " ".join(lines) == " ".join(text.split())
+
+
+def test_vt_rows_keep_the_corners_of_a_ramp():
+    time = np.arange(0, 300e-12, 1e-12)
+    column = np.clip((time - 50e-12) / 100e-12, 0, 1)
+    rows = ibis.vt_rows((time, [column, 0.5 * column]))
+    assert len(rows) <= ibis.MAX_ROWS
+    assert set(np.round(time[rows] * 1e12).astype(int)) >= {0, 50, 150, 299}
+    assert np.max(np.abs(np.interp(time, time[rows], column[rows]) - column)) < 1e-6
+
+
+# WRITER
+
+def table(text, keyword):
+    lines = text.split(keyword + "\n", 1)[1].splitlines()
+    rows = []
+    for line in lines:
+        if line.startswith("["):
+            break
+        if not line.startswith("|") and "=" not in line and line.strip():
+            rows.append(line.split())
+    return rows
+
+
+def test_written_ibs_parses_to_its_values(three, tmp_path, caplog):
+    ibs, ami = ibis.write(*three, tmp_path / "out", "python -m model.ibis write at abc1234")
+    status, parsed = parse_quietly(ibs, caplog)
+    assert status == "Success!", status
+    assert parsed["warnings"] == []
+    assert not [record for record in caplog.records if record.levelno >= logging.WARNING]
+    model = parsed["models"]["soartx_tx"]
+    assert model._vrange == pytest.approx([0.70, 0.665, 0.735])
+    assert model._ccomp == pytest.approx([190e-15, 200e-15, 180e-15], rel=1e-4)
+    pulldown = dict((volts, currents) for volts, currents in model._subDict["pulldown"])
+    pullup = dict((volts, currents) for volts, currents in model._subDict["pullup"])
+    for column, name in enumerate(("tt", "ss", "ff")):
+        expected = corner_result(name)
+        for k, volts in enumerate(ibis.PIN_VOLTS):
+            assert pulldown[volts][column] == pytest.approx(expected["pulldown_a"][k], rel=1e-4, abs=1e-12)
+            assert pullup[volts][column] == pytest.approx(expected["pullup_a"][k], rel=1e-4, abs=1e-12)
+    loaded = IBISModel(str(ibs))
+    assert "Warnings" not in loaded.ibis_parsing_errors
+
+
+def test_written_tables_are_not_swapped(three, tmp_path):
+    ibs, _ = ibis.write(*three, tmp_path / "out", "test")
+    text = ibs.read_text()
+    rising, falling = table(text, "[Rising Waveform]"), table(text, "[Falling Waveform]")
+    assert 3 <= len(rising) <= 101 and 3 <= len(falling) <= 101
+    assert float(rising[0][1].rstrip("m")) < float(rising[-1][1].rstrip("m"))
+    assert float(falling[0][1].rstrip("m")) > float(falling[-1][1].rstrip("m"))
+    # the low state sinks: at Vpin = Vdd the pulldown carries the 8 mA, the pullup nothing
+    pulldown = {row[0]: row[1] for row in table(text, "[Pulldown]")}
+    pullup = {row[0]: row[1] for row in table(text, "[Pullup]")}
+    assert pulldown["0.70"] == "8m" and pullup["0.00"] == "0"
+
+
+def test_written_ami_loads(three, tmp_path):
+    _, ami = ibis.write(*three, tmp_path / "out", "test")
+    configurator = AMIParamConfigurator(ami.read_text())
+    assert not configurator.ami_parsing_errors
+    params = configurator.ami_param_defs["Model_Specific"]
+    assert params["unit_reference"].pcorners["typ"] == pytest.approx(200.0)
+    rows = params["unit_step"].pvalue
+    assert len(rows) == 256 and len(rows[0]) == 10
+    assert rows[-1][2] == pytest.approx(6.25) and rows[-1][1] == pytest.approx(-6.25)
+    assert params["ui_diff"].pcorners == {"typ": 0.431, "min": 0.486, "max": 0.472}
+
+
+def test_one_corner_write_says_so(tmp_path, caplog):
+    typ = write_corner(tmp_path, "ss")
+    ibs, ami = ibis.write(typ, None, None, tmp_path / "out", "test")
+    status, parsed = parse_quietly(ibs, caplog)
+    assert status == "Success!" and parsed["warnings"] == []
+    text = ibs.read_text()
+    assert "ss corner alone" in text
+    assert text.split("[Voltage Range]", 1)[1].split()[:3] == ["0.665", "NA", "NA"]
+    configurator = AMIParamConfigurator(ami.read_text())
+    assert not configurator.ami_parsing_errors
+    assert configurator.ami_param_defs["Model_Specific"]["ui_diff"].pcorners == {"typ": 0.486, "min": 0.486,
+                                                                               "max": 0.486}
+    assert "repeated" in ami.read_text()
+
+
+# BAD INPUT
+
+def test_min_without_typ_fails(three, tmp_path):
+    with pytest.raises(ibis.IbisError, match="--typ"):
+        ibis.write(None, three[1], three[2], tmp_path / "out", "test")
+
+
+def test_min_without_max_fails(three, tmp_path):
+    with pytest.raises(ibis.IbisError, match="both"):
+        ibis.write(three[0], three[1], None, tmp_path / "out", "test")
+
+
+def test_columns_out_of_order_fail(three, tmp_path):
+    with pytest.raises(ibis.IbisError, match="tt, ss and ff"):
+        ibis.write(three[0], three[2], three[1], tmp_path / "out", "test")
+
+
+def test_unequal_voltage_rows_fail(tmp_path):
+    result = corner_result("ss")
+    result["pin_v"] = result["pin_v"][:-1]
+    result["pulldown_a"] = result["pulldown_a"][:-1]
+    result["pullup_a"] = result["pullup_a"][:-1]
+    with pytest.raises(ibis.IbisError, match="pin_v"):
+        ibis.write(write_corner(tmp_path, "tt"), write_corner(tmp_path, "ss", result), write_corner(tmp_path, "ff"),
+                   tmp_path / "out", "test")
+    assert not (tmp_path / "out").exists()
+
+
+def test_shifted_voltage_rows_fail(tmp_path):
+    result = corner_result("tt")
+    result["pin_v"] = [volts + 0.05 for volts in result["pin_v"]]
+    with pytest.raises(ibis.IbisError, match="pin_v"):
+        ibis.write(write_corner(tmp_path, "tt", result), None, None, tmp_path / "out", "test")
+
+
+def test_truncated_ibis_json_fails(tmp_path):
+    path = tmp_path / "ibis.json"
+    path.write_text(json.dumps(corner_result("tt"))[:500])
+    with pytest.raises(ibis.IbisError, match="is not JSON"):
+        ibis.load(path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("c_comp_f", "190f", "c_comp_f"),
+    ("pulldown_a", [1.0] * 5, "pulldown_a"),
+    ("pullup_a", [math.nan] * 22, "pullup_a"),
+    ("edges", {"rising": {}}, "edges"),
+])
+def test_garbled_ibis_json_fails(tmp_path, key, value, message):
+    result = corner_result("tt")
+    result[key] = value
+    path = tmp_path / "ibis.json"
+    path.write_text(json.dumps(result))
+    with pytest.raises(ibis.IbisError, match=message):
+        ibis.load(path)
+
+
+def test_swapped_edges_fail(tmp_path):
+    result = corner_result("tt")
+    result["edges"]["rising"], result["edges"]["falling"] = result["edges"]["falling"], result["edges"]["rising"]
+    path = tmp_path / "ibis.json"
+    path.write_text(json.dumps(result))
+    with pytest.raises(ibis.IbisError, match="does not rise"):
+        ibis.load(path)
+
+
+def test_missing_file_fails_on_the_command_line(tmp_path, capsys):
+    blocks = tmp_path / "tt_blocks.json"
+    blocks.write_text(json.dumps(corner_blocks("tt")))
+    code = ibis.main(["write", "--typ", f"{tmp_path / 'none.json'},{blocks}", "--out", str(tmp_path / "out"),
+                      "--source", "test"])
+    assert code == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_corner_pair_mismatch_fails(tmp_path):
+    typ = write_corner(tmp_path, "tt", blocks=corner_blocks("ss"))
+    with pytest.raises(ibis.IbisError, match="paired"):
+        ibis.write(typ, None, None, tmp_path / "out", "test")
+
+
+def test_missing_header_value_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner tt\n.temp 25\n.param vdd=0.70\n.param res_scale=1.0\n")
+    with pytest.raises(ibis.IbisError, match="cap_scale"):
+        ibis.header_values(header)
+
+
+# CHECK
+
+def test_check_names_a_missing_library(three, tmp_path):
+    ibis.write(*three, tmp_path / "out", "test")
+    problems = ibis.check_model(tmp_path / "out")
+    assert len(problems) == 1 and "soartx_tx.so" in problems[0]
+
+
+def test_check_passes_a_complete_model(three, tmp_path):
+    ibis.write(*three, tmp_path / "out", "test")
+    source = tmp_path / "stub.c"
+    source.write_text("long AMI_Init(void) { return 1; }\nlong AMI_GetWave(void) { return 1; }\n"
+                      "long AMI_Close(void) { return 1; }\n")
+    subprocess.run(["gcc", "-shared", "-fPIC", "-o", str(tmp_path / "out" / "soartx_tx.so"), str(source)],
+                   check=True)
+    assert ibis.check_model(tmp_path / "out") == []
+
+
+def test_check_counts_a_broken_ibs(three, tmp_path):
+    ibis.write(*three, tmp_path / "out", "test")
+    path = tmp_path / "out" / "soartx.ibs"
+    path.write_text(path.read_text().replace("Model_type      Output", "Model_type      Outptu"))
+    problems = ibis.check_model(tmp_path / "out")
+    assert any("soartx.ibs" in problem for problem in problems)
