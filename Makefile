@@ -3,7 +3,6 @@
 CORNER ?= tt
 PYTHON := build/venv/bin/python
 CONFIG := signoff/soartx.toml
-NOT_BUILT = echo "$@: not built yet; it stands on signoff/pending" >&2; exit 2
 
 .PHONY: all venv channel gearbox test check signoff lane ibis budget wireload clean
 
@@ -82,8 +81,12 @@ flow: venv
 budget: venv
 	tclsh benches/budget.tcl $(CORNER) $(TAPS)
 
-ibis:
-	@$(NOT_BUILT)
+# IBIS-AMI MODEL
+# The three corners run side by side, one ngspice each, unless IBIS_JOBS says fewer.
+IBIS_JOBS ?= 3
+
+ibis: venv
+	@tclsh benches/ibis.tcl --jobs $(IBIS_JOBS)
 
 # WIRE-LOAD STUDY
 # Every bench that judges a lane row, and the boundary timing at ss and ff, at wire_scale 1 and WIRE_SCALE.

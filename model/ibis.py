@@ -36,6 +36,7 @@ LEVEL_SPAN = 2 * UI       # settled level averaged over this span, two CK12 peri
 AC_BAND = (1e9, 12.5e9)
 AC_POINTS = 20            # a decade
 MAX_ROWS = 100
+TABLE_AFTER = 2 * UI      # V-t rows kept after the last corner has settled
 VI_VT_LIMIT = 0.005       # V-t settled level against the pull tables loaded by the fixture
 SINK_LIMIT = 0.1          # low-state current at Vdd off 8 mA
 STEP_PS = 2.5
@@ -501,7 +502,7 @@ def edge_table(corners, name):
     if any(abs(part["dt_s"] - dt) > 1e-18 for part in parts):
         raise IbisError(f"the {name} edges of the corners are sampled at different steps")
     start = min(part["start_s"] for part in parts) - 10e-12
-    stop = max(part["settled_s"] for part in parts) + 10e-12
+    stop = max(part["settled_s"] for part in parts) + TABLE_AFTER
     grid = np.arange(start, stop + dt / 2, dt)
     columns = []
     for part in parts:
