@@ -54,13 +54,13 @@ proc ibis::next {corner commands} {
     puts $handle "\$ python [join $command]"
     close $handle
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list ibis::read $corner $pipe $log $commands]
+    fileevent $pipe readable [list ibis::collect $corner $pipe $log $commands]
 }
 
-proc ibis::read {corner pipe log commands} {
+proc ibis::collect {corner pipe log commands} {
     variable running
     variable failed
-    set text [read $pipe]
+    set text [::read $pipe]
     set handle [open $log a]
     puts -nonewline $handle $text
     close $handle
@@ -157,7 +157,7 @@ set here [pwd]
 cd $ibis::root
 set status [catch {exec make --no-print-directory ami 2>@1} output]
 cd $here
-puts $output
+puts [join [lsearch -all -inline -not [split [string trim $output] \n] "child process exited abnormally"] \n]
 if {$status} { ibis::fail "make ami failed, so the AMI library is not built; see the lines above" }
 set library [file join $ibis::root build ami soartx_tx.so]
 if {![file exists $library]} { ibis::fail "make ami left no $library" }
