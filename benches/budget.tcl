@@ -119,4 +119,4 @@ puts [budget::python -m model.blocks --header [file join $folder header.spice] \
           --netlist [file join $folder cells.spice] --folder $folder]
 set choice [expr {$taps eq "" ? "--choose" : "--taps=$taps"}]
 puts [budget::python -m model.budget --blocks [file join $folder blocks.json] $choice \
-          --sequences [file join $folder sequences.txt] --plot [file join $folder budget.png] --lane-check]
+          --sequences [file join $folder sequences.txt] --plot [file join $folder budget.png] --lane-check --table]

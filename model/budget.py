@@ -354,11 +354,13 @@ def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
     jitter_ui = 2 * Q_1E12 * jitter_rms_ps * 1e-12 / pulses.ui
 
     # Half a DCC step, alone
-    dcc_height, _ = worse_sign(pulses, taps, ui_diff_ps, 0.5 * dcc_step_ps, tap_skew_ps)
+    dcc_height, dcc_width = worse_sign(pulses, taps, ui_diff_ps, 0.5 * dcc_step_ps, tap_skew_ps)
     dcc_mv = max(0.0, base.height[row] - dcc_height) * 1e3
+    dcc_ui = max(0.0, base.width_ui - dcc_width)
 
     # Half a unit on any one tap
     losses = [0.0]
+    narrowing = [0.0]
     for index in range(3):
         for change in (0.5, -0.5):
             moved = list(taps)
@@ -367,13 +369,15 @@ def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
                 continue
             worst = min(opening(cursors.weighted(moved, p)[row], cursors.centre_column) for p in (0, 1))
             losses.append(base.height[row] - worst)
+            narrowing.append(base.width_ui - eye(cursors, moved).width_ui)
     tap_mv = max(losses) * 1e3
+    tap_ui = max(narrowing)
 
     height_mv = base.height[row] * 1e3
     limit_v = OUTSIDE_LIMIT * (base.height[row] if base.height[row] > 0 else 2 * main)
     one, zero, position, left_out = worst_sequences(cursors, taps, row, parity, sequence_bits, limit_v)
     eye_mv = height_mv - duty_mv - jitter_mv - tap_mv
-    eye_ui = base.width_ui - duty_ui - jitter_ui
+    eye_ui = base.width_ui - duty_ui - jitter_ui - tap_ui
 
     figures = {
         "pre": taps[0],
@@ -391,10 +395,12 @@ def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
         "duty_ui": duty_ui,
         "dcc_quantisation_ps": 0.5 * dcc_step_ps,
         "dcc_quantisation_mv": dcc_mv,
+        "dcc_quantisation_ui": dcc_ui,
         "jitter_ps": jitter_rms_ps,
         "jitter_mv": jitter_mv,
         "jitter_ui": jitter_ui,
         "tap_quantisation_mv": tap_mv,
+        "tap_quantisation_ui": tap_ui,
         "budget_eye_mv": eye_mv,
         "budget_eye_ui": eye_ui,
         "eye_limit_mv": EYE_LIMIT_MV,
@@ -527,6 +533,76 @@ def write_figures(figures):
             print(f"{name} = {value:.4g}")
 
 
+# TABLE
+
+def table_value(figures, name):
+    if name not in figures:
+        raise BudgetError(f"the budget has no {name}, so its table cannot be written")
+    try:
+        value = float(figures[name])
+    except (TypeError, ValueError):
+        raise BudgetError(f"the budget's {name} '{figures[name]}' is not a number") from None
+    if not math.isfinite(value):
+        raise BudgetError(f"the budget's {name} is {value}")
+    return value
+
+
+def budget_table(figures, corner=None):
+    """The budget as lines of a table: each term in mV and UI, the eye left and the margin to the limits."""
+    def get(name):
+        return table_value(figures, name)
+
+    taps = ",".join(str(int(get(name))) for name in TAP_NAMES)
+    signal = (get("signal_mv"), 1.0)
+    isi = (-get("isi_mv"), get("worst_eye_ui") - 1.0)
+    worst = (get("worst_eye_mv"), get("worst_eye_ui"))
+    duty = (-get("duty_mv"), -get("duty_ui"))
+    dcc = (-get("dcc_quantisation_mv"), -get("dcc_quantisation_ui"))
+    jitter = (-get("jitter_mv"), -get("jitter_ui"))
+    tap = (-get("tap_quantisation_mv"), -get("tap_quantisation_ui"))
+    left = (get("budget_eye_mv"), get("budget_eye_ui"))
+    limit = (get("eye_limit_mv"), get("eye_limit_ui"))
+    margin = (get("margin_mv"), get("margin_ui"))
+
+    # The rows must add up, so that a term left out of the sum or a margin of the wrong sign stops here.
+    # The DCC term lies inside the duty residual and is not subtracted again.
+    for label, shown, terms in (("worst-case eye", worst, (signal, isi)),
+                                ("eye left after the budget", left, (worst, duty, jitter, tap)),
+                                ("margin", margin, (left, tuple(-value for value in limit)))):
+        total = [sum(term[column] for term in terms) for column in (0, 1)]
+        if abs(shown[0] - total[0]) > 0.01 or abs(shown[1] - total[1]) > 0.001:
+            raise BudgetError(f"the budget's {label} is {shown[0]:.2f} mV, {shown[1]:.3f} UI, but its terms give "
+                              f"{total[0]:.2f} mV, {total[1]:.3f} UI")
+
+    rows = [("main cursor (2 h0), whole UI", signal, ""),
+            ("ISI, peak distortion", isi, ""),
+            ("worst-case eye", worst, ""),
+            (f"duty residual, {get('duty_residual_ps'):g} ps either sign", duty, ""),
+            (f"DCC quantisation, {get('dcc_quantisation_ps'):.3g} ps (inside the duty residual)", dcc, "()"),
+            (f"random jitter, {get('jitter_ps'):g} ps rms at 1e-12", jitter, ""),
+            ("tap quantisation, half a unit", tap, ""),
+            ("eye left after the budget", left, ""),
+            ("limit of the specification", limit, ""),
+            ("margin", margin, "+")]
+    body = []
+    for label, (volts, ui), form in rows:
+        sign = "+" if form == "+" else ""
+        cells = [f"{round(volts, 2) + 0.0:{sign}.2f}", f"{round(ui, 3) + 0.0:{sign}.3f}"]
+        if form == "()":
+            cells = [f"({cell})" for cell in cells]
+        body.append([label, *cells])
+
+    header = ["term", "mV", "UI"]
+    widths = [max(len(line[column]) for line in body + [header]) for column in range(3)]
+    lines = [f"Budget at {corner or 'an unnamed corner'}, taps {taps} (model)", ""]
+    for line in [header, None] + body:
+        if line is None:
+            lines.append(f"|{'-' * (widths[0] + 2)}|{'-' * (widths[1] + 1)}:|{'-' * (widths[2] + 1)}:|")
+        else:
+            lines.append(f"| {line[0]:<{widths[0]}} | {line[1]:>{widths[1]}} | {line[2]:>{widths[2]}} |")
+    return lines
+
+
 def write_plot(path, pulses, cursors, taps, figures, title):
     """Worst-case eye against sampling phase, and the ISI cursors at the sampling phase, as a 800 x 330 PNG."""
     import matplotlib
@@ -595,6 +671,8 @@ def main(argv=None):
     parser.add_argument("--plot", help="write a PNG of the eye against phase and the cursors")
     parser.add_argument("--lane-check", action="store_true",
                         help="also send the sequences through the lane model as the lane bench does")
+    parser.add_argument("--table", action="store_true",
+                        help="end with the budget as a table of mV and UI, and its margin to the limits")
 
     try:
         arguments = parser.parse_args(argv)
@@ -641,6 +719,7 @@ def main(argv=None):
             write_sequences(arguments.sequences, sequences)
         if arguments.plot:
             write_plot(arguments.plot, pulses, cursors, taps, figures, f"corner {blocks.get('corner', '?')}")
+        table = budget_table(figures, blocks.get("corner")) if arguments.table else []
     except TapsError as error:
         print(f"model.budget: {error}", file=sys.stderr)
         return 2
@@ -652,6 +731,8 @@ def main(argv=None):
         return 1
 
     write_figures(figures)
+    if table:
+        print("\n" + "\n".join(table))
     return 0
 
 

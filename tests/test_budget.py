@@ -523,3 +523,123 @@ def test_plot(tmp_path, monkeypatch):
     out = tmp_path / "budget.png"
     assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--plot", str(out)]) == 0
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# TABLE
+# A post tap of 26 units main and 6 post leaves cursor 0 at 260 mV and cursor 1 at 18 mV a leg. The 4 ps box
+# edges put the early crossing 2 x 18 / 260 ps late, so the eye is 1 - 0.05 x 18 / 260 UI wide, and half a
+# post unit (5 mV) moves that by 0.05 x 5 / 260 UI.
+
+KNOWN = {"pre": 1, "main": 21, "post": 10, "signal_mv": 96.0, "isi_mv": 28.6, "worst_eye_mv": 67.4,
+         "worst_eye_ui": 0.745, "duty_residual_ps": 1.0, "duty_mv": 3.2, "duty_ui": 0.02,
+         "dcc_quantisation_ps": 0.17, "dcc_quantisation_mv": 0.58, "dcc_quantisation_ui": 0.004,
+         "jitter_ps": 0.4, "jitter_mv": 6.3, "jitter_ui": 0.141, "tap_quantisation_mv": 2.9,
+         "tap_quantisation_ui": 0.006, "budget_eye_mv": 55.0, "budget_eye_ui": 0.578, "eye_limit_mv": 40.0,
+         "eye_limit_ui": 0.35, "margin_mv": 15.0, "margin_ui": 0.228}
+
+
+def table_rows(lines):
+    rows = {}
+    for line in lines:
+        if line.startswith("| ") and not line.startswith("| term"):
+            label, volts, ui = (cell.strip() for cell in line.strip("|").split("|"))
+            rows[label.split(",")[0].split(" (")[0]] = (volts, ui)
+    return rows
+
+
+def test_table_of_a_known_budget():
+    lines = budget.budget_table(KNOWN, "tt")
+    assert lines[0] == "Budget at tt, taps 1,21,10 (model)"
+    assert table_rows(lines) == {
+        "main cursor": ("96.00", "1.000"),
+        "ISI": ("-28.60", "-0.255"),
+        "worst-case eye": ("67.40", "0.745"),
+        "duty residual": ("-3.20", "-0.020"),
+        "DCC quantisation": ("(-0.58)", "(-0.004)"),
+        "random jitter": ("-6.30", "-0.141"),
+        "tap quantisation": ("-2.90", "-0.006"),
+        "eye left after the budget": ("55.00", "0.578"),
+        "limit of the specification": ("40.00", "0.350"),
+        "margin": ("+15.00", "+0.228")}
+
+
+@pytest.mark.parametrize("eye_mv, eye_ui, margin", [(38.6, 0.532, ("-1.40", "+0.182")),
+                                                     (41.5, 0.330, ("+1.50", "-0.020"))])
+def test_table_margin_sign_either_way(eye_mv, eye_ui, margin):
+    figures = dict(KNOWN, budget_eye_mv=eye_mv, budget_eye_ui=eye_ui, margin_mv=eye_mv - 40.0,
+                   margin_ui=eye_ui - 0.35, tap_quantisation_mv=67.4 - 3.2 - 6.3 - eye_mv,
+                   tap_quantisation_ui=0.745 - 0.02 - 0.141 - eye_ui)
+    assert table_rows(budget.budget_table(figures, "ss"))["margin"] == margin
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"margin_mv": -15.0}, "margin is -15.00 mV"),
+    ({"margin_ui": -0.228}, "margin is"),
+    ({"budget_eye_mv": 57.9}, "eye left after the budget is 57.90 mV"),
+    ({"budget_eye_ui": 0.584}, "eye left after the budget"),
+    ({"jitter_ui": 5.64}, "eye left after the budget"),
+    ({"worst_eye_mv": 124.6}, "worst-case eye is 124.60 mV"),
+])
+def test_table_that_does_not_add_up_fails(change, message):
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.budget_table(dict(KNOWN, **change), "tt")
+
+
+@pytest.mark.parametrize("name", ["jitter_ui", "tap_quantisation_mv", "margin_mv", "dcc_quantisation_ui", "post"])
+def test_table_with_a_missing_term_fails(name):
+    figures = dict(KNOWN)
+    del figures[name]
+    with pytest.raises(budget.BudgetError, match=f"the budget has no {name}, so its table cannot be written"):
+        budget.budget_table(figures, "tt")
+
+
+def test_table_with_a_garbled_term_fails():
+    with pytest.raises(budget.BudgetError, match="isi_mv '28,6' is not a number"):
+        budget.budget_table(dict(KNOWN, isi_mv="28,6"), "tt")
+    with pytest.raises(budget.BudgetError, match="duty_ui is nan"):
+        budget.budget_table(dict(KNOWN, duty_ui=float("nan")), "tt")
+
+
+def test_tap_quantisation_narrows_the_eye():
+    figures, _ = run_budget(pulse_set(main={0: 10e-3, 1: 3e-3}, post={1: -10e-3}), (0, 26, 6))
+    assert figures["worst_eye_ui"] == pytest.approx(1 - 0.05 * 18 / 260, abs=1e-5)
+    assert figures["tap_quantisation_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["tap_quantisation_ui"] == pytest.approx(0.05 * 5 / 260, abs=1e-5)
+    assert figures["budget_eye_ui"] == pytest.approx(figures["worst_eye_ui"] - figures["duty_ui"]
+                                                     - figures["jitter_ui"] - figures["tap_quantisation_ui"], abs=1e-9)
+
+
+def test_command_line_ends_with_the_table(capsys, monkeypatch):
+    data = pulse_set(main={0: 10e-3, 1: 3e-3}, post={1: -10e-3})
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": data)
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,26,6", "--table"]) == 0
+    text = capsys.readouterr().out
+    pairs, table = text.split("\n\n", 1)
+    figures = dict(line.split(" = ") for line in pairs.splitlines())
+    rows = table_rows(table.splitlines())
+    assert table.startswith("Budget at tt, taps 0,26,6 (model)\n")
+    assert rows["main cursor"] == ("520.00", "1.000")
+    assert rows["ISI"] == ("-36.00", "-0.003")
+    assert rows["worst-case eye"] == ("484.00", "0.997")
+    assert rows["tap quantisation"] == ("-10.00", "-0.001")
+    assert rows["random jitter"] == ("0.00", "-0.141")
+    assert float(rows["duty residual"][0]) == pytest.approx(-float(figures["duty_mv"]), abs=0.005)
+    assert float(rows["duty residual"][1]) == pytest.approx(-float(figures["duty_ui"]), abs=0.0005)
+    assert rows["margin"] == (f"{float(figures['margin_mv']):+.2f}", f"{float(figures['margin_ui']):+.3f}")
+    assert float(figures["margin_mv"]) == pytest.approx(484.0 - 10.0 - float(figures["duty_mv"]) - 40.0, abs=0.01)
+
+
+def test_command_line_table_with_a_missing_term_fails(capsys, monkeypatch):
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": pulse_set(main={0: 10e-3}))
+    original = budget.budget
+
+    def without_jitter(*args, **options):
+        figures, sequences = original(*args, **options)
+        del figures["jitter_mv"]
+        return figures, sequences
+
+    monkeypatch.setattr(budget, "budget", without_jitter)
+    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--taps=0,31,0", "--table"]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.strip() == "model.budget: the budget has no jitter_mv, so its table cannot be written"
+    assert captured.out == ""
