@@ -42,11 +42,16 @@ signoff: venv
 check: all test signoff
 
 # BENCHES
+# signoff sim judges every row of the bench, so its own exit status is the target's.
+LANE_RUN := build/signoff/soartx.sim.lane
+
 lane: venv gearbox
-	@signoff sim $(CONFIG) lane --corner $(CORNER) || { \
-	    echo "lane: the run failed or a row was not met at $(CORNER); the table above names it." >&2; \
-	    echo "lane: ami_vs_lane and ibis_parse are unmeasured until the IBIS-AMI model is built (signoff/pending)." >&2; \
-	    exit 1; }
+	@signoff sim $(CONFIG) lane --corner $(CORNER) || { status=$$?; \
+	    if [ $$status -eq 1 ]; then \
+	        echo "lane: signoff sim exited 1 at $(CORNER): a run failed or a row was missed or not measured, see the row lines above, $(LANE_RUN)/spec/table.md and the run logs $(LANE_RUN)/spec/lane/*/command.log" >&2; \
+	    else \
+	        echo "lane: signoff sim exited $$status at $(CORNER) and judged nothing, see its message above" >&2; \
+	    fi; exit $$status; }
 
 # LANE OVER 17 DB
 # The lane at one corner over the 17 dB line, with the budget's taps for that line. signoff judges the
