@@ -14,7 +14,6 @@ BOUNDARY_FIGURES = ("gearbox_ser4_setup_ps", "gearbox_ser4_hold_ps", "ser4_to_42
                     "tap_sample_offset_ps", "selector_quiet_ps")
 NO_BUDGET = ("gearbox_ser4_hold_ps",)
 BOUNDARY_COUNTS = ("word_errors", "capture_misses")
-IBIS_ROWS = ("ami_vs_lane", "ibis_parse")
 BASE_SCALE = 1.0
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PAIR = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -159,7 +158,8 @@ def split_cells(line):
 
 
 def read_status(path, rows):
-    """signoff's word for each row (met, missed, not measured), found by the row's text in table.md."""
+    """signoff's word for each row (met, missed, not measured), found by the row's text in table.md, and every
+    line of the table as (row names or text, word, stretch)."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
@@ -173,14 +173,17 @@ def read_status(path, rows):
     for row in rows:
         by_text.setdefault(row.about or row.name, []).append(row.name)
     status = {}
+    table = []
     for line in lines[2:]:
         cells = split_cells(line)
         if len(cells) != len(header):
             raise ReportError(f"{path}: '{line}' has {len(cells)} columns, not {len(header)}")
+        stretch = cells[-1].endswith(" (stretch)")
         word = cells[-1].removesuffix(" (stretch)").removesuffix(" on the schematic")
         for name in by_text.get(cells[0], ()):
             status[name] = word
-    return status
+        table.append((", ".join(by_text.get(cells[0], ())) or f"'{cells[0]}'", word, stretch))
+    return status, table
 
 
 def read_figures(path):
@@ -236,6 +239,7 @@ class Job:
     cpu: float = None
     values: dict = field(default_factory=dict)
     status: dict = field(default_factory=dict)
+    table: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
     problems: list = field(default_factory=list)
 
@@ -288,10 +292,21 @@ def read_sim(job, record, rows):
         raise ReportError(f"{job.folder / 'job.txt'} has no spec folder")
     spec = job.folder / record["spec"]
     job.values = read_values(spec / "values.csv", job.corner, job.scale)
-    job.status = read_status(spec / "table.md", rows)
+    job.status, job.table = read_status(spec / "table.md", rows)
     own = [row for row in rows if row.bench == job.bench and row.applies(job.corner)]
     if own and not any(row.name in job.values for row in own):
-        raise ReportError(f"the bench printed no figure that a row reads{failed_points(job, spec)}")
+        raise ReportError(f"the bench printed no figure that a row reads, so it timed out, crashed or stopped early"
+                          f"{signoff_lines(job)}{failed_points(job, spec)}")
+
+
+def signoff_lines(job):
+    """signoff's own line for each run of the job, quoted from its log."""
+    if not job.log.is_file():
+        return ""
+    label = f"{job.bench} {job.corner}"
+    lines = [line.strip() for line in job.log.read_text(errors="replace").splitlines()
+             if line == label or line.startswith((label + " ", label + ":"))]
+    return "".join(f" (signoff: '{line[:300]}')" for line in lines)
 
 
 def failed_points(job, spec):
@@ -367,6 +382,7 @@ class Study:
         self.rows = [row for row in read_limits(self.record["limits"]) if row.bench in BENCHES]
         self.jobs = [read_job(folder, self.rows) for folder in self.record["job"]]
         self.failures = []
+        self.judged = set()  # jobs with a row failure of their own
 
     def job(self, bench, corner, scale):
         for job in self.jobs:
@@ -404,6 +420,8 @@ class Study:
         job = self.job(row.bench, corner, load)
         if one.status == "met":
             return
+        if job is not None:
+            self.judged.add(id(job))
         if job is None:
             self.failures.append(f"{row.name} at {corner}, wire_scale {load:g}: no {row.bench} job ran")
             return
@@ -411,11 +429,24 @@ class Study:
             return  # the job's own failure is listed once
         if one.value is None:
             why = "not measured"
-            if row.name in IBIS_ROWS:
-                why += " (no IBIS-AMI model yet)"
         else:
             why = f"{one.status}, {text_of(one.value)} {row.unit} against {row.limit}"
         self.failures.append(f"{row.name} at {corner}, wire_scale {load:g}: {why}; log {shown(job.log)}")
+
+    def exit_failures(self):
+        """A sim job that signoff failed, with no row of this report to show why: the rows that signoff's table
+        does not give as met, at any corner that the job ran."""
+        for job in self.jobs:
+            if job.kind != "sim" or job.problems or job.exit_status == "0" or id(job) in self.judged:
+                continue
+            unmet = [f"{name} {word}" for name, word, stretch in job.table if word not in ("met", "measured")
+                     and not stretch]
+            if unmet:
+                why = f"rows {', '.join(unmet)} in its table"
+            else:
+                why = f"every row in its table met, so a run failed{signoff_lines(job)}"
+            self.failures.append(f"{job.bench} at {job.corner}, wire_scale {job.scale:g}: signoff sim exited "
+                                 f"{job.exit_status} with {why}; log {shown(job.log)}")
 
     def boundary_lines(self):
         corners = [corner for corner in self.corners if any(job.kind == "timing" and job.corner == corner for job in self.jobs)]
@@ -464,6 +495,7 @@ class Study:
             for problem in job.problems:
                 self.failures.append(f"{job.name}: {problem}; log {shown(job.log)}")
         rows = self.row_lines()
+        self.exit_failures()
         boundary, boundary_corners = self.boundary_lines()
         first, second = (f"{load:g}" for load in self.loads)
         for bench in self.left_out:
@@ -500,10 +532,6 @@ class Study:
         text += ["FAILURES", ""] + ([f"- {failure}" for failure in self.failures] or ["None."]) + [""]
         return "\n".join(text)
 
-    @property
-    def ibis_unmeasured(self):
-        return any(failure.startswith(IBIS_ROWS) and "not measured" in failure for failure in self.failures)
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.wireload_report")
@@ -528,9 +556,6 @@ def main(argv=None):
     for failure in study.failures:
         print(f"wireload: {failure}", file=sys.stderr)
     print(f"wireload: {len(study.failures)} failures, also listed under FAILURES in {args.out}", file=sys.stderr)
-    if study.ibis_unmeasured:
-        print("wireload: ami_vs_lane and ibis_parse are unmeasured until the IBIS-AMI model is built (signoff/pending).",
-              file=sys.stderr)
     return 1
 
 

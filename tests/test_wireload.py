@@ -100,12 +100,13 @@ def test_row_missing_at_one_load(study):
     assert not any(failure.startswith("eye_height at ss, wire_scale 1") for failure in study.failures)
 
 
-def test_ibis_rows_named_as_unbuilt(study, tmp_path, capsys):
-    assert any(failure.startswith("ami_vs_lane at ss, wire_scale 1: not measured (no IBIS-AMI model yet)")
-               for failure in study.failures)
+def test_unmeasured_row_fails_the_study(study, tmp_path, capsys):
+    assert any(failure.startswith("ami_vs_lane at ss, wire_scale 1: not measured; log ") for failure in study.failures)
     code = wireload_report.main([str(write_study(tmp_path, STUDY_JOBS)), "--out", str(tmp_path / "report.txt")])
     assert code == 1
-    assert "ami_vs_lane and ibis_parse are unmeasured until the IBIS-AMI model is built" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "wireload: ami_vs_lane at ss, wire_scale 2: not measured; log " in error
+    assert "IBIS-AMI model is built" not in error
 
 
 def test_bench_that_printed_nothing_fails_its_job(tmp_path):
@@ -206,6 +207,60 @@ def test_missing_job_fails(tmp_path):
     assert study.failures == ["return_loss at tt, wire_scale 2: no rl job ran"]
 
 
+# SIGNOFF'S OWN EXIT STATUS
+# The lane at tt: its eye row is the specification's at ss alone, but signoff sim --corner tt judges it at tt.
+
+def lane_study(tmp_path, second):
+    return write_study(tmp_path, ["lane_tt_wire_scale_1.0", second], corners="tt", limits="limits_lane.toml")
+
+
+def test_met_lane_exits_zero_with_a_stretch_row_missed(tmp_path, capsys):
+    assert wireload_report.main([str(lane_study(tmp_path, "lane_met_tt_wire_scale_2.0")),
+                                 "--out", str(tmp_path / "report.txt")]) == 0
+    report = (tmp_path / "report.txt").read_text()
+    assert table_line(report, ["prbs_errors", "tt"])[4:11] == ["0", "0", "+0", "0", "0", "met", "met"]
+    assert "FAILURES\n\nNone." in report
+    assert capsys.readouterr().err == ""
+
+
+def test_row_missed_in_signoff_table_alone_fails(tmp_path, capsys):
+    study = wireload_report.Study(lane_study(tmp_path, "lane_tt_wire_scale_2.0"))
+    text = study.write()
+    assert table_line(text, ["prbs_errors", "tt"])[9:11] == ["met", "met"]
+    assert study.failures == [f"lane at tt, wire_scale 2: signoff sim exited 1 with rows eye_height missed in its "
+                              f"table; log {wireload_report.shown(CASES / 'lane_tt_wire_scale_2.0' / 'command.log')}"]
+    assert wireload_report.main([str(lane_study(tmp_path, "lane_tt_wire_scale_2.0")),
+                                 "--out", str(tmp_path / "report.txt")]) == 1
+    assert "wireload: lane at tt, wire_scale 2: signoff sim exited 1 with rows eye_height missed" in capsys.readouterr().err
+
+
+def test_failed_run_with_every_row_met_fails(tmp_path):
+    study = wireload_report.Study(lane_study(tmp_path, "lane_crashed_tt_wire_scale_2.0"))
+    study.write()
+    assert len(study.failures) == 1
+    assert study.failures[0].startswith("lane at tt, wire_scale 2: signoff sim exited 1 with every row in its table "
+                                        "met, so a run failed (signoff: 'lane tt wire_scale=2.0: the bench exited with 1;")
+
+
+def test_timed_out_bench_fails(tmp_path):
+    study = wireload_report.Study(lane_study(tmp_path, "lane_timeout_tt_wire_scale_2.0"))
+    text = study.write()
+    assert table_line(text, ["prbs_errors", "tt"])[4:11] == ["0", "not measured", "", "0", "", "met", "job failed"]
+    assert len(study.failures) == 1
+    failure = study.failures[0]
+    assert failure.startswith("lane_tt_wire_scale_2.0: the bench printed no figure that a row reads, so it timed out, "
+                              "crashed or stopped early (signoff: 'lane tt wire_scale=2.0: the command of bench lane "
+                              "had not finished after 75 minutes")
+    assert failure.endswith("lane_timeout_tt_wire_scale_2.0/command.log")
+
+
+def test_killed_signoff_fails(tmp_path):
+    study = wireload_report.Study(lane_study(tmp_path, "lane_killed_tt_wire_scale_2.0"))
+    study.write()
+    assert [failure.split("; log ")[0] for failure in study.failures] == [
+        "lane_tt_wire_scale_2.0: signoff sim ended with exit status 137"]
+
+
 def test_garbled_study_fails(tmp_path, capsys):
     path = tmp_path / "study.txt"
     path.write_text("commit 1e28495\n")
@@ -277,3 +332,54 @@ def test_runner_without_the_timing_bench(tmp_path):
     assert "wireload: timing_ff_wire_scale_2.0: benches/timing.tcl is missing" in result.stderr
     report = (tree / "runs" / "wireload.txt").read_text()
     assert table_line(report, ["selector_quiet_ps", "ff"])[2:] == ["not measured", "", "not measured", ""]
+
+
+# RUNNER WITH EVERY BENCH
+# A stand-in for signoff sim on the PATH answers every job at tt, so the whole study runs in seconds.
+
+def run_study(tmp_path, **failures):
+    tree = runner_tree(tmp_path)
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    os.symlink(CASES / "signoff_stand_in.py", tools / "signoff")
+    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", **failures)
+    result = subprocess.run(["tclsh", "benches/wireload.tcl", "--corners", "tt", "--jobs", "3"], cwd=tree, env=environment,
+                            capture_output=True, text=True)
+    return result, tree
+
+
+def test_runner_exits_zero_when_every_row_is_met(tmp_path):
+    result, tree = run_study(tmp_path)
+    assert result.returncode == 0, result.stderr
+    last = result.stdout.splitlines()[-1]
+    assert last == f"wireload: every job ran, every row is met at both loads and every boundary is within budget " \
+                   f"({tree / 'build' / 'wireload' / 'report.txt'})"
+    report = (tree / "runs" / "wireload.txt").read_text()
+    assert report.count("| met | met |") >= 10
+    assert len(list((tree / "build" / "wireload" / "jobs").iterdir())) == 10
+
+
+def test_runner_names_a_missed_row(tmp_path):
+    result, _ = run_study(tmp_path, STAND_IN_MISS="rl:tt:2:return_loss")
+    assert result.returncode == 1
+    failures = [line for line in result.stderr.splitlines() if line.startswith("wireload: return_loss")]
+    assert failures == ["wireload: return_loss at tt, wire_scale 2: missed, 6 dB against at least 7; "
+                        "log build/wireload/jobs/rl_tt_wire_scale_2.0/command.log"]
+    assert "wireload: 1 failures" in result.stderr
+
+
+def test_runner_names_a_row_that_signoff_alone_judges(tmp_path):
+    # The eye row is the specification's at ss, and signoff sim --corner tt judges it at tt
+    result, _ = run_study(tmp_path, STAND_IN_MISS="lane:tt:2:eye_height")
+    assert result.returncode == 1
+    assert ("wireload: lane at tt, wire_scale 2: signoff sim exited 1 with rows eye_height missed in its table; "
+            "log build/wireload/jobs/lane_tt_wire_scale_2.0/command.log") in result.stderr.splitlines()
+
+
+def test_runner_names_a_timed_out_bench(tmp_path):
+    result, _ = run_study(tmp_path, STAND_IN_TIMEOUT="duty:tt:2")
+    assert result.returncode == 1
+    lines = [line for line in result.stderr.splitlines() if line.startswith("wireload: duty_tt_wire_scale_2.0:")]
+    assert len(lines) == 1
+    assert ("the bench printed no figure that a row reads, so it timed out, crashed or stopped early (signoff: "
+            "'duty tt wire_scale=2.0: the command of bench duty had not finished after 75 minutes')") in lines[0]

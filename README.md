@@ -30,13 +30,13 @@ builds. Package versions are pinned in `requirements.txt`.
 |---|---|
 | `make check` | builds the Python environment and the gearbox netlist, regenerates the channel and compares it with the committed one, runs the unit tests, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
 | `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It also runs the lane with every wire load doubled at that corner, because `--corner` moves the wire-load row there, so it costs two lane runs. It exits with signoff's own status: 0 when every run ended and every row of the bench is met, otherwise non-zero with one line that points at signoff's row lines, its table (`build/signoff/soartx.sim.lane/spec/table.md`) and the run logs. Until the IBIS-AMI model is in the lane, its rows ami_vs_lane and ibis_parse are not measured, so it exits non-zero |
-| `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example |
+| `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example. It ends with the budget as a table: each term in mV and UI, the eye left and its margin to the specification's 40 mVppd and 0.35 UI |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
 | `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
 | `make flow` | the stock OpenROAD flow on the logic (`flow/flow.tcl`, top `soartx_logic` with the gearbox), routed and timed at the kit's slow and fast libraries with a 5 % derate; it prints the slacks, route violations, derate and its CPU time (about 23 CPU minutes on 2 cores) |
 | `make dcc-sweep` | all 128 DCC codes at ss, tt and ff (about 25 minutes a corner on one thread), checked by `benches/blocks/dcc_sweep.awk` for range, step, monotonicity, swing, settling and duty gain and recorded in `runs/dcc.txt`. `DCC_CORNERS=ff` runs one corner, so corners can run side by side |
 | `make lane17 CORNER=ss` | the same lane over the 17 dB channel, with the budget's taps for that line and without the doubled-wire point. It prints the taps, the bits sent and compared, the bit errors, the eye and the lane model's eye on the same bits, and exits 0 when the lane ran, sent no wrong bit and the model was compared |
-| `make wireload` | the wire-load study: the lane, duty, model, launch and return-loss benches at tt, ss and ff with every wire load doubled and at normal load, and the boundary timing bench (`benches/timing.tcl`) at ss and ff, then a report of each row's figure at both loads, its move and its margin to the limit, with the boundary margins, in `runs/wireload.txt`. CORNERS, WIRE_SCALE (2) and JOBS (the core count, a duty job takes three) may be set. About 7 CPU hours and 100 minutes on 8 cores. It exits 1 while the lane's IBIS-AMI rows are not measured, as `make lane` does |
+| `make wireload` | the wire-load study: the lane, duty, model, launch and return-loss benches at tt, ss and ff with every wire load doubled and at normal load, and the boundary timing bench (`benches/timing.tcl`) at ss and ff, then a report of each row's figure at both loads, its move and its margin to the limit, with the boundary margins, in `runs/wireload.txt`. CORNERS, WIRE_SCALE (2) and JOBS (the core count, a duty job takes three) may be set. About 7 CPU hours and 100 minutes on 8 cores. It exits 0 only when every job ended with signoff's exit status 0 and every boundary is within its budget. Otherwise it lists each failure under FAILURES and on stderr, naming the bench, corner, load and row (or the run that timed out or crashed), and exits 1 |
 | `make ibis` | not built yet; it stands on `signoff/pending` |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
