@@ -255,6 +255,10 @@ Model and budget
 - The CK12 path widens a bench duty error by 2.7 (ss) to 4.0 (ff) at the pads, not the factor of 2 the
   plan assumed. A +3 ps clock error needs 8 to 12 ps of DCC correction. The duty bench measures the gain
   for each seed and sign.
+- ``make budget`` ends with the budget as a table, each term in mV and UI. The timing column starts from
+  the whole UI, and ISI takes it to the worst-case width. Half a tap unit was first counted in height
+  alone. It also narrows the eye (0.006 UI at tt), so the budget now takes it from the width too, and the
+  tt margin is +14.76 mV and +0.227 UI at 1,21,10 (``runs/budget_tt.txt``, Budget table).
 
 Lane
 ----
