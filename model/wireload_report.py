@@ -420,11 +420,10 @@ class Study:
         job = self.job(row.bench, corner, load)
         if one.status == "met":
             return
-        if job is not None:
-            self.judged.add(id(job))
         if job is None:
             self.failures.append(f"{row.name} at {corner}, wire_scale {load:g}: no {row.bench} job ran")
             return
+        self.judged.add(id(job))
         if job.problems:
             return  # the job's own failure is listed once
         if one.value is None:
