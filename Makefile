@@ -53,7 +53,7 @@ check: all test signoff
 # signoff sim judges every row of the bench, so its own exit status is the target's.
 LANE_RUN := build/signoff/soartx.sim.lane
 
-lane: venv gearbox
+lane: venv gearbox ami
 	@signoff sim $(CONFIG) lane --corner $(CORNER) || { status=$$?; \
 	    if [ $$status -eq 1 ]; then \
 	        echo "lane: signoff sim exited 1 at $(CORNER): a run failed or a row was missed or not measured, see the row lines above, $(LANE_RUN)/spec/table.md and the run logs $(LANE_RUN)/spec/lane/*/command.log" >&2; \
@@ -67,7 +67,7 @@ lane: venv gearbox
 # ends, sends no wrong bit and compares the model with the transistor eye. wire_scale=1.0 keeps the
 # wire-load point out.
 .PHONY: lane17
-lane17: venv gearbox
+lane17: venv gearbox ami
 	@out=build/lane17/$(CORNER); mkdir -p build/lane17; \
 	signoff sim $(CONFIG) lane --corner $(CORNER) --at channel_db=17 --at wire_scale=1.0 --out $$out \
 	    > $$out.txt 2>&1; cat $$out.txt; \
@@ -110,7 +110,7 @@ WIRE_SCALE ?= 2
 JOBS ?= $(shell nproc)
 LEAVE_OUT ?=
 
-wireload: venv gearbox
+wireload: venv gearbox ami
 	@tclsh benches/wireload.tcl --corners "$(CORNERS)" --wire-scale "$(WIRE_SCALE)" --jobs "$(JOBS)" \
 	    --leave-out "$(LEAVE_OUT)"
 

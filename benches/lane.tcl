@@ -81,6 +81,16 @@ if {$channel eq "channel14"} {
     set sequence_file [dict get $model sequences_17db]
 }
 
+# IBIS TABLES
+# This corner's V-I, V-t and C_comp benches run beside the transistor lane, on a core of their own.
+set ibis_folder [file join $folder ibis]
+file mkdir $ibis_folder
+set here [pwd]
+cd $root
+set ibis_bench [open |[list $python -m model.ibis bench --header $::env(SIGNOFF_HEADER) \
+    --netlist $::env(SIGNOFF_NETLIST) --folder $ibis_folder 2>@1] r]
+cd $here
+
 set sequences {}
 foreach line [split [spice::slurp $sequence_file] \n] {
     set line [string trim $line]
@@ -227,5 +237,42 @@ if {$lane_eye <= 0 || $worst_eye <= 0} {
     puts "budget_eye_error_pct = [format %.3f [expr {abs($budget_eye - $worst_eye) / $worst_eye * 100}]]"
 }
 
+# IBIS-AMI AGAINST THE TRANSISTORS
+# A one-corner soartx.ibs and soartx_tx.ami from this corner's benches, beside the library, then a
+# transmitter built from the parsed file and the library at the lane's taps on the same bits.
+set ibis_failed 0
+set ibis_log [read $ibis_bench]
+if {[catch {close $ibis_bench} message]} {
+    puts stderr "lane: model.ibis bench failed: [string trim $ibis_log]"
+    set ibis_failed 1
+}
+set library [file join $root build ami soartx_tx.so]
+if {!$ibis_failed && ![file readable $library]} {
+    puts stderr "lane: the AMI library $library is missing; run make ami"
+    set ibis_failed 1
+}
+if {!$ibis_failed && [catch {
+    puts [string trim $ibis_log]
+    model::python -m model.ibis write --typ [file join $ibis_folder ibis.json],$blocks --out $ibis_folder \
+        --source "benches/lane.tcl at $corner (one corner)"
+    file copy -force $library $ibis_folder
+    set ami [spice::figures [model::python -m model.ami_tx --ibs [file join $ibis_folder soartx.ibs] --corner typ \
+        --taps $pre,$main,$post --bits [file join $folder sent.txt] --history $lead_bits --compare $compare_bits \
+        --channel $channel]]
+} message]} {
+    puts stderr "lane: IBIS-AMI: $message"
+    set ibis_failed 1
+}
+if {!$ibis_failed} {
+    puts "ibis_errors = [figure $ami ibis_errors model.ami_tx]"
+    set ami_eye [figure $ami ami_eye_height_mv model.ami_tx]
+    puts "ami_eye_height_mv = $ami_eye"
+    puts "ami_eye_width_ui = [figure $ami ami_eye_width_ui model.ami_tx]"
+    puts "ami_init_eye_height_mv = [figure $ami ami_init_eye_height_mv model.ami_tx]"
+    if {$lane_eye > 0} {
+        puts "ami_eye_error_pct = [format %.3f [expr {abs($ami_eye - $lane_eye) / $lane_eye * 100}]]"
+    }
+}
+
 # The lead-in check of model.lane_measure fails only after it has printed its figures.
-if {$status} { exit 1 }
+if {$status || $ibis_failed} { exit 1 }

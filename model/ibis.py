@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.blocks import (BlocksError, Schedule, UI, driver_stimulus, prepare_folder, read_columns, run_ngspice,
-                          slot_time, write_deck)
+from model.blocks import (BlocksError, Schedule, TAP_SHIFT, UI, driver_stimulus, prepare_folder, read_columns,
+                          run_ngspice, slot_time, write_deck)
 from model.lane_model import step_response
 
 MAX_STEP = 1e-12
@@ -69,9 +69,10 @@ def header_values(header):
     if not found:
         raise IbisError(f"{header} sets no .temp")
     values["temp"] = float(found.group(1))
-    found = re.search(r"(?m)^\*\s*corner\s+(\w+)", text)
+    # signoff's header opens with "* tt" and spice::header's with "* corner tt"
+    found = re.match(r"\*[ \t]*(?:corner[ \t]+)?(\w+)[ \t]*$", text.splitlines()[0] if text else "")
     if not found:
-        raise IbisError(f"{header} names no corner on a '* corner' line")
+        raise IbisError(f"{header} names no corner on its first line ('* tt' or '* corner tt')")
     values["corner"] = found.group(1)
     return values
 
@@ -467,7 +468,11 @@ def unit_steps(blocks):
         if record[-1] < times[-1] - 1e-15:
             raise IbisError(f"blocks.json pad.{tap} spans {len(step) * dt * 1e12:.0f} ps, less than "
                             f"{STEP_UI} UI")
-        steps[tap] = np.interp(times, record, step) * 1e3
+        # The pad pulses are timed from the slot of the bit sent, and pre sends bit k in slot k-1, so its step
+        # moves one UI later against its own slot and post's one UI earlier. The record starts at rest and
+        # post's last UI holds its settled end.
+        sent = times - TAP_SHIFT[tap] * UI
+        steps[tap] = np.interp(sent, record, step, left=0.0) * 1e3
     return times * 1e12, steps
 
 
