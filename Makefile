@@ -47,7 +47,7 @@ test: venv
 signoff: venv
 	signoff run $(CONFIG)
 
-check: all test signoff
+check: all test ibis signoff
 
 # BENCHES
 # signoff sim judges every row of the bench, so its own exit status is the target's.

@@ -69,8 +69,8 @@ proc model::run {folder header netlist corner} {
     # STRETCH, 17 DB
     # The budget's taps for the lossier line, then the eye at 1e-12 and the bathtub of the lane model with
     # 0.4 ps rms random jitter and this corner's even/odd UI residual. The residuals are the worst of six
-    # seeds at +-3 ps in the duty bench, CI run of d490f4b.
-    set duty_residual_ps {tt 0.555 ss 0.866 ff 0.435}
+    # seeds at +-3 ps in the duty bench with the settling DCC stage, CI run of ab4af0d.
+    set duty_residual_ps {tt 0.431 ss 0.486 ff 0.472}
     if {![dict exists $duty_residual_ps $corner]} { error "no duty residual is known for corner $corner" }
     set sequences_17db [file join $folder sequences_17db.txt]
     set chosen_17db [spice::figures [model::python -m model.budget --blocks $blocks --choose \

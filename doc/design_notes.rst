@@ -613,3 +613,39 @@ bench at ss gives a clock gain of 2.056 against 2.727 and a model eye of 75.42 m
 (``runs/model_ss.txt``). At the crossed corner of ff models with 0.665 V at 85 C the mean step is
 0.418 ps, and the duty bench took 61.5 to 66.7 CPU minutes a corner against 45 to 47 before, on a fully
 loaded machine.
+
+IBIS-AMI model
+--------------
+
+Each leg is written as a switched sink under its termination, with the termination's current in both
+pull tables. V-I, V-t and C_comp come from ``benches/model/ibis.sp`` with taps 3/21/8 and all 32 units
+steered together, and the AMI library carries the taps. Failures on the way:
+
+- A stepped-voltage transient for the V-I tables, with the clock running and the current averaged over
+  two CK12 periods at each step, read 9.27 mA at Vpin = Vdd and drifted by up to 466 uA between the
+  two periods. The cascode bias vbc_drv followed the pin between 0.25 and 0.63 V and did not settle
+  within a 240 ps step. The tables are now a DC sweep with a static clock and a nodeset on every tap
+  latch, and each point checks that the six latches are fully steered. The DC tables loaded by the
+  fixture agree with the settled V-t levels within 0.06 to 0.8 mV at every corner.
+- With the sink on, the pad capacitance is not flat (342 fF at 1 GHz falling to 202 fF at 11 GHz at
+  tt), because the pad then sees the switches' source nodes and the slow bias. C_comp is taken with the
+  sink off, where it is flat within 0.8 % from 1 to 12.5 GHz (162.3 fF tt, 169.5 fF ss, 155.3 fF ff),
+  and the V-t tables carry the rest.
+- pyibis-ami 10.1 reads the platform of an Executable line as three fields. ``Linux_gcc_x86_64`` closed
+  the [Model] early and left [Algorithmic Model] outside it (two warnings and no library). The line
+  reads ``Linux_gcc_64``, and a test that keeps the longer form is a listed miss.
+- The pad pulses of the model bench are timed from the slot of the bit sent, while the library delays
+  each tap from its own slot. A first trial with the pulses as they are put the pre tap 40 ps early and
+  closed the eye (-13.5 mV). The writer now moves the pre step one UI later and the post step one UI
+  earlier.
+- signoff's corner header opens with ``* tt`` and the project's own with ``* corner tt``. The IBIS bench
+  read only the second and stopped in the lane. It reads the corner from either form now.
+- The settled unit steps (16 UI records) add up to 1.6 to 9 % less than the pad swing of the .ibs
+  tables (186.6 against 198.5 mV at tt, 183.9 against 186.8 at ss, 193.5 against 212.8 at ff), because
+  the pulse records end before the slow vbc_drv tail. The library scales its weights by the summed steps,
+  so the AMI swing follows the .ibs tables.
+
+On the tt lane of commit 1a06bb2 (run folder kept outside the repository) the one-corner model gave
+0 parser messages and an AMI eye of 85.87 mVppd against 84.71 mVppd on transistors (1.38 %), with
+weights -0.029, 0.663 and -0.312 at taps 1/21/10. The IBIS bench takes about 60 CPU seconds a corner and
+runs beside the transistor lane.

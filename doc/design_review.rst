@@ -46,8 +46,8 @@ First round
      - high
      - The CML clock bias is on whenever the reference is present, ``en`` gates only the driver bias, and
        ``bias_gen`` gives ``bias_ok``.
-     - Start-up transient ``runs/startup_r3.txt``: with en low, the word clock toggles 5.47 CK1 periods
-       after the reference starts to ramp, at tt.
+     - Start-up transient ``runs/startup_r3.txt``: with en low, the word clock toggles 4.49 CK1 periods
+       after the reference starts to ramp at tt (5.47 with the earlier plain-mirror bias).
    * - R4
      - Trimming at main 31 and running at 3/21/8 leaves each selector's own duty error, and pulse-width
        distortion on 1010 reads as duty error.
@@ -130,7 +130,10 @@ Second round
      - V-I and V-t are recorded with all three banks enabled and all 32 units steered together, leaving the
        taps to the AMI library. The transmitter of the ami_vs_lane run is built only from values parsed from
        the .ibs file.
-     - ``review_ibis_ffe_twice`` in ``signoff/pending`` (IBIS is not built yet).
+     - ``benches/model/ibis.sp`` takes V-I, V-t and C_comp at 3/21/8 with every unit on one leg, and the
+       AMI library scales its taps from the measured unit steps. The lane builds its transmitter from the
+       parsed one-corner .ibs and the library, and the rows ibis_parse and ami_vs_lane judge it at every
+       corner.
    * - S3
      - 127 is odd, so over one PRBS7 period the two clock phases see different edges. The pad pole alone
        reads as about 1.1 ps of false UI difference.

@@ -69,10 +69,11 @@ def header_values(header):
     if not found:
         raise IbisError(f"{header} sets no .temp")
     values["temp"] = float(found.group(1))
-    # signoff's header opens with "* tt" and spice::header's with "* corner tt"
-    found = re.match(r"\*[ \t]*(?:corner[ \t]+)?(\w+)[ \t]*$", text.splitlines()[0] if text else "")
+    # signoff's header opens with "* tt" or "* ss wire_scale=2.0", and spice::header's with "* corner tt"
+    found = re.match(r"\*[ \t]*(?:corner[ \t]+)?(\w+)(?:[ \t]+\S+=\S+)*[ \t]*$", text.splitlines()[0] if text else "")
     if not found:
-        raise IbisError(f"{header} names no corner on its first line ('* tt' or '* corner tt')")
+        raise IbisError(f"{header} names no corner on its first line ('* tt', '* tt wire_scale=2.0' or "
+                        "'* corner tt')")
     values["corner"] = found.group(1)
     return values
 

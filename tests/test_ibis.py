@@ -392,10 +392,11 @@ def test_check_counts_a_broken_ibs(three, tmp_path):
 
 def test_header_corner_in_both_forms(tmp_path):
     body = ".temp 85\n.param vdd=0.665\n.param res_scale=0.9\n.param cap_scale=1.05\n"
-    for first in ("* ss", "* corner ss"):
+    for first in ("* ss", "* corner ss", "* ss wire_scale=2.0"):
         header = tmp_path / "header.spice"
         header.write_text(f"{first}\n{body}")
         assert ibis.header_values(header)["corner"] == "ss"
-    header.write_text(f"* \n{body}")
-    with pytest.raises(ibis.IbisError, match="names no corner"):
-        ibis.header_values(header)
+    for first in ("* ", "* ss two words"):
+        header.write_text(f"{first}\n{body}")
+        with pytest.raises(ibis.IbisError, match="names no corner"):
+            ibis.header_values(header)

@@ -15,7 +15,9 @@ word[31:0] -> gearbox -16-> ser16to4 -4-> ser4to2 -e,o-> tap_align -> 3 x seldrv
 
 Leaf blocks are hand-written SPICE subcircuits in `cells/`, the levels above them in `blocks/`, the benches
 in `benches/`, the logic in `rtl/` (SystemVerilog), the channel model, lane model, budget, duty model and
-measurements in `model/` (Python with numpy and scikit-rf), and the generated channel ladder in `channel/`. `doc/conventions.rst` gives the netlist conventions and ports,
+measurements in `model/` (Python with numpy and scikit-rf), the generated channel ladder in `channel/`, the
+AMI library's source in `ami/` and the release copy of the IBIS-AMI model in `ibis/`. `doc/datasheet.rst`
+is the datasheet, `doc/conventions.rst` gives the netlist conventions and ports,
 `doc/design_review.rst` the review of the plan, and `doc/design_notes.rst` each design failure with its fix.
 
 ## Set-up and use
@@ -28,8 +30,8 @@ builds. Package versions are pinned in `requirements.txt`.
 
 | command | what it does |
 |---|---|
-| `make check` | builds the Python environment and the gearbox netlist, regenerates the channel and compares it with the committed one, runs the unit tests, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
-| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It also runs the lane with every wire load doubled at that corner, because `--corner` moves the wire-load row there, so it costs two lane runs. It exits with signoff's own status: 0 when every run ended and every row of the bench is met, otherwise non-zero with one line that points at signoff's row lines, its table (`build/signoff/soartx.sim.lane/spec/table.md`) and the run logs. Until the IBIS-AMI model is in the lane, its rows ami_vs_lane and ibis_parse are not measured, so it exits non-zero |
+| `make check` | builds the Python environment, the gearbox netlist and the AMI library, regenerates the channel and compares it with the committed one, runs the unit tests and `make ibis`, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
+| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It also runs the lane with every wire load doubled at that corner, because `--corner` moves the wire-load row there, so it costs two lane runs. It exits with signoff's own status: 0 when every run ended and every row of the bench is met, otherwise non-zero with one line that points at signoff's row lines, its table (`build/signoff/soartx.sim.lane/spec/table.md`) and the run logs. Beside the transistor lane it runs this corner's IBIS benches, writes a one-corner `soartx.ibs` and `soartx_tx.ami` in its run folder, and compares the eye of a transmitter built from the parsed `.ibs` and the AMI library at the lane's taps with the transistor eye |
 | `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example. It ends with the budget as a table: each term in mV and UI, the eye left and its margin to the specification's 40 mVppd and 0.35 UI |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
 | `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
@@ -37,7 +39,8 @@ builds. Package versions are pinned in `requirements.txt`.
 | `make dcc-sweep` | all 128 DCC codes at ss, tt and ff (about 25 minutes a corner on one thread), checked by `benches/blocks/dcc_sweep.awk` for range, step, monotonicity, swing, settling and duty gain and recorded in `runs/dcc.txt`. `DCC_CORNERS=ff` runs one corner, so corners can run side by side |
 | `make lane17 CORNER=ss` | the same lane over the 17 dB channel, with the budget's taps for that line and without the doubled-wire point. It prints the taps, the bits sent and compared, the bit errors, the eye and the lane model's eye on the same bits, and exits 0 when the lane ran, sent no wrong bit and the model was compared |
 | `make wireload` | the wire-load study: the lane, duty, model, launch and return-loss benches at tt, ss and ff with every wire load doubled and at normal load, and the boundary timing bench (`benches/timing.tcl`) at ss and ff, then a report of each row's figure at both loads, its move and its margin to the limit, with the boundary margins, in `runs/wireload.txt`. CORNERS, WIRE_SCALE (2) and JOBS (the core count, a duty job takes three) may be set. About 7 CPU hours and 100 minutes on 8 cores. It exits 0 only when every job ended with signoff's exit status 0 and every boundary is within its budget. Otherwise it lists each failure under FAILURES and on stderr, naming the bench, corner, load and row (or the run that timed out or crashed), and exits 1 |
-| `make ibis` | not built yet; it stands on `signoff/pending` |
+| `make ibis` | the IBIS-AMI model: the driver and IBIS benches at tt, ss and ff side by side (V-I, V-t and C_comp with all 32 units steered together, about 2 CPU minutes a corner), then `soartx.ibs` (typ tt, min ss, max ff) and `soartx_tx.ami` in `build/ibis/` beside the library, parsed back with pyibis-ami, and a release copy of both in `ibis/` that names the commit. About 2.5 minutes and 7 CPU minutes. `IBIS_JOBS` sets how many corners run at once |
+| `make ami` | builds the AMI Tx library `build/ami/soartx_tx.so` from `ami/soartx_tx.cpp` with g++ |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
 failed stands on `signoff/pending`, which CI prints.
