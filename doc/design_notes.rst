@@ -183,6 +183,11 @@ Wire-load study at ss
   when its prepared deck was run again by hand, against 33 CPU minutes with normal wires. Its transient
   costs more than twice as much there, and the cause was not studied. The ff lane was already the
   stiffest (Run time, below).
+- On the settling DCC stage (commit 1a06bb2) the lane at ff with doubled wires again stopped at signoff's
+  75 minutes, after about 73 CPU minutes of a 23.6 ns transient, while the tt lane of the same length took
+  26 CPU minutes with either load. So the settling stage did not remove the cost, and no lane row is
+  measured at that point. The model bench there chose 0/21/11 with a 72.26 mVppd worst-case eye, and the
+  same deck was started again by hand with no time limit (``runs/wireload_ff.txt``).
 
 CML bias and DCC step
 ---------------------
