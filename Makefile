@@ -53,8 +53,10 @@ check: all test ibis signoff
 # signoff sim judges every row of the bench, so its own exit status is the target's.
 LANE_RUN := build/signoff/soartx.sim.lane
 
+# wire_scale=1.0 keeps out the doubled-wire point, which --corner would move from ss to any corner asked for;
+# make wireload runs that study.
 lane: venv gearbox ami
-	@signoff sim $(CONFIG) lane --corner $(CORNER) || { status=$$?; \
+	@signoff sim $(CONFIG) lane --corner $(CORNER) --at wire_scale=1.0 || { status=$$?; \
 	    if [ $$status -eq 1 ]; then \
 	        echo "lane: signoff sim exited 1 at $(CORNER): a run failed or a row was missed or not measured, see the row lines above, $(LANE_RUN)/spec/table.md and the run logs $(LANE_RUN)/spec/lane/*/command.log" >&2; \
 	    else \

@@ -564,9 +564,9 @@ The differential loss of the channel model, written by ``python -m model.channel
 
 .. image:: plots/eye_tt.png
 
-The far-end eye over the 127 compared PRBS7 bits of an early tt lane, with taps 3/21/8 and DCC code 0
+The far-end eye over the 127 compared PRBS7 bits of the tt lane of commit 1a06bb2 (``signoff sim
+signoff/soartx.toml lane --corner tt``, the cells of the CI runs), with taps 1/21/10 and DCC code -22
 (transistors), drawn by ``model.lane_measure --plot``, which writes ``eye.png`` in every lane run folder.
-It predates the cells of the CI run, whose eye at tt is in the table above.
 
 .. image:: plots/bathtub_17db.png
 
@@ -679,12 +679,6 @@ What was not run
 - An energy breakdown by block.
 - The items on ``signoff/pending``:
 
-  - ``ibis``, ``ibis_parse`` and ``ami_vs_lane``. The IBIS-AMI model is not built, so the lane prints no
-    figure for either row.
-  - ``review_ibis_ffe_twice``. The V-I and V-t tables with all 32 units steered together, and the AMI run
-    built only from the parsed .ibs, are not built either.
-  - ``review_make_lane_exit``. ``make lane`` and ``make wireload`` exit 1 while the two IBIS-AMI rows are
-    not measured, because ``signoff sim`` judges every row of the bench.
   - ``wireload_ff``. With every wire load doubled at ff the lane did not finish within 75 minutes on the
     previous DCC stage and was not run again, so no lane row is measured there. The duty row there is met
     with 0.506 ps (``runs/duty_wireload.txt``).
@@ -709,7 +703,7 @@ Plots
      - the channel model
    * - ``eye_tt.png``
      - ``model.lane_measure --plot``, from ``benches/lane.tcl``
-     - an early tt lane, taps 3/21/8
+     - the tt lane of commit 1a06bb2, taps 1/21/10
    * - ``bathtub_17db.png``
      - ``python -m model.bathtub --plot``
      - ``runs/stretch_17db.txt``

@@ -13,14 +13,14 @@ def make_lane(tmp_path, status):
     stand_in.write_text(f'#!/bin/sh\necho "stand-in $*"\nexit {status}\n')
     stand_in.chmod(0o755)
     environment = dict(os.environ, PATH=f"{tmp_path}:{os.environ['PATH']}")
-    return subprocess.run(["make", "-s", "-o", "venv", "-o", "gearbox", "lane", "CORNER=ss"], cwd=ROOT,
+    return subprocess.run(["make", "-s", "-o", "venv", "-o", "gearbox", "-o", "ami", "lane", "CORNER=ss"], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
 def test_met_lane_exits_zero(tmp_path):
     result = make_lane(tmp_path, 0)
     assert result.returncode == 0
-    assert result.stdout == "stand-in sim signoff/soartx.toml lane --corner ss\n"
+    assert result.stdout == "stand-in sim signoff/soartx.toml lane --corner ss --at wire_scale=1.0\n"
     assert result.stderr == ""
 
 
