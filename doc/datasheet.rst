@@ -385,10 +385,10 @@ matched the sent stream at bit 62 at tt and ff and at bit 94 at ss.
 Results
 -------
 
-The figures are from the CI run of commit f4790b2, the whole ``signoff run signoff/soartx.toml`` in a fresh
-clone (README, Results), unless a row names another run. A second CI run, on commit ab4af0d, ended
-with the same 26 of 28 spec items met and all four faults caught. Its figures are not recorded in the
-repository. In the CI run the budget chose taps 1/21/10 (tt), 0/21/11 (ss) and 1/21/10 (ff), and the
+The figures are from the CI run of commit 27a1be0, the whole ``signoff run signoff/soartx.toml`` in a fresh
+clone, which ended SIGNOFF PASS (README, Results and Status), unless a row names another run. The circuits
+are those of the earlier CI runs of commits f4790b2 and ab4af0d, and every transistor figure came out the
+same to its last printed digit. In the CI run the budget chose taps 1/21/10 (tt), 0/21/11 (ss) and 1/21/10 (ff), and the
 logic, trained on the model at +3 ps, set DCC codes -22, -22 and -24 with trim 0. The bench clocks carried
 6.000 ps of CK12 high minus low at the slice pins. The lane sends a 128-bit lead-in, the 127 bits of PRBS7
 and the budget's two worst-case sequences, and compares the PRBS7 bits at the far-end pads.
@@ -459,14 +459,12 @@ Binding rows of the specification:
      - 61.43 mVppd / 1.15 %
      - 73.32 mVppd / 2.57 %
      - model
-   * - IBIS-AMI eye against the transistor eye
+   * - IBIS-AMI eye / its error against the transistor eye on the same PRBS7 bits
      - 20 %
-     - not measured
-     - not measured
-     - not measured
+     - 85.87 mVppd / 1.38 %
+     - 73.45 mVppd / 0.35 %
+     - 91.26 mVppd / 0.22 %
      - model
-
-The IBIS-AMI row is unmet because the model is not built yet (``signoff/pending``).
 
 Rows that the project adds:
 
@@ -480,11 +478,11 @@ Rows that the project adds:
      - ss
      - ff
      - from
-   * - IBIS parser messages on the .ibs
+   * - IBIS parser messages on the lane's one-corner .ibs
      - 0
-     - not measured
-     - not measured
-     - not measured
+     - 0
+     - 0
+     - 0
      - model
    * - lane model eye on the same PRBS7 bits / error against the transistor eye
      - 10 %
@@ -534,9 +532,9 @@ Stretch rows, which gate nothing:
      - from
    * - 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11
      - 20 mVppd
-     - 50.77 mVppd / 0.664 UI
-     - 47.18 mVppd / 0.652 UI
-     - 54.88 mVppd / 0.677 UI
+     - 50.79 mVppd / 0.668 UI
+     - 47.83 mVppd / 0.664 UI
+     - 54.81 mVppd / 0.676 UI
      - model
    * - 28 Gb/s eye height / width over 14 dB, taps 1/20/11
      - 40 mVppd, 0.35 UI
@@ -551,8 +549,8 @@ Stretch rows, which gate nothing:
      -
      - transistors
 
-The 17 dB estimate assumes no voltage noise and takes the duty residuals of the previous DCC stage (0.555,
-0.866 and 0.435 ps at tt, ss and ff, CI run of commit d490f4b), with the worse of the two signs. The
+The 17 dB estimate assumes no voltage noise and takes the duty residuals of the duty bench (0.431, 0.486
+and 0.472 ps at tt, ss and ff, CI run of commit ab4af0d), with the worse of the two signs. The
 transistor lane over 17 dB at ss (``runs/lane_17db.txt``, commit 1e28495, before the ser4 and DCC changes)
 sent no wrong bit of 127, with an eye of 50.39 mVppd and 0.773 UI, where the lane model read 6.1 % high, so
 the estimate may read high by a similar share. At 28 Gb/s no transistor lane was run, and the DCC range at
@@ -658,8 +656,58 @@ from the tt, ss and ff corners.
 - It is checked against the transistor lane at each corner by the rows ibis_parse (the .ibs through
   pyibis-ami's IBIS parser) and ami_vs_lane (the AMI eye against the transistor eye).
 
+The library reads its tap weights and delays from the unit steps of the simulation corner (``corner_column``
+and ``unit_reference`` follow the corner), rejects any tap setting outside the 64 with a message, and
+returns the weights it used in its output parameters. Init applies the FIR to the impulse with one UI of
+latency, so the pre tap stays causal. GetWave applies the same FIR and then stretches the even unit
+intervals by half of ``ui_diff`` and shrinks the odd ones by as much.
+
+Measured against the transistor lane in the CI run of commit 27a1be0, each lane building its own one-corner
+.ibs from its own IBIS bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - C_comp, sink off, 1 to 12.5 GHz
+     - 162.3 fF
+     - 169.5 fF
+     - 155.3 fF
+   * - sink current at Vpin = Vdd / R_leg
+     - 7.985 mA / 49.99 ohm
+     - 8.113 mA / 44.96 ohm
+     - 8.160 mA / 54.99 ohm
+   * - 20-80 % rise / fall into 50 ohm to 0.7 V
+     - 7.38 / 7.82 ps
+     - 8.26 / 9.24 ps
+     - 7.47 / 7.69 ps
+   * - pyibis-ami parser messages
+     - 0
+     - 0
+     - 0
+   * - IBIS-AMI eye (GetWave) / transistor eye, taps of the lane
+     - 85.87 / 84.71 mVppd (1/21/10)
+     - 73.45 / 73.71 mVppd (0/21/11)
+     - 91.26 / 91.46 mVppd (1/21/10)
+
+At ss with every wire load doubled the same comparison gives 74.70 against 71.73 mVppd (4.15 %). The
+release copy under ``ibis/`` was written by ``make ibis`` and names its commit in its first line.
+
+To use the model, point the simulator at ``soartx.ibs`` with ``soartx_tx.ami`` and the library beside it
+(``Executable Linux_gcc_64``), terminate each leg with 50 ohm to 0.7 V at the far end as the V-t fixtures
+do, and set ``tx_pre``, ``tx_main`` and ``tx_post`` to the codes written to the tap registers.
+
 Limits of use: the model is die-level with no package, pre-layout, and carries no crosstalk aggressors.
-The duty error in GetWave is the worst of six mismatch seeds, not a distribution.
+The duty error in GetWave is the worst of six mismatch seeds, not a distribution. With the sink on, the
+pad capacitance is not flat with frequency (about 342 fF at 1 GHz falling to 202 fF at 11 GHz at tt),
+and C_comp carries only the sink-off value, with the rest in the V-t tables. The unit steps end before
+the slow cascode-bias tail, so their settled levels sum to 1.6 to 9 % below the swing of the pull tables,
+and the library scales its weights to the tables. pyibis-ami 10.1 reads the platform of the Executable
+line as three fields, so the file names ``Linux_gcc_64``.
 
 What was not run
 ----------------
@@ -679,11 +727,12 @@ What was not run
 - An energy breakdown by block.
 - The items on ``signoff/pending``:
 
-  - ``wireload_ff``. With every wire load doubled at ff the lane did not finish within 75 minutes on the
-    previous DCC stage and was not run again, so no lane row is measured there. The duty row there is met
-    with 0.506 ps (``runs/duty_wireload.txt``).
-  - ``review_lane_run_time``. The lane takes 3.7 to 5.4 CPU seconds a sent bit and a whole CI run 68.6
-    minutes, against the plan's one second a bit and 30 minutes.
+  - ``wireload_ff``. With every wire load doubled at ff the lane stopped at signoff's 75 minutes on the
+    previous and on the settling DCC stage (``runs/wireload_ff.txt``), so no lane row is measured there.
+    The duty row there is met with 0.506 ps (``runs/duty_wireload.txt``).
+  - ``review_lane_run_time``. The lane takes 2.9 to 4.3 CPU seconds a sent bit and a whole CI run 53
+    minutes (CI run of 27a1be0), against the plan's one second a bit and 30 minutes, out of reach after the
+    attempts recorded in the design notes (Run time, Lane cost).
 
 Plots
 -----

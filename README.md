@@ -49,8 +49,9 @@ failed stands on `signoff/pending`, which CI prints.
 
 Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
 The lane, model, launch, return-loss, logic, duty and flow figures come from the whole `signoff run
-signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit f4790b2 (the CI run), except where a
-row names another run. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the budget's two
+signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit 27a1be0 (the CI run), except where a
+row names another run. The circuits are those of the earlier CI runs of f4790b2 and ab4af0d, and every lane,
+launch, return-loss, duty, logic and flow figure of this table came out the same to its last printed digit. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the budget's two
 worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads. No rate is
 claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
 
@@ -68,6 +69,10 @@ claimed from these runs: 127 bits in a noiseless transient prove no low error ra
 | transistor eye on the budget's worst-case sequences, 0 errors | 67.35 mVppd | 60.73 mVppd | 71.48 mVppd | | transistors |
 | budget worst-case eye / error against the transistor eye | 67.90 mVppd / 0.82 % | 61.43 mVppd / 1.15 % | 73.32 mVppd / 2.57 % | 20 % | model |
 | lane model eye on the same PRBS7 bits / error | 83.98 mVppd / 0.86 % | 75.40 mVppd / 2.29 % | 89.62 mVppd / 2.01 % | 10 % | model |
+| IBIS-AMI eye (pyibis-ami, the lane's one-corner `.ibs` and the AMI library, GetWave with the duty bench's UI difference) / error against the transistor eye | 85.87 mVppd / 1.38 % | 73.45 mVppd / 0.35 % | 91.26 mVppd / 0.22 % | 20 % | model |
+| the same with Init only (no duty error) | 85.47 mVppd | 73.05 mVppd | 91.19 mVppd | | model |
+| errors and warnings of pyibis-ami's IBIS parser on that `.ibs` | 0 | 0 | 0 | 0 | model |
+| IBIS bench: C_comp / sink at Vpin = Vdd / R_leg / 20-80 % rise and fall into the 50 ohm fixture | 162.3 fF / 7.985 mA / 49.99 ohm / 7.38, 7.82 ps | 169.5 fF / 8.113 mA / 44.96 ohm / 8.26, 9.24 ps | 155.3 fF / 8.160 mA / 54.99 ohm / 7.47, 7.69 ps | | transistors |
 | model bench eye height / width | 83.99 mVppd / 0.877 UI | 75.42 mVppd / 0.855 UI | 89.66 mVppd / 0.879 UI | 40 mVppd, 0.35 UI at ss | model |
 | launch swing, FFE off | 388.4 mVppd | 363.8 (res_scale 0.9) / 402.2 (1.1) mVppd | 419.4 mVppd | 320 mVppd at ss | transistors |
 | de-emphasis, main 21 post 11 | 9.71 dB | 9.64 / 9.51 dB | 9.55 dB | 9 dB | transistors |
@@ -78,7 +83,7 @@ claimed from these runs: 127 bits in a noiseless transient prove no low error ra
 | routed logic: setup / hold slack at the kit's fast corner, 5 % derate | 130.74 / 7.46 ps | | | 0 ps | OpenROAD flow |
 | routed logic: detailed-route violations / derate read back | 0 / 5.00 % | | | 0 / 5 % | OpenROAD flow |
 | eye height / width with every wire load doubled, 0 errors (stretch) | | 71.73 mVppd / 0.808 UI | | 40 mVppd at ss | transistors |
-| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 50.77 mVppd / 0.664 UI | 47.18 mVppd / 0.652 UI | 54.88 mVppd / 0.677 UI | 20 mVppd | model |
+| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 50.79 mVppd / 0.668 UI | 47.83 mVppd / 0.664 UI | 54.81 mVppd / 0.676 UI | 20 mVppd | model |
 | 28 Gb/s eye height / width over 14 dB, taps 1/20/11 (stretch) | 69.29 mVppd / 0.845 UI | 64.04 mVppd / 0.845 UI | 74.73 mVppd / 0.853 UI | 40 mVppd, 0.35 UI | model |
 | lane over 17 dB: bit errors on 127 PRBS7 bits / eye / model error (`runs/lane_17db.txt`) | | 0 / 50.39 mVppd, 0.773 UI / 6.1 % | | | transistors |
 
@@ -109,15 +114,15 @@ Block figures come from the block benches in `benches/blocks` and stand in `runs
 | gearbox to ser4 setup / hold | 295.9 / 346.7 ps ss, 316.0 / 324.4 ps ff | 100 ps setup | `runs/lane_gearbox_ser4.txt` |
 | crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
-Run time in the CI run, on 8 cores: the whole `.ci/run` took 68.6 minutes of wall time and 424 CPU minutes,
-of which the spec check took 53.1 minutes and the four faults 12.9. The machine also carried the duty
-bench at ff with doubled wires at the lowest priority for the whole run. The lane transients took 2,057 s
-(tt), 2,047 s (ss), 2,775 s (ff) and 2,017 s (ss, wire_scale 2) of CPU, 3.7 to 5.4 CPU seconds a sent
-bit. The duty bench took 63 to 66 CPU minutes a corner, three seeds at a time at a lower priority than the
-lanes. The flow took 20.9 CPU minutes and 13.3 minutes of wall time on 2 threads, and its fault as long
-again. The model bench takes about 4 minutes a corner, launch about 1.2 minutes a point, rl under 10
-seconds and logic about 3 minutes. Signoff runs the benches and corners side by side, so the total CPU and
-the ff lane set the length of a whole run.
+Run time in the CI run, on 8 cores with nothing else of note on the machine: the whole `.ci/run` took 53.0
+minutes of wall time, of which the spec check took 40.6 minutes and the four faults 8.1. The lane transients
+took 1,673 s (tt), 1,668 s (ss), 2,190 s (ff) and 1,675 s (ss, wire_scale 2) of CPU, 2.9 to 4.3 CPU seconds
+a sent bit, and the IBIS bench beside each lane 52 to 71 CPU seconds. The duty bench took 47.7 to 50.7 CPU
+minutes a corner, three seeds at a time at a lower priority than the lanes. The flow took 13.2 CPU minutes.
+`make ibis` took 2.5 minutes and about 7 CPU minutes (three corners side by side). The model bench takes
+about 4 minutes a corner, launch about 1.2 minutes a point, rl under 10 seconds and logic about 3 minutes.
+Signoff runs the benches and corners side by side, so the total CPU and the ff lane set the length of a
+whole run.
 
 In that run the fault check failed on one item: with the post bank's polarity patched in, the launch deck
 at tt found no operating point, so the row gave no value there instead of a miss. The launch bench now
@@ -190,7 +195,8 @@ the tree. With the settling DCC stage and the duty model taken at the run's cloc
 run again with doubled wires (`runs/duty_wireload.txt`, tree of commit 506795d, outside CI): 0.523 ps at
 ss with no dcc_fail, and 0.506 ps with no dcc_fail at ff. The boundary chain with the new DCC delays gives 51.4 ps of
 ser4 to 4:2 setup at ss with doubled wires and 46.8 ps of hold at ff (`runs/dcc.txt`). The lane at ss with
-doubled wires is in the CI run (71.73 mVppd). The other rows of the table were not run again with doubled
+doubled wires is in the CI run (71.73 mVppd), and its IBIS-AMI eye, from IBIS tables taken with the doubled wires, is 4.15 % off
+the transistor eye). The other rows of the table were not run again with doubled
 wires.
 
 ### Stretch cases
@@ -198,8 +204,8 @@ wires.
 The stretch rows are model figures and gate nothing. Over the 17 dB channel the model bench takes the
 budget's best taps for that line (2/19/11 at every corner) and estimates the eye at 1e-12 from the lane
 model on the PRBS7 bits, with 0.4 ps rms Gaussian random jitter (7.03 sigma at 1e-12) and the even/odd UI
-residual that the duty bench measured (0.555, 0.866 and 0.435 ps at tt, ss and ff, in the CI run of commit
-d490f4b), with the worse of its two signs. It assumes no voltage noise, because the model adds none and
+residual that the duty bench measured (0.431, 0.486 and 0.472 ps at tt, ss and ff, in the CI run of commit
+ab4af0d), with the worse of its two signs. It assumes no voltage noise, because the model adds none and
 ngspice's devices are silent in transient. The transistor lane over 17 dB at ss (`make lane17 CORNER=ss`,
 `runs/lane_17db.txt`, on 1e28495 with the channel choice and before the ser4 change) sent 576 bits and
 compared 127 PRBS7 bits with no error, with an eye of 50.39 mVppd and 0.773 UI, where the lane model gives
@@ -223,34 +229,31 @@ boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run
 
 ## Status
 
-`signoff run signoff/soartx.toml` ends `SIGNOFF OPEN`: every item that fails stands on `signoff/pending`,
-which CI prints first. In the CI run of f4790b2, 26 of the 28 spec items passed, and the two that failed
-are the IBIS-AMI rows, which are not built. Every binding row that the built parts can judge is met at the
-corners it names. Three of the four faults were caught there, and the fourth gave no value at tt, which
-the launch bench's shunted rerun of commit ab4af0d mends (Run time, above). A second whole CI run on ab4af0d ended `SIGNOFF OPEN` in 65.6 minutes with the same 26 of 28 spec items and all four faults caught. IBIS-AMI (`make ibis`) is
-the part of the specification that is left.
+The CI run of commit 27a1be0 (`bash .ci/run` in a fresh clone with an empty HOME) ended `SIGNOFF PASS`:
+all 28 spec items, the lock and all four faults passed, and every binding row of the specification is met
+at the corners it names, the IBIS-AMI rows included. `signoff run signoff/soartx.toml --release` on a clean
+clone of commit 216b2f8 is the release check; its verdict stands below once it has run.
 
-- `make lane` and `make wireload` exit 1, and say why, while the lane's rows ami_vs_lane and ibis_parse
-  are not measured, because `signoff sim` judges every row of the bench. They can exit 0 once the IBIS-AMI
-  model exists.
-- The lane takes 3.7 to 5.4 CPU seconds a sent bit with the gearbox, against the plan's one, and a whole
-  CI run takes 68.6 minutes against the plan's 30 (424 CPU minutes, at least 53 minutes on 8 cores).
-  Saving only the vectors that the lane reads cut its
+`signoff/pending` holds two of the project's own items, which signoff does not judge: the lane's run time
+(`review_lane_run_time`, out of reach after the recorded attempts) and the lane at ff with doubled wires
+(`wireload_ff`). The open points:
+
+- The lane takes 2.9 to 4.3 CPU seconds a sent bit with the gearbox, against the plan's one, and a whole
+  CI run takes 53 minutes against the plan's 30. Saving only the vectors that the lane reads cut its
   memory from 1.5 GB to 65 MB but not its time. Gear at 2.5 and 3 ps stops at ff at word-clock edges
   inside the gearbox flops, and shorter worst-case sequences would bend the budget comparison (Run time
   and Lane cost in `doc/design_notes.rst`).
 - The settling DCC stage draws 1.03 mA at tt against the plan's 0.8 mA, in both the CK12 and the CK6
   path, and its steps grow to 0.41 to 0.43 ps at the end codes (0.18 ps of quantisation within codes -40
   to 40). The energy row is met with 0.751 pJ/bit at tt.
-- The duty bench now takes 62 to 66 CPU minutes a corner, against 45 to 48 before, because each seed
+- The duty bench takes 48 to 51 CPU minutes a corner (62 to 66 on a loaded machine), because each seed
   runs a coarse and a fine curve transient.
 - With every wire load doubled the lane sends no wrong bit at tt and ss, every boundary of the plan's
   timing table is within budget at ss and ff, and the duty row is met at ss and ff. At ff with doubled
-  wires the lane did not finish within 75 minutes on the previous DCC stage and was not run again, so the
-  lane rows are not measured there.
-- The stretch estimate over 17 dB takes the duty residuals of the previous DCC stage (0.555, 0.866 and
-  0.435 ps, CI run of d490f4b), which are larger than those of the CI run above. The 28 Gb/s notes on the
-  DCC range (Stretch cases) also describe the previous stage.
+  wires the lane again stopped at signoff's 75 minutes on the settling DCC stage, after about 73 CPU
+  minutes (`runs/wireload_ff.txt`), so the lane rows are not measured there and `make wireload` fails at
+  ff. A run of the same deck without a time limit was started by hand.
+- The 28 Gb/s notes on the DCC range (Stretch cases) describe the previous DCC stage.
 - The records of the ser4 and converter block benches (`runs/ser4.txt`, `runs/clock_tree.txt`,
   `runs/wireload_ss.txt`) describe the cells before the ser4 change. The boundary bench and the lane were
   run on the new cells.
