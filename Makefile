@@ -81,6 +81,14 @@ lane17: venv gearbox ami
 	    echo "lane17: the model was not compared with the transistor eye; see $$log" >&2; exit 1; fi; \
 	grep -E '^(pre|main|post|sent_bits|bits_compared|bit_errors|eye_height_mv|eye_width_ui|model_eye_height_mv|model_eye_error_pct) = ' $$log
 
+# ENERGY BY BLOCK
+# The lane deck at one corner with a 0 V sense in every block's supply, over the lane's compared bits
+ENERGY_FOLDER ?= build/energy/$(CORNER)
+
+.PHONY: energy
+energy: venv gearbox
+	@tclsh benches/energy.tcl $(CORNER) $(ENERGY_FOLDER)
+
 # LOGIC
 .PHONY: logic
 logic: venv

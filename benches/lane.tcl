@@ -54,9 +54,7 @@ set duty_ps 3.0
 set history_bits 16
 set compare_bits $model::compare_bits
 set lead_bits 128                  ;# slice start-up at ss (first matching bit 94 at 112) plus 16 UI of history
-set lead_pattern $model::lead_pattern
 set word_bits 32
-set word_time [expr {$word_bits * $ui}]
 set word_edge 20e-12
 set clock_start 200e-12
 set reset_release 300e-12
@@ -111,52 +109,17 @@ set dcc_code [figure $trained dcc_code model.train]
 set det_trim [figure $trained det_trim model.train]
 set dcc_fail [figure $trained dcc_fail model.train]
 
-# BITS
-# A lead-in ending in the model's history pattern, one PRBS7 period, the budget's sequences and a tail
-# to the word boundary. Sent bit 32g+b is bit b of word g.
-set prbs [model::python -m model.prbs $compare_bits]
-set bits [string repeat $lead_pattern [expr {$lead_bits / [string length $lead_pattern]}]]$prbs$sequences
+# BITS AND STIMULUS
+set stimulus [model::lane_stimulus $lead_bits $sequences \
+    [dict create pre $pre main $main post $post dcc_code $dcc_code det_trim $det_trim] \
+    [dict create ui $ui word_bits $word_bits word_edge $word_edge clock_start $clock_start \
+        reset_release $reset_release]]
+set bits [dict get $stimulus bits]
+set lines [dict get $stimulus lines]
+set word_phase [dict get $stimulus word_phase]
 set worst_first [expr {$lead_bits + $compare_bits}]
 set worst_bits [string length $sequences]
-set words [expr {([string length $bits] + $word_bits) / $word_bits}]
-set tail [string repeat $lead_pattern $word_bits]
-set bits [string range $bits$tail 0 [expr {$words * $word_bits - 1}]]
 spice::spit [file join $folder sent.txt] $bits\n
-
-# WORD STIMULUS
-# Words change half a CK1 period after a CK1 rising edge, so they are steady at the word clock's rising
-# edge whichever CK1 edge the divider starts on.
-set word_phase [expr {$clock_start + 5e-12 + 320e-12}]
-set lines {}
-proc level {bit} { return [expr {$bit ? "{vdd}" : 0}] }
-for {set bit 0} {$bit < $word_bits} {incr bit} {
-    set points [list 0 [level [string index $bits $bit]]]
-    for {set word 1} {$word < $words} {incr word} {
-        set before [string index $bits [expr {$word_bits * ($word - 1) + $bit}]]
-        set after [string index $bits [expr {$word_bits * $word + $bit}]]
-        if {$before eq $after} continue
-        set time [expr {$word_phase + ($word - 1) * $word_time}]
-        lappend points [format %.4e $time] [level $before] [format %.4e [expr {$time + $word_edge}]] [level $after]
-    }
-    lappend lines "vword$bit wordin$bit 0 pwl([join $points { }])"
-    lappend lines "xwordbuf$bit wordin$bit vddb 0 w$bit BUFx2_ASAP7_75t_R"
-}
-lappend lines "vreset resetin 0 pwl(0 0 [format %.4e $reset_release] 0 [format %.4e [expr {$reset_release + $word_edge}]] {vdd})"
-lappend lines "xresetbuf resetin vddb 0 rst_n BUFx2_ASAP7_75t_R"
-
-# CODES
-foreach {name count width} [list pre $pre 2 main $main 5 post $post 4] {
-    for {set bit 0} {$bit < $width} {incr bit} {
-        lappend lines "v${name}$bit $name$bit 0 [level [expr {($count >> $bit) & 1}]]"
-    }
-}
-for {set bit 0} {$bit < 7} {incr bit} {
-    lappend lines "vdc$bit dc$bit 0 [level [expr {(($dcc_code & 127) >> $bit) & 1}]]"
-}
-for {set bit 0} {$bit < 6} {incr bit} {
-    lappend lines "vdt$bit dt$bit 0 [level [expr {(($det_trim & 63) >> $bit) & 1}]]"
-}
-lappend lines "vden den 0 {vdd}" "vdswap dswap 0 0" "vdcal dcal 0 0"
 lappend lines ".param duty_ps=$duty_ps clock_start=[format %.4e $clock_start]"
 
 # RUN LENGTH

@@ -95,6 +95,67 @@ proc model::run {folder header netlist corner} {
         taps_17db $taps_17db sequences_17db $sequences_17db estimate_17db $estimate]
 }
 
+# LANE STIMULUS
+# The lane's sent bits and its word, reset and code sources: a lead-in ending in the model's history
+# pattern, one PRBS7 period, the given sequences and a tail to the word boundary. Sent bit 32g+b is bit b
+# of word g. Returns the bits, the deck lines and the time at which the first word is sent.
+proc model::lane_stimulus {lead_bits sequences codes timing} {
+    variable compare_bits
+    variable lead_pattern
+    set ui [dict get $timing ui]
+    set word_bits [dict get $timing word_bits]
+    set word_edge [dict get $timing word_edge]
+    set word_time [expr {$word_bits * $ui}]
+
+    set prbs [model::python -m model.prbs $compare_bits]
+    set bits [string repeat $lead_pattern [expr {$lead_bits / [string length $lead_pattern]}]]$prbs$sequences
+    set words [expr {([string length $bits] + $word_bits) / $word_bits}]
+    set tail [string repeat $lead_pattern $word_bits]
+    set bits [string range $bits$tail 0 [expr {$words * $word_bits - 1}]]
+
+    # WORD STIMULUS
+    # Words change half a CK1 period after a CK1 rising edge, so they are steady at the word clock's rising
+    # edge whichever CK1 edge the divider starts on.
+    set word_phase [expr {[dict get $timing clock_start] + 5e-12 + 320e-12}]
+    set lines {}
+    for {set bit 0} {$bit < $word_bits} {incr bit} {
+        set points [list 0 [model::level [string index $bits $bit]]]
+        for {set word 1} {$word < $words} {incr word} {
+            set before [string index $bits [expr {$word_bits * ($word - 1) + $bit}]]
+            set after [string index $bits [expr {$word_bits * $word + $bit}]]
+            if {$before eq $after} continue
+            set time [expr {$word_phase + ($word - 1) * $word_time}]
+            lappend points [format %.4e $time] [model::level $before] \
+                [format %.4e [expr {$time + $word_edge}]] [model::level $after]
+        }
+        lappend lines "vword$bit wordin$bit 0 pwl([join $points { }])"
+        lappend lines "xwordbuf$bit wordin$bit vddb 0 w$bit BUFx2_ASAP7_75t_R"
+    }
+    set release [dict get $timing reset_release]
+    lappend lines "vreset resetin 0 pwl(0 0 [format %.4e $release] 0 [format %.4e [expr {$release + $word_edge}]] {vdd})"
+    lappend lines "xresetbuf resetin vddb 0 rst_n BUFx2_ASAP7_75t_R"
+
+    # CODES
+    foreach {name width} {pre 2 main 5 post 4} {
+        set count [dict get $codes $name]
+        for {set bit 0} {$bit < $width} {incr bit} {
+            lappend lines "v${name}$bit $name$bit 0 [model::level [expr {($count >> $bit) & 1}]]"
+        }
+    }
+    set dcc_code [dict get $codes dcc_code]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend lines "vdc$bit dc$bit 0 [model::level [expr {(($dcc_code & 127) >> $bit) & 1}]]"
+    }
+    set det_trim [dict get $codes det_trim]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "vdt$bit dt$bit 0 [model::level [expr {(($det_trim & 63) >> $bit) & 1}]]"
+    }
+    lappend lines "vden den 0 {vdd}" "vdswap dswap 0 0" "vdcal dcal 0 0"
+    return [dict create bits $bits lines $lines word_phase $word_phase]
+}
+
+proc model::level {bit} { return [expr {$bit ? "{vdd}" : 0}] }
+
 # BENCH
 # lane.tcl sets ::model_library before it sources this file, to take the procedures alone.
 if {[info exists ::model_library]} return
