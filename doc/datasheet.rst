@@ -577,11 +577,105 @@ Energy
 ------
 
 The energy row counts the ground current of the slice and the gearbox times vdd over 25 Gb/s, clock
-buffers included. It is 0.751 pJ/bit at tt in the CI run. No run splits this current by block. The block
-benches recorded each block's own supply current in its own testbench and at its own stage of the design,
-so the figures below are not a breakdown of the lane's energy and are not added up. The plan column is the
-block table of the soartx architecture (Blocks), which summed to 24 mA and about 1.5 mW of gearbox cells,
-0.74 pJ/bit.
+buffers included. It is 0.751 pJ/bit at tt in the CI run. ``make energy`` splits it by block: it runs the
+lane's deck at the lane's taps, codes and bits with a 0 V sense in series with the supply of every block,
+and averages each current over the lane's window of 127 compared bits. Each block is counted on its own
+supply, so it carries the charge of the nets that it drives. The banks sink their current from the pads,
+so the bank current appears as the two termination lines. The far-end termination is counted at vdd, as
+the lane counts it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 17 13
+
+   * - block at tt
+     - current
+     - power
+     - energy
+     - share
+   * - bias_gen
+     - 0.573 mA
+     - 0.401 mW
+     - 0.0160 pJ/bit
+     - 2.1 %
+   * - bias reference (returns through the slice ground)
+     - 0.099 mA
+     - 0.069 mW
+     - 0.0028 pJ/bit
+     - 0.4 %
+   * - CK12 path (receiver, DCC, buffer)
+     - 3.090 mA
+     - 2.163 mW
+     - 0.0865 pJ/bit
+     - 11.5 %
+   * - CK6 path (receiver, DCC, buffer, converter)
+     - 3.169 mA
+     - 2.219 mW
+     - 0.0887 pJ/bit
+     - 11.8 %
+   * - CK1 path (receiver, converter, load pulse)
+     - 0.775 mA
+     - 0.542 mW
+     - 0.0217 pJ/bit
+     - 2.9 %
+   * - ser16to4
+     - 0.106 mA
+     - 0.074 mW
+     - 0.0030 pJ/bit
+     - 0.4 %
+   * - ser4to2
+     - 3.226 mA
+     - 2.258 mW
+     - 0.0903 pJ/bit
+     - 12.0 %
+   * - tap_align
+     - 1.881 mA
+     - 1.317 mW
+     - 0.0527 pJ/bit
+     - 7.0 %
+   * - seldrv pre-drivers (three)
+     - 5.884 mA
+     - 4.119 mW
+     - 0.1647 pJ/bit
+     - 21.9 %
+   * - banks, own supply (enables)
+     - 2.2 nA
+     - 1.6 nW
+     - 0.0000 pJ/bit
+     - 0.0 %
+   * - on-die termination (vdd)
+     - 4.128 mA
+     - 2.889 mW
+     - 0.1156 pJ/bit
+     - 15.4 %
+   * - far-end termination (vterm, through the channel)
+     - 3.818 mA
+     - 2.672 mW
+     - 0.1069 pJ/bit
+     - 14.2 %
+   * - duty_det
+     - 3.7 uA
+     - 2.6 uW
+     - 0.0001 pJ/bit
+     - 0.0 %
+   * - gearbox
+     - 0.060 mA
+     - 0.042 mW
+     - 0.0017 pJ/bit
+     - 0.2 %
+   * - sum
+     - 26.811 mA
+     - 18.768 mW
+     - 0.7507 pJ/bit
+     - 100 %
+
+The figures are from ``make energy CORNER=tt`` on commit d33f449 (``runs/energy_tt.txt``, transistors).
+Their sum is 0.06 % below the lane's own ground-current figure of 0.7512 pJ/bit in the same run. The
+driver with both terminations takes 51.6 % of the energy and the clocks 26.2 %.
+
+The block benches recorded each block's own supply current in its own testbench and at its own stage of
+the design. They are kept below beside the plan column, which is the block table of the soartx
+architecture (Blocks) and summed to 24 mA and about 1.5 mW of gearbox cells, 0.74 pJ/bit.
 
 .. list-table::
    :header-rows: 1
@@ -633,8 +727,8 @@ block table of the soartx architecture (Blocks), which summed to 24 mA and about
      - ``runs/duty_det_r1.txt``
    * - gearbox
      - about 1.5 mW
-     - not measured alone
-     -
+     - 0.042 mW in the lane deck
+     - ``runs/energy_tt.txt``
 
 IBIS-AMI model
 --------------
