@@ -818,7 +818,7 @@ What was not run
 - The logic on transistors. The lane drives the codes that the logic found on the model as fixed levels,
   and the DCC loop closes on the duty model only.
 - Start-up at ff (``runs/startup_r3.txt``) and the lane at 28 Gb/s.
-- An energy breakdown by block.
+- The energy breakdown by block at ss and ff (``make energy`` ran at tt only).
 - The items on ``signoff/pending``:
 
   - ``wireload_ff``. With every wire load doubled at ff the lane stopped at signoff's 75 minutes on the

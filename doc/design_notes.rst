@@ -654,3 +654,15 @@ On the tt lane of commit 1a06bb2 (run folder kept outside the repository) the on
 0 parser messages and an AMI eye of 85.87 mVppd against 84.71 mVppd on transistors (1.38 %), with
 weights -0.029, 0.663 and -0.312 at taps 1/21/10. The IBIS bench takes about 60 CPU seconds a corner and
 runs beside the transistor lane.
+
+Energy by block
+---------------
+
+``make energy`` runs the lane's deck with a 0 V sense in series with the supply of every block and
+averages each current over the lane's window (``runs/energy_tt.txt``). The lane's bits, word, reset and
+code sources moved from ``benches/lane.tcl`` into ``model::lane_stimulus``, so both benches build them in
+one place. Fed with the taps, codes and worst-case sequences of the four lane runs of the CI run of commit
+27a1be0, the procedure gave their stimulus lines and sent bits again exactly, so the lane's deck is
+unchanged. At tt the blocks add up to 0.7507 pJ/bit against the lane's 0.7512 pJ/bit in the same run, and
+the 16 uA left are the bench's word buffers, the clock sources' gate charge and the charge held on the
+nets at the window's ends, which no sense covers.
