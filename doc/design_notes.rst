@@ -664,5 +664,5 @@ code sources moved from ``benches/lane.tcl`` into ``model::lane_stimulus``, so b
 one place. Fed with the taps, codes and worst-case sequences of the four lane runs of the CI run of commit
 27a1be0, the procedure gave their stimulus lines and sent bits again exactly, so the lane's deck is
 unchanged. At tt the blocks add up to 0.7507 pJ/bit against the lane's 0.7512 pJ/bit in the same run, and
-the 16 uA left are the bench's word buffers, the clock sources' gate charge and the charge held on the
-nets at the window's ends, which no sense covers.
+the 16 uA left were not split further. Parts that no sense covers (the bench's word buffers, the clock
+sources' gate charge and the charge held on the nets at the window's ends) are the likely sources.
