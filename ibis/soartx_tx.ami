@@ -1,6 +1,6 @@
-| Release copy of make ibis at commit ed98fe8-dirty
+| Release copy of make ibis at commit 216b2f8
 | make ibis (tclsh benches/ibis.tcl, then python -m model.ibis write) at commit
-| ed98fe8-dirty. Generated file; do not edit, regenerate with make ibis.
+| 216b2f8. Generated file; do not edit, regenerate with make ibis.
 (soartx_tx
     (Description "soartx 25 Gb/s NRZ current-mode Tx, FFE pre 3, main 31, post 15 units; typ tt, min ss, max ff")
     (Reserved_Parameters
