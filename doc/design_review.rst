@@ -211,10 +211,11 @@ against the files it names. No limit was eased.
      - ``make lane`` printed a met lane and exited 1.
      - medium
      - The lane's own failures (simulation, measurement, lead-in, duty) exit non-zero inside the bench.
-       ``signoff sim`` also judges the lane's IBIS rows, which are not built, so the lane misses two of its
-       rows and exit 1 is the right answer until they are measured. ``make lane`` now says so after the
-       table.
-     - Open until the IBIS-AMI model exists: ``review_make_lane_exit`` in ``signoff/pending``.
+       ``make lane`` passes ``signoff sim``'s own exit status through, runs the lane at normal wire load
+       only, and with the IBIS-AMI model in the lane every row of the bench is measured.
+     - ``make lane CORNER=ss`` in a clean clone of commit 216b2f8 exited 0 after 38 minutes, with every row
+       of the bench met (ami_vs_lane 0.353 %, ibis_parse 0). ``tests/test_make_lane.py`` holds the exit
+       status against a stand-in ``signoff``.
    * - R18
      - At ss valid data reached the far end only between bits 62 and 70 against a 64-bit lead-in.
      - high
