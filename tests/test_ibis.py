@@ -400,3 +400,36 @@ def test_header_corner_in_both_forms(tmp_path):
         header.write_text(f"{first}\n{body}")
         with pytest.raises(ibis.IbisError, match="names no corner"):
             ibis.header_values(header)
+
+
+def test_unit_steps_follow_each_tap_own_slot():
+    # The pulses are timed from the sent bit's slot. Pre sends bit k in slot k-1, so against its own slot its
+    # step rises one UI later than main's, and post's one UI earlier.
+    times, steps = ibis.unit_steps(corner_blocks("tt"))
+
+    def rise(step):
+        return float(np.interp(0.5, step / step[-1], times))
+
+    assert rise(steps["pre"]) - rise(steps["main"]) == pytest.approx(40.0, abs=2.5)
+    assert rise(steps["post"]) - rise(steps["main"]) == pytest.approx(-40.0, abs=2.5)
+    assert steps["pre"][0] == 0 and steps["post"][-1] == pytest.approx(-6.25)
+
+
+def test_written_waveforms_and_diff_pin_read_back(three, tmp_path):
+    from model import ibis_file
+
+    ibis.write(*three, tmp_path / "out", "test")
+    tables = ibis_file.read(tmp_path / "out" / "soartx.ibs")
+    assert tables.corners == ("typ", "min", "max")
+    assert [(pin.pin, pin.inv_pin) for pin in tables.diff_pins] == [("txp", "txn")]
+    for kind in ("rising", "falling"):
+        shape = getattr(tables, kind)
+        assert shape.r_fixture == 50 and all(shape.v_fixture[column] == 0.7 for column in tables.corners)
+        # the table's time starts 10 ps before the earliest edge start of the three corners (19 ps here)
+        for column, name in zip(tables.corners, ("tt", "ss", "ff")):
+            edge = corner_result(name)["edges"][kind]
+            source_time = edge["t0_s"] + edge["dt_s"] * np.arange(len(edge["v"]))
+            expected = np.interp(shape.time + 9e-12, source_time, edge["v"])
+            assert np.max(np.abs(shape.voltage[column] - expected)) < 1e-4
+        first, last = shape.voltage["typ"][0], shape.voltage["typ"][-1]
+        assert (last > first) == (kind == "rising")
