@@ -232,8 +232,12 @@ boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run
 
 The CI run of commit 27a1be0 (`bash .ci/run` in a fresh clone with an empty HOME) ended `SIGNOFF PASS`:
 all 28 spec items, the lock and all four faults passed, and every binding row of the specification is met
-at the corners it names, the IBIS-AMI rows included. `signoff run signoff/soartx.toml --release` on a clean
-clone of commit 216b2f8 is the release check; its verdict stands below once it has run.
+at the corners it names, the IBIS-AMI rows included. `signoff run signoff/soartx.toml --release` in a clean
+clone of commit 216b2f8 (after `make all`, with an empty HOME) also ended `SIGNOFF PASS`: 28 of 28 spec
+items, the lock and all four faults, in 65 minutes on a machine that also ran `make lane CORNER=ss`,
+`make ibis` and `make energy`. The commits after 216b2f8 add `make energy`, tests and documents, and move
+the lane's stimulus into a shared procedure, which gave the stimulus lines and sent bits of all four lane
+runs of the CI run again exactly (design notes, Energy by block).
 
 `signoff/pending` holds two of the project's own items, which signoff does not judge: the lane's run time
 (`review_lane_run_time`, out of reach after the recorded attempts) and the lane at ff with doubled wires
