@@ -73,17 +73,9 @@ def table(rows, lane_energy):
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m model.energy",
                                      description="Energy per bit of every slice block over the lane's window.")
-    parser.add_argument("--wave", required=True, help="wrdata file: time v(farp) time v(farn) time i(vsense)")
+    lane_measure.add_window_arguments(parser)
     parser.add_argument("--currents", required=True, help="wrdata file of the block supply currents")
     parser.add_argument("--names", required=True, help="block names in the column order, comma separated")
-    parser.add_argument("--sent", required=True, help="file of the sent bits as 0 and 1, first sent first")
-    parser.add_argument("--ui", type=float, required=True, help="unit interval, s")
-    parser.add_argument("--vdd", type=float, required=True, help="supply for the energy, V")
-    parser.add_argument("--history", type=int, required=True, help="leading bits not compared")
-    parser.add_argument("--compare", type=int, required=True, help="bits compared after the history")
-    parser.add_argument("--start-ns", type=float, default=0.0, help="time at which sent bit 0 starts, ns")
-    parser.add_argument("--min-latency", type=float, default=0.0, help="least alignment delay searched, UI")
-    parser.add_argument("--max-latency", type=float, default=None, help="largest alignment delay searched, UI")
     parser.add_argument("--table", help="Markdown table to write")
     return parser.parse_args(argv)
 

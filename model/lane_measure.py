@@ -282,9 +282,8 @@ def format_figure(value):
     return f"{value:.6g}"
 
 
-def parse_arguments(argv):
-    parser = argparse.ArgumentParser(prog="python -m model.lane_measure",
-                                     description="Bit errors, eye and energy of a transistor lane run.")
+def add_window_arguments(parser):
+    """The lane run's wave, bits and window, as this command and model.energy read them."""
     parser.add_argument("--wave", required=True, help="wrdata file: time v(farp) time v(farn) time i(vsense)")
     parser.add_argument("--sent", required=True, help="file of the sent bits as 0 and 1, first sent first")
     parser.add_argument("--ui", type=float, required=True, help="unit interval, s")
@@ -294,6 +293,12 @@ def parse_arguments(argv):
     parser.add_argument("--start-ns", type=float, default=0.0, help="time at which sent bit 0 starts, ns")
     parser.add_argument("--min-latency", type=float, default=0.0, help="least alignment delay searched, UI")
     parser.add_argument("--max-latency", type=float, default=None, help="largest alignment delay searched, UI")
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(prog="python -m model.lane_measure",
+                                     description="Bit errors, eye and energy of a transistor lane run.")
+    add_window_arguments(parser)
     parser.add_argument("--worst", type=int, nargs=2, metavar=("FIRST", "COUNT"),
                         help="sent bits holding the budget's worst-case sequences, after the compared bits")
     parser.add_argument("--lead-required", type=int, default=0,
