@@ -822,7 +822,7 @@ What was not run
 - The items on ``signoff/pending``:
 
   - ``wireload_ff``. With every wire load doubled at ff the lane stopped at signoff's 75 minutes on the
-    previous and on the settling DCC stage, and a run by hand without a time limit had not ended after 122
+    previous and on the settling DCC stage, and a run by hand without a time limit had not ended after 152.6
     CPU minutes (``runs/wireload_ff.txt``), so no lane row is measured there.
     The duty row there is met with 0.506 ps (``runs/duty_wireload.txt``).
   - ``review_lane_run_time``. The lane takes 2.9 to 4.3 CPU seconds a sent bit and a whole CI run 53

@@ -187,8 +187,8 @@ Wire-load study at ss
   75 minutes, after about 73 CPU minutes of a 23.6 ns transient, while the tt lane of the same length took
   26 CPU minutes with either load. So the settling stage did not remove the cost, and no lane row is
   measured at that point. The model bench there chose 0/21/11 with a 72.26 mVppd worst-case eye, and the
-  same deck was started again by hand with no time limit (``runs/wireload_ff.txt``). It had used 122 CPU
-  minutes at 12:40 UTC without ending, more than three times the 36.5 CPU minutes of the ff lane with
+  same deck was started again by hand with no time limit (``runs/wireload_ff.txt``). It was stopped after
+  152.6 CPU minutes without an end, more than three times the 36.5 CPU minutes of the ff lane with
   normal wires in the CI run of commit 27a1be0. Why doubled wires cost so much more at ff than at tt was
   not found.
 

@@ -257,8 +257,8 @@ runs of the CI run again exactly (design notes, Energy by block).
   timing table is within budget at ss and ff, and the duty row is met at ss and ff. At ff with doubled
   wires the lane again stopped at signoff's 75 minutes on the settling DCC stage, after about 73 CPU
   minutes (`runs/wireload_ff.txt`), so the lane rows are not measured there and `make wireload` fails at
-  ff. A run of the same deck by hand without a time limit had used 122 CPU minutes without ending, against
-  36.5 at ff with normal wires.
+  ff. A run of the same deck by hand without a time limit was stopped after 152.6 CPU minutes without an
+  end, against 36.5 at ff with normal wires.
 - The 28 Gb/s notes on the DCC range (Stretch cases) describe the previous DCC stage.
 - The records of the ser4 and converter block benches (`runs/ser4.txt`, `runs/clock_tree.txt`,
   `runs/wireload_ss.txt`) describe the cells before the ser4 change. The boundary bench and the lane were
