@@ -188,7 +188,7 @@ Wire-load study at ss
   26 CPU minutes with either load. So the settling stage did not remove the cost, and no lane row is
   measured at that point. The model bench there chose 0/21/11 with a 72.26 mVppd worst-case eye, and the
   same deck was started again by hand with no time limit (``runs/wireload_ff.txt``). It was stopped after
-  152.6 CPU minutes without an end, more than three times the 36.5 CPU minutes of the ff lane with
+  152.6 CPU minutes without an end, more than four times the 36.5 CPU minutes of the ff lane with
   normal wires in the CI run of commit 27a1be0. Why doubled wires cost so much more at ff than at tt was
   not found.
 
