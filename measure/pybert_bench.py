@@ -17,7 +17,7 @@ from model.ibis import wrap
 from model.prbs import PERIOD, prbs7_bits
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / "runs" / "lane_ci_27a1be0.txt"
+RECORD = ROOT / "runs" / "lane_ci.txt"
 RELEASE = ROOT / "ibis"
 LIBRARY = ROOT / "build" / "ami" / "soartx_tx.so"
 VENV = ROOT / "build" / "pybert" / "venv"

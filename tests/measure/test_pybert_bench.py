@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parents[2]
 # A release copy of the model in its earlier format, kept as a case so that the figures below stay fixed
 RELEASE_IBS = ROOT / "tests" / "cases" / "release_216b2f8.ibs"
 RELEASE_AMI = ROOT / "tests" / "cases" / "release_216b2f8_tx.ami"
-RECORD = ROOT / "runs" / "lane_ci_27a1be0.txt"
+# The CI record of 27a1be0, kept as a case so that the known answers below stay fixed
+RECORD = ROOT / "tests" / "cases" / "lane_record_27a1be0.txt"
+CI_RECORD = ROOT / "runs" / "lane_ci.txt"
 
 # C_comp of that copy by value, with [C Comp Corner] by corner, as make ibis writes it now
 C_COMP_BY_CORNER = "C_comp         162.28f    169.51f    155.34f"
@@ -79,6 +81,13 @@ def test_lane_record_rows(corner, taps, height, width):
     assert record.eye_height_mv == height
     assert record.eye_width_ui == width
     assert "27a1be0" in record.run
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_lane_record_reads(corner):
+    record = pybert_bench.read_record(CI_RECORD, corner)
+    assert re.search(r"\bcommit [0-9a-f]{7,40}\b", record.run)
+    assert sum(record.taps) in (31, 32)
 
 
 @pytest.mark.parametrize("edit, message", [

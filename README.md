@@ -45,7 +45,7 @@ older scikit-rf, so it gets `build/pybert/venv` from `requirements-pybert.txt`.
 | `make ibis` | the IBIS-AMI model: the driver and IBIS benches at tt, ss and ff side by side (V-I, V-t and C_comp with all 32 units steered together, about 2 CPU minutes a corner), then `soartx.ibs` (typ tt, min ss, max ff) and `soartx_tx.ami` in `build/ibis/` beside the library, parsed back with pyibis-ami, and a release copy of both in `ibis/` that names the commit. About 2.5 minutes and 7 CPU minutes. `IBIS_JOBS` sets how many corners run at once |
 | `make ami` | builds the AMI Tx library `build/ami/soartx_tx.so` from `ami/soartx_tx.cpp` with g++ |
 | `make ami-check` | builds the AMI library again with the address and undefined-behaviour sanitisers into `build/ami-check/` (not the release build), runs a C++ driver of good and bad calls on it with leak detection, then the AMI unit tests (`tests/test_ami_library.py`, `tests/test_ami_tx.py`) on the same build with the ASan runtime preloaded into Python. Leak detection is off in the Python part, because CPython's own allocations at exit would be reported as leaks that are not the library's, so the driver is the leak check. It fails on any sanitiser report. About 45 seconds and 35 CPU seconds |
-| `make pybert CORNER=tt` | the release IBIS-AMI model (`ibis/` with the library of `make ami`, or the folder that `PYBERT_RELEASE` names, such as `build/ibis` after `make ibis`) in PyBERT 11.2, headless, over `channel/channel14.s4p` at one corner: `tx_taps` and the transistor eye come from `runs/lane_ci_27a1be0.txt` (the CI run of 27a1be0), vod is the sink current times R_leg from the corner's pull tables, the Rx is 100 ohm with 150 fF a leg and no CTLE or DFE, PRBS7. At ss and ff PyBERT loads a one-corner copy of the model (C_comp from [C Comp Corner], Vmeas from [Model Spec], the corner's Format Corner inputs), because it reads the typ column alone. It checks the AMI inputs that PyBERT sent and prints PyBERT's far-end eye by the lane's own measurement beside the transistor eye and the error. It exits 0 when PyBERT ran, the eye was measured and it lies within 10 % of the transistor eye, and 1 with a message otherwise, a miss of the 10 % aim included. The first run installs PyBERT into `build/pybert/venv`, and each run after it takes about 11 s and 15 CPU s. Qt runs offscreen and needs the Debian packages libegl1, libgl1, libglx0, libglvnd0, libx11-6, libxcb1, libfontconfig1, libfreetype6, libglib2.0-0t64, libxkbcommon0 and libdbus-1-3, and the target names any that are missing. CI does not run it |
+| `make pybert CORNER=tt` | the release IBIS-AMI model (`ibis/` with the library of `make ami`, or the folder that `PYBERT_RELEASE` names, such as `build/ibis` after `make ibis`) in PyBERT 11.2, headless, over `channel/channel14.s4p` at one corner: `tx_taps` and the transistor eye come from `runs/lane_ci.txt` (the lane eyes of the CI run that the record names), vod is the sink current times R_leg from the corner's pull tables, the Rx is 100 ohm with 150 fF a leg and no CTLE or DFE, PRBS7. At ss and ff PyBERT loads a one-corner copy of the model (C_comp from [C Comp Corner], Vmeas from [Model Spec], the corner's Format Corner inputs), because it reads the typ column alone. It checks the AMI inputs that PyBERT sent and prints PyBERT's far-end eye by the lane's own measurement beside the transistor eye and the error. It exits 0 when PyBERT ran, the eye was measured and it lies within 10 % of the transistor eye, and 1 with a message otherwise, a miss of the 10 % aim included. The first run installs PyBERT into `build/pybert/venv`, and each run after it takes about 11 s and 15 CPU s. Qt runs offscreen and needs the Debian packages libegl1, libgl1, libglx0, libglvnd0, libx11-6, libxcb1, libfontconfig1, libfreetype6, libglib2.0-0t64, libxkbcommon0 and libdbus-1-3, and the target names any that are missing. CI does not run it |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
 failed stands on `signoff/pending`, which CI prints.
