@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/budget.tcl CORNER [TAPS]
 source [file join [file dirname [info script]] spice.tcl]
+set ::model_library 1
+source [file join [file dirname [info script]] model.tcl]
 
 namespace eval budget {
     variable root $spice::root
@@ -38,9 +40,19 @@ if {$taps ne ""} { budget::python -m model.budget --check --taps=$taps }
 if {[catch {
     set header [spice::header $corner]
     set folder [spice::folder budget/$corner]
-    foreach name {blocks.json sequences.txt budget.png} { file delete -force [file join $folder $name] }
+    foreach name {blocks.json sequences.txt budget.png model_bits.txt} {
+        file delete -force [file join $folder $name]
+    }
     spice::spit [file join $folder header.spice] $header
     spice::netlist [file join $folder cells.spice]
+
+    # Without taps the choice takes the model bench's rule, with a near-tie broken on its PRBS7 bits
+    set choice [list --taps=$taps]
+    if {$taps eq ""} {
+        set bits_file [file join $folder model_bits.txt]
+        model::write_bits $bits_file
+        set choice [list --choose --bits $bits_file --history $model::history_bits --compare $model::compare_bits]
+    }
 } message]} {
     puts stderr "make budget: $message"
     exit 1
@@ -48,6 +60,5 @@ if {[catch {
 
 puts [budget::python -m model.blocks --header [file join $folder header.spice] \
           --netlist [file join $folder cells.spice] --folder $folder]
-set choice [expr {$taps eq "" ? "--choose" : "--taps=$taps"}]
-puts [budget::python -m model.budget --blocks [file join $folder blocks.json] $choice \
+puts [budget::python -m model.budget --blocks [file join $folder blocks.json] {*}$choice \
           --sequences [file join $folder sequences.txt] --plot [file join $folder budget.png] --lane-check --table]

@@ -1,4 +1,6 @@
 source [file join [file dirname [info script]] spice.tcl]
+set ::model_library 1
+source [file join $spice::root benches model.tcl]
 
 set root $spice::root
 set python [file join $root build venv bin python]
@@ -449,7 +451,11 @@ run_python -m model.blocks --header $::env(SIGNOFF_HEADER) --netlist $::env(SIGN
 if {![file exists $nominal]} { fail "model.blocks wrote no $nominal" }
 
 # TAPS
-set chosen [run_python -m model.budget --blocks $nominal --choose]
+# The model bench's choice, a near-tie broken on its PRBS7 bits, so this bench verifies the lane's taps
+set bits_file [file join $folder model_bits.txt]
+if {[catch {model::write_bits $bits_file} message]} { fail $message }
+set chosen [run_python -m model.budget --blocks $nominal --choose --bits $bits_file \
+    --history $model::history_bits --compare $model::compare_bits]
 set taps [list [figure $chosen pre] [figure $chosen main] [figure $chosen post]]
 say taps_pre [lindex $taps 0]
 say taps_main [lindex $taps 1]

@@ -30,6 +30,27 @@ proc model::bits {} {
     return $lead[model::python -m model.prbs [expr {$compare_bits + $tail_bits}]]
 }
 
+proc model::write_bits {path} { spice::spit $path [model::bits]\n }
+
+# TAP CHOICE
+# model.budget --choose over every legal setting. A near-tie of the worst-case eye goes to the lane model's
+# eye on the bench's PRBS7 bits in bits_file (model::write_bits). Returns the figures and the choice table
+# that the budget prints after them.
+proc model::choose {blocks bits_file args} {
+    variable history_bits
+    variable compare_bits
+    set output [model::python -m model.budget --blocks $blocks --choose --bits $bits_file \
+        --history $history_bits --compare $compare_bits {*}$args]
+    if {![regexp {\n(Tap choice at .*)$} $output -> table]} {
+        error "model.budget --choose $args printed no tap choice"
+    }
+    set figures [spice::figures $output]
+    foreach name {pre main post worst_eye_mv worst_eye_ui} {
+        if {![dict exists $figures $name]} { error "model.budget --choose $args printed no $name" }
+    }
+    return [list $figures [string trimright $table]]
+}
+
 # Lane model eye on a given bit file, for example the lane's own sent bits
 proc model::eye {blocks taps bits_file history compare {channel channel14}} {
     set figures [spice::figures [model::python -m model.lane_model --blocks $blocks --taps [join $taps ,] \
@@ -72,18 +93,13 @@ proc model::run {folder header netlist corner} {
     set figures [spice::figures [model::python -m model.blocks --header $header --netlist $netlist --folder $folder]]
 
     # TAPS
-    set chosen [spice::figures [model::python -m model.budget --blocks $blocks --choose --sequences $sequences]]
-    foreach name {pre main post} {
-        if {![dict exists $chosen $name]} { error "model.budget --choose printed no $name" }
-    }
+    set bits_file [file join $folder model_bits.txt]
+    model::write_bits $bits_file
+    lassign [model::choose $blocks $bits_file --sequences $sequences] chosen choice
     set taps [list [dict get $chosen pre] [dict get $chosen main] [dict get $chosen post]]
-    foreach name {worst_eye_mv worst_eye_ui} {
-        if {[dict exists $chosen $name]} { dict set figures budget_$name [dict get $chosen $name] }
-    }
+    foreach name {worst_eye_mv worst_eye_ui} { dict set figures budget_$name [dict get $chosen $name] }
 
     # LANE MODEL
-    set bits_file [file join $folder model_bits.txt]
-    spice::spit $bits_file [model::bits]\n
     variable history_bits
     variable compare_bits
     set eye [model::eye $blocks $taps $bits_file $history_bits $compare_bits]
@@ -96,11 +112,7 @@ proc model::run {folder header netlist corner} {
     # signs, so it gets the residual's size.
     set duty_residual_ps [expr {abs([model::duty_residual $corner])}]
     set sequences_17db [file join $folder sequences_17db.txt]
-    set chosen_17db [spice::figures [model::python -m model.budget --blocks $blocks --choose \
-        --channel channel17 --sequences $sequences_17db]]
-    foreach name {pre main post worst_eye_mv} {
-        if {![dict exists $chosen_17db $name]} { error "model.budget --choose printed no $name on channel17" }
-    }
+    lassign [model::choose $blocks $bits_file --channel channel17 --sequences $sequences_17db] chosen_17db choice_17db
     set taps_17db [list [dict get $chosen_17db pre] [dict get $chosen_17db main] [dict get $chosen_17db post]]
     dict set figures budget_17db_worst_eye_mv [dict get $chosen_17db worst_eye_mv]
     set output [model::python -m model.bathtub --blocks $blocks --taps [join $taps_17db ,] {*}$window \
@@ -115,7 +127,8 @@ proc model::run {folder header netlist corner} {
     set estimate [lindex [split [string trim $output] \n] end]
 
     return [dict create blocks $blocks taps $taps sequences $sequences bits $bits_file figures $figures \
-        taps_17db $taps_17db sequences_17db $sequences_17db estimate_17db $estimate]
+        taps_17db $taps_17db sequences_17db $sequences_17db estimate_17db $estimate \
+        choice [list $choice $choice_17db]]
 }
 
 # LANE STIMULUS
@@ -200,10 +213,7 @@ proc model::rate_28g {folder header netlist bits_file} {
     set blocks [file join $folder blocks.json]
     set measured [spice::figures [model::python -m model.blocks --header $header --netlist $netlist \
         --folder $folder --rate-gbps 28 --driver-only]]
-    set chosen [spice::figures [model::python -m model.budget --blocks $blocks --choose]]
-    foreach name {pre main post worst_eye_mv worst_eye_ui} {
-        if {![dict exists $chosen $name]} { error "model.budget --choose printed no $name at 28 Gb/s" }
-    }
+    lassign [model::choose $blocks $bits_file] chosen choice
     set taps [list [dict get $chosen pre] [dict get $chosen main] [dict get $chosen post]]
     set eye [model::eye $blocks $taps $bits_file $history_bits $compare_bits]
 
@@ -215,7 +225,7 @@ proc model::rate_28g {folder header netlist bits_file} {
         if {![dict exists $measured $name]} { error "model.blocks printed no $name at 28 Gb/s" }
         dict set figures [string map {_mv _28g_mv _ps _28g_ps} $name] [dict get $measured $name]
     }
-    return $figures
+    return [list $figures $choice]
 }
 
 if {[catch {model::run $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER)} \
@@ -231,8 +241,12 @@ dict for {name value} [dict get $result figures] { puts "$name = $value" }
 puts "eye_17db_1e12_mv and eye_17db_1e12_ui are an [dict get $result estimate_17db]"
 
 if {[catch {model::rate_28g [file join $::env(SIGNOFF_DIR) rate_28g] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-        [dict get $result bits]} figures_28g]} {
-    puts stderr "model bench at 28 Gb/s: $figures_28g"
+        [dict get $result bits]} result_28g]} {
+    puts stderr "model bench at 28 Gb/s: $result_28g"
     exit 1
 }
+lassign $result_28g figures_28g choice_28g
 dict for {name value} $figures_28g { puts "$name = $value" }
+
+# TAP CHOICES
+foreach table [concat [dict get $result choice] [list $choice_28g]] { puts "\n$table" }

@@ -418,12 +418,126 @@ def budget(pulses, taps, ui_diff_ps=0.0, tap_skew_ps=None, dcc_step_ps=0.0,
     return figures, (one, zero)
 
 
-def choose(pulses, ui_diff_ps=0.0, tap_skew_ps=None):
-    """Ranks every legal setting by worst-case eye height, then width. Returns the ranked eyes."""
+def rank(pulses, ui_diff_ps=0.0, tap_skew_ps=None):
+    """Every legal setting's eye, by worst-case eye height, then width."""
     cursors = Cursors.build(pulses, ui_diff_ps, tap_skew_ps)
     eyes = [eye(cursors, taps) for taps in legal_settings()]
     eyes.sort(key=lambda item: (-item.height[item.centre], -item.width_ui))
     return cursors, eyes
+
+
+# TAP CHOICE
+TIE_BAND_MV = 1.3  # spread of the budget's error against the transistor eye, +0.55 to +1.84 mV (CI of 27a1be0)
+
+
+def eye_mv(item):
+    return float(item.height[item.centre]) * 1e3
+
+
+@dataclass
+class Choice:
+    band_mv: float
+    best_mv: float  # best worst-case eye of all settings
+    candidates: list  # (eye, lane model eye in mV) within the band, the winner first
+    ordered: list  # every eye, the candidates first and then the rest by worst-case eye
+
+    @property
+    def winner(self):
+        return self.candidates[0][0]
+
+
+def break_tie(eyes, lane_eye_mv, band_mv=TIE_BAND_MV):
+    """Every setting within band_mv of the best worst-case eye, the largest lane model eye first.
+
+    Equal lane model eyes go to the higher worst-case eye, then the wider one, then the earlier legal
+    setting, so the order in which the eyes arrive never matters."""
+    if not eyes:
+        raise BudgetError("there is no setting to choose from")
+    if not (math.isfinite(band_mv) and band_mv >= 0):
+        raise BudgetError(f"the tie band must be a finite, non-negative number of mV, not {band_mv}")
+    heights = [eye_mv(item) for item in eyes]
+    if not all(map(math.isfinite, heights)):
+        raise BudgetError("a worst-case eye is not finite")
+    best = max(heights)
+    order = {taps: index for index, taps in enumerate(legal_settings())}
+    inside = []
+    for item, height in zip(eyes, heights):
+        if height < best - band_mv:
+            continue
+        if item.taps not in order:
+            raise BudgetError(f"taps {taps_text(item.taps)} are not a legal setting")
+        value = float(lane_eye_mv(item.taps))
+        if not math.isfinite(value):
+            raise BudgetError(f"the lane model eye at taps {taps_text(item.taps)} is {value}")
+        inside.append((item, value))
+    inside.sort(key=lambda pair: (-pair[1], -eye_mv(pair[0]), -pair[0].width_ui, order[pair[0].taps]))
+
+    chosen = {pair[0].taps for pair in inside}
+    rest = sorted((item for item in eyes if item.taps not in chosen),
+                  key=lambda item: (-eye_mv(item), -item.width_ui, order.get(item.taps, len(order))))
+    return Choice(band_mv, best, inside, [pair[0] for pair in inside] + rest)
+
+
+def choose(pulses, lane_eye_mv, ui_diff_ps=0.0, tap_skew_ps=None, band_mv=TIE_BAND_MV):
+    """Best worst-case eye over every legal setting, a near-tie broken by lane_eye_mv(taps)."""
+    cursors, eyes = rank(pulses, ui_diff_ps, tap_skew_ps)
+    return cursors, break_tie(eyes, lane_eye_mv, band_mv)
+
+
+def prbs_eye(blocks, far, bits, history, compare, ui_diff_ps=0.0):
+    """Lane model eye height in mV for a setting, on the bits given and the far-end pulses of the line."""
+    from model import lane_model
+
+    def height(taps):
+        try:
+            result = lane_model.model_eye(blocks, taps, bits, ui_diff_ps, history, far, compare=compare)
+        except lane_model.ModelError as error:
+            raise BudgetError(f"lane model at taps {taps_text(taps)}: {error}") from None
+        return result["eye_height_mv"]
+
+    return height
+
+
+def read_bits(path, history, compare):
+    from model import lane_model
+    if history is None or compare is None:
+        raise BudgetError("--choose needs --history and --compare with its --bits")
+    if history < 0 or compare < 1:
+        raise BudgetError(f"--history {history} and --compare {compare} hold no compared bit")
+    try:
+        bits = lane_model.read_bits(path)
+    except lane_model.ModelError as error:
+        raise BudgetError(str(error)) from None
+    if len(bits) < history + compare:
+        raise BudgetError(f"{path} holds {len(bits)} bits, fewer than {history} history and {compare} compared ones")
+    return bits
+
+
+def choice_table(choice, place=None, compare=None):
+    """The candidates of a tap choice with both eyes, and the first setting outside the band."""
+    header = ["taps", "worst-case eye, mV", "below the best, mV", "lane model eye, mV", ""]
+    body = []
+    for index, (item, lane_mv) in enumerate(choice.candidates):
+        body.append([taps_text(item.taps), f"{eye_mv(item):.2f}", f"{choice.best_mv - eye_mv(item):.2f}",
+                     f"{lane_mv:.2f}", "chosen" if index == 0 else ""])
+    widths = [max(len(line[column]) for line in body + [header]) for column in range(len(header))]
+    bits = f"{compare} PRBS7 bits" if compare else "PRBS7 bits"
+    count = len(choice.candidates)
+    lines = [f"Tap choice at {place or 'an unnamed corner'} (model)", "",
+             f"{count} setting{'s' if count > 1 else ''} within {choice.band_mv:.2f} mV of the best worst-case eye "
+             f"({choice.best_mv:.2f} mV). The largest lane model eye on {bits} wins.", ""]
+    lines.append("| " + " | ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)) + " |")
+    lines.append("|" + "|".join("-" * (width + 1) + (":" if 0 < column < 4 else "-")
+                                for column, width in enumerate(widths)) + "|")
+    for line in body:
+        cells = [f"{cell:>{width}}" if 0 < column < 4 else f"{cell:<{width}}"
+                 for column, (cell, width) in enumerate(zip(line, widths))]
+        lines.append("| " + " | ".join(cells) + " |")
+    if len(choice.ordered) > count:
+        outside = choice.ordered[count]
+        lines += ["", f"First setting outside the band: {taps_text(outside.taps)} at {eye_mv(outside):.2f} mV, "
+                      f"{choice.best_mv - choice.band_mv - eye_mv(outside):.2f} mV beyond its edge."]
+    return lines
 
 
 # LANE CHECK
@@ -674,6 +788,9 @@ def main(argv=None):
                         help="also send the sequences through the lane model as the lane bench does")
     parser.add_argument("--table", action="store_true",
                         help="end with the budget as a table of mV and UI, and its margin to the limits")
+    parser.add_argument("--bits", help="with --choose: bits as 0/1 text on which the lane model breaks a near-tie")
+    parser.add_argument("--history", type=int, help="with --choose: leading bits of --bits sent but not compared")
+    parser.add_argument("--compare", type=int, help="with --choose: bits of --bits compared after the history")
 
     try:
         arguments = parser.parse_args(argv)
@@ -693,25 +810,37 @@ def main(argv=None):
                 raise BudgetError(f"--{name.replace('_', '-')} is not finite")
         if arguments.channel not in VARIANTS:
             raise BudgetError(f"there is no channel '{arguments.channel}' (there are {', '.join(VARIANTS)})")
+        if taps is None and arguments.bits is None:
+            raise BudgetError("--choose needs --bits, --history and --compare, the PRBS7 bits on which a near-tie "
+                              "is broken")
+        if taps is not None and (arguments.bits, arguments.history, arguments.compare) != (None, None, None):
+            raise BudgetError("--bits, --history and --compare are read only with --choose")
+        bits = read_bits(arguments.bits, arguments.history, arguments.compare) if taps is None else None
         blocks = load_blocks(arguments.blocks)
         skew, dcc_step = duty_terms(blocks)
-        pulses = Pulses.from_dict(far_end(blocks, arguments.channel))
+        far = far_end(blocks, arguments.channel)
+        pulses = Pulses.from_dict(far)
 
-        ranked = []
+        choice = None
         if taps is None:
-            cursors, ranked = choose(pulses, arguments.ui_diff_ps, skew)
-            taps = ranked[0].taps
+            lane_eye = prbs_eye(blocks, far, bits, arguments.history, arguments.compare, arguments.ui_diff_ps)
+            cursors, choice = choose(pulses, lane_eye, arguments.ui_diff_ps, skew)
+            taps = choice.winner.taps
         else:
             cursors = Cursors.build(pulses, arguments.ui_diff_ps, skew)
         figures, sequences = budget(pulses, taps, arguments.ui_diff_ps, skew, dcc_step,
                                     arguments.duty_residual_ps, arguments.jitter_ps, cursors,
                                     arguments.sequence_bits)
-        if ranked:
-            runner = ranked[1]
-            figures["settings"] = len(ranked)
+        if choice is not None:
+            runner = choice.ordered[1]
+            figures["settings"] = len(choice.ordered)
             figures["runner_up_pre"], figures["runner_up_main"], figures["runner_up_post"] = runner.taps
-            figures["runner_up_eye_mv"] = runner.height[runner.centre] * 1e3
+            figures["runner_up_eye_mv"] = eye_mv(runner)
             figures["runner_up_eye_ui"] = runner.width_ui
+            figures["tie_band_mv"] = choice.band_mv
+            figures["tie_candidates"] = len(choice.candidates)
+            figures["best_worst_eye_mv"] = choice.best_mv
+            figures["chosen_lane_eye_mv"] = choice.candidates[0][1]
         if arguments.lane_check:
             figures.update(lane_check(blocks, taps, sequences, figures["sample_offset_ps"] * 1e-12, arguments.channel))
             error = figures["lane_model_worst_eye_mv"] - figures["worst_eye_mv"]
@@ -721,6 +850,9 @@ def main(argv=None):
         if arguments.plot:
             write_plot(arguments.plot, pulses, cursors, taps, figures, f"corner {blocks.get('corner', '?')}")
         table = budget_table(figures, blocks.get("corner")) if arguments.table else []
+        if choice is not None:
+            place = f"{blocks.get('corner', 'an unnamed corner')}, {arguments.channel}, {1e-9 / pulses.ui:.3g} Gb/s"
+            table = choice_table(choice, place, arguments.compare) + ([""] + table if table else [])
     except TapsError as error:
         print(f"model.budget: {error}", file=sys.stderr)
         return 2

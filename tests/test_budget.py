@@ -177,7 +177,7 @@ def per_tap_case(main_cursors):
 
 
 def test_choice_without_isi_is_ffe_off():
-    _, ranked = budget.choose(per_tap_case({0: 10e-3}))
+    _, ranked = budget.rank(per_tap_case({0: 10e-3}))
     assert ranked[0].taps == budget.FFE_OFF
     assert ranked[0].height[ranked[0].centre] == pytest.approx(0.62, abs=1e-5)
     assert len(ranked) == 64
@@ -185,16 +185,156 @@ def test_choice_without_isi_is_ffe_off():
 
 def test_choice_with_post_cursor():
     # A first post-cursor of 0.25 main cancels at post 6.4 units, so post 6 comes first and 5 next
-    _, ranked = budget.choose(per_tap_case({0: 10e-3, 1: 2.5e-3}))
+    _, ranked = budget.rank(per_tap_case({0: 10e-3, 1: 2.5e-3}))
     assert ranked[0].taps == (0, 26, 6)
     assert ranked[1].taps == (0, 27, 5)
     assert ranked[0].height[ranked[0].centre] == pytest.approx(2 * 255e-3, abs=1e-5)
 
 
 def test_choice_with_pre_cursor_saturates_pre():
-    _, ranked = budget.choose(per_tap_case({-1: 3e-3, 0: 10e-3}))
+    _, ranked = budget.rank(per_tap_case({-1: 3e-3, 0: 10e-3}))
     assert ranked[0].taps == (3, 29, 0)
     assert ranked[1].taps == (2, 30, 0)
+
+
+# NEAR-TIE
+# Settings given by worst-case eye and width, with a lane model eye for each, all in mV.
+
+def given_eye(taps, height_mv, width_ui=0.75):
+    return budget.Eye(taps, np.array([height_mv * 1e-3]), np.array([0]), 0, width_ui)
+
+
+def lane_eyes(values):
+    called = []
+
+    def lane(taps):
+        called.append(taps)
+        return values[taps]
+
+    return lane, called
+
+
+def winner_both_orders(eyes, values, band_mv=budget.TIE_BAND_MV):
+    results = []
+    for order in (eyes, eyes[::-1]):
+        lane, called = lane_eyes(values)
+        choice = budget.break_tie(list(order), lane, band_mv)
+        assert sorted(called) == sorted(item.taps for item, _ in choice.candidates)
+        results.append(choice)
+    first, second = results
+    assert [item.taps for item in first.ordered] == [item.taps for item in second.ordered]
+    return first
+
+
+def test_lane_eye_decides_inside_the_band():
+    # The case of the tt flip: 0,21,11 leads the worst-case eye by 0.14 mV, 1,21,10 leads the lane model
+    eyes = [given_eye((0, 21, 11), 68.04), given_eye((1, 21, 10), 67.90), given_eye((1, 20, 11), 65.00)]
+    choice = winner_both_orders(eyes, {(0, 21, 11): 83.10, (1, 21, 10): 83.98})
+    assert choice.winner.taps == (1, 21, 10)
+    assert [(item.taps, lane) for item, lane in choice.candidates] == [((1, 21, 10), 83.98), ((0, 21, 11), 83.10)]
+    assert choice.best_mv == pytest.approx(68.04) and choice.band_mv == budget.TIE_BAND_MV
+    assert [item.taps for item in choice.ordered] == [(1, 21, 10), (0, 21, 11), (1, 20, 11)]
+
+
+@pytest.mark.parametrize("below, taken", [(0.99, True), (1.01, False), (0.6, True), (2.5, False)])
+def test_band_edge(below, taken):
+    # Just inside and just outside the band, and well inside and outside, against a better lane model eye
+    best = 68.0
+    eyes = [given_eye((0, 21, 11), best), given_eye((1, 21, 10), best - below * budget.TIE_BAND_MV)]
+    choice = winner_both_orders(eyes, {(0, 21, 11): 80.0, (1, 21, 10): 90.0})
+    assert choice.winner.taps == ((1, 21, 10) if taken else (0, 21, 11))
+    assert len(choice.candidates) == (2 if taken else 1)
+
+
+def test_band_is_a_width_below_the_best():
+    eyes = [given_eye((0, 21, 11), 68.0), given_eye((1, 21, 10), 67.0), given_eye((2, 21, 9), 66.0)]
+    values = {(0, 21, 11): 80.0, (1, 21, 10): 85.0, (2, 21, 9): 90.0}
+    assert winner_both_orders(eyes, values, band_mv=0.5).winner.taps == (0, 21, 11)
+    assert winner_both_orders(eyes, values, band_mv=1.5).winner.taps == (1, 21, 10)
+    assert winner_both_orders(eyes, values, band_mv=2.0).winner.taps == (2, 21, 9)
+
+
+def test_single_best_setting_wins_alone():
+    eyes = [given_eye((1, 21, 10), 70.0), given_eye((0, 21, 11), 70.0 - 2 * budget.TIE_BAND_MV)]
+    choice = winner_both_orders(eyes, {(1, 21, 10): 80.0, (0, 21, 11): 95.0})
+    assert choice.winner.taps == (1, 21, 10)
+    assert [(item.taps, lane) for item, lane in choice.candidates] == [((1, 21, 10), 80.0)]
+
+
+def test_equal_lane_eyes_go_to_the_worst_case_eye_then_the_width():
+    eyes = [given_eye((0, 21, 11), 68.0), given_eye((1, 21, 10), 68.5), given_eye((1, 20, 11), 68.5, 0.76)]
+    values = {(0, 21, 11): 84.0, (1, 21, 10): 84.0, (1, 20, 11): 84.0}
+    choice = winner_both_orders(eyes, values)
+    assert [item.taps for item, _ in choice.candidates] == [(1, 20, 11), (1, 21, 10), (0, 21, 11)]
+
+
+def test_full_tie_goes_to_the_earlier_legal_setting():
+    settings = budget.legal_settings()
+    assert settings.index((0, 21, 11)) < settings.index((1, 21, 10))
+    eyes = [given_eye((1, 21, 10), 68.0), given_eye((0, 21, 11), 68.0)]
+    choice = winner_both_orders(eyes, {(0, 21, 11): 84.0, (1, 21, 10): 84.0})
+    assert choice.winner.taps == (0, 21, 11)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_lane_eye_not_finite_fails(value):
+    eyes = [given_eye((0, 21, 11), 68.0), given_eye((1, 21, 10), 67.9)]
+    with pytest.raises(budget.BudgetError, match="lane model eye at taps 1,21,10"):
+        budget.break_tie(eyes, lambda taps: value if taps == (1, 21, 10) else 80.0)
+
+
+def test_no_setting_fails():
+    with pytest.raises(budget.BudgetError, match="no setting"):
+        budget.break_tie([], lambda taps: 80.0)
+
+
+# Pulses whose first pre-cursor and seventh pre-cursor the PRBS7 generator ties together: bit n + 7 is
+# bit n + 1 xor bit n, so a one sees the two cursors cancel and only a zero sees their sum. In units of
+# scale mV the worst-case eye is 2 (M m - |M b - p u| - M z) and the PRBS7 eye 2 (M m - max(|M b - p u|, M z))
+# with m 10, b 1, z 1.5, u 10 and M = 32 - p: 491 and 493 at pre 3, 490 and 510 at pre 2, 485 and 527 at
+# pre 1.
+def hidden_pulses(scale_mv):
+    k = scale_mv * 1e-3
+    return pulse_set(main={-7: 1.5 * k, -1: k, 0: 10 * k}, pre={-1: -10 * k}, post={1: -10 * k}, peak_ui=8,
+                     count=800)
+
+
+def lane_model_choice(scale_mv, reverse=False):
+    from model import lane_model
+    data = hidden_pulses(scale_mv)
+    bits = lane_model.read_bits(CASES / "choice_bits.txt")
+    _, eyes = budget.rank(budget.Pulses.from_dict(data))
+    return budget.break_tie(eyes[::-1] if reverse else eyes, budget.prbs_eye({}, data, bits, 64, 127))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lane_model_decides_against_the_worst_case_eye(reverse):
+    scale = 0.5 * budget.TIE_BAND_MV
+    choice = lane_model_choice(scale, reverse)
+    assert [item.taps for item, _ in choice.candidates] == [(2, 30, 0), (3, 29, 0)]
+    (chosen, chosen_lane), (other, other_lane) = choice.candidates
+    assert budget.eye_mv(chosen) == pytest.approx(490 * scale, abs=1e-6)
+    assert budget.eye_mv(other) == pytest.approx(491 * scale, abs=1e-6)
+    assert chosen_lane == pytest.approx(510 * scale, abs=1e-6)
+    assert other_lane == pytest.approx(493 * scale, abs=1e-6)
+    assert choice.ordered[2].taps == (1, 31, 0)
+
+
+@pytest.mark.parametrize("below, candidates, chosen_lane", [
+    (0.99, [(1, 31, 0), (2, 30, 0), (3, 29, 0)], 527),
+    (1.01, [(2, 30, 0), (3, 29, 0)], 510)])
+def test_lane_model_setting_at_the_band_edge(below, candidates, chosen_lane):
+    # Pre 1 lies 6 units below the best worst-case eye, with the best lane model eye
+    scale = below * budget.TIE_BAND_MV / 6
+    choice = lane_model_choice(scale)
+    assert [item.taps for item, _ in choice.candidates] == candidates
+    assert choice.candidates[0][1] == pytest.approx(chosen_lane * scale, abs=1e-6)
+
+
+def test_lane_model_single_best_setting():
+    choice = lane_model_choice(2 * budget.TIE_BAND_MV)
+    assert [item.taps for item, _ in choice.candidates] == [(3, 29, 0)]
+    assert choice.candidates[0][1] == pytest.approx(493 * 2 * budget.TIE_BAND_MV, abs=1e-6)
 
 
 def test_legal_settings():
@@ -312,7 +452,7 @@ def test_ui_difference_matches_lane_model_superposition(ui_diff):
 
 
 def test_channel_choice_beats_ffe_off(channel_pulses):
-    _, ranked = budget.choose(channel_pulses)
+    _, ranked = budget.rank(channel_pulses)
     heights = [item.height[item.centre] for item in ranked]
     assert heights == sorted(heights, reverse=True)
     off = next(item for item in ranked if item.taps == budget.FFE_OFF)
@@ -490,14 +630,25 @@ def test_command_line_lane_check(capsys, monkeypatch):
     assert float(figures["lane_model_vs_budget_pct"]) == pytest.approx(0.0, abs=0.01)
 
 
+def choose_arguments(*extra, bits="choice_bits.txt"):
+    return ["--blocks", str(CASES / "budget_blocks.json"), "--choose", "--bits", str(CASES / bits),
+            "--history", "64", "--compare", "127", *extra]
+
+
+def printed_figures(text):
+    return dict(line.split(" = ") for line in text.split("\n\n", 1)[0].splitlines())
+
+
 def test_command_line_choose(capsys, monkeypatch):
     data = pulse_set(main={0: 10e-3, 1: 2.5e-3}, post={1: -10e-3}, pre={-1: -10e-3})
     monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": data)
-    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--choose"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert budget.main(choose_arguments()) == 0
+    figures = printed_figures(capsys.readouterr().out)
     assert (figures["pre"], figures["main"], figures["post"]) == ("0", "26", "6")
     assert (figures["runner_up_pre"], figures["runner_up_main"], figures["runner_up_post"]) == ("0", "27", "5")
     assert figures["settings"] == "64"
+    assert figures["tie_band_mv"] == "1.3" and figures["tie_candidates"] == "1"
+    assert figures["chosen_lane_eye_mv"] == "510" and figures["best_worst_eye_mv"] == "510"
 
 
 def test_command_line_channel(capsys, monkeypatch):
@@ -507,13 +658,60 @@ def test_command_line_channel(capsys, monkeypatch):
     monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": cases[channel])
     for extra, taps in (([], ("0", "31", "0")), (["--channel", "channel17"], ("0", "26", "6")),
                         (["--channel", "channel14"], ("0", "31", "0"))):
-        assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--choose", *extra]) == 0
-        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert budget.main(choose_arguments(*extra)) == 0
+        output = capsys.readouterr().out
+        figures = printed_figures(output)
         assert (figures["pre"], figures["main"], figures["post"]) == taps
+        assert f"Tap choice at tt, {extra[-1] if extra else 'channel14'}, 25 Gb/s (model)" in output
+
+
+def test_command_line_prints_the_choice(capsys, monkeypatch):
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": hidden_pulses(0.5 * budget.TIE_BAND_MV))
+    assert budget.main(choose_arguments("--table")) == 0
+    figures_text, rest = capsys.readouterr().out.split("\n\n", 1)
+    choice_text, table_text = rest.split("\n\nBudget at ")
+    figures = printed_figures(figures_text)
+    assert (figures["pre"], figures["main"], figures["post"]) == ("2", "30", "0")
+    assert (figures["runner_up_pre"], figures["runner_up_main"], figures["runner_up_post"]) == ("3", "29", "0")
+    assert figures["tie_candidates"] == "2" and figures["chosen_lane_eye_mv"] == "331.5"
+    assert choice_text.startswith("Tap choice at tt, channel14, 25 Gb/s (model)\n")
+    assert "2 settings within 1.30 mV of the best worst-case eye (319.15 mV)" in choice_text
+    rows = [line.split() for line in choice_text.splitlines() if line.startswith("| ")]
+    assert rows[1] == ["|", "2,30,0", "|", "318.50", "|", "0.65", "|", "331.50", "|", "chosen", "|"]
+    assert rows[2] == ["|", "3,29,0", "|", "319.15", "|", "0.00", "|", "320.45", "|", "|"]
+    assert len(rows) == 3
+    assert choice_text.endswith("First setting outside the band: 1,31,0 at 315.25 mV, 2.60 mV beyond its edge.")
+    assert table_text.startswith("tt, taps 2,30,0 (model)\n")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--blocks", str(CASES / "budget_blocks.json"), "--choose"], "--choose needs --bits"),
+    (choose_arguments(bits="choice_bits_missing.txt"), "cannot read bits"),
+    (choose_arguments(bits="choice_bits_garbled.txt"), "0 and 1 only"),
+    (choose_arguments(bits="choice_bits_short.txt"), "holds 190 bits"),
+    (choose_arguments()[:-2], "needs --history and --compare"),
+    (choose_arguments()[:-4] + ["--compare", "127"], "needs --history and --compare"),
+    (choose_arguments()[:-1] + ["0"], "no compared bit"),
+    (["--blocks", str(CASES / "budget_blocks.json"), "--taps=1,21,10", "--bits", str(CASES / "choice_bits.txt")],
+     "only with --choose"),
+])
+def test_choice_with_missing_or_garbled_bits_fails(arguments, message, capsys, monkeypatch):
+    monkeypatch.setattr(budget, "far_end", lambda blocks, channel="channel14": pulse_set(main={0: 10e-3}))
+    assert budget.main(arguments) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith("model.budget:") and message in captured.err
+    assert "\n" not in captured.err.strip() and captured.out == ""
+
+
+def test_choice_bits_are_the_model_bench_bits():
+    script = f"set ::model_library 1\nsource {ROOT / 'benches' / 'model.tcl'}\nputs [model::bits]\n"
+    result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == (CASES / "choice_bits.txt").read_text()
 
 
 def test_unknown_channel_fails(capsys):
-    assert budget.main(["--blocks", str(CASES / "budget_blocks.json"), "--choose", "--channel", "channel20"]) == 1
+    assert budget.main(choose_arguments("--channel", "channel20")) == 1
     message = capsys.readouterr().err.strip()
     assert message.startswith("model.budget:") and "channel20" in message and "\n" not in message
 

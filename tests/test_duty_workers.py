@@ -18,7 +18,7 @@ proc run_python {args} {
     global folder
     switch -- [lindex $args 1] {
         model.blocks { file mkdir $folder/blocks; spice::spit $folder/blocks/blocks.json "{}\n"; return "" }
-        model.budget { return "pre = 1\nmain = 21\npost = 10" }
+        model.budget { spice::spit $folder/budget_call.txt $args\n; return "pre = 1\nmain = 21\npost = 10" }
     }
     return [run_python_real {*}$args]
 }
@@ -83,6 +83,14 @@ def test_seeds_in_order_with_summary(tmp_path):
     assert values["clock_error_ps"] == "3.0000"
     assert values["dcc_failures"] == "1"
     assert values["seeds"] == "6"
+
+
+def test_taps_take_the_model_bench_choice(tmp_path):
+    result, folder = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    call = (folder / "budget_call.txt").read_text()
+    assert "--choose" in call and f"--bits {folder / 'model_bits.txt'} --history 64 --compare 127" in call
+    assert (folder / "model_bits.txt").read_text() == (ROOT / "tests" / "cases" / "choice_bits.txt").read_text()
 
 
 def test_at_most_three_workers_at_once(tmp_path):

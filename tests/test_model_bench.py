@@ -24,9 +24,14 @@ proc model::python {args} {
             return "pulse_main_mv = 2.4\nui_even_ps = 40.1\nui_odd_ps = 39.9"
         }
         model.budget {
-            if {$fast && $::env(STUB_BUDGET_28G) eq "short"} { return "worst_eye_mv = 49" }
-            if {$fast} { return "pre = 1\nmain = 20\npost = 11\nworst_eye_mv = 49.3\nworst_eye_ui = 0.71" }
-            return "pre = 0\nmain = 21\npost = 11\nworst_eye_mv = 59.5\nworst_eye_ui = 0.73"
+            set line [expr {[lsearch $args channel17] >= 0 ? "channel17" : "channel14"}]
+            set choice "\n\nTap choice at ss, $line, [expr {$fast ? 28 : 25}] Gb/s (model)\n\n| taps |"
+            if {$fast && $::env(STUB_BUDGET_28G) eq "short"} { return "worst_eye_mv = 49$choice" }
+            if {$fast && $::env(STUB_BUDGET_28G) eq "no_choice"} {
+                return "pre = 1\nmain = 20\npost = 11\nworst_eye_mv = 49.3\nworst_eye_ui = 0.71"
+            }
+            if {$fast} { return "pre = 1\nmain = 20\npost = 11\nworst_eye_mv = 49.3\nworst_eye_ui = 0.71$choice" }
+            return "pre = 0\nmain = 21\npost = 11\nworst_eye_mv = 59.5\nworst_eye_ui = 0.73$choice"
         }
         model.bathtub { return "eye_1e12_mv = 46.7\neye_1e12_ui = 0.659\nestimate with 0.4 ps rms jitter" }
         model.prbs { return [string repeat 10 80] }
@@ -90,3 +95,33 @@ def test_lane_library_takes_no_28g_step():
     result = subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "0"
+
+
+def test_every_choice_breaks_near_ties_on_the_bench_bits(tmp_path):
+    result, calls = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    choices = [call for call in calls if "model.budget" in call]
+    assert len(choices) == 3
+    bits = str(tmp_path / "run" / "model_bits.txt")
+    for call in choices:
+        assert "--choose" in call and f"--bits {bits} --history 64 --compare 127" in call
+    assert (tmp_path / "run" / "model_bits.txt").read_text() == "1100" * 16 + "10" * 80 + "\n"
+    eye = next(call for call in calls if "model.lane_model" in call and "rate_28g" not in call)
+    assert f"--bits {bits} --history 64 --compare 127" in eye
+
+
+def test_log_ends_with_every_tap_choice(tmp_path):
+    result, _ = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    titles = [line for line in lines if line.startswith("Tap choice at ")]
+    last_figure = max(index for index, line in enumerate(lines) if " = " in line)
+    assert lines.index(titles[0]) > last_figure
+    assert titles == ["Tap choice at ss, channel14, 25 Gb/s (model)", "Tap choice at ss, channel17, 25 Gb/s (model)",
+                      "Tap choice at ss, channel14, 28 Gb/s (model)"]
+
+
+def test_choice_without_its_table_fails(tmp_path):
+    result, _ = run_bench(tmp_path, budget_28g="no_choice")
+    assert result.returncode == 1
+    assert "28 Gb/s" in result.stderr and "printed no tap choice" in result.stderr
