@@ -268,6 +268,52 @@ Model and budget
   alone. It also narrows the eye (0.006 UI at tt), so the budget now takes it from the width too, and the
   tt margin is +14.76 mV and +0.227 UI at 1,21,10 (``runs/budget_tt.txt``, Budget table).
 
+Tap choice near a tie
+---------------------
+
+The budget ranked the 64 legal settings by worst-case eye and took the first. At tt, 1/21/10 and 0/21/11
+lie within 0.2 mV of each other, and the lone-bit reference fix in ``model.blocks`` (section The ss eye
+against an ideal driver) moved the first place from 1/21/10 (67.90 mV) to 0/21/11 (68.04 mV). The CI run
+of commit cf57656 then ran the tt lane at 0/21/11, and the transistor eye at tt fell from 84.71 to
+81.08 mVppd. A difference that small lies inside the budget's own error, so the worst-case eye alone
+cannot rank the two settings.
+
+The choice now works as follows:
+
+- Every setting whose worst-case eye lies within the tie band of the best one is a candidate. The band is
+  1.3 mV, the spread of the budget's error against the transistor eye on the worst-case sequences in the
+  CI run of commit 27a1be0 (+0.55, +0.70 and +1.84 mV at tt, ss and ff).
+- Among the candidates the largest lane model eye wins, on the PRBS7 bits that the model bench sends
+  (64 bits of 1100, then 127 compared bits of PRBS7 and a tail of 32) over the line of the choice. The
+  winner's lane model eye is the eye that the model bench reports.
+- Equal lane model eyes go to the higher worst-case eye, then the wider eye, then the earlier setting in
+  the legal order, so the order in which the settings are evaluated never matters.
+- Outside the band the worst-case eye decides as before.
+
+The model bench (14 dB, 17 dB and 28 Gb/s), ``make budget`` without TAPS and the duty bench all pass the
+model bench's bits to ``model.budget --choose``, which refuses to choose without them. Each choice prints
+the band, the candidates with both eyes and the first setting outside the band, ahead of the budget table
+in ``make budget`` and after the figures in the model bench's log.
+
+``make budget CORNER=tt`` and the model bench at tt on commit 216f0b1 (``runs/budget_tt.txt``, Tap choice
+near a tie) gave the same choice:
+
+==================  ================  ==================  ===================
+line, rate          taps              worst-case eye      lane model eye
+==================  ================  ==================  ===================
+14 dB, 25 Gb/s      1/21/10, chosen   67.88 mV            83.93 mV
+14 dB, 25 Gb/s      0/21/11           68.04 mV            81.72 mV
+17 dB, 25 Gb/s      2/19/11, alone    46.73 mV            58.80 mV
+14 dB, 28 Gb/s      2/20/10, chosen   56.05 mV            70.17 mV
+14 dB, 28 Gb/s      1/20/11           56.82 mV            69.29 mV
+==================  ================  ==================  ===================
+
+At 25 Gb/s the lane model ranks the pair as the transistor lanes of the two CI runs did, and its
+2.21 mV lead is about 14 times the 0.16 mV by which 0/21/11 leads on the worst-case eye. The next
+setting, 2/21/9, lies 1.96 mV beyond the band's edge. At 28 Gb/s the rule moves the taps from 1/20/11 to
+2/20/10. The transistor lane was not run at the new choice, and ss and ff were not run. The driver banks
+are being redesigned, so these figures will move.
+
 Lane
 ----
 
