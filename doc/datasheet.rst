@@ -270,8 +270,8 @@ Three legal settings enable fewer main units than pre and post together: 2/15/15
 (pre/main/post). Their low-frequency swing, main less pre less post, is -2, -2 and -4 units, so a long run
 of equal bits arrives inverted, and 1/16/15, 2/16/14 and 3/16/13 give no low-frequency swing at all. The
 logic accepts all six. The budget (``make budget`` without TAPS) ranks every legal setting by its
-worst-case eye height, then width, and leaves none out, so it would pick one of them only if it gave the
-tallest eye. On the 14 dB channel at tt their worst-case eyes are closed: -14.40, -14.98 and -36.84 mV for
+worst-case eye height, then width, and leaves none out, so it would pick one of them only if its eye came
+within the tie band of the tallest (design notes, Tap choice near a tie). On the 14 dB channel at tt their worst-case eyes are closed: -14.40, -14.98 and -36.84 mV for
 3/15/14, 2/15/15 and 3/14/15, against 67.90 mV for 1/21/10, which ranks them 50th, 51st and 60th of the 64
 (``python -m model.budget --blocks build/ibis/tt/blocks.json --taps=...`` and the budget's ranking of the
 same pulses, from ``make ibis`` at commit 00c6ef3). A legal write, or a change of
