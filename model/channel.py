@@ -252,6 +252,11 @@ def spice_number(value):
     return f"{value:.6g}"
 
 
+def written(value):
+    """A value as the netlist holds it."""
+    return float(spice_number(value))
+
+
 class Ladder:
     """Loss cells between lossless coupled lines (each leg to ref and leg to leg).
 
@@ -273,44 +278,84 @@ class Ladder:
             result.append(section.length * weights / weights.sum())
         return result
 
-    def cell_lines(self, name, section):
-        """One cell per metre of line, scaled by the instance parameter dx."""
+    @staticmethod
+    def cell_values(section):
+        """Element values of one metre of cell, as the netlist writes them."""
         l_self, l_mutual = section.inductance()
         c_ground, c_mutual = section.capacitance()
         r0, extra_l, skin = fit_skin(section.conductor, SKIN_CORNERS, FIT_BAND)
         c_inf, debye = fit_dielectric(section.dielectric, DIELECTRIC_CORNERS, FIT_BAND)
-        lines = [f".subckt {name} ap an bp bn ref dx=1"]
 
-        # Skin loss, one chain per leg
-        for leg in "pn":
-            nodes = [f"a{leg}"] + [f"s{leg}{k}" for k in range(len(skin))] + [f"m{leg}"]
-            lines.append(f"R0{leg} {nodes[0]} {nodes[1]} {{{spice_number(r0)}*dx}}")
-            for k, (resistance, inductance) in enumerate(skin):
-                lines.append(f"RS{leg}{k} {nodes[k + 1]} {nodes[k + 2]} {{{spice_number(resistance)}*dx}}")
-                lines.append(f"LS{leg}{k} {nodes[k + 1]} {nodes[k + 2]} {{{spice_number(inductance)}*dx}}")
-
-        # Dielectric loss
         # The branches of the leg-to-leg capacitance are moved to ground, which keeps the odd mode exact and
         # runs about a third faster. The even mode takes (c_ground + 2 c_mutual) / c_ground too much loss.
         capacitance = c_ground + 2 * c_mutual
-        for leg in "pn":
-            for k, (resistance, c) in enumerate(debye):
-                lines.append(f"RD{leg}{k} m{leg} d{leg}{k} {{{spice_number(resistance / capacitance)}/dx}}")
-                lines.append(f"CD{leg}{k} d{leg}{k} ref {{{spice_number(c * capacitance)}*dx}}")
-
-        # Lossless coupled lines
         l_odd = l_self - l_mutual + extra_l
         l_even = l_self + l_mutual + extra_l
         c_odd = c_inf * (c_ground + 2 * c_mutual)
         c_even = c_inf * c_ground
         z_odd, z_even = math.sqrt(l_odd / c_odd), math.sqrt(l_even / c_even)
-        z_leg_leg = 2 / (1 / z_odd - 1 / z_even)
-        delay = math.sqrt(l_odd * c_odd)
-        for tag, ports, impedance in (("p", "mp ref bp ref", z_even), ("n", "mn ref bn ref", z_even),
-                                      ("m", "mp mn bp bn", z_leg_leg)):
+        return {"r0": r0, "skin": skin,
+                "debye": [(resistance / capacitance, c * capacitance) for resistance, c in debye],
+                "z_even": z_even, "z_leg_leg": 2 / (1 / z_odd - 1 / z_even), "delay": math.sqrt(l_odd * c_odd)}
+
+    def cell_lines(self, name, section):
+        """One cell per metre of line, scaled by the instance parameter dx."""
+        values = self.cell_values(section)
+        lines = [f".subckt {name} ap an bp bn ref dx=1"]
+
+        # Skin loss, one chain per leg
+        skin = values["skin"]
+        for leg in "pn":
+            nodes = [f"a{leg}"] + [f"s{leg}{k}" for k in range(len(skin))] + [f"m{leg}"]
+            lines.append(f"R0{leg} {nodes[0]} {nodes[1]} {{{spice_number(values['r0'])}*dx}}")
+            for k, (resistance, inductance) in enumerate(skin):
+                lines.append(f"RS{leg}{k} {nodes[k + 1]} {nodes[k + 2]} {{{spice_number(resistance)}*dx}}")
+                lines.append(f"LS{leg}{k} {nodes[k + 1]} {nodes[k + 2]} {{{spice_number(inductance)}*dx}}")
+
+        # Dielectric loss
+        for leg in "pn":
+            for k, (resistance, capacitance) in enumerate(values["debye"]):
+                lines.append(f"RD{leg}{k} m{leg} d{leg}{k} {{{spice_number(resistance)}/dx}}")
+                lines.append(f"CD{leg}{k} d{leg}{k} ref {{{spice_number(capacitance)}*dx}}")
+
+        # Lossless coupled lines
+        delay = values["delay"]
+        for tag, ports, impedance in (("p", "mp ref bp ref", values["z_even"]), ("n", "mn ref bn ref", values["z_even"]),
+                                      ("m", "mp mn bp bn", values["z_leg_leg"])):
             lines.append(f"T{tag} {ports} z0={spice_number(impedance)} td={{{spice_number(delay)}*dx}} rel=10")
         lines.append(f".ends {name}")
         return lines
+
+    def differential_abcd(self, f):
+        """ABCD of the written ladder in its differential mode (100 ohm), from the rounded values in the netlist.
+
+        The transistor lane runs the ladder, not the line it stands for, so a model compared with the lane can
+        use this network to see the same channel."""
+        f = np.maximum(np.asarray(f, dtype=float), 1e3)
+        w = 2 * np.pi * f
+        one, zero = np.ones(len(f), dtype=complex), np.zeros(len(f), dtype=complex)
+        total = np.array([[one, zero], [zero, one]]).transpose(2, 0, 1)
+        for section, cells in zip(self.channel.sections, self.lengths()):
+            values = self.cell_values(section)
+            for dx in cells:
+                dx = float(f"{dx:.6e}")
+                z = written(values["r0"]) * dx + zero
+                for resistance, inductance in values["skin"]:
+                    r, l = written(resistance) * dx, written(inductance) * dx
+                    z = z + r * 1j * w * l / (r + 1j * w * l)
+                y = zero.copy()
+                for resistance, capacitance in values["debye"]:
+                    y = y + 1 / (written(resistance) / dx + 1 / (1j * w * written(capacitance) * dx))
+
+                # Odd mode of each leg: its line to ref in parallel with half the leg-to-leg line
+                z_line = 1 / (1 / written(values["z_even"]) + 2 / written(values["z_leg_leg"]))
+                angle = w * written(values["delay"]) * dx
+                series = np.array([[one, 2 * z], [zero, one]]).transpose(2, 0, 1)
+                shunt = np.array([[one, zero], [y / 2, one]]).transpose(2, 0, 1)
+                line = np.array([[np.cos(angle) + zero, 2j * z_line * np.sin(angle)],
+                                 [1j * np.sin(angle) / (2 * z_line), np.cos(angle) + zero]]).transpose(2, 0, 1)
+                total = total @ series @ shunt @ line
+        return total
 
     def lines(self):
         name = self.channel.name

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import skrf
 
-from model.channel import channel as make_channel
+from model.channel import Ladder, abcd_to_s, channel as make_channel
 
 TAPS = ("pre", "main", "post")
 FAR_LOAD_OHM = 100.0      # 50 ohm per leg to the termination supply
@@ -17,6 +17,13 @@ def channel_network(f, name="channel14"):
     """Differential 2-port of the stripline, 100 ohm reference, from the scikit-rf 4-port."""
     mixed = make_channel(name).mixed_mode(f)
     return skrf.Network(frequency=mixed.frequency, s=mixed.s[:, :2, :2], z0=100.0)
+
+
+def ladder_network(f, name="channel14"):
+    """Differential 2-port of the channel's SPICE ladder, which the transistor lane runs, 100 ohm reference."""
+    f = np.maximum(np.asarray(f, dtype=float), 1e3)
+    s = abcd_to_s(Ladder(make_channel(name)).differential_abcd(f), 100.0)
+    return skrf.Network(frequency=skrf.Frequency.from_f(f, unit="hz"), s=s, z0=100.0)
 
 
 def source_impedance(blocks, f):

@@ -7,6 +7,7 @@ import pytest
 import skrf
 
 from model.channel import NYQUIST, UI, VARIANTS, Ladder, channel, touchstone_lines
+from model.far_end import ladder_network
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -134,6 +135,37 @@ def test_ladder_pulse_matches_fft(tmp_path):
     assert abs(reference_time[window][np.argmax(far[window])] - reference_time[peak]) <= PEAK_TIME_TOLERANCE
     rms = np.sqrt(np.mean((far[window] - reference[window]) ** 2))
     assert rms <= RMS_TOLERANCE * reference[peak]
+
+
+def spice_sdd21(folder, path, name, f):
+    """SDD21 of the ladder from an .ac run, 1 V differential behind 2 x 50 ohm."""
+    runs = "\n".join(f"ac lin 1 {value:.6e} {value:.6e}\nwrdata point{k}.txt v(outp)-v(outn)"
+                     for k, value in enumerate(f))
+    deck = terminated(path, name, "dc 0 ac 0.5", "dc 0 ac 0.5 180") + f""".control
+{runs}
+.endc
+.end
+"""
+    run_ngspice(folder, deck)
+    points = [np.loadtxt(folder / f"point{k}.txt", ndmin=2)[0] for k in range(len(f))]
+    return np.array([2 * (point[1] + 1j * point[2]) for point in points])
+
+
+@pytest.mark.parametrize("name", VARIANTS)
+def test_ladder_network_matches_the_ladder_in_ngspice(name, tmp_path):
+    f = np.array([1e6, 1e9, 6.25e9, NYQUIST, 25e9, 50e9])
+    expected = spice_sdd21(tmp_path, ladder_file(name), name, f)
+    network = ladder_network(f, name)
+    assert np.abs(network.s[:, 1, 0] - expected).max() < 1e-6
+    # The ladder reads near, not on, the line it stands for
+    assert -20 * np.log10(abs(network.s[3, 1, 0])) == pytest.approx(VARIANTS[name], abs=LOSS_TOLERANCE_DB)
+    line = channel(name).sdd21(f)
+    assert np.abs(network.s[:, 1, 0] - line).max() > 1e-3
+
+
+def test_ladder_network_of_an_unknown_channel_fails():
+    with pytest.raises(KeyError):
+        ladder_network([1e9], "channel99")
 
 
 def test_broken_ladder_is_refused(tmp_path):
