@@ -108,6 +108,7 @@ set trained [spice::figures $trained]
 set dcc_code [figure $trained dcc_code model.train]
 set det_trim [figure $trained det_trim model.train]
 set dcc_fail [figure $trained dcc_fail model.train]
+set ui_diff_prbs [figure $trained ui_diff_prbs_ps model.train]
 
 # BITS AND STIMULUS
 set stimulus [model::lane_stimulus $lead_bits $sequences \
@@ -202,7 +203,9 @@ if {$lane_eye <= 0 || $worst_eye <= 0} {
 
 # IBIS-AMI AGAINST THE TRANSISTORS
 # A one-corner soartx.ibs and soartx_tx.ami from this corner's benches, beside the library, then a
-# transmitter built from the parsed file and the library at the lane's taps on the same bits.
+# transmitter built from the parsed file and the library at the lane's taps on the same bits. It runs on the
+# ladder that the lane runs, and GetWave takes the lane's own even/odd UI difference as the model predicts it
+# for the trained DCC code, not the .ami's worst mismatch seed, which the lane does not have.
 set ibis_failed 0
 set ibis_log [read $ibis_bench]
 if {[catch {close $ibis_bench} message]} {
@@ -221,7 +224,7 @@ if {!$ibis_failed && [catch {
     file copy -force $library $ibis_folder
     set ami [spice::figures [model::python -m model.ami_tx --ibs [file join $ibis_folder soartx.ibs] --corner typ \
         --taps $pre,$main,$post --bits [file join $folder sent.txt] --history $lead_bits --compare $compare_bits \
-        --channel $channel]]
+        --channel $channel --ladder --ui-diff-ps $ui_diff_prbs]]
 } message]} {
     puts stderr "lane: IBIS-AMI: $message"
     set ibis_failed 1
@@ -229,6 +232,7 @@ if {!$ibis_failed && [catch {
 if {!$ibis_failed} {
     puts "ibis_errors = [figure $ami ibis_errors model.ami_tx]"
     set ami_eye [figure $ami ami_eye_height_mv model.ami_tx]
+    puts "ami_ui_diff_ps = [figure $ami ami_ui_diff_ps model.ami_tx]"
     puts "ami_eye_height_mv = $ami_eye"
     puts "ami_eye_width_ui = [figure $ami ami_eye_width_ui model.ami_tx]"
     puts "ami_init_eye_height_mv = [figure $ami ami_init_eye_height_mv model.ami_tx]"

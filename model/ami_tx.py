@@ -20,6 +20,11 @@ LEG_LOAD_OHM = 50.0        # far-end termination per leg, sets the operating poi
 SLOPE_STEP_V = 0.05
 TAPS_PARAMETER = "tx_taps"
 TAIL_UI = 3                # rest after the last bit, so the latency and the post tap run out
+UI_DIFF_PARAMETER = "ui_diff"
+
+# The transistor lane's eye is read on a 0.25 ps phase grid. At its centre the height falls by up to 3 mV a ps,
+# so the AMI eye is read on the same grid, not on the 1 ps sample grid.
+PHASES = np.arange(-120, 121) * UI / 160
 
 
 class AmiTxError(Exception):
@@ -262,12 +267,20 @@ def reported_weights(text):
     return {name: float(value) for name, value in re.findall(r"\((w_pre|w_main|w_post)\s+([-+0-9.eE]+)\)", text)}
 
 
-def run_ami(library_path, configurator, impulse, stimulus):
-    """Init and GetWave. Returns the Init output, the GetWave output and the weights the library reports."""
+def run_ami(library_path, configurator, impulse, stimulus, ui_diff_ps=None):
+    """Init and GetWave. Returns the Init output, the GetWave output and the weights the library reports.
+
+    ui_diff_ps, when given, replaces the .ami's own even less odd UI for this run."""
     from pyibisami.ami.model import AMIModel
 
-    init = configurator.get_init(bit_time=UI, sample_interval=DT, channel_response=impulse,
-                                 ami_params=configurator.input_ami_params)
+    parameters = configurator.input_ami_params
+    if ui_diff_ps is not None:
+        if UI_DIFF_PARAMETER not in parameters:
+            raise AmiTxError(f"the AMI parameters hold no {UI_DIFF_PARAMETER} to set")
+        if not math.isfinite(ui_diff_ps):
+            raise AmiTxError(f"{UI_DIFF_PARAMETER} of {ui_diff_ps} ps is not a number")
+        parameters[UI_DIFF_PARAMETER] = float(ui_diff_ps)
+    init = configurator.get_init(bit_time=UI, sample_interval=DT, channel_response=impulse, ami_params=parameters)
     try:
         model = AMIModel(str(library_path))
     except OSError as error:
@@ -295,7 +308,16 @@ def stimulus_of(bits, per_ui):
                            np.zeros(TAIL_UI * per_ui)))
 
 
-def ami_eye(ibs_path, corner, taps, bits, history, compare, channel="channel14"):
+def read_eye(time, v, bits, first_sample_s, history, compare):
+    """The lane model's eye, on the phase grid of the transistor lane's measure."""
+    return lane_model.eye(time, v, bits, first_sample_s, UI, history, PHASES, compare)
+
+
+def ami_eye(ibs_path, corner, taps, bits, history, compare, channel="channel14", ladder=False, ui_diff_ps=None):
+    """Eye of a transmitter built from the parsed .ibs and the AMI library, far-end pads on the channel's line.
+
+    With ladder, the channel is the SPICE ladder that the transistor lane runs. ui_diff_ps replaces the .ami's
+    even less odd UI, for example with the lane's own."""
     ibs_path = Path(ibs_path)
     ibis, errors, failure = load_ibis(ibs_path)
     result = {"ibis_errors": errors}
@@ -320,12 +342,12 @@ def ami_eye(ibs_path, corner, taps, bits, history, compare, channel="channel14")
         tables = leg(ibis.model, corner, tables_file.c_comp_corner)
         r_leg, i_switch, v_operating = operating_point(tables)
         shape, _ = edge(tables_file, corner, tables)
-        impulse = analog_impulse(shape, r_leg, i_switch, tables.c_comp,
-                                 lambda f: far_end.channel_network(f, channel))
+        network = far_end.ladder_network if ladder else far_end.channel_network
+        impulse = analog_impulse(shape, r_leg, i_switch, tables.c_comp, lambda f: network(f, channel))
 
         per_ui = int(round(UI / DT))
         stimulus = stimulus_of(bits, per_ui)
-        init_out, wave, weights = run_ami(library_path, configurator, impulse, stimulus)
+        init_out, wave, weights = run_ami(library_path, configurator, impulse, stimulus, ui_diff_ps)
     except AmiTxError as error:
         raise AmiTxError(str(error), result) from None
 
@@ -336,13 +358,13 @@ def ami_eye(ibs_path, corner, taps, bits, history, compare, channel="channel14")
     init_far = fftconvolve(stimulus, init_out) * DT
     time = DT * np.arange(len(far))
     try:
-        eye = lane_model.eye(time, far, bits, peak_s, UI, history, compare=compare)
-        init_eye = lane_model.eye(time, init_far, bits, peak_s, UI, history, compare=compare)
+        eye = read_eye(time, far, bits, peak_s, history, compare)
+        init_eye = read_eye(time, init_far, bits, peak_s, history, compare)
     except lane_model.ModelError as error:
         raise AmiTxError(str(error), result) from None
 
     result.update({"r_leg_ohm": r_leg, "i_switch_a": i_switch, "v_operating": v_operating,
-                   "c_comp_f": tables.c_comp, "weights": weights,
+                   "c_comp_f": tables.c_comp, "weights": weights, "ui_diff_ps": ui_diff_ps,
                    "eye_height_mv": eye["eye_height_mv"], "eye_width_ui": eye["eye_width_ui"],
                    "init_eye_height_mv": init_eye["eye_height_mv"], "init_eye_width_ui": init_eye["eye_width_ui"]})
     return result
@@ -359,6 +381,8 @@ def main(argv=None):
     parser.add_argument("--history", type=int, default=lane_model.HISTORY_BITS, help="leading bits not compared")
     parser.add_argument("--compare", type=int, help="bits compared after the history (default: all the rest)")
     parser.add_argument("--channel", default="channel14", choices=VARIANTS, help="line between the pads")
+    parser.add_argument("--ladder", action="store_true", help="the channel's SPICE ladder, as the transistor lane runs it")
+    parser.add_argument("--ui-diff-ps", type=float, help="even less odd UI for GetWave in place of the .ami's own")
     arguments = parser.parse_args(argv)
 
     try:
@@ -372,7 +396,7 @@ def main(argv=None):
     try:
         bits = lane_model.read_bits(arguments.bits)
         result = ami_eye(arguments.ibs, arguments.corner, taps, bits, arguments.history, arguments.compare,
-                         arguments.channel)
+                         arguments.channel, arguments.ladder, arguments.ui_diff_ps)
     except lane_model.ModelError as error:
         print(f"ami_tx: {error}", file=sys.stderr)
         return 1
@@ -391,6 +415,8 @@ def main(argv=None):
     print(f"ami_r_leg_ohm = {result['r_leg_ohm']:.3f}")
     print(f"ami_i_switch_ma = {result['i_switch_a'] * 1e3:.4f}")
     print(f"ami_c_comp_ff = {result['c_comp_f'] * 1e15:.3f}")
+    if result["ui_diff_ps"] is not None:
+        print(f"ami_ui_diff_ps = {result['ui_diff_ps']:.4f}")
     print(f"ami_eye_height_mv = {result['eye_height_mv']:.4f}")
     print(f"ami_eye_width_ui = {result['eye_width_ui']:.4f}")
     print(f"ami_init_eye_height_mv = {result['init_eye_height_mv']:.4f}")

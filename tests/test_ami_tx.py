@@ -134,6 +134,61 @@ def test_duty_error_moves_the_getwave_eye_only(model_folder, capsys):
     assert float(out["ami_eye_width_ui"]) < 0.98 * ami_tx_init_width(model_folder)
 
 
+def test_ui_diff_given_on_the_command_line_replaces_the_ami_value(model_folder, capsys):
+    (model_folder / "soartx_tx.ami").write_text(ami_case.ami_text(LEVELS, CROSSINGS, ui_diff=(8.0, 8.0, 8.0)))
+    assert run(model_folder) == 0
+    own = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert run(model_folder, "--ui-diff-ps", "0") == 0
+    cleared = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert cleared["ami_ui_diff_ps"] == "0.0000"
+    assert float(cleared["ami_eye_height_mv"]) == pytest.approx(float(cleared["ami_init_eye_height_mv"]), abs=0.05)
+
+    (model_folder / "soartx_tx.ami").write_text(ami_case.ami_text(LEVELS, CROSSINGS))
+    assert run(model_folder, "--ui-diff-ps", "8") == 0
+    given = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert given["ami_eye_height_mv"] == own["ami_eye_height_mv"]
+    assert given["ami_eye_width_ui"] == own["ami_eye_width_ui"]
+    assert float(given["ami_eye_width_ui"]) < 0.98 * float(cleared["ami_eye_width_ui"])
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_ui_diff_that_is_not_a_number_fails(model_folder, capsys, value):
+    assert run(model_folder, "--ui-diff-ps", value) == 1
+    assert "is not a number" in capsys.readouterr().err
+
+
+def test_ladder_takes_the_lane_channel(model_folder, monkeypatch):
+    bits = np.array([int(bit) for bit in BITS])
+    used = []
+
+    def recorded(name, response):
+        def network(f, channel="channel14"):
+            used.append((name, channel))
+            return response(f)
+        return network
+
+    monkeypatch.setattr(ami_tx.far_end, "ladder_network", recorded("ladder", thru))
+    monkeypatch.setattr(ami_tx.far_end, "channel_network", recorded("line", thru))
+    on_ladder = ami_tx.ami_eye(model_folder / "soartx.ibs", "typ", (1, 21, 10), bits, 8, None, ladder=True)
+    on_line = ami_tx.ami_eye(model_folder / "soartx.ibs", "typ", (1, 21, 10), bits, 8, None)
+    assert used == [("ladder", "channel14"), ("line", "channel14")]
+    assert on_ladder["eye_height_mv"] == pytest.approx(on_line["eye_height_mv"], abs=1e-9)
+
+
+def test_eye_is_read_on_the_lane_phase_grid():
+    # Every bit is a triangle that peaks 0.5 ps after its nominal instant, so the eye's apex lies between two
+    # 1 ps samples: the lane's 0.25 ps grid reads the full 2 V, a 1 ps grid would read 1.95 V.
+    bits = np.array([int(bit) for bit in BITS])
+    time = np.arange(len(bits) * 160) * ami_tx.UI / 160
+    nearest = np.clip(np.round(time / ami_tx.UI - 0.5 / 40), 0, len(bits) - 1).astype(int)
+    offset = time - nearest * ami_tx.UI - 0.5e-12
+    v = np.where(bits[nearest] > 0, 1.0, -1.0) * (1 - np.abs(offset) / 20e-12)
+    eye = ami_tx.read_eye(time, v, bits, 0.0, 2, 16)
+    assert eye["eye_height_mv"] == pytest.approx(2000.0, abs=1e-6)
+    assert eye["sample_phase_s"] == pytest.approx(0.5e-12, abs=1e-18)
+    assert ami_tx.PHASES[1] - ami_tx.PHASES[0] == pytest.approx(0.25e-12)
+
+
 def ami_tx_init_width(folder):
     bits = np.array([int(bit) for bit in BITS])
     (folder / "soartx_tx.ami").write_text(ami_case.ami_text(LEVELS, CROSSINGS))
