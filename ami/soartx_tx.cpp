@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -204,21 +205,31 @@ struct TapLevel {
     double crossing_ps = 0.0;
 };
 
+// The record starts at rest, so the step is 0 before its first row
+double step_at(const std::vector<double> &time_ps, const std::vector<double> &step, double t) {
+    if (t < time_ps.front())
+        return 0.0;
+    if (t >= time_ps.back())
+        return step.back();
+    std::size_t high = static_cast<std::size_t>(std::upper_bound(time_ps.begin(), time_ps.end(), t) - time_ps.begin());
+    std::size_t low = high - 1;
+    double fraction = (t - time_ps[low]) / (time_ps[high] - time_ps[low]);
+    return step[low] + fraction * (step[high] - step[low]);
+}
+
+// A tap's level is the peak of its unit pulse u(t) - u(t - UI), its share of the cursor. The step's late
+// level is not used, because it adds up the slow tail of every lone-bit pulse in the record, which a weight
+// on the settled analog edge would spread over the whole pulse.
 TapLevel tap_level(const std::vector<double> &time_ps, const std::vector<double> &step, double ui_ps,
                    const std::string &name) {
-    double last = time_ps.back();
-    double sum = 0.0;
-    int count = 0;
-    for (std::size_t i = 0; i < step.size(); ++i) {
-        if (time_ps[i] > last - ui_ps + 1e-9) {
-            sum += step[i];
-            ++count;
-        }
-    }
     TapLevel result;
-    result.level = sum / count;
+    for (std::size_t i = 0; i < step.size(); ++i) {
+        double pulse = step[i] - step_at(time_ps, step, time_ps[i] - ui_ps);
+        if (std::fabs(pulse) > std::fabs(result.level))
+            result.level = pulse;
+    }
     if (!(std::fabs(result.level) > 0.0))
-        throw ParameterError("unit_step of " + name + " settles at 0, so its delay is undefined");
+        throw ParameterError("unit_step of " + name + " has no pulse, so its level and delay are undefined");
 
     for (std::size_t i = 0; i < step.size(); ++i) {
         double fraction = step[i] / result.level;

@@ -510,10 +510,13 @@ def unit_steps(blocks):
     return times * 1e12, steps
 
 
-def unit_reference(steps):
-    """Settled pad level in mV of all bench units steered together, from the last UI of each unit step."""
-    last = int(UI * 1e12 / STEP_PS)
-    return float(sum(units * abs(np.mean(steps[tap][-last:])) for units, tap in zip(BENCH_TAPS, TAPS)))
+def unit_reference(corner):
+    """Settled pad level in mV of all 32 units steered together, from the IBIS bench's levels in its fixture.
+
+    The library divides each tap's unit pulse by it, so it must be the level of the analog model that the .ibs
+    tables give, not a sum of the unit steps: 32 lone-bit pulses carry 1.5 to 2.5 % less than the steered DC
+    level, and a sum would scale that loss out of every tap."""
+    return (corner["dc_high_v"] - corner["dc_low_v"]) * 1e3
 
 
 def vt_rows(columns, limit=MAX_ROWS):
@@ -719,11 +722,8 @@ def write_ibs(corners, source):
 
 def write_ami(corners, blocks, header_lines):
     one = len(corners) == 1
-    tables, references = [], []
-    for data in blocks:
-        times, steps = unit_steps(data)
-        tables.append(steps)
-        references.append(unit_reference(steps))
+    tables = [unit_steps(data)[1] for data in blocks]
+    references = [unit_reference(corner) for corner in corners]
     times_ref = unit_steps(blocks[0])[0]
     while len(tables) < 3:
         tables.append(tables[0])
@@ -781,7 +781,7 @@ def write_ami(corners, blocks, header_lines):
         "        )",
         "        (unit_reference (Usage In) (Type Float) (Format Corner "
         + " ".join(f"{value:.6f}" for value in references)
-        + ") (Description \"settled pad level in mV of all 32 units steered together\"))",
+        + ") (Description \"settled pad level in mV of all 32 units steered together, 50 ohm a leg to 0.7 V\"))",
         "        (corner_column (Usage In) (Type Integer) (Format Corner 0 1 2)"
         " (Description \"unit_step columns of the simulation corner\"))",
         "        (ui_diff (Usage In) (Type Float) (Format Corner "

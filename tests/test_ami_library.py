@@ -1,5 +1,6 @@
 import ctypes
 import math
+import re
 
 import numpy as np
 import pytest
@@ -123,6 +124,61 @@ def test_init_reports_the_weights_it_used(library):
     assert "(w_pre -0.0408163" in text
     assert "(w_main 0.897959" in text
     assert "(w_post -0.0816326" in text
+
+
+def drooping(level, crossing_ps, peak, undershoot, time_ps=2.5 * np.arange(256)):
+    """A 10 ps ramp to peak x level, a fall to level over the next UI, then a linear drift to undershoot x level
+    at the end of the record."""
+    rise = np.clip((time_ps - crossing_ps + 5.0) / 10.0, 0.0, 1.0) * peak
+    top = crossing_ps + 5.0
+    fall = np.interp(time_ps, [top, top + 40.0, time_ps[-1]], [peak, 1.0, undershoot])
+    return level * np.where(time_ps < top, rise, fall)
+
+
+def test_tap_level_is_the_peak_of_the_unit_pulse(library):
+    # main overshoots to 1.2 and drifts to 0.9, post (negative) to 1.3 and 1.1, pre to 1.1 and 0.6
+    time_ps = 2.5 * np.arange(256)
+    columns = [time_ps]
+    shapes = {"pre": (-1.0, 12.5, 1.1, 0.6), "main": (2.0, 10.0, 1.2, 0.9), "post": (-0.5, 15.0, 1.3, 1.1)}
+    for _ in range(3):
+        columns += [drooping(*shapes[tap]) for tap in ("pre", "main", "post")]
+    table = np.column_stack(columns)
+
+    # The pulse u(t) - u(t - 40 ps) peaks where the ramp tops out, before u(t - 40 ps) leaves zero
+    peaks = {tap: shapes[tap][0] * shapes[tap][2] for tap in shapes}
+    session = Session(library, delta(), parameters(table=table.ravel(), reference=50.0))
+    assert session.status == 1, session.message
+    text = session.out.value.decode()
+    session.close()
+    weights = {name: float(value) for name, value in re.findall(r"\(w_(pre|main|post) ([-+0-9.e]+)\)", text)}
+    assert weights["pre"] == pytest.approx(2 * peaks["pre"] / 50.0, rel=1e-6)
+    assert weights["main"] == pytest.approx(22 * peaks["main"] / 50.0, rel=1e-6)
+    assert weights["post"] == pytest.approx(8 * peaks["post"] / 50.0, rel=1e-6)
+
+
+def test_tap_level_keeps_the_larger_lobe_in_either_order(library):
+    # main: +1 pulse with a -0.4 undershoot; post: -1 pulse with a +0.4 overshoot, the same shape mirrored
+    time_ps = 2.5 * np.arange(256)
+    main = 2.0 * np.clip((time_ps - 5.0) / 10.0, 0, 1) - 0.4 * 2.0 * np.clip((time_ps - 85.0) / 10.0, 0, 1)
+    columns = [time_ps]
+    for _ in range(3):
+        columns += [-main / 2, main, -main / 2]
+    session = Session(library, delta(), parameters(table=np.column_stack(columns).ravel(), reference=50.0))
+    assert session.status == 1, session.message
+    text = session.out.value.decode()
+    session.close()
+    assert "(w_main 0.88)" in text
+    assert "(w_post -0.16)" in text
+    assert "(w_pre -0.04)" in text
+
+
+def test_tap_without_a_pulse_is_refused(library):
+    table = ami_case.unit_step(LEVELS, CROSSINGS)
+    table[:, 3] = 0.0
+    session = Session(library, delta(), parameters(table=table.ravel()))
+    assert session.status == 0
+    assert "unit_step of post has no pulse" in session.message
+    session.close()
 
 
 # GETWAVE

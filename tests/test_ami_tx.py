@@ -327,9 +327,10 @@ def test_every_allowed_input_gives_init_success_and_its_weights(library, tmp_pat
     checked = 0
     for sim_corner, name in SIM_CORNERS.items():
         configurator.sim_corner = sim_corner
-        # unit steps of 6.25 mV (main) and the shares of it, negative (pre and post), over the bench's 3/21/8
+        # unit pulses of 6.25 mV (main) and the shares of it, negative (pre and post), over the corner's steered
+        # level in the fixture
         level = {"pre": -6.25 * PRE_SHARE[name], "main": 6.25, "post": -6.25 * POST_SHARE[name]}
-        reference = 3 * abs(level["pre"]) + 21 * level["main"] + 8 * abs(level["post"])
+        reference = ibis.unit_reference(corner_result(name))
         for value in values:
             configurator.set_param_val(["Model_Specific", "tx_taps"], value)
             init = configurator.get_init(bit_time=ami_tx.UI, sample_interval=ami_tx.DT, channel_response=impulse,

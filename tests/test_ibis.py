@@ -185,7 +185,16 @@ def test_unit_steps_of_rectangular_pulses():
     # a 1 UI pulse summed every UI gives a step of the pulse height from its start, 20 ps into the record
     assert steps["main"][-1] == pytest.approx(6.25) and steps["pre"][-1] == pytest.approx(-6.25)
     assert steps["main"][int(95 / 2.5)] == 0 and steps["main"][int(105 / 2.5)] == pytest.approx(6.25)
-    assert ibis.unit_reference(steps) == pytest.approx(32 * 6.25)
+
+
+@pytest.mark.parametrize("name, swing", [("tt", 8e-3 * 25), ("ss", 8e-3 * 45 * 50 / 95), ("ff", 8e-3 * 55 * 50 / 105)])
+def test_unit_reference_is_the_steered_level_in_the_fixture(name, swing, tmp_path):
+    # 8 mA under the termination in parallel with the 50 ohm fixture, in mV, whatever the unit steps add up to
+    assert ibis.unit_reference(corner_result(name)) == pytest.approx(swing * 1e3, rel=1e-6)
+    typ = write_corner(tmp_path, name, blocks=corner_blocks(name, scale=0.9))
+    _, ami = ibis.write(typ, None, None, tmp_path / "out", "test")
+    params = AMIParamConfigurator(ami.read_text()).ami_param_defs["Model_Specific"]
+    assert params["unit_reference"].pcorners["typ"] == pytest.approx(swing * 1e3, rel=1e-5)
 
 
 def test_wrapped_notes_never_open_a_keyword():
