@@ -513,9 +513,9 @@ def unit_steps(blocks):
 def unit_reference(corner):
     """Settled pad level in mV of all 32 units steered together, from the IBIS bench's levels in its fixture.
 
-    The library divides each tap's unit pulse by it, so it must be the level of the analog model that the .ibs
-    tables give, not a sum of the unit steps: 32 lone-bit pulses carry 1.5 to 2.5 % less than the steered DC
-    level, and a sum would scale that loss out of every tap."""
+    The library divides each tap's unit pulse peak by it, so it must be the level of the analog model that the
+    .ibs tables give. The bench taps' pulse peaks add up to 1.6 to 2.7 % less than that level, so dividing by
+    their sum would scale that loss out of every tap."""
     return (corner["dc_high_v"] - corner["dc_low_v"]) * 1e3
 
 
