@@ -766,7 +766,10 @@ from the tt, ss and ff corners.
 
 The library reads its tap weights and delays from the unit steps of the simulation corner (``corner_column``
 and ``unit_reference`` follow the corner), rejects any tap setting outside the 64 with a message, and
-returns the weights it used in its output parameters. Init applies the FIR to the impulse with one UI of
+returns the weights it used in its output parameters. A tap's level is the peak of its unit pulse,
+u(t) - u(t - UI), and its delay the step's crossing of half that level. Its weight is its units times that
+level over ``unit_reference``, the settled level of all 32 units steered together in the IBIS bench's 50 ohm
+fixture, which is the level that the analog part of the .ibs switches. Init applies the FIR to the impulse with one UI of
 latency, so the pre tap stays causal. GetWave applies the same FIR and then stretches the even unit
 intervals by half of ``ui_diff`` and shrinks the odd ones by as much, so ``ui_diff`` is the even UI less
 the odd one, bit 0 of the stimulus being even, as the duty bench measures it. It is +0.431, +0.486 and
@@ -824,8 +827,12 @@ Measured against the transistor lane in the CI run of commit 27a1be0, each lane 
      - 73.45 / 73.71 mVppd (0/21/11)
      - 91.26 / 91.46 mVppd (1/21/10)
 
-At ss with every wire load doubled the same comparison gives 74.70 against 71.73 mVppd (4.15 %). The
-release copy under ``ibis/`` was written by ``make ibis`` and names its commit in its first line.
+At ss with every wire load doubled the same comparison gives 74.70 against 71.73 mVppd (4.15 %). These
+figures are of the model before each tap's level became its unit pulse peak. The present model, run by
+``model.ami_tx`` on the lane's ladder at the lane's own even/odd UI difference, reads 79.75, 74.86 and 87.90
+mVppd at tt, ss and ff against 81.08 (0/21/11, CI run of commit cf57656), 73.71 and 91.46 mVppd on
+transistors, -1.6, +1.6 and -3.9 % (``runs/ami_vs_lane.txt``). The release copy under ``ibis/`` was written
+by ``make ibis`` and names its commit in its first line.
 
 The .ibs lists C_comp by value, as the IBIS specification orders it (min the smallest, max the largest),
 and says in [Notes] which corner gave each value. [C Comp Corner] gives the same values by corner. Every
@@ -845,10 +852,10 @@ do, and set ``tx_taps`` to the setting written to TAPS, for example ``"1/21/10"`
 Limits of use: the model is die-level with no package, pre-layout, and carries no crosstalk aggressors.
 The duty error in GetWave is the worst of six mismatch seeds, not a distribution. With the sink on, the
 pad capacitance is not flat with frequency (about 342 fF at 1 GHz falling to 202 fF at 11 GHz at tt),
-and C_comp carries only the sink-off value, with the rest in the V-t tables. The unit steps end before
-the slow cascode-bias tail, so their settled levels sum to 1.6 to 9 % below the swing of the pull tables,
-and the library scales its weights to the tables. pyibis-ami 10.1 reads the platform of the Executable
-line as three fields, so the file names ``Linux_gcc_64``.
+and C_comp carries only the sink-off value, with the rest in the V-t tables. The taps carry each unit
+pulse's peak and none of the slow tail that follows a lone bit, which is worth 0.2 to 1.3 mV of eye over
+14 dB. pyibis-ami 10.1 reads the platform of the Executable line as three fields, so the file names
+``Linux_gcc_64``.
 
 Using the model in a board tool
 -------------------------------

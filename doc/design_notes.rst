@@ -807,3 +807,56 @@ Both model artefacts that this study found were fixed.
   scaling of the summed unit steps to the swing of the .ibs tables (1.6 % at ss), which stands in for
   the slow bias tail beyond the 16 UI records as if it were flat. It was not split further. The row
   ami_vs_lane holds 20 %.
+
+IBIS-AMI model within 5 %
+-------------------------
+
+The AMI eye read 77.88 mVppd at ss against 73.71 on transistors (+5.7 %) and 4.1 % high at tt, where the
+aim is 5 % at every corner. We split the difference into the comparison, the generator and what is left
+between the AMI path and the lane model, one term at a time, each with the libraries themselves
+(``runs/ami_vs_lane.txt``). Two generator errors and three comparison errors held it:
+
+- ``unit_reference`` was the sum of the bench taps' unit steps at the end of their 16 UI records, while
+  the analog part that each weight scales switches the full steered level of the .ibs tables. The two
+  differ by 6.5, 2.0 and 10.1 % at tt, ss and ff, and every weight came out that much too large.
+- Each tap's level was the mean of its unit step's last UI. A step built from lone-bit pulses adds up
+  the slow tail of every pulse in the record, so it ends up to 15 % below the pulse's peak (pre at ff),
+  unequally per tap. These low levels hid most of the first error at tt and ff. At ss, where the steps
+  droop least, the first error showed.
+- The AMI eye was read on the 1 ps sample grid, the transistor eye on 0.25 ps. The height falls by up to
+  3 mV a ps about the eye's centre.
+- GetWave applied the duty bench's worst mismatch seed (+0.486 ps at ss). The transistor lane has no
+  mismatch, and the model predicts -0.035 ps for its trained DCC code.
+- The AMI ran on the scikit-rf line, the lane on its ladder, which reads 0.3 to 0.8 mV lower.
+
+The fix:
+
+- The library takes each tap's level as the peak of its unit pulse, u(t) - u(t - UI), from the same
+  table, and ``model.ibis`` writes ``unit_reference`` as the settled level of all 32 units in the IBIS
+  fixture (``dc_high_v - dc_low_v``). Each weight is then units times the measured cursor of one unit over
+  the level that the analog part switches. Nothing is fitted, and both numbers come from the .ami table
+  and the IBIS bench.
+- ``model.ami_tx`` reads the eye on the lane's 0.25 ps grid and takes ``--ladder`` (the channel's ladder,
+  cascaded in Python from the values of the netlist, within 1e-9 of ngspice's .ac) and ``--ui-diff-ps``.
+  The lane bench passes both, with the UI difference that ``model.train`` prints for the trained code.
+
+The AMI eye then reads 79.75, 74.86 and 87.90 mVppd at tt, ss and ff against 81.08, 73.71 and 91.46 on
+transistors (-1.6, +1.6 and -3.9 %), from the IBIS benches of ``make ibis`` and the recorded transistor
+eyes. At ff most of what is left is the lane model's own shortfall on the ladder (2.3 mV), and 1.3 mV is
+the slow tail after each lone bit, which the taps do not carry. A fresh transistor lane at ss is given in
+``runs/ami_vs_lane.txt``.
+
+Attempts on the tap level, emulated on the scikit-rf line at the model's Init (AMI eye against the lane
+model on the same pulses, tt, ss and ff):
+
+- As released, the last-UI level over the bench taps' sum of it: +3.2, +2.5 and +1.4 %.
+- The last-UI level over the fixture level: -3.2, +0.4 and -7.9 %.
+- The step's level at a fixed time from 1.25 to 15 UI after its slot, over the fixture level: -3.5 to
+  +2.1, +0.5 to +1.8 and -8.2 to +0.7 %, not monotonic in the time chosen, because the steps overshoot
+  and droop within their first UIs.
+- The step's level 20 to 80 ps after its crossing, over the bench taps' sum of it: +1.8 to +3.4, +2.1 to
+  +2.9 and +0.7 to +1.4 %, the first generator error again.
+- The same levels over the fixture level, with the step's own drift after that point added as a tail:
+  +1.0 to +3.8, +0.8 to +2.6 and -3.4 to +3.8 %. The result follows the point chosen, so it was dropped.
+- The unit pulse peak over the bench taps' sum of peaks: +1.8, +2.1 and +1.3 %.
+- The unit pulse peak over the fixture level: -0.3, +0.5 and -1.5 %, kept.
