@@ -1,11 +1,11 @@
-| Release copy of make ibis at commit 71d7960
+| Release copy of make ibis at commit 3b8ad98
 [IBIS Ver]      7.0
 [File Name]     soartx.ibs
 [File Rev]      1.0
-[Date]          2026-12-21
+[Date]          2026-12-22
 [Source]
 make ibis (tclsh benches/ibis.tcl, then python -m model.ibis write) at commit
-71d7960. Generated file; do not edit, regenerate with make ibis.
+3b8ad98. Generated file; do not edit, regenerate with make ibis.
 [Notes]
 Each leg is a switched current sink under its always-on 50 ohm on-die
 termination to vdd, not a push-pull stage. Because the output impedance is

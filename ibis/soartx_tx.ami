@@ -1,6 +1,6 @@
-| Release copy of make ibis at commit 71d7960
+| Release copy of make ibis at commit 3b8ad98
 | make ibis (tclsh benches/ibis.tcl, then python -m model.ibis write) at commit
-| 71d7960. Generated file; do not edit, regenerate with make ibis.
+| 3b8ad98. Generated file; do not edit, regenerate with make ibis.
 (soartx_tx
     (Description "soartx 25 Gb/s NRZ current-mode Tx, FFE pre 3, main 31, post 15 units; typ tt, min ss, max ff")
     (Reserved_Parameters
@@ -287,7 +287,7 @@
             (557.5 -5.565995 5.898019 -5.721389 -5.693390 5.785651 -5.691878 -5.745215 6.136480 -5.864227)
             )
         )
-        (unit_reference (Usage In) (Type Float) (Format Corner 186.708025 183.907625 193.676164) (Description "settled pad level in mV of all 32 units steered together"))
+        (unit_reference (Usage In) (Type Float) (Format Corner 198.868749 187.668207 213.279249) (Description "settled pad level in mV of all 32 units steered together, 50 ohm a leg to 0.7 V"))
         (corner_column (Usage In) (Type Integer) (Format Corner 0 1 2) (Description "unit_step columns of the simulation corner"))
         (ui_diff (Usage In) (Type Float) (Format Corner 0.431 0.486 -0.472) (Description "even less odd unit interval at the pad in ps, signed"))
     )
