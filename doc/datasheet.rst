@@ -994,14 +994,19 @@ rows below the first two are from the earlier runs on the model that ``make ibis
      - 77.87 / 80.75 mVppd
      - 90.87 / 93.15 mVppd
 
-PyBERT misses the 10 % aim at ss, so ``make pybert`` exits 1 there (``pybert_ss`` in
-``signoff/pending``). Most of the 8.8 mV is the model's own: the project's comparison reads 77.88 mVppd at
+On that copy PyBERT missed the 10 % aim at ss, and ``make pybert`` exited 1 there. Most of the 8.8 mV was
+the model's own: the project's comparison reads 77.88 mVppd at
 ss, 5.7 % above the transistors, where the lane's comparison in the CI run of 27a1be0 read 73.45. Commit
 3a7ff5e made post's unit step past its record hold the mean of the record's last UI (its last sample lay
 5.8 % above that at ss, because it carried the clock ripple), which lowers ``w_post`` at ss. The earlier
 agreement leaned on that sample. PyBERT read 77.87 mVppd at ss on the model of commit 00c6ef3, before that
 change (``runs/pybert_ss.txt``). The ideal edge adds 2.88 mV and C_comp halved twice 1.67 mV. At tt and ff
 the same three terms add up to within 0.5 mV of PyBERT's excess.
+
+On the release copy that ``make ibis`` wrote at commit 3b8ad98, where each tap's level is its unit pulse
+peak over the steered level in the fixture, ``make pybert`` (commit 3e0e026) reads 88.67, 80.23 and 92.86
+mVppd at tt, ss and ff, +4.7, +8.9 and +1.5 % against the same transistor eyes, within the aim at every
+corner (``runs/ami_vs_lane.txt``). The other figures of this section are of the earlier copy.
 
 The behaviours that move PyBERT's figure, each measured alone at tt from the settings above
 (``runs/pybert_tt.txt``):
@@ -1077,6 +1082,8 @@ A tool that builds the analog model from the IBIS tables
 The project's own comparison (``model.ami_tx``, pyibis-ami with these rules and the V-t edges) gives 85.60,
 77.87 and 90.87 mVppd at tt, ss and ff on the model of commit 3027837 and the lane's kind of bits, against
 84.71, 73.71 and 91.46 mVppd on transistors (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``).
+On the present model, on the lane's ladder at the lane's own even/odd UI difference, it gives 79.75 (at
+0/21/11), 74.86 and 87.90 mVppd (``runs/ami_vs_lane.txt``).
 
 What was not run
 ----------------

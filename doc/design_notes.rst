@@ -843,8 +843,10 @@ The fix:
 The AMI eye then reads 79.75, 74.86 and 87.90 mVppd at tt, ss and ff against 81.08, 73.71 and 91.46 on
 transistors (-1.6, +1.6 and -3.9 %), from the IBIS benches of ``make ibis`` and the recorded transistor
 eyes. At ff most of what is left is the lane model's own shortfall on the ladder (2.3 mV), and 1.3 mV is
-the slow tail after each lone bit, which the taps do not carry. A fresh transistor lane at ss is given in
-``runs/ami_vs_lane.txt``.
+the slow tail after each lone bit, which the taps do not carry. A transistor lane at ss on the new code
+read 73.71 mVppd again and its ami_vs_lane row 1.557 % (AMI eye 74.86 mVppd). On the release copy written
+with the new ``unit_reference``, ``make pybert`` reads +4.7, +8.9 and +1.5 % at tt, ss and ff, within its
+10 % aim, where it read +12.0 % at ss before.
 
 Attempts on the tap level, emulated on the scikit-rf line at the model's Init (AMI eye against the lane
 model on the same pulses, tt, ss and ff):

@@ -33,7 +33,7 @@ older scikit-rf, so it gets `build/pybert/venv` from `requirements-pybert.txt`.
 | command | what it does |
 |---|---|
 | `make check` | builds the Python environment, the gearbox netlist and the AMI library, regenerates the channel and compares it with the committed one, runs the unit tests, `make ami-check` and `make ibis`, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
-| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It runs at normal wire load only (`--at wire_scale=1.0`), because `--corner` would otherwise move the doubled-wire point of the wire-load row from ss to the corner asked for; `make wireload` runs that study. It exits with signoff's own status: 0 when every run ended and every row of the bench is met, otherwise non-zero with one line that points at signoff's row lines, its table (`build/signoff/soartx.sim.lane/spec/table.md`) and the run logs. Beside the transistor lane it runs this corner's IBIS benches, writes a one-corner `soartx.ibs` and `soartx_tx.ami` in its run folder, and compares the eye of a transmitter built from the parsed `.ibs` and the AMI library at the lane's taps with the transistor eye |
+| `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It runs at normal wire load only (`--at wire_scale=1.0`), because `--corner` would otherwise move the doubled-wire point of the wire-load row from ss to the corner asked for; `make wireload` runs that study. It exits with signoff's own status: 0 when every run ended and every row of the bench is met, otherwise non-zero with one line that points at signoff's row lines, its table (`build/signoff/soartx.sim.lane/spec/table.md`) and the run logs. Beside the transistor lane it runs this corner's IBIS benches, writes a one-corner `soartx.ibs` and `soartx_tx.ami` in its run folder, and compares the eye of a transmitter built from the parsed `.ibs` and the AMI library at the lane's taps, on the lane's channel ladder with GetWave at the lane's own even/odd UI difference, with the transistor eye |
 | `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the best of the 64 legal settings. A negative pre is written as in the example. It ends with the budget as a table: each term in mV and UI, the eye left and its margin to the specification's 40 mVppd and 0.35 UI |
 | `make energy CORNER=tt` | the lane deck at one corner with a 0 V sense in series with the supply of every slice block, the gearbox and the bias reference, at the lane's taps, codes and bits. The transient stops once the 127 PRBS7 bits have reached the far end. It prints each block's mean supply current, power and energy per bit over the lane's window of compared bits, their sum and the lane's own ground-current figure, and writes the table to `energy.md` in its folder (`build/energy/CORNER`, or ENERGY_FOLDER). About 20 CPU minutes at tt |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
@@ -74,9 +74,9 @@ claimed from these runs: 127 bits in a noiseless transient prove no low error ra
 | transistor eye on the budget's worst-case sequences, 0 errors | 67.35 mVppd | 60.73 mVppd | 71.48 mVppd | | transistors |
 | budget worst-case eye / error against the transistor eye | 67.90 mVppd / 0.82 % | 61.43 mVppd / 1.15 % | 73.32 mVppd / 2.57 % | 20 % | model |
 | lane model eye on the same PRBS7 bits / error | 83.98 mVppd / 0.86 % | 75.40 mVppd / 2.29 % | 89.62 mVppd / 2.01 % | 10 % | model |
-| IBIS-AMI eye (pyibis-ami, the lane's one-corner `.ibs` and the AMI library, GetWave with the duty bench's UI difference) / error against the transistor eye | 85.87 mVppd / 1.38 % | 73.45 mVppd / 0.35 % | 91.26 mVppd / 0.22 % | 20 % | model |
-| the same with Init only (no duty error) | 85.47 mVppd | 73.05 mVppd | 91.19 mVppd | | model |
-| PyBERT 11.2 eye on the release copy (`make pybert` on 395172d, `runs/pybert_*.txt`) / error against the transistor eye of the CI run of 27a1be0 | 91.38 mVppd / +7.9 % | 82.52 mVppd / +12.0 % (misses the 10 % aim) | 95.94 mVppd / +4.9 % | 10 % aim | model |
+| IBIS-AMI eye (pyibis-ami, a one-corner `.ibs` and the AMI library on the lane's ladder, GetWave at the lane's own even/odd UI difference; model of commit 3e0e026, `runs/ami_vs_lane.txt`) / error against the transistor eye | 79.75 mVppd / -1.6 % (0/21/11, against 81.08 mVppd in the CI run of cf57656) | 74.86 mVppd / +1.6 % | 87.90 mVppd / -3.9 % | 20 % | model |
+| the same with Init only (no duty error) | 79.73 mVppd | 74.94 mVppd | 87.87 mVppd | | model |
+| PyBERT 11.2 eye on the release copy (`make pybert` on 3e0e026 with the copy of 3b8ad98, `runs/ami_vs_lane.txt`) / error against the transistor eye of the CI run of 27a1be0 | 88.67 mVppd / +4.7 % | 80.23 mVppd / +8.9 % | 92.86 mVppd / +1.5 % | 10 % aim | model |
 | errors and warnings of pyibis-ami's IBIS parser on that `.ibs` | 0 | 0 | 0 | 0 | model |
 | IBIS bench: C_comp / sink at Vpin = Vdd / R_leg / 20-80 % rise and fall into the 50 ohm fixture | 162.3 fF / 7.985 mA / 49.99 ohm / 7.38, 7.82 ps | 169.5 fF / 8.113 mA / 44.96 ohm / 8.26, 9.24 ps | 155.3 fF / 8.160 mA / 54.99 ohm / 7.47, 7.69 ps | | transistors |
 | model bench eye height / width | 83.99 mVppd / 0.877 UI | 75.42 mVppd / 0.855 UI | 89.66 mVppd / 0.879 UI | 40 mVppd, 0.35 UI at ss | model |
