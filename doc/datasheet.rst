@@ -766,7 +766,10 @@ from the tt, ss and ff corners.
 
 The library reads its tap weights and delays from the unit steps of the simulation corner (``corner_column``
 and ``unit_reference`` follow the corner), rejects any tap setting outside the 64 with a message, and
-returns the weights it used in its output parameters. Init applies the FIR to the impulse with one UI of
+returns the weights it used in its output parameters. A tap's level is the peak of its unit pulse,
+u(t) - u(t - UI), and its delay the step's crossing of half that level. Its weight is its units times that
+level over ``unit_reference``, the settled level of all 32 units steered together in the IBIS bench's 50 ohm
+fixture, which is the level that the analog part of the .ibs switches. Init applies the FIR to the impulse with one UI of
 latency, so the pre tap stays causal. GetWave applies the same FIR and then stretches the even unit
 intervals by half of ``ui_diff`` and shrinks the odd ones by as much, so ``ui_diff`` is the even UI less
 the odd one, bit 0 of the stimulus being even, as the duty bench measures it. It is +0.431, +0.486 and
@@ -824,8 +827,12 @@ Measured against the transistor lane in the CI run of commit 27a1be0, each lane 
      - 73.45 / 73.71 mVppd (0/21/11)
      - 91.26 / 91.46 mVppd (1/21/10)
 
-At ss with every wire load doubled the same comparison gives 74.70 against 71.73 mVppd (4.15 %). The
-release copy under ``ibis/`` was written by ``make ibis`` and names its commit in its first line.
+At ss with every wire load doubled the same comparison gives 74.70 against 71.73 mVppd (4.15 %). These
+figures are of the model before each tap's level became its unit pulse peak. The present model, run by
+``model.ami_tx`` on the lane's ladder at the lane's own even/odd UI difference, reads 79.75, 74.86 and 87.90
+mVppd at tt, ss and ff against 81.08 (0/21/11, CI run of commit cf57656), 73.71 and 91.46 mVppd on
+transistors, -1.6, +1.6 and -3.9 % (``runs/ami_vs_lane.txt``). The release copy under ``ibis/`` was written
+by ``make ibis`` and names its commit in its first line.
 
 The .ibs lists C_comp by value, as the IBIS specification orders it (min the smallest, max the largest),
 and says in [Notes] which corner gave each value. [C Comp Corner] gives the same values by corner. Every
@@ -845,10 +852,10 @@ do, and set ``tx_taps`` to the setting written to TAPS, for example ``"1/21/10"`
 Limits of use: the model is die-level with no package, pre-layout, and carries no crosstalk aggressors.
 The duty error in GetWave is the worst of six mismatch seeds, not a distribution. With the sink on, the
 pad capacitance is not flat with frequency (about 342 fF at 1 GHz falling to 202 fF at 11 GHz at tt),
-and C_comp carries only the sink-off value, with the rest in the V-t tables. The unit steps end before
-the slow cascode-bias tail, so their settled levels sum to 1.6 to 9 % below the swing of the pull tables,
-and the library scales its weights to the tables. pyibis-ami 10.1 reads the platform of the Executable
-line as three fields, so the file names ``Linux_gcc_64``.
+and C_comp carries only the sink-off value, with the rest in the V-t tables. The taps carry each unit
+pulse's peak and none of the slow tail that follows a lone bit, which is worth 0.2 to 1.3 mV of eye over
+14 dB. pyibis-ami 10.1 reads the platform of the Executable line as three fields, so the file names
+``Linux_gcc_64``.
 
 Using the model in a board tool
 -------------------------------
@@ -987,14 +994,19 @@ rows below the first two are from the earlier runs on the model that ``make ibis
      - 77.87 / 80.75 mVppd
      - 90.87 / 93.15 mVppd
 
-PyBERT misses the 10 % aim at ss, so ``make pybert`` exits 1 there (``pybert_ss`` in
-``signoff/pending``). Most of the 8.8 mV is the model's own: the project's comparison reads 77.88 mVppd at
+On that copy PyBERT missed the 10 % aim at ss, and ``make pybert`` exited 1 there. Most of the 8.8 mV was
+the model's own: the project's comparison reads 77.88 mVppd at
 ss, 5.7 % above the transistors, where the lane's comparison in the CI run of 27a1be0 read 73.45. Commit
 3a7ff5e made post's unit step past its record hold the mean of the record's last UI (its last sample lay
 5.8 % above that at ss, because it carried the clock ripple), which lowers ``w_post`` at ss. The earlier
 agreement leaned on that sample. PyBERT read 77.87 mVppd at ss on the model of commit 00c6ef3, before that
 change (``runs/pybert_ss.txt``). The ideal edge adds 2.88 mV and C_comp halved twice 1.67 mV. At tt and ff
 the same three terms add up to within 0.5 mV of PyBERT's excess.
+
+On the release copy that ``make ibis`` wrote at commit 3b8ad98, where each tap's level is its unit pulse
+peak over the steered level in the fixture, ``make pybert`` (commit 3e0e026) reads 88.67, 80.23 and 92.86
+mVppd at tt, ss and ff, +4.7, +8.9 and +1.5 % against the same transistor eyes, within the aim at every
+corner (``runs/ami_vs_lane.txt``). The other figures of this section are of the earlier copy.
 
 The behaviours that move PyBERT's figure, each measured alone at tt from the settings above
 (``runs/pybert_tt.txt``):
@@ -1070,6 +1082,8 @@ A tool that builds the analog model from the IBIS tables
 The project's own comparison (``model.ami_tx``, pyibis-ami with these rules and the V-t edges) gives 85.60,
 77.87 and 90.87 mVppd at tt, ss and ff on the model of commit 3027837 and the lane's kind of bits, against
 84.71, 73.71 and 91.46 mVppd on transistors (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``).
+On the present model, on the lane's ladder at the lane's own even/odd UI difference, it gives 79.75 (at
+0/21/11), 74.86 and 87.90 mVppd (``runs/ami_vs_lane.txt``).
 
 What was not run
 ----------------
