@@ -24,7 +24,7 @@ rirefshunt irefsrc 0 50k
 vpin irefsrc iref 0
 ven en 0 {vdd}
 cbiasok bias_ok 0 1f $ sequencer input
-xbias iref en vbn_cml vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+xbias iref en vbn_cml vbn_drv bias_ok vdd 0 bias_gen
 
 * CLOCKS
 * Aligned differential clocks from 50 ohm sources with 10 ps edges, rising through their crossings at
@@ -82,7 +82,7 @@ vpost3 post3 0 {vdd*floor(post/8)}
 * main (E2, O3), pre (O2, E1), post (O4, E3), as in the slice
 xdriver e2p e2n o3p o3n o2p o2n e1p e1n o4p o4n e3p e3n ck12p ck12n
 + pre0 pre1 main0 main1 main2 main3 main4 post0 post1 post2 post3
-+ vbn_cml vbn_drv vbc_drv txp txn vdd 0 tx_driver
++ vbn_cml vbn_drv txp txn vdd 0 tx_driver
 
 .csparam rterm={50*res_scale}
 .csparam supply={vdd}

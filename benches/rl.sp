@@ -23,7 +23,7 @@ rirefshunt irefsrc 0 50k
 rirefwire irefsrc iref 10
 ven en 0 {vdd}
 cbiasok bias_ok 0 1f $ sequencer input
-xbias iref en vbn_cml vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+xbias iref en vbn_cml vbn_drv bias_ok vdd 0 bias_gen
 
 * HELD DATA
 * Every selector input carries the same bit and CK12 is held, so each bank stays in one state.
@@ -53,7 +53,7 @@ vpost3 post3 0 {vdd*floor(post/8)}
 * DRIVER
 xdriver datap datan datap datan datap datan datap datan datap datan datap datan ck12p ck12n
 + pre0 pre1 main0 main1 main2 main3 main4 post0 post1 post2 post3
-+ vbn_cml vbn_drv vbc_drv txp txn vdd 0 tx_driver
++ vbn_cml vbn_drv txp txn vdd 0 tx_driver
 
 * DUTY DETECTOR ON THE PADS
 vswap swap 0 0

@@ -1,7 +1,7 @@
 * Output driver: three selectors with pre-drivers, three banks and the pad terminations
 .subckt tx_driver mainap mainan mainbp mainbn preap prean prebp prebn postap postan postbp postbn ck12p ck12n
 + pre_en0 pre_en1 main_en0 main_en1 main_en2 main_en3 main_en4 post_en0 post_en1 post_en2 post_en3
-+ vbn_cml vbn_drv vbc_drv txp txn vdd vss
++ vbn_cml vbn_drv txp txn vdd vss
 
 * SELECTORS AND PRE-DRIVERS
 Xselmain mainap mainan mainbp mainbn ck12p ck12n mainyp mainyn vbn_cml vdd vss seldrv units=31
@@ -18,9 +18,9 @@ Cwon postyn vss {3f*wire_scale}
 
 * BANKS
 * Pre and post steer into the opposite pads, so their taps subtract from main.
-Xbankmain mainyp mainyn main_en0 main_en1 main_en2 main_en3 main_en4 txp txn vbn_drv vbc_drv vdd vss drv_bank_main
-Xbankpre preyp preyn pre_en0 pre_en1 txn txp vbn_drv vbc_drv vdd vss drv_bank_pre
-Xbankpost postyp postyn post_en0 post_en1 post_en2 post_en3 txn txp vbn_drv vbc_drv vdd vss drv_bank_post
+Xbankmain mainyp mainyn main_en0 main_en1 main_en2 main_en3 main_en4 txp txn vbn_drv vdd vss drv_bank_main
+Xbankpre preyp preyn pre_en0 pre_en1 txn txp vbn_drv vdd vss drv_bank_pre
+Xbankpost postyp postyn post_en0 post_en1 post_en2 post_en3 txn txp vbn_drv vdd vss drv_bank_post
 
 * PADS
 Cwtxp txp vss {4f*wire_scale}

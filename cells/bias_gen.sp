@@ -1,5 +1,5 @@
 * Bias generator: reference input, CML bias and gated driver bias
-.subckt bias_gen iref en vbn_cml vbn_drv vbc_drv bias_ok vdd vss
+.subckt bias_gen iref en vbn_cml vbn_drv bias_ok vdd vss
 
 * AUXILIARY PMOS BIAS
 Npaux vbpa vbpa vdd vdd pmos_lvt l=20n nfin=2 $ about 20 uA into the resistor
@@ -25,7 +25,10 @@ Ccomp vcas na2 {30f*cap_scale}
 Ccas vcas vss {20f*cap_scale}
 
 * PMOS MIRROR
-Npref vbp vbp vdd vdd pmos_slvt l=20n nfin=16 $ 100 uA at 6.25 uA a fin, slvt keeps the diode voltage near the output drops
+* Both the diode and the driver copy are two-high stacks, because a single device at 20 nm gained 8 % from
+* ss to ff between the diode's drain voltage and the copy's, which sits at vbn_drv.
+Npref vbp vbp prefm vdd pmos_slvt l=20n nfin=32 $ 100 uA at 3.1 uA a fin, slvt keeps the diode voltage near the output drops
+Npref2 prefm vbp vdd vdd pmos_slvt l=20n nfin=32 $ lower half of the stack
 Cvbp vdd vbp {100f*cap_scale}
 
 * CML BIAS, ALWAYS ON
@@ -56,29 +59,21 @@ Npen enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 Nen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 
 * DRIVER UNIT REPLICA
-* Two sevenths of a driver unit with its on switch, diode connected at the switch drain, so the replica
-* cascode and tail see the drain voltages of the units in the banks.
-Npdrv drvs vbp vdd vdd pmos_slvt l=20n nfin=10 $ 62.5 uA, sets 250 uA a unit through the two-sevenths replica
+* A quarter of a unit's tail at the unit's current density, diode connected. The bank tails sit from 15 mV
+* under this drain voltage (ss) to 100 mV over it (ff), all saturated, so the units carry 4 to 10 % more
+* than four replicas at tt and ff.
+Npdrv drvs vbp drvm vdd pmos_slvt l=20n nfin=20 $ 62.5 uA, a quarter of a unit
+Npdrv2 drvm vbp vdd vdd pmos_slvt l=20n nfin=20 $ lower half of the stack
 Npdrvsw vbn_drv enb drvs vdd pmos_lvt l=20n nfin=16 $ enable switch, wide for a small drop
-Nrsw vbn_drv vdd rsrc vss nmos_slvt l=20n nfin=4 $ two sevenths of the unit switch, gate at the pre-driver high level
-Nrcas rsrc vbc_drv rtail vss nmos_lvt l=20n nfin=16 $ two sevenths of the unit cascode
-Nrtail rtail vbn_drv vss vss nmos_slvt l=20n nfin=24 $ two sevenths of the unit tail
+Nrtail vbn_drv vbn_drv vss vss nmos_slvt l=20n nfin=21 $ a quarter of the unit tail
 Ndrvoff vbn_drv enb vss vss nmos_lvt l=20n nfin=2 $ holds the tails off while disabled
 Cdrv vbn_drv vss {200f*cap_scale}
 
-* CASCODE BIAS
-* A diode at the cascode density lifted on Rcb, so vbc_drv tracks the cascode gate-source voltage and
-* leaves the bank tails about 0.1 V of drain at ss.
-Npcb cbs vbp vdd vdd pmos_slvt l=20n nfin=8 $ 50 uA, enough to charge the bank cascode gates in a few ns
-Npcbsw vbc_drv enb cbs vdd pmos_lvt l=20n nfin=8 $ enable switch
-Ncb vbc_drv vbc_drv cbr vss nmos_lvt l=20n nfin=11 $ cascode density, 4.5 uA a fin
-Rcb cbr vss {5k*res_scale}
-Ncboff vbc_drv enb vss vss nmos_lvt l=20n nfin=2 $ pulls the cascode gates low while disabled
-Ccb vbc_drv vss {100f*cap_scale}
-
 * READY FLAG
-Npok1 okb vbc_drv vdd vdd pmos_lvt l=20n nfin=1 $ weak pull-up, threshold near 0.4 V, under the cascode bias at every corner
-Nok1 okb vbc_drv vss vss nmos_rvt l=20n nfin=1 $ rvt raises the threshold
+* A copy of the replica sinks more than twice the auxiliary pull-up once the replica carries its
+* current. The pull-up does not depend on the reference, so a missing reference never reads as ready.
+Npok1 okb vbpa vdd vdd pmos_lvt l=20n nfin=1 $ about 10 uA, half of Npaux
+Nok1 okb vbn_drv vss vss nmos_slvt l=20n nfin=8 $ 24 uA at the replica density
 Npok2 okm okb vdd vdd pmos_lvt l=20n nfin=2 $ nor of okb and enb
 Npok3 bias_ok enb okm vdd pmos_lvt l=20n nfin=2 $ nor of okb and enb
 Nok2 bias_ok okb vss vss nmos_lvt l=20n nfin=1 $ nor of okb and enb
@@ -95,20 +90,18 @@ Cw7 atail vss {0.15f*wire_scale}
 Cw8 vbp vss {0.15f*wire_scale}
 Cw9 enb vss {0.15f*wire_scale}
 Cw10 drvs vss {0.15f*wire_scale}
-Cw11 rtail vss {0.15f*wire_scale}
-Cw12 rsrc vss {0.15f*wire_scale}
-Cw13 cbs vss {0.15f*wire_scale}
-Cw14 cbr vss {0.15f*wire_scale}
-Cw15 okb vss {0.15f*wire_scale}
-Cw16 okm vss {0.15f*wire_scale}
-Cw17 iref vss {0.15f*wire_scale}
-Cw18 rtap vss {0.15f*wire_scale}
-Cw19 rdrn vss {0.15f*wire_scale}
-Cw20 rsw vss {0.15f*wire_scale}
-Cw21 rtl vss {0.15f*wire_scale}
-Cw22 sref vss {0.15f*wire_scale}
-Cw23 oa vss {0.15f*wire_scale}
-Cw24 pg vss {0.15f*wire_scale}
-Cw25 otl vss {0.15f*wire_scale}
-Cw26 vbno vss {0.15f*wire_scale}
+Cw11 drvm vss {0.15f*wire_scale}
+Cw12 prefm vss {0.15f*wire_scale}
+Cw13 okb vss {0.15f*wire_scale}
+Cw14 okm vss {0.15f*wire_scale}
+Cw15 iref vss {0.15f*wire_scale}
+Cw16 rtap vss {0.15f*wire_scale}
+Cw17 rdrn vss {0.15f*wire_scale}
+Cw18 rsw vss {0.15f*wire_scale}
+Cw19 rtl vss {0.15f*wire_scale}
+Cw20 sref vss {0.15f*wire_scale}
+Cw21 oa vss {0.15f*wire_scale}
+Cw22 pg vss {0.15f*wire_scale}
+Cw23 otl vss {0.15f*wire_scale}
+Cw24 vbno vss {0.15f*wire_scale}
 .ends bias_gen

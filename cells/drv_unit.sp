@@ -1,26 +1,26 @@
-* Driver unit: 250 uA switch pair on a cascoded tail
-.subckt drv_unit dp dn en outp outn vbn vbc vdd vss units=1
+* Driver unit: 250 uA switch pair on a tail mirrored from the bias replica
+.subckt drv_unit dp dn en outp outn vbn vdd vss units=1
 
 * SWITCH PAIR
-Nsw1 outn dp src vss nmos_slvt l=20n nfin={14*units} $ 18 uA a fin on, lifts src to 0.2 V at ss for the cascode and tail
-Nsw2 outp dn src vss nmos_slvt l=20n nfin={14*units} $ same as Nsw1
+Nsw1 outn dp src vss nmos_slvt l=20n nfin={24*units} $ 10.4 uA a fin, leaves src near 0.27 V at ss, so the tail stays saturated through an edge
+Nsw2 outp dn src vss nmos_slvt l=20n nfin={24*units} $ same as Nsw1
 
-* CASCODED TAIL
-Ncas src vbc mid vss nmos_lvt l=20n nfin={56*units} $ 4.5 uA a fin for a small saturation voltage, three and a half times the replica
-Ntail mid tailg vss vss nmos_slvt l=20n nfin={84*units} $ 3 uA a fin for a small saturation voltage, three and a half times the replica
+* TAIL
+* There is no cascode. At ss the switch leaves too little below its source for two saturated devices,
+* and a tail in triode loses current at every edge.
+Ntail src tailg vss vss nmos_slvt l=20n nfin={84*units} $ 3 uA a fin for a small saturation voltage, four times the replica
+Cdec tailg vss {20f*units*cap_scale} $ about four times the tail's gate capacitance, so the source dip at an edge barely moves the gate
 
 * ENABLE
-* One enable serves a whole segment, so these stay at one fin whatever units is.
-* The tail gate is switched, not the cascode, because the cascode gate sees the switch source move.
+* The tail gate is switched, so a disabled segment draws nothing from vbn.
 Npen enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 Nnen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
-Nntg tailg en vbn vss nmos_lvt l=20n nfin=1 $ transmission gate, static
-Nptg tailg enb vbn vdd pmos_lvt l=20n nfin=1 $ transmission gate, static
-Noff tailg enb vss vss nmos_lvt l=20n nfin=1 $ tail off while disabled
+Nntg tailg en vbn vss nmos_lvt l=20n nfin={units} $ transmission gate, one fin a unit so every segment's gate settles alike
+Nptg tailg enb vbn vdd pmos_lvt l=20n nfin={units} $ same as Nntg
+Noff tailg enb vss vss nmos_lvt l=20n nfin={units} $ tail off while disabled, scaled with the decoupling it discharges
 
 * WIRING
 Cw1 src vss {0.15f*wire_scale*units}
-Cw2 mid vss {0.15f*wire_scale*units}
-Cw3 tailg vss {0.15f*wire_scale}
-Cw4 enb vss {0.15f*wire_scale}
+Cw2 tailg vss {0.15f*wire_scale*units}
+Cw3 enb vss {0.15f*wire_scale}
 .ends drv_unit

@@ -76,11 +76,11 @@ Ports
    * - ``seldrv``
      - ap an bp bn ckp ckn yp yn vbn vdd vss
    * - ``drv_unit``
-     - dp dn en outp outn vbn vbc vdd vss
+     - dp dn en outp outn vbn vdd vss
    * - ``term_pad``
      - pad vdd vss
    * - ``bias_gen``
-     - iref en vbn_cml vbn_drv vbc_drv bias_ok vdd vss
+     - iref en vbn_cml vbn_drv bias_ok vdd vss
    * - ``duty_det``
      - padp padn swap cal t0 t1 t2 t3 t4 t5 clk out vdd vss
    * - ``load_gen``

@@ -22,9 +22,9 @@ Vdp dp 0 {vdd-gatedrop}
 Vdn dn 0 {vdd-0.35}
 Voutp outp 0 {vout}
 Voutn outn 0 {vout}
-Xunit dp dn en outp outn vbn_drv vbc_drv vdd 0 drv_unit
+Xunit dp dn en outp outn vbn_drv vdd 0 drv_unit
 
-Xbias iref en vbn_cml vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+Xbias iref en vbn_cml vbn_drv bias_ok vdd 0 bias_gen
 
 .control
 op
@@ -36,7 +36,6 @@ let i_unit = -i(voutp) - i(voutn)
 let i_unit_off = -i(voutp)
 let v_vbn_cml = v(vbn_cml)
 let v_vbn_drv = v(vbn_drv)
-let v_vbc_drv = v(vbc_drv)
 let v_bias_ok = v(bias_ok)
 let dv_cml = v(vbn_cml) - v(vstand)
 let v_na1 = v(xbias.na1)
@@ -44,10 +43,10 @@ let v_vcas = v(xbias.vcas)
 let v_atail = v(xbias.atail)
 let v_copy = v(xbias.copy)
 let v_vbp = v(xbias.vbp)
-let v_rtail = v(xbias.rtail)
-let v_mid = v(xunit.mid)
 let v_src = v(xunit.src)
-print v_iref i_pin i_bias i_cml_tail i_unit i_unit_off v_vbn_cml v_vbn_drv v_vbc_drv v_bias_ok v_copy v_vbp v_rtail v_mid v_src
+let tail_vdsat = @n.xunit.ntail[vdssat]
+let i_replica_tail = @n.xbias.nrtail[ids]
+print v_iref i_pin i_bias i_cml_tail i_unit i_unit_off v_vbn_cml v_vbn_drv v_bias_ok v_copy v_vbp v_src tail_vdsat i_replica_tail v_copy
 let v_rtap = v(xbias.rtap)
 let v_sref = v(xbias.sref)
 let v_replica_tail = v(xbias.rtl)

@@ -18,9 +18,9 @@ Vdcml dcml 0 0.35
 Vdp dp 0 {vdd}
 Vdn dn 0 {vdd-0.35}
 Vout out 0 0.5
-Xbank dp dn vdd vdd vdd vdd vdd out out vbn_drv vbc_drv vdd 0 drv_bank_main
+Xbank dp dn vdd vdd vdd vdd vdd out out vbn_drv vdd 0 drv_bank_main
 
-Xbias iref en vbn_cml vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+Xbias iref en vbn_cml vbn_drv bias_ok vdd 0 bias_gen
 
 .tran 1p 22n
 .control
@@ -45,6 +45,6 @@ let t_bank_settle = t_bank_up - t_en
 let t_bias_ok = t_ok - t_en
 let t_bank_release = t_bank_down - t_off
 print t_bank_settle t_bias_ok t_bank_release
-wrdata startup.txt v(vbn_drv) v(vbc_drv) v(vbn_cml) i_bank v(bias_ok) v(iref) v(xbias.vbp) v(xbias.vgin) v(xbias.copy) v(xbias.vcas) v(xbias.na2) v(xbias.na1)
+wrdata startup.txt v(vbn_drv) v(vbn_cml) i_bank v(bias_ok) v(iref) v(xbias.vbp) v(xbias.vgin) v(xbias.copy) v(xbias.vcas) v(xbias.na2) v(xbias.na1)
 .endc
 .end

@@ -19,7 +19,7 @@ Iref 0 iref 100u
 Rshunt iref 0 50k
 Vens ens 0 {vdd}
 Ren ens en 1k
-Xbias iref en vbn vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+Xbias iref en vbn vbn_drv bias_ok vdd 0 bias_gen
 
 * CLOCK SOURCE
 * Crossings at 105 ps plus 80 ps steps, high half first, high time period/2 + duty_ps. hold=1 or -1 holds
@@ -71,9 +71,9 @@ Xl7 dh dl ck12n ck12p l7p l7n vbn vdd 0 cml_latch
 Xsmain dh dl dl dh ck12p ck12n smp smn vbn vdd 0 seldrv units=31
 Xspre dh dl dl dh ck12p ck12n spp spn vbn vdd 0 seldrv units=3
 Xspost dh dl dl dh ck12p ck12n sqp sqn vbn vdd 0 seldrv units=15
-Xumain smp smn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=31
-Xupre spp spn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=3
-Xupost sqp sqn vdd vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=15
+Xumain smp smn vdd vdd vdd vbn_drv vdd 0 drv_unit units=31
+Xupre spp spn vdd vdd vdd vbn_drv vdd 0 drv_unit units=3
+Xupost sqp sqn vdd vdd vdd vbn_drv vdd 0 drv_unit units=15
 Cwmp smp 0 {3f*wire_scale}
 Cwmn smn 0 {3f*wire_scale}
 Cwrp spp 0 {3f*wire_scale}

@@ -18,7 +18,7 @@ Vtt vtt 0 0.7
 Iref 0 iref 100u
 Rshunt iref 0 50k
 Ven en 0 {vdd}
-Xbias iref en vbn_cml vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+Xbias iref en vbn_cml vbn_drv bias_ok vdd 0 bias_gen
 
 * TAP ENABLES
 Vm0 m0 0 {vdd*(main-2*floor(main/2))}
@@ -64,7 +64,7 @@ Rrbn rbns rbn 50
 * Post b and pre a are the same waveforms as main b and main a.
 Xdriver map man mbp mbn map man rbp rbn oap oan mbp mbn ckp ckn
 + r0 r1 m0 m1 m2 m3 m4 o0 o1 o2 o3
-+ vbn_cml vbn_drv vbc_drv txp txn vdd 0 tx_driver
++ vbn_cml vbn_drv txp txn vdd 0 tx_driver
 
 * FAR END
 Rfp txp vtt 50

@@ -13,7 +13,6 @@ Vsel vsel 0 {vdd}
 Ibias vdd vbn 250u
 Nbias vbn vbn 0 0 nmos_lvt l=20n nfin=20 $ bias stand-in, 250 uA into a 20-fin diode
 Vbd vbn_drv 0 0.25
-Vbc vbc_drv 0 0.52
 
 * CLOCK
 Vckp ckps 0 pulse({vdd-swing} {vdd} 100p 10p 10p 30p 80p)
@@ -45,7 +44,7 @@ Cwp2 gp 0 {1.5f*wire_scale}
 Cwn2 gn 0 {1.5f*wire_scale}
 Cyp yp 0 {1.5f*wire_scale}
 Cyn yn 0 {1.5f*wire_scale}
-Xbank gp gn vdd vdd vdd vdd vdd outp outn vbn_drv vbc_drv vdd 0 drv_bank_main
+Xbank gp gn vdd vdd vdd vdd vdd outp outn vbn_drv vdd 0 drv_bank_main
 Xpadp outp vdd 0 term_pad
 Xpadn outn vdd 0 term_pad
 

@@ -25,7 +25,7 @@ Rshunt iref 0 50k
 Cpin iref 0 200f
 Vens ens 0 0
 Ren ens en 1k
-Xbias iref en vbn vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+Xbias iref en vbn vbn_drv bias_ok vdd 0 bias_gen
 
 * BENCH CLOCKS
 * Every clock rises at 105 ps. Only CK12 carries the duty error.
@@ -79,9 +79,9 @@ Xo4 dhi dlo ck12n ck12p o4p o4n vbn vdd 0 cml_latch
 Xsmain dhi dlo dlo dhi ck12p ck12n smp smn vbn vdd 0 seldrv units=31
 Xspre dhi dlo dlo dhi ck12p ck12n spp spn vbn vdd 0 seldrv units=3
 Xspost dhi dlo dlo dhi ck12p ck12n sqp sqn vbn vdd 0 seldrv units=15
-Xumain smp smn en vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=31
-Xupre spp spn en vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=3
-Xupost sqp sqn en vdd vdd vbn_drv vbc_drv vdd 0 drv_unit units=15
+Xumain smp smn en vdd vdd vbn_drv vdd 0 drv_unit units=31
+Xupre spp spn en vdd vdd vbn_drv vdd 0 drv_unit units=3
+Xupost sqp sqn en vdd vdd vbn_drv vdd 0 drv_unit units=15
 Cwmp smp 0 {3f*wire_scale}
 Cwmn smn 0 {3f*wire_scale}
 Cwrp spp 0 {3f*wire_scale}

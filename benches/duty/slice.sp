@@ -26,7 +26,7 @@ rck12n ck12sn ck12n 50
 iref 0 irefsrc 100u
 rirefshunt irefsrc 0 50k
 rirefwire irefsrc iref 10
-xbias iref den vbn_cml vbn_drv vbc_drv bias_ok vdd vss bias_gen
+xbias iref den vbn_cml vbn_drv bias_ok vdd vss bias_gen
 
 * CLOCK PATH
 xclocks ck12p ck12n dc0 dc1 dc2 dc3 dc4 dc5 dc6 k12p k12n vbn_cml vdd vss ck12_path
@@ -39,7 +39,7 @@ xtaps evp evn odp odn k12p k12n e1p e1n e2p e2n e3p e3n o1p o1n o2p o2n o3p o3n 
 * DRIVER
 xdriver e2p e2n o3p o3n o2p o2n e1p e1n o4p o4n e3p e3n k12p k12n
 + pre0 pre1 main0 main1 main2 main3 main4 post0 post1 post2 post3
-+ vbn_cml vbn_drv vbc_drv txp txn vdd vss tx_driver
++ vbn_cml vbn_drv txp txn vdd vss tx_driver
 
 * DETECTOR
 xdetector txp txn dswap dcal dt0 dt1 dt2 dt3 dt4 dt5 wck det_out vdd vss duty_det

@@ -18,7 +18,7 @@ Iref 0 irefsrc 100u
 Rirefshunt irefsrc 0 50k
 Rirefwire irefsrc iref 10
 Ven en 0 {vdd}
-Xbias iref en vbn_cml vbn_drv vbc_drv bias_ok vdd 0 bias_gen
+Xbias iref en vbn_cml vbn_drv bias_ok vdd 0 bias_gen
 
 * CK12 FROM THE BENCH
 * The stimulus gives the sources, with their duty error and 10 ps edges.
@@ -66,7 +66,7 @@ Vr1 r1 0 {vdd*floor(pre/2)}
 
 * DRIVER
 Xdriver mainap mainan mainbp mainbn preap prean prebp prebn postap postan postbp postbn ck12p ck12n
-+ r0 r1 m0 m1 m2 m3 m4 o0 o1 o2 o3 vbn_cml vbn_drv vbc_drv txp txn vdd 0 tx_driver
++ r0 r1 m0 m1 m2 m3 m4 o0 o1 o2 o3 vbn_cml vbn_drv txp txn vdd 0 tx_driver
 
 * DUTY DETECTOR ON THE PADS
 * Idle, as a load on the pads
