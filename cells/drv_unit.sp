@@ -9,7 +9,7 @@ Nsw2 outp dn src vss nmos_slvt l=20n nfin={24*units} $ same as Nsw1
 * There is no cascode. At ss the switch leaves too little below its source for two saturated devices,
 * and a tail in triode loses current at every edge.
 Ntail src tailg vss vss nmos_slvt l=20n nfin={84*units} $ 3 uA a fin for a small saturation voltage, four times the replica
-Cdec tailg vss {20f*units*cap_scale} $ about four times the tail's gate capacitance, so the source dip at an edge barely moves the gate
+Cdec tailg vss {60f*units*cap_scale} $ twelve times the tail's gate capacitance, so the source dip at an edge barely moves the gate or leaves a slow tail
 
 * ENABLE
 * The tail gate is switched, so a disabled segment draws nothing from vbn.
