@@ -59,14 +59,15 @@ Npen enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 Nen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 
 * DRIVER UNIT REPLICA
-* A quarter of a unit's tail at the unit's current density, diode connected. The bank tails sit from 15 mV
-* under this drain voltage (ss) to 100 mV over it (ff), all saturated, so the units carry 4 to 10 % more
-* than four replicas at tt and ff.
-Npdrv drvs vbp drvm vdd pmos_slvt l=20n nfin=20 $ 62.5 uA, a quarter of a unit
-Npdrv2 drvm vbp vdd vdd pmos_slvt l=20n nfin=20 $ lower half of the stack
-Npdrvsw vbn_drv enb drvs vdd pmos_lvt l=20n nfin=16 $ enable switch, wide for a small drop
-Nrtail vbn_drv vbn_drv vss vss nmos_slvt l=20n nfin=21 $ a quarter of the unit tail
-Ndrvoff vbn_drv enb vss vss nmos_lvt l=20n nfin=2 $ holds the tails off while disabled
+* One unit's tail, diode connected. The bank tails sit 10 mV (ss) to 117 mV (ff) above this drain voltage,
+* all saturated, so a unit carries 0.5 to 6 % more than the replica from ss to ff. A whole unit rather than
+* a fraction charges the banks' tail-gate decoupling within about 3 ns at ss, which matters because the
+* lane starts without an operating point.
+Npdrv drvs vbp drvm vdd pmos_slvt l=20n nfin=80 $ 250 uA, one unit
+Npdrv2 drvm vbp vdd vdd pmos_slvt l=20n nfin=80 $ lower half of the stack
+Npdrvsw vbn_drv enb drvs vdd pmos_lvt l=20n nfin=64 $ enable switch, wide for a small drop
+Nrtail vbn_drv vbn_drv vss vss nmos_slvt l=20n nfin=84 $ one unit tail
+Ndrvoff vbn_drv enb vss vss nmos_lvt l=20n nfin=8 $ holds the tails off while disabled, wide enough to empty the bank decoupling in a few ns
 Cdrv vbn_drv vss {200f*cap_scale}
 
 * READY FLAG

@@ -8,15 +8,15 @@ Nsw2 outp dn src vss nmos_slvt l=20n nfin={24*units} $ same as Nsw1
 * TAIL
 * There is no cascode. At ss the switch leaves too little below its source for two saturated devices,
 * and a tail in triode loses current at every edge.
-Ntail src tailg vss vss nmos_slvt l=20n nfin={84*units} $ 3 uA a fin for a small saturation voltage, four times the replica
-Cdec tailg vss {60f*units*cap_scale} $ twelve times the tail's gate capacitance, so the source dip at an edge barely moves the gate or leaves a slow tail
+Ntail src tailg vss vss nmos_slvt l=20n nfin={84*units} $ 3 uA a fin for a small saturation voltage, the replica's density
+Cdec tailg vss {30f*units*cap_scale} $ six times the tail's gate capacitance, so the source dip at an edge barely moves the gate
 
 * ENABLE
 * The tail gate is switched, so a disabled segment draws nothing from vbn.
 Npen enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 Nnen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
-Nntg tailg en vbn vss nmos_lvt l=20n nfin={units} $ transmission gate, one fin a unit so every segment's gate settles alike
-Nptg tailg enb vbn vdd pmos_lvt l=20n nfin={units} $ same as Nntg
+Nntg tailg en vbn vss nmos_lvt l=20n nfin={4*units} $ transmission gate, four fins a unit so each segment recovers from an edge in about 0.1 ns and starts with the bias
+Nptg tailg enb vbn vdd pmos_lvt l=20n nfin={4*units} $ same as Nntg
 Noff tailg enb vss vss nmos_lvt l=20n nfin={units} $ tail off while disabled, scaled with the decoupling it discharges
 
 * WIRING

@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Iref 0 iref pwl(0 0 2n 100u)
 Rshunt iref 0 50k
 Cpin iref 0 200f
-Vens ens 0 pwl(0 0 6n 0 6.1n {vdd} 16n {vdd} 16.1n 0)
+Vens ens 0 pwl(0 0 6n 0 6.1n {vdd} 36n {vdd} 36.1n 0)
 Ren ens en 1k
 
 * LOADS
@@ -22,7 +22,7 @@ Xbank dp dn vdd vdd vdd vdd vdd out out vbn_drv vdd 0 drv_bank_main
 
 Xbias iref en vbn_cml vbn_drv bias_ok vdd 0 bias_gen
 
-.tran 1p 22n
+.tran 1p 48n
 .control
 run
 let tran_end = time[length(time)-1]
@@ -32,8 +32,8 @@ let i_cml = -i(vdcml)
 meas tran v_iref find v(iref) at=5.5n
 meas tran i_cml_on find i_cml at=5.5n
 meas tran i_bank_disabled find i_bank at=5.5n
-meas tran i_bank_on find i_bank at=15.5n
-meas tran i_bank_off find i_bank at=21.5n
+meas tran i_bank_on find i_bank at=35.5n
+meas tran i_bank_off find i_bank at=47.5n
 * The CML bias needs only vdd, so it is already up before the reference starts.
 meas tran i_cml_no_ref find i_cml at=0.1n
 meas tran t_en when v(en)=0.35 rise=1
