@@ -15,7 +15,7 @@ Cdec tailg vss {30f*units*cap_scale} $ six times the tail's gate capacitance, so
 * The tail gate is switched, so a disabled segment draws nothing from vbn.
 Npen enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 Nnen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
-Nntg tailg en vbn vss nmos_lvt l=20n nfin={4*units} $ transmission gate, four fins a unit so each segment recovers from an edge in about 0.1 ns and starts with the bias
+Nntg tailg en vbn vss nmos_lvt l=20n nfin={4*units} $ transmission gate, four fins a unit, so every segment's gate recovers from an edge within about 0.3 ns and follows the bias at power-up
 Nptg tailg enb vbn vdd pmos_lvt l=20n nfin={4*units} $ same as Nntg
 Noff tailg enb vss vss nmos_lvt l=20n nfin={units} $ tail off while disabled, scaled with the decoupling it discharges
 

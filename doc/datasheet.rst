@@ -730,8 +730,8 @@ architecture (Blocks) and summed to 24 mA and about 1.5 mW of gearbox cells, 0.7
      - ``runs/launch_signoff.txt``
    * - bias_gen
      - 0.5 mA
-     - 573 uA
-     - ``runs/bias_r6.txt``
+     - 734 uA
+     - ``runs/driver_headroom.txt``
    * - duty_det
      - 0.1 mA
      - 3.2 uA (250 mVppd pad stand-in)

@@ -807,3 +807,95 @@ Both model artefacts that this study found were fixed.
   scaling of the summed unit steps to the swing of the .ibs tables (1.6 % at ss), which stands in for
   the slow bias tail beyond the 16 UI records as if it were flat. It was not split further. The row
   ami_vs_lane holds 20 %.
+
+Driver headroom at ss
+---------------------
+
+The 14-fin switch of the old unit needed about 475 mV of gate-source voltage for 250 uA at ss, so its
+source sat at 176 mV under the 650 mV pre-driver high level. The cascode and the tail shared what was
+left and both ran in triode at rest (93 mV of tail drain against a saturation voltage of 122 mV, 83 mV
+across the cascode against 153 mV). At each edge the common source fell to 126 mV and the tail current
+dipped by 19 to 20 %. Each segment's tail gate was kicked through the tail's gate-drain capacitance and
+recharged through one single-fin transmission gate whatever the segment's units.
+
+The unit now has no cascode. The fix has four parts:
+
+- The switch has 24 fins a unit (10.4 uA a fin), so its source sits at 267 mV at ss and the tail keeps
+  152 mV over its saturation voltage at rest and 43 mV at the lowest point of an edge.
+- Each segment's tail gate has 30 fF a unit to ground and a transmission gate and pull-down that scale
+  with units (four fins a unit for the transmission gate). The gate dips by 2.3 mV at an edge. After a
+  lone bit it sits 0.28 mV high and relaxes with a time constant of about 0.3 ns, where the old 16-unit
+  segment sat 0.35 mV high and took about 1 ns.
+- The replica in ``bias_gen`` is one whole unit tail, diode connected at the unit's density. Its PMOS
+  copy and the reference diode are both two-high stacks, which halved the copy's drain-voltage error.
+- ``bias_ok`` compares a copy of the replica current with a pull-up from the auxiliary bias. It used to
+  sense the cascode bias, which is gone with ``vbc`` on ``drv_unit``, the banks, ``tx_driver``,
+  ``tx_slice`` and ``bias_gen``.
+
+The seldrv pre-driver was not resized. The larger switch load moved its edge from 6.00 to 6.65 ps at tt,
+inside the 7 ps of the plan. Figures before and after, with the runs behind them, are in
+``runs/driver_headroom.txt``. All of them are schematic figures at ss unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before (cf57656)
+     - after
+   * - tail drain-source / saturation voltage at rest, driver bench
+     - 93.0 / 122.1 mV
+     - 266.5 / 114.9 mV
+   * - the same at the lowest point of an edge
+     - 71.1 / 118.4 mV
+     - 156.6 / 113.4 mV
+   * - cascode drain-source / saturation voltage at rest, and at an edge
+     - 82.7 / 153.0 mV, 55.1 / 159.8 mV
+     - no cascode
+   * - tail margin through the edges, launch deck at res_scale 1.1, FFE off
+     - -43.7 mV
+     - +26.7 mV
+   * - tail current dip at a main edge, 16-unit segment
+     - 19.3 to 20.0 %
+     - 10.8 to 11.0 %
+   * - main unit step droop over 450 ps, range / first to last
+     - 2.6 / 0.7 %
+     - 2.6 / 0.9 %
+   * - unit current at ss, tt and ff (``bias_dc.sp``)
+     - 250, 248, 254 uA
+     - 254, 266, 278 uA
+   * - transistor lane eye at ss / ideal driver at the same taps
+     - 73.71 / 77.64 mVppd (94.9 %)
+     - 79.90 / 81.76 mVppd (97.7 %) at 1/21/10, the budget's new choice
+
+The unit current is not held at 250 uA at tt and ff. The replica's drain sits at its own gate voltage,
+while a unit's tail drain follows the pre-driver high level less the switch's gate-source voltage. That
+difference grows from 10 mV at ss to 117 mV at ff, and the drain-induced barrier lowering of a 20 nm tail
+turns it into up to 6 % of current. The rest of the excess (up to 5 %) is the PMOS copy and the
+reference loop. Every row still holds, and the launch swing rises with the current.
+
+What did not work:
+
+- A quarter-unit replica with a plain single PMOS copy (and a 20-fin switch) gave 247, 264 and 281 uA
+  at ss, tt and ff. The copy's drain sat at vbn_drv, 70 to 190 mV below the reference diode's drain.
+- A PMOS cascode on the copy with its gate at vbn_drv left the copy in triode at ss (49 uA for 62.5 uA).
+  A 2 kohm resistor under the copy to lift its drain gave 235, 254 and 271 uA.
+- The old arrangement with the replica switch between the copy and a diode at its drain put the replica
+  tail's drain below its gate, the wrong way, and gave 268, 277 and 293 uA.
+- A follower loop, with the replica switch saturated and the tail gate driven from its drain through a
+  source follower, brought the replica's common source within 25 mV of the unit's at every corner. At
+  ss the copy had only 0.2 V left and carried 53 to 58 uA of its 62.5 uA.
+- 20 fF of decoupling on the switch pair's common source halved the tail's dip but slowed the common
+  source's recovery, so the main step drooped by 6 % and the lane model eye (0/21/11, ladder) fell from
+  76.38 to 73.67 mVppd.
+- A 20-fin switch left the tail 33 mV over its saturation voltage at the lowest point of an edge, where
+  24 fins with the same decoupling left 46 mV. 28 fins would have brought the pre-driver edge at tt to
+  about 6.9 ps (an extrapolation, not run).
+- The first 24-fin version had 20 fF of tail-gate decoupling behind a one-fin transmission gate a unit
+  and a quarter-unit replica. Its transistor lane at ss read 77.13 mVppd against 81.13 from its own
+  model (commit 7dac630). Powered up without an operating point, as the lane starts, its banks reached
+  only 96.5 % of their current by 7.7 ns, when the first compared bit arrives at the far end, because a
+  62.5 uA replica charged all the decoupling.
+- Raising that decoupling to 60 fF a unit brought the main droop to 2.1 / 0.2 % but the lane eye to
+  13.95 mVppd (commit 695c103), with the banks at 33 % of their current by 7.7 ns. The whole-unit
+  replica and the four-fin transmission gate bring the banks to 99.75 % at 5 ns, where the old cell had
+  99.68 %.
