@@ -25,8 +25,8 @@ Ccomp vcas na2 {30f*cap_scale}
 Ccas vcas vss {20f*cap_scale}
 
 * PMOS MIRROR
-* Both the diode and the driver copy are two-high stacks, because a single device at 20 nm gained 8 % from
-* ss to ff between the diode's drain voltage and the copy's, which sits at vbn_drv.
+* Both the diode and the driver copy are two-high stacks. With single devices the copy's current rose 8 %
+* from ss to ff, because its drain sits at vbn_drv, far below the diode's.
 Npref vbp vbp prefm vdd pmos_slvt l=20n nfin=32 $ 100 uA at 3.1 uA a fin, slvt keeps the diode voltage near the output drops
 Npref2 prefm vbp vdd vdd pmos_slvt l=20n nfin=32 $ lower half of the stack
 Cvbp vdd vbp {100f*cap_scale}
@@ -61,8 +61,8 @@ Nen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 * DRIVER UNIT REPLICA
 * One unit's tail, diode connected. The bank tails sit 10 mV (ss) to 117 mV (ff) above this drain voltage,
 * all saturated, so a unit carries 0.5 to 6 % more than the replica from ss to ff. A whole unit rather than
-* a fraction charges the banks' tail-gate decoupling within about 3 ns at ss, which matters because the
-* lane starts without an operating point.
+* a fraction charges the banks' tail-gate decoupling within about 3 ns at ss, as fast as the cascoded banks
+* came up before, so a run that starts without an operating point finds them settled.
 Npdrv drvs vbp drvm vdd pmos_slvt l=20n nfin=80 $ 250 uA, one unit
 Npdrv2 drvm vbp vdd vdd pmos_slvt l=20n nfin=80 $ lower half of the stack
 Npdrvsw vbn_drv enb drvs vdd pmos_lvt l=20n nfin=64 $ enable switch, wide for a small drop
