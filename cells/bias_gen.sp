@@ -25,10 +25,10 @@ Ccomp vcas na2 {30f*cap_scale}
 Ccas vcas vss {20f*cap_scale}
 
 * PMOS MIRROR
-* Both the diode and the driver copy are two-high stacks. With single devices the copy's current rose 8 %
-* from ss to ff, because its drain sits at vbn_drv, far below the diode's.
-Npref vbp vbp prefm vdd pmos_slvt l=20n nfin=32 $ 100 uA at 3.1 uA a fin, slvt keeps the diode voltage near the output drops
-Npref2 prefm vbp vdd vdd pmos_slvt l=20n nfin=32 $ lower half of the stack
+* Both the diode and the driver copy are two-high stacks at a low density, so the copy, whose drain sits
+* near 0.4 V, follows the diode within 1 % at every corner.
+Npref vbp vbp prefm vdd pmos_slvt l=20n nfin=64 $ 100 uA at 1.6 uA a fin
+Npref2 prefm vbp vdd vdd pmos_slvt l=20n nfin=64 $ lower half of the stack
 Cvbp vdd vbp {100f*cap_scale}
 
 * CML BIAS, ALWAYS ON
@@ -59,14 +59,21 @@ Npen enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic inverter
 Nen enb en vss vss nmos_lvt l=20n nfin=1 $ logic inverter
 
 * DRIVER UNIT REPLICA
-* One unit's tail, diode connected. The bank tails sit 10 mV (ss) to 117 mV (ff) above this drain voltage,
-* all saturated, so a unit carries 0.5 to 6 % more than the replica from ss to ff. A whole unit rather than
-* a fraction charges the banks' tail-gate decoupling within about 3 ns at ss, as fast as the cascoded banks
-* came up before, so a run that starts without an operating point finds them settled.
-Npdrv drvs vbp drvm vdd pmos_slvt l=20n nfin=80 $ 250 uA, one unit
-Npdrv2 drvm vbp vdd vdd pmos_slvt l=20n nfin=80 $ lower half of the stack
-Npdrvsw vbn_drv enb drvs vdd pmos_lvt l=20n nfin=64 $ enable switch, wide for a small drop
-Nrtail vbn_drv vbn_drv vss vss nmos_slvt l=20n nfin=84 $ one unit tail
+* One unit with its on switch, gate at vdd like the pre-driver high level, so the replica's common source
+* follows the banks' across the corners. The tail gate is the switch drain shifted down by a follower,
+* which leaves the switch enough drain voltage, and a second follower of the same size drives the banks,
+* so their tail-gate decoupling stays outside the loop.
+Npdrv drvs vbp drvm vdd pmos_slvt l=20n nfin=155 $ 250 uA from the 103 uA that the input loop leaves in Npref
+Npdrv2 drvm vbp vdd vdd pmos_slvt l=20n nfin=155 $ lower half of the stack
+Npdrvsw drvd enb drvs vdd pmos_lvt l=20n nfin=128 $ enable switch, wide for a small drop
+Nrsw drvd vdd rsrc vss nmos_slvt l=20n nfin=24 $ one unit switch
+Nrtail rsrc vbr vss vss nmos_slvt l=20n nfin=84 $ one unit tail
+Nfr vdd drvd vbr vss nmos_slvt l=20n nfin=256 $ level shift of about 0.15 V at 0.5 uA a fin
+Nsr vbr vbn_cml vss vss nmos_lvt l=20n nfin=8 $ about 120 uA, so the follower settles the loop in a few hundred ps
+Nfb vdd drvd vbn_drv vss nmos_slvt l=20n nfin=256 $ same as Nfr, drives the banks
+Nsb vbn_drv vbn_cml vss vss nmos_lvt l=20n nfin=8 $ same as Nsr
+Cdrvd drvd vss {250f*cap_scale} $ dominant pole of the loop
+Ndrvdoff drvd enb vss vss nmos_lvt l=20n nfin=2 $ turns the followers off while disabled
 Ndrvoff vbn_drv enb vss vss nmos_lvt l=20n nfin=8 $ holds the tails off while disabled, wide enough to empty the bank decoupling in a few ns
 Cdrv vbn_drv vss {200f*cap_scale}
 
@@ -93,16 +100,19 @@ Cw9 enb vss {0.15f*wire_scale}
 Cw10 drvs vss {0.15f*wire_scale}
 Cw11 drvm vss {0.15f*wire_scale}
 Cw12 prefm vss {0.15f*wire_scale}
-Cw13 okb vss {0.15f*wire_scale}
-Cw14 okm vss {0.15f*wire_scale}
-Cw15 iref vss {0.15f*wire_scale}
-Cw16 rtap vss {0.15f*wire_scale}
-Cw17 rdrn vss {0.15f*wire_scale}
-Cw18 rsw vss {0.15f*wire_scale}
-Cw19 rtl vss {0.15f*wire_scale}
-Cw20 sref vss {0.15f*wire_scale}
-Cw21 oa vss {0.15f*wire_scale}
-Cw22 pg vss {0.15f*wire_scale}
-Cw23 otl vss {0.15f*wire_scale}
-Cw24 vbno vss {0.15f*wire_scale}
+Cw13 drvd vss {0.15f*wire_scale}
+Cw14 rsrc vss {0.15f*wire_scale}
+Cw15 vbr vss {0.15f*wire_scale}
+Cw16 okb vss {0.15f*wire_scale}
+Cw17 okm vss {0.15f*wire_scale}
+Cw18 iref vss {0.15f*wire_scale}
+Cw19 rtap vss {0.15f*wire_scale}
+Cw20 rdrn vss {0.15f*wire_scale}
+Cw21 rsw vss {0.15f*wire_scale}
+Cw22 rtl vss {0.15f*wire_scale}
+Cw23 sref vss {0.15f*wire_scale}
+Cw24 oa vss {0.15f*wire_scale}
+Cw25 pg vss {0.15f*wire_scale}
+Cw26 otl vss {0.15f*wire_scale}
+Cw27 vbno vss {0.15f*wire_scale}
 .ends bias_gen

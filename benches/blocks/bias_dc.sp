@@ -46,7 +46,8 @@ let v_vbp = v(xbias.vbp)
 let v_src = v(xunit.src)
 let tail_vdsat = @n.xunit.ntail[vdssat]
 let i_replica_tail = @n.xbias.nrtail[ids]
-print v_iref i_pin i_bias i_cml_tail i_unit i_unit_off v_vbn_cml v_vbn_drv v_bias_ok v_copy v_vbp v_src tail_vdsat i_replica_tail
+let v_rsrc = v(xbias.rsrc)
+print v_iref i_pin i_bias i_cml_tail i_unit i_unit_off v_vbn_cml v_vbn_drv v_bias_ok v_copy v_vbp v_src v_rsrc tail_vdsat i_replica_tail
 let v_rtap = v(xbias.rtap)
 let v_sref = v(xbias.sref)
 let v_replica_tail = v(xbias.rtl)
