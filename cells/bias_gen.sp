@@ -26,7 +26,7 @@ Ccas vcas vss {20f*cap_scale}
 
 * PMOS MIRROR
 * Both the diode and the driver copy are two-high stacks at a low density, so the copy, whose drain sits
-* near 0.4 V, follows the diode within 1 % at every corner.
+* near 0.4 V, follows the diode within 3 % from ss to ff.
 Npref vbp vbp prefm vdd pmos_slvt l=20n nfin=64 $ 100 uA at 1.6 uA a fin
 Npref2 prefm vbp vdd vdd pmos_slvt l=20n nfin=64 $ lower half of the stack
 Cvbp vdd vbp {100f*cap_scale}

@@ -820,15 +820,17 @@ recharged through one single-fin transmission gate whatever the segment's units.
 
 The unit now has no cascode. The fix has four parts:
 
-- The switch has 24 fins a unit (10.4 uA a fin), so its source sits at 267 mV at ss and the tail keeps
-  152 mV over its saturation voltage at rest and 43 mV at the lowest point of an edge.
+- The switch has 24 fins a unit (10.4 uA a fin), so its source sits at 271 mV at ss and the tail keeps
+  157 mV over its saturation voltage at rest and 47 mV at the lowest point of an edge.
 - Each segment's tail gate has 30 fF a unit to ground and a transmission gate and pull-down that scale
-  with units (four fins a unit for the transmission gate). The gate dips by 2.3 mV at an edge. After a
-  lone bit it sits 0.28 mV high and relaxes with a time constant of about 0.3 ns, where the old 16-unit
-  segment sat 0.35 mV high and took about 1 ns.
-- The replica in ``bias_gen`` is one whole unit tail, diode connected at the unit's density. Its PMOS
-  copy and the reference diode are both two-high stacks, which halved the copy's drain-voltage error.
-- ``bias_ok`` compares a copy of the replica current with a pull-up from the auxiliary bias. It used to
+  with units (four fins a unit for the transmission gate). The gate dips by 2.7 mV at an edge and after a
+  lone bit relaxes with a time constant of about 0.3 ns, where the old 16-unit segment took about 1 ns.
+- The replica in ``bias_gen`` is one whole unit with its on switch (gate at vdd). A source follower
+  shifts the switch drain down to the tail gate, so the switch keeps some drain voltage and the replica's
+  common source follows the banks' across the corners. A second follower of the same size drives the
+  banks, so their decoupling stays outside the loop. The PMOS copy and the reference diode are two-high
+  stacks at 1.6 uA a fin, and the copy is sized for the 103 uA that the input loop leaves in the diode.
+- ``bias_ok`` compares a copy of the bank bias current with a pull-up from the auxiliary bias. It used to
   sense the cascode bias, which is gone with ``vbc`` on ``drv_unit``, the banks, ``tx_driver``,
   ``tx_slice`` and ``bias_gen``.
 
@@ -841,49 +843,55 @@ inside the 7 ps of the plan. Figures before and after, with the runs behind them
 
    * - figure
      - before (cf57656)
-     - after
+     - after (708a4ac)
    * - tail drain-source / saturation voltage at rest, driver bench
      - 93.0 / 122.1 mV
-     - 266.5 / 114.9 mV
+     - 271.0 / 113.9 mV
    * - the same at the lowest point of an edge
      - 71.1 / 118.4 mV
-     - 156.6 / 113.4 mV
+     - 158.9 / 112.4 mV
    * - cascode drain-source / saturation voltage at rest, and at an edge
      - 82.7 / 153.0 mV, 55.1 / 159.8 mV
      - no cascode
-   * - tail margin through the edges, launch deck at res_scale 1.1, FFE off
+   * - least tail margin through the edges, launch deck at res_scale 1.1, FFE off
      - -43.7 mV
-     - +26.7 mV
+     - +29.1 mV
    * - tail current dip at a main edge, 16-unit segment
      - 19.3 to 20.0 %
-     - 10.8 to 11.0 %
+     - 10.9 to 11.0 %
    * - main unit step droop over 450 ps, range / first to last
      - 2.6 / 0.7 %
      - 2.6 / 0.9 %
    * - unit current at ss, tt and ff (``bias_dc.sp``)
      - 250, 248, 254 uA
-     - 254, 266, 278 uA
+     - 247, 251, 258 uA
    * - transistor lane eye at ss / ideal driver at the same taps
-     - 73.71 / 77.64 mVppd (94.9 %)
-     - 79.90 / 81.76 mVppd (97.7 %) at 1/21/10, the budget's new choice
+     - 73.71 / 77.64 mVppd (94.9 %) at 0/21/11
+     - 77.82 / 81.76 mVppd (95.2 %) at 1/21/10
 
-The unit current is not held at 250 uA at tt and ff. The replica's drain sits at its own gate voltage,
-while a unit's tail drain follows the pre-driver high level less the switch's gate-source voltage. That
-difference grows from 10 mV at ss to 117 mV at ff, and the drain-induced barrier lowering of a 20 nm tail
-turns it into up to 6 % of current. The rest of the excess (up to 5 %) is the PMOS copy and the
-reference loop. Every row still holds, and the launch swing rises with the current.
+The aim of 98 % of the ideal driver was not reached. The budget now picks 1/21/10 at ss, where the ideal
+driver reads 81.76 mVppd against 77.64 at the old 0/21/11. On the same taps the lane model on the new pad
+pulses reads 96.2 % of the ideal (94.0 % on the old ones), and the transistor lane sits 1.2 mV under its
+own model. The units carry 1.2 % under 250 uA at ss, which accounts for about 1 mV.
 
 What did not work:
 
-- A quarter-unit replica with a plain single PMOS copy (and a 20-fin switch) gave 247, 264 and 281 uA
-  at ss, tt and ff. The copy's drain sat at vbn_drv, 70 to 190 mV below the reference diode's drain.
+- A quarter-unit diode replica (tail only) with a single PMOS copy gave 247, 264 and 281 uA at ss, tt
+  and ff with a 20-fin switch. A unit's tail drain follows the pre-driver high level less the switch's
+  gate-source voltage and sits 10 mV (ss) to 117 mV (ff) over the replica's, and a 20 nm tail turns that
+  into up to 6 % of current. The copy's drain at vbn_drv, 70 to 190 mV under the diode's, added the rest.
+  Stacking the copy and the diode brought it to 254, 266 and 278 uA, and the IBIS bench at ff then read
+  9.076 mA at Vpin = Vdd, more than 10 % over 8 mA, so ``make ibis`` stopped.
 - A PMOS cascode on the copy with its gate at vbn_drv left the copy in triode at ss (49 uA for 62.5 uA).
   A 2 kohm resistor under the copy to lift its drain gave 235, 254 and 271 uA.
-- The old arrangement with the replica switch between the copy and a diode at its drain put the replica
+- The old arrangement, the replica switch between the copy and a diode at its drain, put the replica
   tail's drain below its gate, the wrong way, and gave 268, 277 and 293 uA.
-- A follower loop, with the replica switch saturated and the tail gate driven from its drain through a
-  source follower, brought the replica's common source within 25 mV of the unit's at every corner. At
-  ss the copy had only 0.2 V left and carried 53 to 58 uA of its 62.5 uA.
+- A two-high unit tail halved the drain-voltage error (254, 262 and 270 uA), but its larger gate-drain
+  capacitance kicked the tail gate by 8 mV at each edge, the current dip grew to 14.4 % and the main step
+  drooped by 3.9 / 2.5 %.
+- The first follower loop had the copy at 3.1 uA a fin, which at ss had only 0.28 V and carried about
+  8 % too little. With followers at 15 uA the banks reached only 86 % of their current by 7.7 ns from
+  power-up. The followers now run at about 120 uA each.
 - 20 fF of decoupling on the switch pair's common source halved the tail's dip but slowed the common
   source's recovery, so the main step drooped by 6 % and the lane model eye (0/21/11, ladder) fell from
   76.38 to 73.67 mVppd.
@@ -894,8 +902,7 @@ What did not work:
   and a quarter-unit replica. Its transistor lane at ss read 77.13 mVppd against 81.13 from its own
   model (commit 7dac630). Powered up without an operating point, as the lane starts, its banks reached
   only 96.5 % of their current by 7.7 ns, when the first compared bit arrives at the far end, because a
-  62.5 uA replica charged all the decoupling.
-- Raising that decoupling to 60 fF a unit brought the main droop to 2.1 / 0.2 % but the lane eye to
-  13.95 mVppd (commit 695c103), with the banks at 33 % of their current by 7.7 ns. The whole-unit
-  replica and the four-fin transmission gate bring the banks to 99.75 % at 5 ns, where the old cell had
-  99.68 %.
+  62.5 uA replica charged all the decoupling. With 60 fF a unit the main droop fell to 2.1 / 0.2 %, but
+  the banks reached 33 % by 7.7 ns and the lane eye was 13.95 mVppd (commit 695c103). The whole-unit
+  replica, its followers and the four-fin transmission gate bring the banks to 98.7 % at 5 ns and
+  99.95 % at 7.7 ns at ss, where the old cell had 99.68 and 99.98 %.
