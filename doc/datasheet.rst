@@ -730,7 +730,7 @@ architecture (Blocks) and summed to 24 mA and about 1.5 mW of gearbox cells, 0.7
      - ``runs/launch_signoff.txt``
    * - bias_gen
      - 0.5 mA
-     - 734 uA
+     - 936 uA
      - ``runs/driver_headroom.txt``
    * - duty_det
      - 0.1 mA
