@@ -398,3 +398,86 @@ file that it names. No limit was eased.
      - ``runs/r29_ss_eye.txt`` (driver bench and ideal-driver deck at ss, lane-model terms at ss and tt,
        commit 988f6b4). ``tests/test_blocks.py`` holds the pulses free of a one-period ripple, and
        ``tests/test_ibis.py`` holds post's last UI at the record's mean.
+
+Review of the IBIS-AMI trust landing
+------------------------------------
+
+After the IBIS-AMI model was made safe in outside tools, the layout got a new fault and the lane at ff with
+doubled wires ended, four reviewers worked side by side. One read the bench fix, IBIS writer, AMI source,
+flow constraints and the account of the ss eye, and ran DC sweeps of the driver tail and switch at ss. One
+called the released library 189 ways under the address, undefined-behaviour and float-cast sanitisers. One
+loaded the release in PyBERT 11.2 with its own settings. One converted the .ibs into an ngspice buffer with
+an outside IBIS-to-SPICE converter. Each finding was checked against the file or run that it names. No
+limit was eased. Where a finding is still open, the last column names its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R30
+     - The layout fault (the fast corner given the slow libraries) fails fast hold by 19.74 ps only at
+       input ports, through the 30 ps early-to-late source-latency spread of the word clock that OpenSTA
+       does not remove through a reference pin. Without it the faulted path has about +10 ps.
+     - medium-high
+     - Open.
+     - ``review_layout_fault_pessimism``
+   * - R31
+     - At ss the driver tail sat in triode at rest (93 mV of drain against a vdssat of 122 mV) and the
+       cascode too (83 against 153 mV), so each edge cost about 20 % of the unit's current for its length
+       and the unit steps drooped. Each segment's tail gate was recharged through one single-fin gate.
+     - medium
+     - The cascode is gone and the switch has 24 fins a unit, so the common source sits at 271 mV at ss
+       and the tail keeps 46.5 mV over its vdssat at the worst point of an edge. The replica in
+       ``bias_gen`` is a whole unit with its switch, whose tail gate a follower sets from the switch
+       drain, so the bank tails see the replica's drain voltage. Each segment's tail gate has 30 fF a unit
+       of decoupling behind a transmission gate of four fins a unit.
+     - ``runs/driver_headroom.txt`` (probe at ss before and after, launch deck at res_scale 1.1, lane at
+       ss against the ideal driver, launch, rl and model rows), and every row of the CI run named in the
+       README.
+   * - R32
+     - The AMI library gives Init success with non-finite samples for extreme table values, accepts
+       two-digit tap strings and leaks on a null memory-handle pointer.
+     - low-medium
+     - Open.
+     - ``review_ami_output_guards``
+   * - R33
+     - The .ibs gives Vmeas without its reference load, and vdiff on an output-only pair.
+     - low
+     - Open.
+     - ``review_ibis_reference_load``
+   * - R34
+     - The project's own AMI comparison read 5.6 % above the transistor eye at ss and 4.1 % at tt, and
+       PyBERT 7.9 to 12.0 % above with the datasheet's settings.
+     - low
+     - ``unit_reference`` was the sum of end-of-record step levels, 2 to 10 % under the level that the
+       analog part switches, and each tap's level the mean of its step's last UI, up to 15 % low. The
+       library now takes each tap's level as the peak of its unit pulse and the writer gives
+       ``unit_reference`` as the steered level of all 32 units in the fixture. The comparison reads the
+       eye on the lane's 0.25 ps grid, on the lane's own ladder and at the lane's own even/odd UI
+       difference. The PyBERT recipe and the message for settings with an inverted low-frequency gain
+       are open.
+     - ``runs/ami_vs_lane.txt``, the ami_vs_lane row of the CI run named in the README, ``make pybert`` on
+       the release copy (``runs/pybert_*.txt``); ``review_pybert_recipe`` and
+       ``review_ami_output_guards`` for the open parts.
+   * - R35
+     - The budget chose 0/21/11 at tt where an earlier run chose 1/21/10, because the two lie within
+       0.2 mV of each other, and the transistor eye moved by 4.3 %. The README and the pending list quoted
+       runs that the code no longer reproduced.
+     - low
+     - A setting within 1.3 mV of the best worst-case eye (the spread of the budget's error against the
+       transistor eye) is a candidate, and the lane model's PRBS7 eye decides among candidates. The
+       README's table, its run-time paragraph, ``review_lane_run_time`` and the reference eyes of
+       ``make pybert`` (``runs/lane_ci.txt``) come from one CI run, which the README names.
+     - ``tests/test_budget.py`` (both orders, a setting just outside the band), ``runs/budget_tt.txt``,
+       the CI run named in the README.
+   * - R36
+     - One V-t table an edge, so a converter that solves the switching coefficients from two fixtures an
+       edge cannot build the buffer.
+     - medium
+     - Open.
+     - ``review_ibis_two_vt_fixtures``
