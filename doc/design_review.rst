@@ -433,8 +433,9 @@ limit was eased. Where a finding is still open, the last column names its key in
      - medium
      - The cascode is gone and the switch has 24 fins a unit, so the common source sits at 271 mV at ss
        and the tail keeps 46.5 mV over its vdssat at the worst point of an edge. The replica in
-       ``bias_gen`` is a whole unit with its switch, whose tail gate a follower sets from the switch
-       drain, so the bank tails see the replica's drain voltage. Each segment's tail gate has 30 fF a unit
+       ``bias_gen`` is a whole unit with its switch at vdd, whose tail gate a follower sets from the
+       switch drain, so its tail's drain follows the banks' across the corners (246.5, 250.5 and 258.4 uA a
+       unit at ss, tt and ff). Each segment's tail gate has 30 fF a unit
        of decoupling behind a transmission gate of four fins a unit.
      - ``runs/driver_headroom.txt`` (probe at ss before and after, launch deck at res_scale 1.1, lane at
        ss against the ideal driver, launch, rl and model rows), and every row of the CI run named in the
