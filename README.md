@@ -53,56 +53,78 @@ failed stands on `signoff/pending`, which CI prints.
 ## Results
 
 Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
-The lane, model, launch, return-loss, logic, duty and flow figures come from the whole `signoff run
-signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit 27a1be0 (the CI run), except where a
-row names another run. The circuits are those of the earlier CI runs of f4790b2 and ab4af0d, and every lane,
-launch, return-loss, duty, logic and flow figure of this table came out the same to its last printed digit. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the budget's two
-worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads. No rate is
-claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
+The lane, model, launch, return-loss, logic, duty and flow figures and the IBIS bench come from the whole
+`signoff run signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit f53aff7 with an empty HOME
+(the CI run), except where a row names another run. The PyBERT row is `make pybert` on the release copy that
+`make ibis` wrote in the same CI run. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the
+budget's two worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads.
+No rate is claimed from these runs: 127 bits in a noiseless transient prove no low error rate.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| taps pre/main/post, chosen by the budget | 1/21/10 | 0/21/11 | 1/21/10 | | model |
-| DCC code / detector trim, found by the logic on the model at +3 ps | -22 / 0 | -22 / 0 | -24 / 0 | | model |
+| taps pre/main/post, chosen by the budget | 1/21/10 | 1/21/10 | 1/21/10 | | model |
+| DCC code / detector trim, found by the logic on the model at +3 ps | -23 / 0 | -22 / 0 | -26 / 0 | | model |
 | CK12 high minus low at the slice pins | 6.000 ps | 6.000 ps | 6.000 ps | 6 ps set | ngspice |
 | bit errors on 127 PRBS7 bits | 0 | 0 | 0 | 0 | transistors |
-| eye height at the far-end pads | 84.71 mVppd | 73.71 mVppd | 91.46 mVppd | 40 mVppd at ss | transistors |
-| eye width at 0 V differential | 0.843 UI | 0.824 UI | 0.836 UI | 0.35 UI at ss | transistors |
-| energy, slice and gearbox ground current times VDD | 0.751 pJ/bit | 0.726 pJ/bit | 0.776 pJ/bit | 2.2 pJ/bit at tt | transistors |
+| eye height at the far-end pads | 84.57 mVppd | 77.82 mVppd | 90.55 mVppd | 40 mVppd at ss | transistors |
+| eye width at 0 V differential | 0.853 UI | 0.845 UI | 0.845 UI | 0.35 UI at ss | transistors |
+| energy, slice and gearbox ground current times VDD | 0.763 pJ/bit | 0.736 pJ/bit | 0.790 pJ/bit | 2.2 pJ/bit at tt | transistors |
 | latency, word to far-end pads | 66 UI | 50 UI | 66 UI | | transistors |
 | first far-end bit matching the sent stream / bits matching before the window | 62 / 66 | 94 / 34 | 62 / 66 | 16 at least | transistors |
-| transistor eye on the budget's worst-case sequences, 0 errors | 67.35 mVppd | 60.73 mVppd | 71.48 mVppd | | transistors |
-| budget worst-case eye / error against the transistor eye | 67.90 mVppd / 0.82 % | 61.43 mVppd / 1.15 % | 73.32 mVppd / 2.57 % | 20 % | model |
-| lane model eye on the same PRBS7 bits / error | 83.98 mVppd / 0.86 % | 75.40 mVppd / 2.29 % | 89.62 mVppd / 2.01 % | 10 % | model |
-| IBIS-AMI eye (pyibis-ami, a one-corner `.ibs` and the AMI library on the lane's ladder, GetWave at the lane's own even/odd UI difference; model of commit 3e0e026, `runs/ami_vs_lane.txt`) / error against the transistor eye | 79.75 mVppd / -1.6 % (0/21/11, against 81.08 mVppd in the CI run of cf57656) | 74.86 mVppd / +1.6 % | 87.90 mVppd / -3.9 % | 20 % | model |
-| the same with Init only (no duty error) | 79.73 mVppd | 74.94 mVppd | 87.87 mVppd | | model |
-| PyBERT 11.2 eye on the release copy (`make pybert` on 3e0e026 with the copy of 3b8ad98, `runs/ami_vs_lane.txt`) / error against the transistor eye of the CI run of 27a1be0 | 88.67 mVppd / +4.7 % | 80.23 mVppd / +8.9 % | 92.86 mVppd / +1.5 % | 10 % aim | model |
-| errors and warnings of pyibis-ami's IBIS parser on that `.ibs` | 0 | 0 | 0 | 0 | model |
-| IBIS bench: C_comp / sink at Vpin = Vdd / R_leg / 20-80 % rise and fall into the 50 ohm fixture | 162.3 fF / 7.985 mA / 49.99 ohm / 7.38, 7.82 ps | 169.5 fF / 8.113 mA / 44.96 ohm / 8.26, 9.24 ps | 155.3 fF / 8.160 mA / 54.99 ohm / 7.47, 7.69 ps | | transistors |
-| model bench eye height / width | 83.99 mVppd / 0.877 UI | 75.42 mVppd / 0.855 UI | 89.66 mVppd / 0.879 UI | 40 mVppd, 0.35 UI at ss | model |
-| launch swing, FFE off | 388.4 mVppd | 363.8 (res_scale 0.9) / 402.2 (1.1) mVppd | 419.4 mVppd | 320 mVppd at ss | transistors |
-| de-emphasis, main 21 post 11 | 9.71 dB | 9.64 / 9.51 dB | 9.55 dB | 9 dB | transistors |
-| return loss, least from 0.1 to 12.5 GHz | 10.08 dB | 10.04 dB | 9.97 dB | 7 dB | transistors |
-| even/odd UI difference after trim, six seeds, +-3 ps, worst / runs ending in dcc_fail | 0.431 ps / 0 | 0.486 ps / 0 | 0.472 ps / 0 | 1 ps | transistors, loop on the model |
+| transistor eye on the budget's worst-case sequences, 0 errors | 70.63 mVppd | 65.40 mVppd | 74.31 mVppd | | transistors |
+| budget worst-case eye / error against the transistor eye | 68.24 mVppd / 3.39 % | 63.47 mVppd / 2.96 % | 72.14 mVppd / 2.92 % | 20 % | model |
+| lane model eye on the same PRBS7 bits / error | 85.68 mVppd / 1.32 % | 79.06 mVppd / 1.60 % | 90.77 mVppd / 0.25 % | 10 % | model |
+| IBIS-AMI eye (pyibis-ami, the lane's one-corner `.ibs` and the AMI library on the lane's ladder, GetWave at the lane's own even/odd UI difference) / error against the transistor eye | 84.98 mVppd / 0.49 % | 78.74 mVppd / 1.19 % | 91.15 mVppd / 0.66 % | 20 % (5 % aim) | model |
+| the same with Init only (no duty error) | 85.01 mVppd | 78.87 mVppd | 91.16 mVppd | | model |
+| PyBERT 11.2 eye on the release copy of the CI run (`make pybert`, `runs/pybert_*.txt`) / error against the transistor eye | 90.80 mVppd / +7.37 % | 84.03 mVppd / +7.98 % | 96.42 mVppd / +6.48 % | 10 % aim | model |
+| errors and warnings of pyibis-ami's IBIS parser on the lane's `.ibs` | 0 | 0 | 0 | 0 | model |
+| IBIS bench: C_comp / sink at Vpin = Vdd / R_leg / 20-80 % rise and fall into the 50 ohm fixture | 167.8 fF / 8.123 mA / 49.99 ohm / 7.57, 6.76 ps | 174.4 fF / 7.940 mA / 44.99 ohm / 8.13, 7.60 ps | 161.2 fF / 8.448 mA / 54.99 ohm / 7.72, 6.88 ps | | transistors |
+| model bench eye height / width | 85.70 mVppd / 0.870 UI | 79.08 mVppd / 0.877 UI | 91.20 mVppd / 0.863 UI | 40 mVppd, 0.35 UI at ss | model |
+| launch swing, FFE off | 391.4 mVppd | 362.0 (res_scale 0.9) / 397.4 (1.1) mVppd | 425.4 mVppd | 320 mVppd at ss | transistors |
+| de-emphasis, main 21 post 11 | 9.80 dB | 9.86 / 9.76 dB | 9.62 dB | 9 dB | transistors |
+| return loss, least from 0.1 to 12.5 GHz | 9.64 dB | 9.76 dB | 9.35 dB | 7 dB | transistors |
+| even/odd UI difference after trim, six seeds, +-3 ps, worst / runs ending in dcc_fail | 0.320 ps / 0 | 0.490 ps / 0 | 0.488 ps / 0 | 1 ps | transistors, loop on the model |
 | logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | RTL in Icarus, model |
-| routed logic: setup / hold slack at the kit's slow corner, 5 % derate (flow bench run of 0ff35df) | 11.05 / 44.40 ps | | | 0 ps | OpenROAD flow |
-| routed logic: setup / hold slack at the kit's fast corner, 5 % derate (flow bench run of 0ff35df) | 127.89 / 6.43 ps | | | 0 ps | OpenROAD flow |
-| routed logic: detailed-route violations / derate read back (flow bench run of 0ff35df) | 0 / 5.00 % | | | 0 / 5 % | OpenROAD flow |
-| eye height / width with every wire load doubled, 0 errors (stretch; ff from `signoff sim` on a5cdc3b, `runs/wireload_ff.txt`) | | 71.73 mVppd / 0.808 UI | 87.90 mVppd / 0.812 UI | 40 mVppd at ss | transistors |
-| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 50.79 mVppd / 0.668 UI | 47.83 mVppd / 0.664 UI | 54.81 mVppd / 0.676 UI | 20 mVppd | model |
-| 28 Gb/s eye height / width over 14 dB, taps 1/20/11 (stretch) | 69.29 mVppd / 0.845 UI | 64.04 mVppd / 0.845 UI | 74.73 mVppd / 0.853 UI | 40 mVppd, 0.35 UI | model |
-| lane over 17 dB: bit errors on 127 PRBS7 bits / eye / model error (`runs/lane_17db.txt`) | | 0 / 50.39 mVppd, 0.773 UI / 6.1 % | | | transistors |
+| routed logic: setup / hold slack at the kit's slow corner, 5 % derate | 11.05 / 44.40 ps | | | 0 ps | OpenROAD flow |
+| routed logic: setup / hold slack at the kit's fast corner, 5 % derate | 127.89 / 6.43 ps | | | 0 ps | OpenROAD flow |
+| routed logic: detailed-route violations / derate read back | 0 / 5.00 % | | | 0 / 5 % | OpenROAD flow |
+| eye height / width with every wire load doubled, 0 errors (stretch; ff from `signoff sim` on a5cdc3b with the driver cells before the cascode was taken out, `runs/wireload_ff.txt`) | | 76.91 mVppd / 0.828 UI | 87.90 mVppd / 0.812 UI | 40 mVppd at ss | transistors |
+| 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 52.46 mVppd / 0.655 UI | 47.65 mVppd / 0.658 UI | 55.03 mVppd / 0.652 UI | 20 mVppd | model |
+| 28 Gb/s eye height / width over 14 dB, taps 2/20/10 (stretch) | 72.13 mVppd / 0.837 UI | 66.43 mVppd / 0.844 UI | 76.71 mVppd / 0.835 UI | 40 mVppd, 0.35 UI | model |
+| lane over 17 dB: bit errors on 127 PRBS7 bits / eye / model error (`runs/lane_17db.txt`, commit 1e28495, driver cells of that commit) | | 0 / 50.39 mVppd, 0.773 UI / 6.1 % | | | transistors |
+
+The budget now chooses 1/21/10 at every corner. On the new banks it has the best worst-case eye at every
+corner, with 0/21/11 inside the 1.3 mV band (0.85, 1.17 and 1.09 mV below it at tt, ss and ff), and it
+also has the larger lane model eye on the PRBS7 bits (by 2.97, 3.98 and 2.84 mV), which decides within the
+band (`doc/design_notes.rst`, Tap choice near a tie). In the CI run of cf57656 tt had taken 0/21/11 and
+read 81.08 mVppd on transistors.
+
+At ss the driver tail now stays in saturation at rest and through every edge, with no cascode and a
+24-fin switch (`runs/driver_headroom.txt`, `doc/design_notes.rst`, Driver headroom at ss). The ss eye is
+77.82 mVppd against 81.76 for an ideal Norton driver at the same taps, with the line at rest and the same
+eye measure, so 95.2 % of the ideal, against 94.9 % (73.71 against 77.64 at 0/21/11) before. The aim was
+98 %. The rows that the new banks could move, before (CI run of 27a1be0, cascoded tail) and after (this
+CI run):
+
+| row | corner | before | after | limit |
+|---|---|---|---|---|
+| launch swing, FFE off | ss, res_scale 0.9 / 1.1 | 363.8 / 402.2 mVppd | 362.0 / 397.4 mVppd | 320 mVppd |
+| de-emphasis, main 21 post 11 | tt / ss (0.9, 1.1) / ff | 9.71 / 9.64, 9.51 / 9.55 dB | 9.80 / 9.86, 9.76 / 9.62 dB | 9 dB |
+| return loss, least | tt / ss / ff | 10.08 / 10.04 / 9.97 dB | 9.64 / 9.76 / 9.35 dB | 7 dB |
+| even/odd UI difference after trim, worst | tt / ss / ff | 0.431 / 0.486 / 0.472 ps | 0.320 / 0.490 / 0.488 ps | 1 ps |
+| energy | tt | 0.751 pJ/bit | 0.763 pJ/bit | 2.2 pJ/bit |
+| eye height at the far-end pads | ss | 73.71 mVppd (0/21/11) | 77.82 mVppd (1/21/10) | 40 mVppd |
 
 The routed logic (2,778 cells, 327.7 um2 on a 34 um square die, `doc/plots/flow_routed.png`) is the
 stock OpenROAD flow on `soartx_logic` with the gearbox, timed again in openroad on the final database
 against `flow/constraint.sdc` with the platform's slow (0.63 V, 100 C) and fast (0.77 V, 25 C) libraries.
-Its rows come from `signoff sim signoff/soartx.toml flow --corner tt` on commit 0ff35df (`runs/flow.txt`,
-with the worst setup and hold path at each corner), after the word clock got its measured rise and fall
-lags (`runs/wck_lag.txt`). The lane
-over 17 dB ran on commit 1e28495, before the ser4 and DCC changes, and was not run again.
+Its rows in the CI run equal, to the last printed digit, those of `signoff sim signoff/soartx.toml flow
+--corner tt` on commit 0ff35df (`runs/flow.txt`, with the worst setup and hold path at each corner), after
+the word clock got its measured rise and fall lags (`runs/wck_lag.txt`). The lane over 17 dB ran on commit
+1e28495, before the ser4, DCC and driver changes, and was not run again.
 
-The reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and
-37.3 mV (ff) with 98.8 to 99.3 uA into it (`runs/launch_signoff.txt`). Records of the runs made while the
+In the launch bench of the CI run the reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and 37.3 mV (ff)
+with 98.8 to 99.3 uA into it. Records of the runs made while the
 parts were built stand in `runs/lane_*.txt`, `runs/model_*.txt`, `runs/budget_*.txt`,
 `runs/launch_signoff.txt`, `runs/rl_signoff.txt` and `runs/duty_tt.txt`, and the run-time studies in
 `runs/lane_runtime.txt`, `runs/duty_runtime.txt`, `runs/lane_gearbox_noreset.txt` and
@@ -119,23 +141,21 @@ Block figures come from the block benches in `benches/blocks` and stand in `runs
 | CK12 tree swing, least over all codes | 0.354 V ss, 0.367 V tt, 0.360 V ff | 0.30 V | `runs/dcc.txt` |
 | cml_dcc current at tt | 1.03 mA (core 0.28, buffer 0.63, DAC 0.10) | 0.8 mA planned | `runs/dcc.txt` |
 | word clock start after the reference ramp | 4.49 CK1 periods tt, 5.53 ss | 8 | `runs/startup_r3.txt` |
-| main pre-driver edge tau | 6.00 ps tt, 6.15 ps ff | 7 ps tt, 9 ps ff | `runs/seldrv_r7.txt` |
+| main pre-driver edge tau, into the 24-fin switches | 6.65 ps tt, 6.68 ps ff, 7.09 ps ss | 7 ps tt, 9 ps ff | `runs/driver_headroom.txt` |
 | gearbox to ser4 setup / hold | 295.9 / 346.7 ps ss, 316.0 / 324.4 ps ff | 100 ps setup | `runs/lane_gearbox_ser4.txt` |
 | crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
-Run time in the CI run, on 8 cores with nothing else of note on the machine: the whole `.ci/run` took 53.0
-minutes of wall time, of which the spec check took 40.6 minutes and the four faults 8.1. The lane transients
-took 1,673 s (tt), 1,668 s (ss), 2,190 s (ff) and 1,675 s (ss, wire_scale 2) of CPU, 2.9 to 4.3 CPU seconds
-a sent bit, and the IBIS bench beside each lane 52 to 71 CPU seconds. The duty bench took 47.7 to 50.7 CPU
-minutes a corner, three seeds at a time at a lower priority than the lanes. The flow took 13.2 CPU minutes.
-`make ibis` took 2.5 minutes and about 7 CPU minutes (three corners side by side). The model bench takes
-about 4 minutes a corner, launch about 1.2 minutes a point, rl under 10 seconds and logic about 3 minutes.
-Signoff runs the benches and corners side by side, so the total CPU and the ff lane set the length of a
-whole run. Since commit a5cdc3b the lane deck loads its bench supply, and the ff lane with normal wires
-takes 56,181 Newton iterations and 1 rejected point, against 77,688 and 179 for the same deck without the
-load, while tt is unchanged (57,344 against 58,024, `runs/wireload_ff.txt`).
+Run time in the CI run, on 8 cores with nothing else on the machine: the whole `.ci/run` took 34.8 minutes
+of wall time and 209.4 CPU minutes (12,422 s user, 140 s system, from `/usr/bin/time` around it), of which
+the spec check took 25.2 minutes and the four faults 6.3. The lane transients took 1,085 s (tt), 1,054 s
+(ss), 1,100 s (ff) and 1,025 s (ss, wire_scale 2) of CPU in ngspice for 544, 544, 512 and 544 sent bits,
+1.9 to 2.1 CPU seconds a sent bit, and the IBIS bench beside each lane 29 to 42 CPU seconds. The duty bench
+took 28.8 to 30.5 CPU minutes a corner and the flow 10.5 CPU minutes. Signoff runs the benches and corners
+side by side, so the total CPU and the lanes set the length of a whole run. Since commit a5cdc3b the lane
+deck loads its bench supply, and the ff lane with normal wires then took 56,181 Newton iterations and 1
+rejected point, against 77,688 and 179 for the same deck without the load (`runs/wireload_ff.txt`).
 
-In that run the fault check failed on one item: with the post bank's polarity patched in, the launch deck
+In the CI run of commit f4790b2 the fault check failed on one item: with the post bank's polarity patched in, the launch deck
 at tt found no operating point, so the row gave no value there instead of a miss. The launch bench now
 runs a deck that finds no operating point once more with 1 Tohm from every node to ground, as the duty
 bench does. With the patch the tt deck then converges and reads -10.00 dB, and without it the bench
@@ -262,37 +282,39 @@ boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run
 
 ## Status
 
-The CI run of commit 27a1be0 (`bash .ci/run` in a fresh clone with an empty HOME) ended `SIGNOFF PASS`:
-all 28 spec items, the lock and all four faults passed, and every binding row of the specification is met
-at the corners it names, the IBIS-AMI rows included. `signoff run signoff/soartx.toml --release` in a clean
-clone of commit 216b2f8 (after `make all`, with an empty HOME) also ended `SIGNOFF PASS`: 28 of 28 spec
-items, the lock and all four faults, in 65 minutes on a machine that also ran `make lane CORNER=ss`,
-`make ibis` and `make energy`. The commits after 216b2f8 add `make energy`, tests and documents, and move
-the lane's stimulus into a shared procedure, which gave the stimulus lines and sent bits of all four lane
-runs of the CI run again exactly (design notes, Energy by block).
+The CI run of commit f53aff7 (`bash .ci/run` in a fresh clone with an empty HOME and nothing else on the
+machine) ended `SIGNOFF OPEN` with exit status 0: 900 unit tests passed with 1 listed miss, `make ami-check`
+and `make ibis` passed (0 parser messages), the lock passed, the spec check passed 28 of 44 items and the
+faults 4 of 4. Every binding row of the specification is met at the corners it names, the IBIS-AMI rows
+included. The 16 items that failed are the rows of the 2:1 tap mode, which has no benches yet and stands on
+`signoff/pending`. The commits after f53aff7 change documents and run records, and commit the release copy
+of the IBIS-AMI model that `make ibis` wrote in that run. No `--release` run was made, because rows of the
+mode are open.
 
-`signoff/pending` holds the project's own item on the lane's run time (`review_lane_run_time`, out of
-reach after the recorded attempts), which signoff does not judge. The open points:
+`signoff/pending` holds, besides the mode's rows, the project's own items: the lane's run time
+(`review_lane_run_time`, out of reach after the recorded attempts), the IBIS golden parser, and the open
+findings of the review of the IBIS-AMI trust landing (the layout fault's hold pessimism, the AMI output
+guards, the IBIS reference load, two V-t fixtures an edge and the PyBERT recipe). The open points:
 
-- The lane takes 2.9 to 4.3 CPU seconds a sent bit with the gearbox, against the plan's one, and a whole
-  CI run takes 53 minutes against the plan's 30. Saving only the vectors that the lane reads cut its
-  memory from 1.5 GB to 65 MB but not its time. Gear at 2.5 and 3 ps stops at ff at word-clock edges
+- The lane takes 1.9 to 2.1 CPU seconds a sent bit with the gearbox, against the plan's one, and a whole
+  CI run takes 34.8 minutes against the plan's 30. Gear at 2.5 and 3 ps stops at ff at word-clock edges
   inside the gearbox flops, and shorter worst-case sequences would bend the budget comparison (Run time
   and Lane cost in `doc/design_notes.rst`).
+- The ss eye is 95.2 % of an ideal Norton driver at the same taps, against the aim of 98 %. The units carry
+  246.5, 250.5 and 258.4 uA at ss, tt and ff, and each edge still takes about 11 % of a unit's current for
+  its length (`runs/driver_headroom.txt`).
 - The settling DCC stage draws 1.03 mA at tt against the plan's 0.8 mA, in both the CK12 and the CK6
   path, and its steps grow to 0.41 to 0.43 ps at the end codes (0.18 ps of quantisation within codes -40
-  to 40). The energy row is met with 0.751 pJ/bit at tt.
-- The duty bench takes 48 to 51 CPU minutes a corner (62 to 66 on a loaded machine), because each seed
-  runs a coarse and a fine curve transient.
-- With every wire load doubled the lane sends no wrong bit at tt, ss and ff, every boundary of the plan's
-  timing table is within budget at ss and ff, and the duty row is met at ss and ff. The ff lane with
-  doubled wires ran on commit a5cdc3b, once the lane deck's bench supply carried a load
-  (`runs/wireload_ff.txt`). `make wireload` was not run again on the settling DCC stage.
+  to 40).
+- `make wireload` was not run again on the settling DCC stage or the new driver banks, and the ff lane
+  with doubled wires last ran on commit a5cdc3b with the cascoded tail (`runs/wireload_ff.txt`). The ss
+  lane with doubled wires is in the CI run.
 - The 28 Gb/s notes on the DCC range (Stretch cases) describe the previous DCC stage.
 - The records of the ser4 and converter block benches (`runs/ser4.txt`, `runs/clock_tree.txt`,
   `runs/wireload_ss.txt`) describe the cells before the ser4 change. The boundary bench and the lane were
   run on the new cells.
-- The crossed corners (`runs/crossed_*.txt`) found no block that stops working. The DCC at ff models with
-  0.665 V and 85 C has a mean step of 0.418 ps with the settling stage, and the cause was not studied
-  (`runs/dcc.txt`). At that crossing the detector trim range shrinks to +-43.6 mV and the seldrv bench
-  steers 98.4 % of its bank current against the plan's 99 %, with the bench's fixed tt bias.
+- The crossed corners (`runs/crossed_*.txt`) ran on the cascoded driver and were not run again. They found
+  no block that stops working. The DCC at ff models with 0.665 V and 85 C has a mean step of 0.418 ps with
+  the settling stage, and the cause was not studied (`runs/dcc.txt`). At that crossing the detector trim
+  range shrinks to +-43.6 mV and the seldrv bench steered 98.4 % of its bank current against the plan's
+  99 %, with the bench's fixed tt bias.
