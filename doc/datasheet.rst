@@ -395,11 +395,11 @@ matched the sent stream at bit 62 at tt and ff and at bit 94 at ss.
 Results
 -------
 
-The figures are from the CI run of commit 27a1be0, the whole ``signoff run signoff/soartx.toml`` in a fresh
-clone, which ended SIGNOFF PASS (README, Results and Status), unless a row names another run. The circuits
-are those of the earlier CI runs of commits f4790b2 and ab4af0d, and every transistor figure came out the
-same to its last printed digit. In the CI run the budget chose taps 1/21/10 (tt), 0/21/11 (ss) and 1/21/10 (ff), and the
-logic, trained on the model at +3 ps, set DCC codes -22, -22 and -24 with trim 0. The bench clocks carried
+The figures are from the CI run of commit f53aff7, the whole ``signoff run signoff/soartx.toml`` in a fresh
+clone with an empty HOME, which ended SIGNOFF OPEN with every binding row met and only the rows of the 2:1
+tap mode open (README, Results and Status), unless a row names another run. In the CI run the budget chose
+taps 1/21/10 at every corner, and the logic, trained on the model at +3 ps, set DCC codes -23, -22 and -26
+with trim 0. The bench clocks carried
 6.000 ps of CK12 high minus low at the slice pins. The lane sends a 128-bit lead-in, the 127 bits of PRBS7
 and the budget's two worst-case sequences, and compares the PRBS7 bits at the far-end pads.
 
@@ -423,57 +423,57 @@ Binding rows of the specification:
      - transistors
    * - eye height at the far-end pads
      - 40 mVppd at ss
-     - 84.71 mVppd
-     - 73.71 mVppd
-     - 91.46 mVppd
+     - 84.57 mVppd
+     - 77.82 mVppd
+     - 90.55 mVppd
      - transistors
    * - eye width at 0 V differential
      - 0.35 UI at ss
-     - 0.843 UI
-     - 0.824 UI
-     - 0.836 UI
+     - 0.853 UI
+     - 0.845 UI
+     - 0.845 UI
      - transistors
    * - launch swing, FFE off, 50 ohm per leg
      - 320 mVppd at ss
-     - 388.4 mVppd
-     - 363.8 (res_scale 0.9) / 402.2 (1.1) mVppd
-     - 419.4 mVppd
+     - 391.4 mVppd
+     - 362.0 (res_scale 0.9) / 397.4 (1.1) mVppd
+     - 425.4 mVppd
      - transistors
    * - return loss, least from 0.1 to 12.5 GHz
      - 7 dB
-     - 10.08 dB
-     - 10.04 dB
-     - 9.97 dB
+     - 9.64 dB
+     - 9.76 dB
+     - 9.35 dB
      - transistors
    * - even/odd UI difference after trim, +-3 ps, six seeds, worst / runs ending in dcc_fail
      - 1 ps
-     - 0.431 ps / 0
-     - 0.486 ps / 0
-     - 0.472 ps / 0
+     - 0.320 ps / 0
+     - 0.490 ps / 0
+     - 0.488 ps / 0
      - transistors, loop on the model
    * - de-emphasis, main 21 post 11
      - 9 dB
-     - 9.71 dB
-     - 9.64 (res_scale 0.9) / 9.51 (1.1) dB
-     - 9.55 dB
+     - 9.80 dB
+     - 9.86 (res_scale 0.9) / 9.76 (1.1) dB
+     - 9.62 dB
      - transistors
    * - energy, slice and gearbox ground current times vdd
      - 2.2 pJ/bit at tt
-     - 0.751 pJ/bit
-     - 0.726 pJ/bit
-     - 0.776 pJ/bit
+     - 0.763 pJ/bit
+     - 0.736 pJ/bit
+     - 0.790 pJ/bit
      - transistors
    * - budget worst-case eye / its error against the transistor eye on the same sequences
      - 20 %
-     - 67.90 mVppd / 0.82 %
-     - 61.43 mVppd / 1.15 %
-     - 73.32 mVppd / 2.57 %
+     - 68.24 mVppd / 3.39 %
+     - 63.47 mVppd / 2.96 %
+     - 72.14 mVppd / 2.92 %
      - model
    * - IBIS-AMI eye / its error against the transistor eye on the same PRBS7 bits
      - 20 %
-     - 85.87 mVppd / 1.38 %
-     - 73.45 mVppd / 0.35 %
-     - 91.26 mVppd / 0.22 %
+     - 84.98 mVppd / 0.49 %
+     - 78.74 mVppd / 1.19 %
+     - 91.15 mVppd / 0.66 %
      - model
 
 Rows that the project adds:
@@ -496,15 +496,15 @@ Rows that the project adds:
      - model
    * - lane model eye on the same PRBS7 bits / error against the transistor eye
      - 10 %
-     - 83.98 mVppd / 0.86 %
-     - 75.40 mVppd / 2.29 %
-     - 89.62 mVppd / 2.01 %
+     - 85.68 mVppd / 1.32 %
+     - 79.06 mVppd / 1.60 %
+     - 90.77 mVppd / 0.25 %
      - model
    * - model bench eye height / width
      - 40 mVppd, 0.35 UI at ss
-     - 83.99 mVppd / 0.877 UI
-     - 75.42 mVppd / 0.855 UI
-     - 89.66 mVppd / 0.879 UI
+     - 85.70 mVppd / 0.870 UI
+     - 79.08 mVppd / 0.877 UI
+     - 91.20 mVppd / 0.863 UI
      - model
    * - logic bench cases / failures / unknown outputs after reset
      - 8 cases, 0, 0
@@ -526,8 +526,9 @@ Rows that the project adds:
      - OpenROAD flow
 
 The logic rows run once, not at a corner. The flow times the routed logic at the PDK's own slow (0.63 V,
-100 C) and fast (0.77 V, 25 C) libraries. The routed logic figures are from
-``signoff sim signoff/soartx.toml flow --corner tt`` on commit 0ff35df (``runs/flow.txt``).
+100 C) and fast (0.77 V, 25 C) libraries. The routed logic figures of the CI run equal
+those of ``signoff sim signoff/soartx.toml flow --corner tt`` on commit 0ff35df (``runs/flow.txt``), which
+names the worst paths.
 
 Stretch rows, which gate nothing:
 
@@ -543,31 +544,94 @@ Stretch rows, which gate nothing:
      - from
    * - 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11
      - 20 mVppd
-     - 50.79 mVppd / 0.668 UI
-     - 47.83 mVppd / 0.664 UI
-     - 54.81 mVppd / 0.676 UI
+     - 52.46 mVppd / 0.655 UI
+     - 47.65 mVppd / 0.658 UI
+     - 55.03 mVppd / 0.652 UI
      - model
-   * - 28 Gb/s eye height / width over 14 dB, taps 1/20/11
+   * - 28 Gb/s eye height / width over 14 dB, taps 2/20/10
      - 40 mVppd, 0.35 UI
-     - 69.29 mVppd / 0.845 UI
-     - 64.04 mVppd / 0.845 UI
-     - 74.73 mVppd / 0.853 UI
+     - 72.13 mVppd / 0.837 UI
+     - 66.43 mVppd / 0.844 UI
+     - 76.71 mVppd / 0.835 UI
      - model
    * - eye height / width with every wire load doubled, 0 errors
      - 40 mVppd at ss
      -
-     - 71.73 mVppd / 0.808 UI
+     - 76.91 mVppd / 0.828 UI
      - 87.90 mVppd / 0.812 UI
      - transistors
 
 The ff eye with every wire load doubled is from ``signoff sim signoff/soartx.toml lane --corner ff --at
-wire_scale=2`` on commit a5cdc3b (taps 0/21/11, ``runs/wireload_ff.txt``), which met every lane row there.
+wire_scale=2`` on commit a5cdc3b (taps 0/21/11, ``runs/wireload_ff.txt``), with the cascoded driver tail
+of that commit, and met every lane row there. It was not run again on the present banks.
 The 17 dB estimate assumes no voltage noise and takes the size of the duty residuals of the duty bench
-(+0.431, +0.486 and -0.472 ps at tt, ss and ff, CI run of commit ab4af0d), with the worse of the two signs. The
-transistor lane over 17 dB at ss (``runs/lane_17db.txt``, commit 1e28495, before the ser4 and DCC changes)
+(+0.431, +0.486 and -0.472 ps at tt, ss and ff, CI run of commit ab4af0d, as ``model/duty_residual.txt``
+holds them), with the worse of the two signs. The duty bench of the CI run of f53aff7 gave 0.320, 0.490 and
+0.488 ps, and the file was not updated from it. The
+transistor lane over 17 dB at ss (``runs/lane_17db.txt``, commit 1e28495, before the ser4, DCC and driver changes)
 sent no wrong bit of 127, with an eye of 50.39 mVppd and 0.773 UI, where the lane model read 6.1 % high, so
 the estimate may read high by a similar share. At 28 Gb/s no transistor lane was run, and the DCC range at
 ff and the ser4 to 4:2 setup were checked by arithmetic and block runs only (``runs/rate_28g.txt``).
+
+Driver banks
+~~~~~~~~~~~~
+
+Each driver unit is a switch pair of 24 fins a side on a tail of 84 fins, with no cascode, so at ss the tail
+keeps 158.9 mV of drain at the worst point of an edge against a vdssat of 112.4 mV, and 271 mV at rest. The
+bias replica is a whole unit with its switch gate at vdd. Its tail gate is set by a follower from the switch
+drain, and a matched follower drives the banks, so the units carry 246.5, 250.5 and 258.4 uA at ss, tt and
+ff. The rows that the banks move, before (CI run of 27a1be0, cascoded tail and 14-fin switch) and after (CI
+run of f53aff7), all transistors:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 24 24
+
+   * - row
+     - corner
+     - before
+     - after
+   * - launch swing, FFE off
+     - ss, res_scale 0.9 / 1.1
+     - 363.8 / 402.2 mVppd
+     - 362.0 / 397.4 mVppd
+   * - launch swing, FFE off
+     - tt / ff
+     - 388.4 / 419.4 mVppd
+     - 391.4 / 425.4 mVppd
+   * - de-emphasis, main 21 post 11
+     - tt / ss (0.9, 1.1) / ff
+     - 9.71 / 9.64, 9.51 / 9.55 dB
+     - 9.80 / 9.86, 9.76 / 9.62 dB
+   * - return loss, least from 0.1 to 12.5 GHz
+     - tt / ss / ff
+     - 10.08 / 10.04 / 9.97 dB
+     - 9.64 / 9.76 / 9.35 dB
+   * - even/odd UI difference after trim, worst of six seeds
+     - tt / ss / ff
+     - 0.431 / 0.486 / 0.472 ps
+     - 0.320 / 0.490 / 0.488 ps
+   * - energy
+     - tt / ss / ff
+     - 0.751 / 0.726 / 0.776 pJ/bit
+     - 0.763 / 0.736 / 0.790 pJ/bit
+   * - eye height at the far-end pads
+     - ss
+     - 73.71 mVppd at 0/21/11
+     - 77.82 mVppd at 1/21/10
+   * - tail margin over vdssat at the worst point of an edge
+     - ss
+     - -47.2 mV (triode)
+     - +46.5 mV
+   * - tail current dip for the length of an edge
+     - ss
+     - 19.3 to 20.0 %
+     - 10.9 to 11.0 %
+
+Against an ideal Norton driver at the same taps, with the line at rest and the lane's eye measure, the ss
+eye is 95.2 % (81.76 mVppd ideal), where it was 94.9 % before. The return loss falls by 0.3 to 0.6 dB
+because the wider switches add drain capacitance at the pads. The tail and probe figures are from the
+driver bench at ss (``runs/driver_headroom.txt``).
 
 .. image:: plots/channel_loss.png
 
@@ -575,9 +639,9 @@ The differential loss of the channel model, written by ``python -m model.channel
 
 .. image:: plots/eye_tt.png
 
-The far-end eye over the 127 compared PRBS7 bits of the tt lane of commit 1a06bb2 (``signoff sim
-signoff/soartx.toml lane --corner tt``, the cells of the CI runs), with taps 1/21/10 and DCC code -22
-(transistors), drawn by ``measure.lane_measure --plot``, which writes ``eye.png`` in every lane run folder.
+The far-end eye over the 127 compared PRBS7 bits of the tt lane of the CI run of commit f53aff7, with taps
+1/21/10 and DCC code -23 (transistors), drawn by ``measure.lane_measure --plot``, which writes ``eye.png`` in
+every lane run folder.
 
 .. image:: plots/bathtub_17db.png
 
