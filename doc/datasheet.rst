@@ -859,8 +859,8 @@ missing wave, with the message in its output parameters (``(soartx_tx (message "
 ami-check`` builds the library with the address and undefined-behaviour sanitisers and runs the AMI unit
 tests and a C++ driver of good and bad calls on that build.
 
-Measured against the transistor lane in the CI run of commit 27a1be0, each lane building its own one-corner
-.ibs from its own IBIS bench:
+Measured against the transistor lane in the CI run of commit f53aff7, each lane building its own one-corner
+.ibs from its own IBIS bench, and comparing on the lane's ladder at the lane's own even/odd UI difference:
 
 .. list-table::
    :header-rows: 1
@@ -871,32 +871,31 @@ Measured against the transistor lane in the CI run of commit 27a1be0, each lane 
      - ss
      - ff
    * - C_comp, sink off, 1 to 12.5 GHz
-     - 162.3 fF
-     - 169.5 fF
-     - 155.3 fF
+     - 167.8 fF
+     - 174.4 fF
+     - 161.2 fF
    * - sink current at Vpin = Vdd / R_leg
-     - 7.985 mA / 49.99 ohm
-     - 8.113 mA / 44.96 ohm
-     - 8.160 mA / 54.99 ohm
+     - 8.123 mA / 49.99 ohm
+     - 7.940 mA / 44.99 ohm
+     - 8.448 mA / 54.99 ohm
    * - 20-80 % rise / fall into 50 ohm to 0.7 V
-     - 7.38 / 7.82 ps
-     - 8.26 / 9.24 ps
-     - 7.47 / 7.69 ps
+     - 7.57 / 6.76 ps
+     - 8.13 / 7.60 ps
+     - 7.72 / 6.88 ps
    * - pyibis-ami parser messages
      - 0
      - 0
      - 0
    * - IBIS-AMI eye (GetWave) / transistor eye, taps of the lane
-     - 85.87 / 84.71 mVppd (1/21/10)
-     - 73.45 / 73.71 mVppd (0/21/11)
-     - 91.26 / 91.46 mVppd (1/21/10)
+     - 84.98 / 84.57 mVppd (1/21/10), 0.49 %
+     - 78.74 / 77.82 mVppd (1/21/10), 1.19 %
+     - 91.15 / 90.55 mVppd (1/21/10), 0.66 %
 
-At ss with every wire load doubled the same comparison gives 74.70 against 71.73 mVppd (4.15 %). These
-figures are of the model before each tap's level became its unit pulse peak. The present model, run by
-``model.ami_tx`` on the lane's ladder at the lane's own even/odd UI difference, reads 79.75, 74.86 and 87.90
-mVppd at tt, ss and ff against 81.08 (0/21/11, CI run of commit cf57656), 73.71 and 91.46 mVppd on
-transistors, -1.6, +1.6 and -3.9 % (``runs/ami_vs_lane.txt``). The release copy under ``ibis/`` was written
-by ``make ibis`` and names its commit in its first line.
+At ss with every wire load doubled the same comparison gives 77.99 against 76.91 mVppd (1.40 %). Each
+tap's level is the peak of its unit pulse and ``unit_reference`` the steered level of all 32 units in the
+fixture (design notes, IBIS-AMI model within 5 %, and ``runs/ami_vs_lane.txt``, where the model before that
+change read 4.1 and 5.6 % high at tt and ss). The release copy under ``ibis/`` was written by ``make ibis``
+in the same CI run and names its commit in its first line.
 
 The .ibs lists C_comp by value, as the IBIS specification orders it (min the smallest, max the largest),
 and says in [Notes] which corner gave each value. [C Comp Corner] gives the same values by corner. Every
@@ -942,36 +941,36 @@ Vdd less a quarter of the swing, where the sink operates (``model.ami_tx.operati
      - ff (max)
    * - ``tx_taps`` of the lane
      - ``"1/21/10"``
-     - ``"0/21/11"``
+     - ``"1/21/10"``
      - ``"1/21/10"``
    * - operating point of the pin
-     - 0.600 V
-     - 0.571 V
-     - 0.628 V
+     - 0.599 V
+     - 0.572 V
+     - 0.625 V
    * - ``R_leg`` / ``i_switch``
-     - 49.82 ohm / 7.975 mA
-     - 44.05 ohm / 8.016 mA
-     - 54.91 ohm / 8.156 mA
+     - 49.65 ohm / 8.105 mA
+     - 44.72 ohm / 7.917 mA
+     - 54.49 ohm / 8.427 mA
    * - vod = ``i_switch`` times ``R_leg``
-     - 0.3973 V
-     - 0.3531 V
-     - 0.4479 V
+     - 0.4024 V
+     - 0.3541 V
+     - 0.4592 V
    * - Vmeas ([Model Spec])
-     - 0.6005 V
-     - 0.5870 V
-     - 0.6100 V
+     - 0.5992 V
+     - 0.5881 V
+     - 0.6073 V
    * - C_comp a leg ([C Comp Corner])
-     - 162.28 fF
-     - 169.51 fF
-     - 155.34 fF
+     - 167.79 fF
+     - 174.40 fF
+     - 161.19 fF
    * - ``ui_diff`` (Format Corner)
      - +0.431 ps
      - +0.486 ps
      - -0.472 ps
-   * - transistor eye (CI run of 27a1be0)
-     - 84.71 mVppd / 0.843 UI
-     - 73.71 mVppd / 0.824 UI
-     - 91.46 mVppd / 0.836 UI
+   * - transistor eye (CI run of f53aff7, ``runs/lane_ci.txt``)
+     - 84.57 mVppd / 0.853 UI
+     - 77.82 mVppd / 0.845 UI
+     - 90.55 mVppd / 0.845 UI
 
 The 14 dB channel is committed as ``channel/channel14.s4p`` (and the 17 dB one as ``channel17.s4p``),
 written by ``python -m model.channel --write`` beside the ladders on a 100 MHz grid to 50 GHz. Ports 1 and
@@ -1023,11 +1022,14 @@ one-corner copy:
 At tt the files load unchanged. The bench checks the AMI_Init parameters that PyBERT logs against
 ``tx_taps`` and the corner's Format Corner values, and stops on any difference.
 
-Results of ``make pybert`` on commit 395172d with the release copy under ``ibis/``, which ``make ibis`` wrote
-in a clean clone of commit 71d7960 (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``). The
-rows below the first two are from the earlier runs on the model that ``make ibis`` wrote at commit
-3027837, before the pad pulses were taken against the steady clock waveform, where PyBERT read 91.38,
-82.57 and 95.94 mVppd.
+Results of ``make pybert`` on the release copy under ``ibis/``, which ``make ibis`` wrote in the CI run of
+commit f53aff7 (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``): 90.80, 84.03 and 96.42
+mVppd at tt, ss and ff (0.881, 0.880 and 0.877 UI), +7.37, +7.98 and +6.48 % against that run's transistor
+eyes, within the 10 % aim at every corner, with PyBERT's Rs at 99.04, 89.38 and 109.35 ohm. The table below
+is of the earlier release copy of commit 71d7960 (``make pybert`` on commit 395172d, with the cascoded
+driver tail and the tap levels of that model) and of the model that ``make ibis`` wrote at commit 3027837,
+before the pad pulses were taken against the steady clock waveform, where PyBERT read 91.38, 82.57 and
+95.94 mVppd. Those rows were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -1165,11 +1167,14 @@ What was not run
   and the DCC loop closes on the duty model only.
 - Start-up at ff (``runs/startup_r3.txt``) and the lane at 28 Gb/s.
 - The energy breakdown by block at ss and ff (``make energy`` ran at tt only).
-- The item on ``signoff/pending``:
+- The items on ``signoff/pending`` besides the rows of the 2:1 tap mode:
 
-  - ``review_lane_run_time``. The lane takes 2.9 to 4.3 CPU seconds a sent bit and a whole CI run 53
-    minutes (CI run of 27a1be0), against the plan's one second a bit and 30 minutes, out of reach after the
+  - ``review_lane_run_time``. The lane takes 1.9 to 2.1 CPU seconds a sent bit and a whole CI run 34.8
+    minutes (CI run of f53aff7), against the plan's one second a bit and 30 minutes, out of reach after the
     attempts recorded in the design notes (Run time, Lane cost).
+  - The open findings of the review of the IBIS-AMI trust landing: ``review_layout_fault_pessimism``,
+    ``review_ami_output_guards``, ``review_ibis_reference_load``, ``review_ibis_two_vt_fixtures`` and
+    ``review_pybert_recipe``.
 
 Plots
 -----
