@@ -1007,3 +1007,10 @@ What did not work:
   the banks reached 33 % by 7.7 ns and the lane eye was 13.95 mVppd (commit 695c103). The whole-unit
   replica, its followers and the four-fin transmission gate bring the banks to 98.7 % at 5 ns and
   99.95 % at 7.7 ns at ss, where the old cell had 99.68 and 99.98 %.
+
+In the CI run of commit f53aff7, with these cells, the budget's near-tie rule and the new AMI comparison
+together, every binding row was met at the corners it names: launch swing 362.0 / 397.4 mVppd at ss,
+de-emphasis 9.62 dB or more, return loss 9.35 dB or more (0.3 to 0.6 dB under the cascoded unit, because
+the wider switches add drain capacitance at the pads), duty 0.490 ps at worst with no dcc_fail, energy
+0.763 pJ/bit at tt (0.751 before), and the ss eye 77.82 mVppd with 0 errors. The lanes took 1,025 to
+1,100 CPU seconds of ngspice for 512 to 544 sent bits, and the whole CI run 34.8 minutes.
