@@ -652,7 +652,7 @@ Energy
 ------
 
 The energy row counts the ground current of the slice and the gearbox times vdd over 25 Gb/s, clock
-buffers included. It is 0.751 pJ/bit at tt in the CI run. ``make energy`` splits it by block: it runs the
+buffers included. It is 0.763 pJ/bit at tt in the CI run. ``make energy`` splits it by block: it runs the
 lane's deck at the lane's taps, codes and bits with a 0 V sense in series with the supply of every block,
 and averages each current over the lane's window of 127 compared bits. Each block is counted on its own
 supply, so it carries the charge of the nets that it drives. The banks sink their current from the pads,
@@ -669,10 +669,10 @@ the lane counts it.
      - energy
      - share
    * - bias_gen
-     - 0.573 mA
-     - 0.401 mW
-     - 0.0160 pJ/bit
-     - 2.1 %
+     - 0.936 mA
+     - 0.655 mW
+     - 0.0262 pJ/bit
+     - 3.4 %
    * - bias reference (returns through the slice ground)
      - 0.099 mA
      - 0.069 mW
@@ -682,17 +682,17 @@ the lane counts it.
      - 3.090 mA
      - 2.163 mW
      - 0.0865 pJ/bit
-     - 11.5 %
+     - 11.3 %
    * - CK6 path (receiver, DCC, buffer, converter)
      - 3.169 mA
      - 2.219 mW
      - 0.0887 pJ/bit
-     - 11.8 %
+     - 11.6 %
    * - CK1 path (receiver, converter, load pulse)
      - 0.775 mA
      - 0.542 mW
      - 0.0217 pJ/bit
-     - 2.9 %
+     - 2.8 %
    * - ser16to4
      - 0.106 mA
      - 0.074 mW
@@ -702,32 +702,32 @@ the lane counts it.
      - 3.226 mA
      - 2.258 mW
      - 0.0903 pJ/bit
-     - 12.0 %
+     - 11.8 %
    * - tap_align
-     - 1.881 mA
+     - 1.882 mA
      - 1.317 mW
      - 0.0527 pJ/bit
-     - 7.0 %
+     - 6.9 %
    * - seldrv pre-drivers (three)
-     - 5.884 mA
-     - 4.119 mW
-     - 0.1647 pJ/bit
-     - 21.9 %
+     - 5.896 mA
+     - 4.128 mW
+     - 0.1651 pJ/bit
+     - 21.6 %
    * - banks, own supply (enables)
-     - 2.2 nA
-     - 1.6 nW
+     - 1.9 nA
+     - 1.3 nW
      - 0.0000 pJ/bit
      - 0.0 %
    * - on-die termination (vdd)
-     - 4.128 mA
-     - 2.889 mW
-     - 0.1156 pJ/bit
-     - 15.4 %
+     - 4.174 mA
+     - 2.922 mW
+     - 0.1169 pJ/bit
+     - 15.3 %
    * - far-end termination (vterm, through the channel)
-     - 3.818 mA
-     - 2.672 mW
-     - 0.1069 pJ/bit
-     - 14.2 %
+     - 3.829 mA
+     - 2.681 mW
+     - 0.1072 pJ/bit
+     - 14.1 %
    * - duty_det
      - 3.7 uA
      - 2.6 uW
@@ -739,14 +739,16 @@ the lane counts it.
      - 0.0017 pJ/bit
      - 0.2 %
    * - sum
-     - 26.811 mA
-     - 18.768 mW
-     - 0.7507 pJ/bit
+     - 27.245 mA
+     - 19.072 mW
+     - 0.7629 pJ/bit
      - 100 %
 
-The figures are from ``make energy CORNER=tt`` on commit d33f449 (``runs/energy_tt.txt``, transistors).
-Their sum is 0.06 % below the lane's own ground-current figure of 0.7512 pJ/bit in the same run. The
-driver with both terminations takes 51.6 % of the energy and the clocks 26.2 %.
+The figures are from ``make energy CORNER=tt`` in the clone of the CI run of commit f53aff7
+(``runs/energy_tt.txt``, transistors). Their sum is 0.05 % below the lane's own ground-current figure of
+0.7633 pJ/bit in the same run. The driver with both terminations takes 51.0 % of the energy and the clocks
+25.7 %. Against the cascoded unit (commit d33f449, 0.7507 pJ/bit) bias_gen draws 0.36 mA more for its
+whole-unit replica and followers, and the termination 0.05 mA more.
 
 The block benches recorded each block's own supply current in its own testbench and at its own stage of
 the design. They are kept below beside the plan column, which is the block table of the soartx
