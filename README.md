@@ -35,7 +35,7 @@ older scikit-rf, so it gets `build/pybert/venv` from `requirements-pybert.txt`.
 | `make check` | builds the Python environment, the gearbox netlist and the AMI library, regenerates the channel and compares it with the committed one, runs the unit tests, `make ami-check` and `make ibis`, then `signoff run signoff/soartx.toml` (the test command that CI runs) |
 | `make lane CORNER=tt` | the transistor lane at one corner (tt, ss or ff): the model bench chooses the taps and writes the worst-case sequences, the logic trains the DCC on the model at +3 ps, then the 32-bit word goes through the synthesised gearbox, the slice, the pads and the 14 dB channel into the far-end bench model, and the bits are compared. It runs at normal wire load only (`--at wire_scale=1.0`), because `--corner` would otherwise move the doubled-wire point of the wire-load row from ss to the corner asked for; `make wireload` runs that study. It exits with signoff's own status: 0 when every run ended and every row of the bench is met, otherwise non-zero with one line that points at signoff's row lines, its table (`build/signoff/soartx.sim.lane/spec/table.md`) and the run logs. Beside the transistor lane it runs this corner's IBIS benches, writes a one-corner `soartx.ibs` and `soartx_tx.ami` in its run folder, and compares the eye of a transmitter built from the parsed `.ibs` and the AMI library at the lane's taps, on the lane's channel ladder with GetWave at the lane's own even/odd UI difference, with the transistor eye |
 | `make budget TAPS=-2,24,-6 CORNER=ss` | runs the corner's block benches, then peak-distortion analysis, the voltage and timing budget, the worst-case eye and the two worst-case bit sequences for those taps. Without TAPS it chooses the taps as the model bench does: the best worst-case eye of the 64 legal settings, where a near-tie goes to the lane model's eye on the model bench's PRBS7 bits (`doc/design_notes.rst`, Tap choice near a tie), and it prints the candidates with both eyes ahead of the table. A negative pre is written as in the example. It ends with the budget as a table: each term in mV and UI, the eye left and its margin to the specification's 40 mVppd and 0.35 UI |
-| `make energy CORNER=tt` | the lane deck at one corner with a 0 V sense in series with the supply of every slice block, the gearbox and the bias reference, at the lane's taps, codes and bits. The transient stops once the 127 PRBS7 bits have reached the far end. It prints each block's mean supply current, power and energy per bit over the lane's window of compared bits, their sum and the lane's own ground-current figure, and writes the table to `energy.md` in its folder (`build/energy/CORNER`, or ENERGY_FOLDER). About 20 CPU minutes at tt |
+| `make energy CORNER=tt` | the lane deck at one corner with a 0 V sense in series with the supply of every slice block, the gearbox and the bias reference, at the lane's taps, codes and bits. The transient stops once the 127 PRBS7 bits have reached the far end. It prints each block's mean supply current, power and energy per bit over the lane's window of compared bits, their sum and the lane's own ground-current figure, and writes the table to `energy.md` in its folder (`build/energy/CORNER`, or ENERGY_FOLDER). About 11.5 CPU minutes at tt (`runs/energy_tt.txt`) |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
 | `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
 | `make flow` | the stock OpenROAD flow on the logic (`flow/flow.tcl`, top `soartx_logic` with the gearbox), routed and timed at the kit's slow and fast libraries with a 5 % derate; it prints the slacks, the worst setup and hold path at each corner, route violations, derate and its CPU time (about 23 CPU minutes on 2 cores) |
