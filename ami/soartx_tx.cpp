@@ -113,18 +113,19 @@ long to_integer(const std::string &name, const std::string &text) {
     return value;
 }
 
-// tx_taps is pre/main/post in units, for example 1/21/10
+// tx_taps is pre/main/post in units, spelt exactly as in the .ami list, for example 1/21/10
 void to_taps(const std::string &text, long &pre, long &main, long &post) {
     long *fields[3] = {&pre, &main, &post};
     std::size_t start = 0;
     for (int k = 0; k < 3; ++k) {
         std::size_t end = k < 2 ? text.find('/', start) : text.size();
         std::string field = end == std::string::npos ? "" : text.substr(start, end - start);
-        bool digits = !field.empty() && field.size() <= 2;
+        bool listed = !field.empty() && field.size() <= 2 && !(field.size() == 2 && field[0] == '0');
         for (char c : field)
-            digits = digits && std::isdigit(static_cast<unsigned char>(c));
-        if (!digits)
-            throw ParameterError("tx_taps value '" + text + "' is not pre/main/post in units, for example 1/21/10");
+            listed = listed && c >= '0' && c <= '9';
+        if (!listed)
+            throw ParameterError("tx_taps value '" + text + "' is not pre/main/post in units as the list spells "
+                                 "them (no sign, space or leading zero), for example 1/21/10");
         *fields[k] = std::strtol(field.c_str(), nullptr, 10);
         start = end + 1;
     }
@@ -191,6 +192,13 @@ bool legal_taps(long pre, long main, long post) {
     if (pre == 0 && main == 31 && post == 0)
         return true;
     return pre >= 0 && pre <= 3 && post >= 0 && post <= 15 && main == 32 - pre - post && main <= 31;
+}
+
+std::string number(double value) {
+    std::ostringstream text;
+    text.precision(6);
+    text << value;
+    return text.str();
 }
 
 // TAPS FROM THE UNIT STEPS
@@ -284,6 +292,10 @@ std::vector<Tap> taps_from(const Parameters &parameters, double bit_time) {
     std::vector<Tap> taps(3);
     for (int tap = 0; tap < 3; ++tap) {
         taps[tap].weight = counts[tap] * levels[tap].level / parameters.unit_reference;
+        if (!std::isfinite(taps[tap].weight))
+            throw ParameterError("the weight of " + std::string(names[tap]) + " is not finite (" +
+                                 std::to_string(counts[tap]) + " units of level " + number(levels[tap].level) +
+                                 " over unit_reference " + number(parameters.unit_reference) + ")");
         double own_delay = (levels[tap].crossing_ps - levels[1].crossing_ps) * 1e-12;
         if (!(std::fabs(own_delay) < bit_time))
             throw ParameterError("unit_step of " + std::string(names[tap]) + " crosses half its level " +
@@ -374,14 +386,27 @@ extern "C" {
 long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sample_interval, double bit_time,
               char *AMI_parameters_in, char **AMI_parameters_out, void **AMI_memory_handle, char **msg) {
     (void)aggressors;
+
+    // Without a handle the caller could never close the model, so nothing is allocated
+    static char no_handle[] = "AMI_memory_handle is a null pointer, so no model was made";
+    static char no_memory[] = "AMI_Init could not allocate its model";
+    static char empty[] = "";
+    auto refuse_early = [&](char *text) -> long {
+        if (AMI_parameters_out)
+            *AMI_parameters_out = empty;
+        if (msg)
+            *msg = text;
+        return 0;
+    };
+    if (AMI_memory_handle == nullptr)
+        return refuse_early(no_handle);
     Model *model = nullptr;
     try {
         model = new Model();
     } catch (...) {
-        return 0;
+        return refuse_early(no_memory);
     }
-    if (AMI_memory_handle)
-        *AMI_memory_handle = model;
+    *AMI_memory_handle = model;
 
     try {
         // TIME STEP
@@ -401,6 +426,7 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
                 throw ParameterError("impulse sample " + std::to_string(n) + " is not finite");
         }
 
+        // TAPS
         Parameters parameters = read_parameters(AMI_parameters_in);
         if (!legal_taps(parameters.pre, parameters.main, parameters.post)) {
             std::ostringstream text;
@@ -416,17 +442,38 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
         if (std::fabs(model->ui_diff_s) >= bit_time)
             throw ParameterError("ui_diff must be smaller than one unit interval");
 
-        // Init impulse, in place on the first row
-        std::vector<double> original(impulse_matrix, impulse_matrix + row_size);
+        // INIT IMPULSE
+        // Built aside and written back only when every sample is finite, so a refusal leaves the row as given
+        std::vector<double> result(static_cast<std::size_t>(row_size));
+        long non_finite = 0;
+        long first_non_finite = -1;
         for (long n = 0; n < row_size; ++n) {
             double sum = 0.0;
             for (const Tap &tap : model->taps)
-                sum += tap.weight * sample_row(original.data(), row_size, n - tap.delay_s / sample_interval);
-            impulse_matrix[n] = sum;
+                sum += tap.weight * sample_row(impulse_matrix, row_size, n - tap.delay_s / sample_interval);
+            result[static_cast<std::size_t>(n)] = sum;
+            if (!std::isfinite(sum)) {
+                if (non_finite++ == 0)
+                    first_non_finite = n;
+            }
         }
+        if (non_finite > 0)
+            throw ParameterError("the impulse after the taps holds " + std::to_string(non_finite) +
+                                 " non-finite samples, the first at sample " + std::to_string(first_non_finite) +
+                                 " (weights " + number(model->taps[0].weight) + ", " +
+                                 number(model->taps[1].weight) + ", " + number(model->taps[2].weight) + ")");
+        std::copy(result.begin(), result.end(), impulse_matrix);
 
-        model->parameters_out = format_parameters_out(model->taps, bit_time);
+        // Legal settings with main below pre plus post invert the settled level. They run, with a message.
         model->message.clear();
+        if (parameters.main < parameters.pre + parameters.post) {
+            std::ostringstream text;
+            text << "taps " << parameters.pre << "/" << parameters.main << "/" << parameters.post
+                 << " give an inverted low-frequency gain, because main " << parameters.main
+                 << " is smaller than pre plus post " << parameters.pre + parameters.post;
+            model->message = text.str();
+        }
+        model->parameters_out = format_parameters_out(model->taps, bit_time);
         model->ready = true;
     } catch (const std::exception &error) {
         model->message = error.what();
@@ -441,7 +488,8 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
     return model->ready ? 1 : 0;
 }
 
-// A refused call returns 0 and its message in AMI_parameters_out, which is GetWave's only string
+// A refused call returns 0 and its message in AMI_parameters_out, which is GetWave's only string. It leaves
+// the wave and the model's stimulus as they were.
 long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_parameters_out, void *AMI_memory) {
     (void)clock_times;
     Model *model = static_cast<Model *>(AMI_memory);
@@ -461,20 +509,31 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
         return 1;
     if (wave == nullptr)
         return refuse("no wave was given");
+    for (long n = 0; n < wave_size; ++n) {
+        if (!std::isfinite(wave[n]))
+            return refuse("wave sample " + std::to_string(n) + " is not finite");
+    }
 
+    std::size_t held = model->input.size();
     try {
         for (long n = 0; n < wave_size; ++n)
             model->input.push_back(wave[n]);
 
         double dt = model->sample_interval;
+        std::vector<double> result(static_cast<std::size_t>(wave_size));
         for (long n = 0; n < wave_size; ++n) {
             long long global = model->next_sample + n;
             double position = nominal_time(*model, global * dt) / dt;
             double sum = 0.0;
             for (const Tap &tap : model->taps)
                 sum += tap.weight * stimulus(*model, position - tap.delay_s / dt);
-            wave[n] = sum;
+            if (!std::isfinite(sum)) {
+                model->input.resize(held);
+                return refuse("output sample " + std::to_string(n) + " is not finite");
+            }
+            result[static_cast<std::size_t>(n)] = sum;
         }
+        std::copy(result.begin(), result.end(), wave);
         model->next_sample += wave_size;
 
         // Keep enough stimulus for the longest tap delay and the warp
@@ -488,6 +547,7 @@ long AMI_GetWave(double *wave, long wave_size, double *clock_times, char **AMI_p
             ++model->first_kept;
         }
     } catch (...) {
+        model->input.resize(held);
         return refuse("unknown failure in AMI_GetWave");
     }
     return 1;

@@ -1,5 +1,6 @@
 #include <dlfcn.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <limits>
@@ -22,11 +23,12 @@ const double DT = 1e-12;
 const double UI = 40e-12;
 
 // Unit steps of 10 ps ramps, 256 rows at 2.5 ps, the same three taps at every corner
-std::string parameters(const std::string &taps, const std::string &extra = "") {
+std::string parameters(const std::string &taps, const std::string &extra = "", const std::string &reference = "49",
+                       double main_scale = 1.0) {
     std::ostringstream text;
     text.precision(9);
     text << "(soartx_tx (tx_taps \"" << taps << "\")(unit_step";
-    const double levels[3] = {-1.0, 2.0, -0.5};
+    const double levels[3] = {-1.0, 2.0 * main_scale, -0.5};
     const double crossings[3] = {12.0, 10.0, 13.0};
     for (int row = 0; row < 256; ++row) {
         double time_ps = 2.5 * row;
@@ -38,7 +40,7 @@ std::string parameters(const std::string &taps, const std::string &extra = "") {
             }
         }
     }
-    text << ")(unit_reference 49)(corner_column 0)(ui_diff -0.472)" << extra << ")";
+    text << ")(unit_reference " << reference << ")(corner_column 0)(ui_diff -0.472)" << extra << ")";
     return text.str();
 }
 
@@ -46,10 +48,13 @@ struct Run {
     long status = 0;
     std::string message;
     void *memory = nullptr;
+    std::vector<double> given;
+    std::vector<double> impulse;
 };
 
 Run init(const std::string &text, std::vector<double> impulse, double sample_interval = DT, double bit_time = UI) {
     Run run;
+    run.given = impulse;
     std::vector<char> in(text.begin(), text.end());
     in.push_back('\0');
     char *out = nullptr;
@@ -57,6 +62,7 @@ Run init(const std::string &text, std::vector<double> impulse, double sample_int
     run.status = init_call(impulse.data(), static_cast<long>(impulse.size()), 0, sample_interval, bit_time, in.data(),
                            &out, &run.memory, &message);
     run.message = message ? message : "";
+    run.impulse = impulse;
     return run;
 }
 
@@ -67,9 +73,26 @@ void expect(bool condition, const std::string &name, const std::string &detail) 
     }
 }
 
+bool all_finite(const std::vector<double> &values) {
+    for (double value : values) {
+        if (!std::isfinite(value))
+            return false;
+    }
+    return true;
+}
+
+// Equal sample for sample, a NaN matching a NaN
+bool same(const std::vector<double> &a, const std::vector<double> &b) {
+    return a.size() == b.size() && std::equal(a.begin(), a.end(), b.begin(), [](double x, double y) {
+               return x == y || (std::isnan(x) && std::isnan(y));
+           });
+}
+
+// A refusal leaves the impulse row exactly as it was given
 void refused(const std::string &name, const Run &run, const std::string &part) {
     expect(run.status == 0 && run.message.find(part) != std::string::npos, name,
            "status " + std::to_string(run.status) + ", message '" + run.message + "'");
+    expect(same(run.impulse, run.given), name, "the impulse row was changed");
     close_call(run.memory);
 }
 
@@ -77,6 +100,61 @@ std::vector<double> delta() {
     std::vector<double> impulse(600, 0.0);
     impulse[100] = 1 / DT;
     return impulse;
+}
+
+std::vector<double> alternating(std::size_t size, std::size_t from, std::size_t count) {
+    std::vector<double> values(size, 0.0);
+    const double largest = std::numeric_limits<double>::max();
+    for (std::size_t k = from; k < from + count && k < size; ++k)
+        values[k] = k % 2 == 0 ? largest : -largest;
+    return values;
+}
+
+// The .ami list: pre 0..3 and post 0..15 with main = 32 - pre - post at most 31, and 0/31/0
+std::vector<std::vector<int>> legal_settings() {
+    std::vector<std::vector<int>> settings = {{0, 31, 0}};
+    for (int pre = 0; pre <= 3; ++pre) {
+        for (int post = 0; post <= 15; ++post) {
+            if (32 - pre - post <= 31)
+                settings.push_back({pre, 32 - pre - post, post});
+        }
+    }
+    return settings;
+}
+
+std::string spelt(const std::vector<int> &taps, int padded = 0) {
+    std::string text;
+    for (int k = 0; k < 3; ++k) {
+        if (k > 0)
+            text += "/";
+        if ((padded >> k) & 1)
+            text += "0";
+        text += std::to_string(taps[k]);
+    }
+    return text;
+}
+
+// Every listed setting with one or more of its one-digit fields written with a leading zero
+std::vector<std::string> padded_forms() {
+    std::vector<std::string> forms;
+    for (const auto &taps : legal_settings()) {
+        for (int padded = 1; padded < 8; ++padded) {
+            bool usable = true;
+            for (int k = 0; k < 3; ++k)
+                usable = usable && (!((padded >> k) & 1) || taps[k] < 10);
+            if (usable)
+                forms.push_back(spelt(taps, padded));
+        }
+    }
+    return forms;
+}
+
+long get_wave(const Run &run, std::vector<double> &wave, std::string &text) {
+    double clocks[64] = {};
+    char *out = nullptr;
+    long status = wave_call(wave.data(), static_cast<long>(wave.size()), clocks, &out, run.memory);
+    text = out ? out : "";
+    return status;
 }
 
 }  // namespace
@@ -101,18 +179,50 @@ int main(int argc, char **argv) {
 
     // GOOD INPUT
     // Init, then GetWave in pieces shorter than a UI
-    for (const char *taps : {"1/21/10", "0/31/0", "3/14/15", "0/21/11"}) {
+    for (const char *taps : {"1/21/10", "0/31/0", "0/21/11", "1/16/15", "3/16/13"}) {
         Run run = init(parameters(taps), delta());
         expect(run.status == 1 && run.message.empty(), std::string("init ") + taps, run.message);
+        expect(all_finite(run.impulse) && run.impulse != run.given, std::string("init impulse ") + taps,
+               "not finite or not filtered");
         std::vector<double> wave(37);
-        double clocks[64] = {};
-        char *out = nullptr;
+        std::string text;
         for (int call = 0; call < 40; ++call) {
             for (std::size_t k = 0; k < wave.size(); ++k)
                 wave[k] = ((call * 37 + k) / 40) % 3 == 0 ? 0.5 : -0.5;
-            expect(wave_call(wave.data(), static_cast<long>(wave.size()), clocks, &out, run.memory) == 1,
-                   std::string("getwave ") + taps, out ? out : "");
+            expect(get_wave(run, wave, text) == 1 && all_finite(wave), std::string("getwave ") + taps, text);
         }
+        close_call(run.memory);
+    }
+
+    // EVERY LISTED SETTING
+    const std::vector<std::string> inverted = {"2/15/15", "3/15/14", "3/14/15"};
+    auto settings = legal_settings();
+    expect(settings.size() == 64, "listed settings", std::to_string(settings.size()) + " settings, not 64");
+    for (const auto &taps : settings) {
+        std::string value = spelt(taps);
+        Run run = init(parameters(value), delta());
+        bool messaged = std::find(inverted.begin(), inverted.end(), value) != inverted.end();
+        expect(run.status == 1 && run.message.empty() != messaged && all_finite(run.impulse), "listed " + value,
+               "status " + std::to_string(run.status) + ", message '" + run.message + "'");
+        close_call(run.memory);
+    }
+
+    // INVERTED LOW-FREQUENCY GAIN
+    // Legal settings that run, with a message
+    for (const std::string &taps : inverted) {
+        Run run = init(parameters(taps), delta());
+        int pre = std::stoi(taps.substr(0, 1));
+        int post = std::stoi(taps.substr(5, 2));
+        std::string part = "taps " + taps + " give an inverted low-frequency gain, because main " +
+                           taps.substr(2, 2) + " is smaller than pre plus post " + std::to_string(pre + post);
+        expect(run.status == 1 && run.message == part && all_finite(run.impulse) && run.impulse != run.given,
+               "inverted " + taps, "status " + std::to_string(run.status) + ", message '" + run.message + "'");
+        std::vector<double> wave(80);
+        for (std::size_t k = 0; k < wave.size(); ++k)
+            wave[k] = k < 40 ? 0.5 : -0.5;
+        std::string text;
+        expect(get_wave(run, wave, text) == 1 && all_finite(wave) && text.find("(w_main ") != std::string::npos,
+               "inverted getwave " + taps, text);
         close_call(run.memory);
     }
 
@@ -134,6 +244,46 @@ int main(int argc, char **argv) {
     impulse[7] = std::nan("");
     refused("not-a-number impulse", init(parameters("1/21/10"), impulse), "impulse sample 7 is not finite");
 
+    // TAP STRINGS OUTSIDE THE LIST
+    auto forms = padded_forms();
+    expect(forms.size() == 144, "padded forms", std::to_string(forms.size()) + " forms, not 144");
+    for (const std::string &form : forms)
+        refused("padded " + form, init(parameters(form), delta()), "tx_taps value '" + form + "' is not");
+    for (const char *form : {" 1/21/10", "1/21/10 ", "1 /21/10", "1/21/10\n", "\t1/21/10", "+1/21/10", "1/+21/10",
+                             "1/21/-0", "-0/31/0", "001/21/10", "1/021/10", "0x1/21/10", "1/2e1/10", "1//21/10",
+                             "1/21/10/", "/21/10", "1/21/", "", "\xef\xbc\x91/21/10"})
+        refused(std::string("malformed '") + form + "'", init(parameters(form), delta()),
+                std::string("tx_taps value '") + form + "' is not");
+
+    // NON-FINITE RESULTS
+    // Finite inputs whose products overflow, refused after the FIR or at the weights
+    refused("tiny unit_reference", init(parameters("1/21/10", "", "1e-300"), delta()), "non-finite samples");
+    refused("huge unit step", init(parameters("1/21/10", "", "49", 5e299), delta()), "non-finite samples");
+    refused("extreme impulse", init(parameters("3/14/15"), alternating(600, 100, 80)), "non-finite samples");
+    refused("infinite weight", init(parameters("1/21/10", "", "1e-300", 1e10), delta()),
+            "the weight of main is not finite");
+
+    // NULL HANDLE POINTER
+    // LeakSanitizer at exit catches a model allocated here
+    {
+        std::string text = parameters("1/21/10");
+        std::vector<char> in(text.begin(), text.end());
+        in.push_back('\0');
+        std::vector<double> row = delta();
+        char *out = nullptr;
+        char *message = nullptr;
+        long status = init_call(row.data(), static_cast<long>(row.size()), 0, DT, UI, in.data(), &out, nullptr,
+                                &message);
+        std::string said = message ? message : "";
+        expect(status == 0 && said.find("AMI_memory_handle is a null pointer") != std::string::npos && out &&
+                   std::string(out).empty() && row == delta(),
+               "null handle", "status " + std::to_string(status) + ", message '" + said + "'");
+        status = init_call(row.data(), static_cast<long>(row.size()), 0, DT, UI, in.data(), nullptr, nullptr,
+                           nullptr);
+        expect(status == 0, "null handle without strings", "status " + std::to_string(status));
+    }
+
+    // GETWAVE REFUSALS
     Run run = init(parameters("1/21/10"), delta());
     double wave[40] = {};
     double clocks[8] = {};
@@ -145,6 +295,31 @@ int main(int argc, char **argv) {
     expect(status == 0 && out && std::string(out).find("no wave was given") != std::string::npos, "no wave",
            out ? out : "");
     close_call(run.memory);
+
+    for (double bad : {std::nan(""), infinity, -infinity}) {
+        Run session = init(parameters("1/21/10"), delta());
+        std::vector<double> samples(40, 0.5);
+        samples[3] = bad;
+        std::vector<double> sent = samples;
+        std::string text;
+        status = get_wave(session, samples, text);
+        expect(status == 0 && text.find("wave sample 3 is not finite") != std::string::npos,
+               "non-finite wave " + std::to_string(bad), text);
+        expect(same(samples, sent), "non-finite wave kept " + std::to_string(bad), "the wave was changed");
+        close_call(session.memory);
+    }
+    {
+        Run session = init(parameters("3/14/15"), delta());
+        std::vector<double> samples = alternating(200, 0, 200);
+        std::vector<double> sent = samples;
+        std::string text;
+        status = get_wave(session, samples, text);
+        expect(status == 0 && text.find("is not finite") != std::string::npos && samples == sent,
+               "extreme wave", text);
+        std::vector<double> fine(80, 0.5);
+        expect(get_wave(session, fine, text) == 1 && all_finite(fine), "wave after a refusal", text);
+        close_call(session.memory);
+    }
 
     std::printf("ami driver: %d failures\n", failures);
     return failures == 0 ? 0 : 1;

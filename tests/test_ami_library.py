@@ -1,11 +1,13 @@
 import ctypes
 import math
 import re
+import sys
 
 import numpy as np
 import pytest
 
 import ami_case
+from model.budget import legal_settings
 
 DT = 1e-12
 UI = 40e-12
@@ -277,6 +279,76 @@ def test_malformed_parameters_are_rejected(library, text, problem):
     session.close()
 
 
+def spelt(taps):
+    return "/".join(str(value) for value in taps)
+
+
+INVERTED = {(2, 15, 15), (3, 15, 14), (3, 14, 15)}
+
+
+def test_listed_settings_run_and_only_the_inverted_ones_carry_a_message(library):
+    assert len(legal_settings()) == 64
+    assert INVERTED == {taps for taps in legal_settings() if taps[1] < taps[0] + taps[2]}
+    for taps in legal_settings():
+        session = Session(library, delta(), parameters(taps=taps))
+        assert session.status == 1, session.message
+        assert np.all(np.isfinite(session.impulse))
+        if taps in INVERTED:
+            assert session.message == (f"taps {spelt(taps)} give an inverted low-frequency gain, because main "
+                                       f"{taps[1]} is smaller than pre plus post {taps[0] + taps[2]}")
+        else:
+            assert session.message == ""
+        session.close()
+
+
+@pytest.mark.parametrize("taps", sorted(INVERTED))
+def test_inverted_setting_runs_with_its_low_frequency_gain_inverted(library, taps):
+    # Every unit steps 1 mV, pre and post negative, over a reference of 32 mV: the settled gain is
+    # (main - pre - post) / 32, below zero on these three
+    table = ami_case.unit_step([(-1.0, 1.0, -1.0)] * 3, [(10.0, 10.0, 10.0)] * 3).ravel()
+    session = Session(library, delta(), parameters(taps=taps, table=table, reference=32.0))
+    assert session.status == 1
+    assert "inverted low-frequency gain" in session.message
+    gain = np.sum(session.impulse) * DT
+    assert gain == pytest.approx((taps[1] - taps[0] - taps[2]) / 32, abs=1e-12)
+    assert gain < 0
+    wave = session.get_wave(bits_wave([1] * 10))
+    assert np.all(np.isfinite(wave))
+    assert wave[-1] == pytest.approx(0.5 * gain, abs=1e-12)
+    session.close()
+
+
+def padded_forms():
+    """Each listed setting with one or more of its one-digit fields given a leading zero."""
+    forms = []
+    for taps in legal_settings():
+        for mask in range(1, 8):
+            if all(taps[k] < 10 for k in range(3) if mask >> k & 1):
+                forms.append("/".join(("0" if mask >> k & 1 else "") + str(taps[k]) for k in range(3)))
+    return forms
+
+
+def test_padded_forms_cover_every_two_digit_spelling():
+    forms = padded_forms()
+    assert len(forms) == len(set(forms)) == 144
+    assert {"01/21/10", "00/31/00", "03/14/15", "0/31/00", "03/29/00"} <= set(forms)
+
+
+MALFORMED_TAPS = [" 1/21/10", "1/21/10 ", "1 /21/10", "\t1/21/10", "+1/21/10", "1/+21/10", "1/21/-0", "-0/31/0",
+                  "001/21/10", "1/021/10", "0x1/21/10", "1/2e1/10", "1//21/10", "1/21/10/", "/21/10", "1/21/", "",
+                  "\uff11/21/10"]
+
+
+@pytest.mark.parametrize("text", padded_forms() + MALFORMED_TAPS)
+def test_tap_strings_outside_the_list_are_refused(library, text):
+    impulse = delta()
+    session = Session(library, impulse, parameters().replace('"2/22/8"', f'"{text}"'))
+    assert session.status == 0
+    assert f"tx_taps value '{text}' is not pre/main/post in units as the list spells them" in session.message
+    assert np.array_equal(session.impulse, impulse)
+    session.close()
+
+
 def test_get_wave_after_failed_init_returns_zero(library):
     session = Session(library, delta(), parameters(taps=(1, 21, 11)))
     wave = (ctypes.c_double * 40)(*([0.5] * 40))
@@ -373,6 +445,83 @@ def test_tap_delay_of_a_unit_interval_is_refused(library):
     assert session.status == 0
     assert "unit_step of post crosses half its level 41.0" in session.message
     session.close()
+
+
+def extreme(size, start, count):
+    """Samples alternating between +DBL_MAX and -DBL_MAX from start on."""
+    values = np.zeros(size)
+    values[start:start + count] = np.where(np.arange(start, start + count) % 2 == 0, 1.0, -1.0) * sys.float_info.max
+    return values
+
+
+def scaled_main(scale):
+    table = ami_case.unit_step(LEVELS, CROSSINGS)
+    table[:, 2] *= scale
+    return table.ravel()
+
+
+@pytest.mark.parametrize("taps, impulse, text, problem", [
+    ((2, 22, 8), delta(), parameters(reference=1e-300), "the impulse after the taps holds"),
+    ((2, 22, 8), delta(), parameters(table=scaled_main(5e299)), "the impulse after the taps holds"),
+    ((3, 14, 15), extreme(600, 100, 80), parameters(taps=(3, 14, 15)), "the impulse after the taps holds"),
+    ((2, 22, 8), delta(), parameters(table=scaled_main(1e10), reference=1e-300), "the weight of main is not finite"),
+])
+def test_non_finite_init_results_are_refused(library, taps, impulse, text, problem):
+    session = Session(library, impulse, text)
+    assert session.status == 0
+    assert problem in session.message
+    assert np.array_equal(session.impulse, impulse)
+    assert session.out.value == b""
+    session.close()
+
+
+def test_tiny_unit_reference_names_the_count_and_the_first_sample(library):
+    # weights are 2 x -1 / 1e-300 and so on, each over 1e300, times the 1e12 of the delta: 3 samples overflow
+    session = Session(library, delta(), parameters(reference=1e-300))
+    assert session.message.startswith("the impulse after the taps holds 3 non-finite samples, the first at sample "
+                                      "102 (weights -2e+300, 4.4e+301, -4e+300)")
+    session.close()
+
+
+def test_null_memory_handle_is_refused(library):
+    row = (ctypes.c_double * 600)(*delta())
+    out, message = ctypes.c_char_p(), ctypes.c_char_p()
+    status = library.AMI_Init(row, 600, 0, DT, UI, GOOD.encode(), ctypes.byref(out), None, ctypes.byref(message))
+    assert status == 0
+    assert message.value == b"AMI_memory_handle is a null pointer, so no model was made"
+    assert out.value == b""
+    assert np.array_equal(np.array(row[:]), delta())
+
+
+def wave_call(library, session, samples):
+    piece = (ctypes.c_double * len(samples))(*samples)
+    clocks = (ctypes.c_double * 8)()
+    out = ctypes.c_char_p()
+    status = library.AMI_GetWave(piece, len(samples), clocks, ctypes.byref(out), session.memory)
+    return status, np.array(piece[:]), (out.value or b"").decode()
+
+
+@pytest.mark.parametrize("taps, samples, problem", [
+    ((2, 22, 8), np.where(np.arange(80) == 43, math.nan, 0.5), "wave sample 43 is not finite"),
+    ((2, 22, 8), np.where(np.arange(80) == 0, math.inf, 0.5), "wave sample 0 is not finite"),
+    ((2, 22, 8), np.where(np.arange(80) == 79, -math.inf, 0.5), "wave sample 79 is not finite"),
+    ((3, 14, 15), extreme(80, 0, 80), "is not finite"),
+])
+def test_non_finite_get_wave_is_refused_and_leaves_the_model_as_it_was(library, taps, samples, problem):
+    wave = bits_wave(BITS)
+    fresh = Session(library, delta(), parameters(taps=taps))
+    expected = fresh.get_wave(wave)
+    fresh.close()
+
+    session = Session(library, delta(), parameters(taps=taps))
+    first = session.get_wave(wave[:200])
+    status, returned, text = wave_call(library, session, samples)
+    assert status == 0
+    assert text.startswith('(soartx_tx (message "') and problem in text
+    assert np.array_equal(returned, samples, equal_nan=True)
+    rest = session.get_wave(wave[200:])
+    session.close()
+    assert np.concatenate((first, rest)) == pytest.approx(expected, abs=1e-15)
 
 
 def raw_get_wave(library, session, size, wave=True):

@@ -325,6 +325,7 @@ def test_every_allowed_input_gives_init_success_and_its_weights(library, tmp_pat
     impulse = np.zeros(400)
     impulse[100] = 1 / ami_tx.DT
     checked = 0
+    messaged = 0
     for sim_corner, name in SIM_CORNERS.items():
         configurator.sim_corner = sim_corner
         # unit pulses of 6.25 mV (main) and the shares of it, negative (pre and post), over the corner's steered
@@ -336,9 +337,13 @@ def test_every_allowed_input_gives_init_success_and_its_weights(library, tmp_pat
             init = configurator.get_init(bit_time=ami_tx.UI, sample_interval=ami_tx.DT, channel_response=impulse,
                                          ami_params=configurator.input_ami_params)
             model.initialize(init)
-            assert not model.msg, f"{value} at {sim_corner}: {model.msg}"
-            weights = ami_tx.reported_weights(model.ami_params_out)
             counts = dict(zip(("pre", "main", "post"), map(int, value.split("/"))))
+            if counts["main"] < counts["pre"] + counts["post"]:
+                assert b"inverted low-frequency gain" in model.msg, f"{value} at {sim_corner}: {model.msg}"
+                messaged += 1
+            else:
+                assert not model.msg, f"{value} at {sim_corner}: {model.msg}"
+            weights = ami_tx.reported_weights(model.ami_params_out)
             expected = {f"w_{tap}": counts[tap] * level[tap] / reference for tap in counts}
             assert weights == pytest.approx(expected, rel=1e-7, abs=1e-12), f"{value} at {sim_corner}"
 
@@ -352,3 +357,4 @@ def test_every_allowed_input_gives_init_success_and_its_weights(library, tmp_pat
             assert status == 1, f"{value} at {sim_corner}: {message.value}"
             checked += 1
     assert checked == 192
+    assert messaged == 9
