@@ -458,10 +458,10 @@ long AMI_Init(double *impulse_matrix, long row_size, long aggressors, double sam
             }
         }
         if (non_finite > 0)
-            throw ParameterError("the impulse after the taps holds " + std::to_string(non_finite) +
-                                 " non-finite samples, the first at sample " + std::to_string(first_non_finite) +
-                                 " (weights " + number(model->taps[0].weight) + ", " +
-                                 number(model->taps[1].weight) + ", " + number(model->taps[2].weight) + ")");
+            throw ParameterError("the impulse after the taps is not finite at sample " +
+                                 std::to_string(first_non_finite) + " (" + std::to_string(non_finite) + " of " +
+                                 std::to_string(row_size) + " samples, weights " + number(model->taps[0].weight) +
+                                 ", " + number(model->taps[1].weight) + ", " + number(model->taps[2].weight) + ")");
         std::copy(result.begin(), result.end(), impulse_matrix);
 
         // Legal settings with main below pre plus post invert the settled level. They run, with a message.

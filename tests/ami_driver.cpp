@@ -257,9 +257,12 @@ int main(int argc, char **argv) {
 
     // NON-FINITE RESULTS
     // Finite inputs whose products overflow, refused after the FIR or at the weights
-    refused("tiny unit_reference", init(parameters("1/21/10", "", "1e-300"), delta()), "non-finite samples");
-    refused("huge unit step", init(parameters("1/21/10", "", "49", 5e299), delta()), "non-finite samples");
-    refused("extreme impulse", init(parameters("3/14/15"), alternating(600, 100, 80)), "non-finite samples");
+    refused("tiny unit_reference", init(parameters("1/21/10", "", "1e-300"), delta()),
+            "the impulse after the taps is not finite at sample 102 (3 of 600 samples");
+    refused("huge unit step", init(parameters("1/21/10", "", "49", 5e299), delta()),
+            "the impulse after the taps is not finite at sample 140 (1 of 600 samples");
+    refused("extreme impulse", init(parameters("3/14/15"), alternating(600, 100, 80)),
+            "the impulse after the taps is not finite at sample 102 (160 of 600 samples");
     refused("infinite weight", init(parameters("1/21/10", "", "1e-300", 1e10), delta()),
             "the weight of main is not finite");
 
@@ -314,7 +317,7 @@ int main(int argc, char **argv) {
         std::vector<double> sent = samples;
         std::string text;
         status = get_wave(session, samples, text);
-        expect(status == 0 && text.find("is not finite") != std::string::npos && samples == sent,
+        expect(status == 0 && text.find("output sample") != std::string::npos && samples == sent,
                "extreme wave", text);
         std::vector<double> fine(80, 0.5);
         expect(get_wave(session, fine, text) == 1 && all_finite(fine), "wave after a refusal", text);

@@ -460,13 +460,13 @@ def scaled_main(scale):
     return table.ravel()
 
 
-@pytest.mark.parametrize("taps, impulse, text, problem", [
-    ((2, 22, 8), delta(), parameters(reference=1e-300), "the impulse after the taps holds"),
-    ((2, 22, 8), delta(), parameters(table=scaled_main(5e299)), "the impulse after the taps holds"),
-    ((3, 14, 15), extreme(600, 100, 80), parameters(taps=(3, 14, 15)), "the impulse after the taps holds"),
-    ((2, 22, 8), delta(), parameters(table=scaled_main(1e10), reference=1e-300), "the weight of main is not finite"),
+@pytest.mark.parametrize("impulse, text, problem", [
+    (delta(), parameters(reference=1e-300), "not finite at sample 102 (3 of 600 samples"),
+    (delta(), parameters(table=scaled_main(5e299)), "not finite at sample 140 (1 of 600 samples"),
+    (extreme(600, 100, 80), parameters(taps=(3, 14, 15)), "not finite at sample 102 (160 of 600 samples"),
+    (delta(), parameters(table=scaled_main(1e10), reference=1e-300), "the weight of main is not finite (22 units"),
 ])
-def test_non_finite_init_results_are_refused(library, taps, impulse, text, problem):
+def test_non_finite_init_results_are_refused(library, impulse, text, problem):
     session = Session(library, impulse, text)
     assert session.status == 0
     assert problem in session.message
@@ -476,10 +476,10 @@ def test_non_finite_init_results_are_refused(library, taps, impulse, text, probl
 
 
 def test_tiny_unit_reference_names_the_count_and_the_first_sample(library):
-    # weights are 2 x -1 / 1e-300 and so on, each over 1e300, times the 1e12 of the delta: 3 samples overflow
+    # Every weight is beyond 1e300, so each tap's sample of the 1e12 delta overflows
     session = Session(library, delta(), parameters(reference=1e-300))
-    assert session.message.startswith("the impulse after the taps holds 3 non-finite samples, the first at sample "
-                                      "102 (weights -2e+300, 4.4e+301, -4e+300)")
+    assert session.message == ("the impulse after the taps is not finite at sample 102 (3 of 600 samples, weights "
+                               "-2e+300, 4.4e+301, -4e+300)")
     session.close()
 
 
@@ -505,7 +505,7 @@ def wave_call(library, session, samples):
     ((2, 22, 8), np.where(np.arange(80) == 43, math.nan, 0.5), "wave sample 43 is not finite"),
     ((2, 22, 8), np.where(np.arange(80) == 0, math.inf, 0.5), "wave sample 0 is not finite"),
     ((2, 22, 8), np.where(np.arange(80) == 79, -math.inf, 0.5), "wave sample 79 is not finite"),
-    ((3, 14, 15), extreme(80, 0, 80), "is not finite"),
+    ((3, 14, 15), extreme(80, 0, 80), "output sample"),
 ])
 def test_non_finite_get_wave_is_refused_and_leaves_the_model_as_it_was(library, taps, samples, problem):
     wave = bits_wave(BITS)
