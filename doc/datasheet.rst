@@ -852,14 +852,24 @@ other value, and PyBERT sets it through the same configurator. PyBERT's optimise
 Boolean and contiguous Integer inputs, so it does not sweep ``tx_taps``. A board team that wants the best
 setting steps through the 64 values.
 
-The library also refuses inputs that no simulator should send, each with a message. Init refuses a
-parameter string nested deeper than 32 lists, a bit time that is not finite and positive, a sample interval
-that is not finite and positive, larger than the bit time or smaller than a 1,048,576th of it, a row span
-(row_size times the sample interval) that is not finite, a non-finite impulse sample, and unit steps whose
-half-level crossing lies a unit interval or more from main's. GetWave returns 0 for a negative size or a
-missing wave, with the message in its output parameters (``(soartx_tx (message "..."))``). ``make
-ami-check`` builds the library with the address and undefined-behaviour sanitisers and runs the AMI unit
-tests and a C++ driver of good and bad calls on that build.
+The library also refuses inputs that no simulator should send, each with a message. Init refuses a null
+``AMI_memory_handle`` pointer and then allocates nothing. It refuses a parameter string nested deeper than
+32 lists, a ``tx_taps`` string spelt other than as the list spells it (a leading zero, a sign or a space),
+a bit time that is not finite and positive, a sample interval that is not finite and positive, larger
+than the bit time or smaller than a 1,048,576th of it, a row span (row_size times the sample interval)
+that is not finite, a non-finite impulse sample, and unit steps whose half-level crossing lies a unit
+interval or more from main's. It also refuses a tap weight that is not finite and an output impulse with
+any non-finite sample, and a refused Init leaves the impulse row as it was given. GetWave returns 0 for a
+negative size, a missing wave, a non-finite stimulus sample or a non-finite output sample, with the
+message in its output parameters (``(soartx_tx (message "..."))``), and leaves the wave and its own
+stimulus history unchanged. ``make ami-check`` builds the library with the address and
+undefined-behaviour sanitisers and runs the AMI unit tests and a C++ driver of good and bad calls on that
+build.
+
+Three legal settings, 2/15/15, 3/15/14 and 3/14/15, have a main smaller than pre plus post, so their
+low-frequency gain is inverted and the eye is closed. Init returns success for them with a message, for
+example ``taps 3/14/15 give an inverted low-frequency gain, because main 14 is smaller than pre plus post
+18``. Every other legal setting returns an empty message.
 
 Measured against the transistor lane in the CI run of commit f53aff7, each lane building its own one-corner
 .ibs from its own IBIS bench, and comparing on the lane's ladder at the lane's own even/odd UI difference:

@@ -1014,3 +1014,48 @@ de-emphasis 9.62 dB or more, return loss 9.35 dB or more (0.3 to 0.6 dB under th
 the wider switches add drain capacitance at the pads), duty 0.490 ps at worst with no dcc_fail, energy
 0.763 pJ/bit at tt (0.751 before), and the ss eye 77.82 mVppd with 0 errors. The lanes took 1,025 to
 1,100 CPU seconds of ngspice for 512 to 544 sent bits, and the whole CI run 34.8 minutes.
+
+AMI output guards
+-----------------
+
+The library checked each input on its own but never what it wrote, so finite inputs could still multiply
+into infinities, and its tap reader took more spellings than the .ami lists. Init now checks the tap
+weights and its own impulse, GetWave checks its stimulus and its output, and ``tx_taps`` must be spelt as
+in the list. Every case below stands in ``tests/ami_driver.cpp`` and ``tests/test_ami_library.py`` with
+its expected return and message, and ``make ami-check`` runs both on the sanitised build. The driver of
+commit e294796 finds 312 failed checks and a 1,960-byte leak on the library of commit 5b5ce2c, and none on
+its own (``runs/ami_guards.txt``).
+
+- Overflow in Init. A unit_reference of 1e-300 gives weights beyond 1e300, and a unit-step column scaled
+  to 1e300 a main weight near 4.5e299. Both are finite, but times the 1/dt of an impulse they overflow,
+  and Init returned success with infinite samples. An impulse alternating between +DBL_MAX and -DBL_MAX
+  at 3/14/15 did the same, through the difference b - a of the linear interpolation. Init now builds the
+  impulse in a row of its own and writes it back only if every sample is finite. Otherwise it returns 0
+  with the first bad sample, their count and the three weights, and the caller's row is left as given. A
+  weight that is itself not finite is refused before that, with its tap, units, level and
+  unit_reference.
+- Overflow in GetWave. A NaN or infinite stimulus sample went straight into the output, and a stimulus
+  near DBL_MAX overflowed as in Init. GetWave now refuses a non-finite input sample by index before it
+  touches its state. A non-finite output sample is refused after the call's samples are taken back off
+  the stimulus history, so the wave and the model are unchanged and the next call continues as if the
+  refused one had not been made.
+- Spellings of ``tx_taps``. The reader took one or two digits a field, so ``"01/21/10"``, ``"00/31/00"``
+  and ``"03/14/15"`` ran as the listed settings with an empty message. The list writes every field
+  without a leading zero, and a two-character field that starts with 0 is now refused, with the string
+  named in the message. The 64 settings have 144 such spellings. The tests generate all of them from
+  the rule of the list and add signs, spaces, hex, an exponent, empty fields and a full-width digit.
+- Null handle pointer. With a null AMI_memory_handle, Init allocated its model and had nowhere to hand it
+  back, so every such call leaked 980 bytes. Init now checks the pointer first and returns 0 with a
+  static message and an empty output string, having allocated nothing. The driver makes the call under
+  LeakSanitizer.
+- Inverted settings. 2/15/15, 3/15/14 and 3/14/15 are legal TAPS settings whose main is smaller than pre
+  plus post. Pre and post subtract, so the settled level is inverted and the eye is closed, while Init
+  returned an empty message. They stay in the list, because the logic accepts them, and Init now returns
+  success with a message that names the setting, main and pre plus post. A unit test with steps of 1 mV
+  a unit and a reference of 32 mV reads the sum of the Init impulse as (main - pre - post) / 32, below
+  zero for all three. Every other legal setting still returns an empty message, at every corner of the
+  written .ami.
+
+The project's own readers of the model (``model.ami_tx.run_ami`` and the PyBERT bench) still stop on any
+Init message, so they do not compare an eye at an inverted setting. The lane never runs one. Double close
+and GetWave after close are caller errors that the library cannot see, and they are not tested.
