@@ -195,34 +195,32 @@ int main(int argc, char **argv) {
     }
 
     // EVERY LISTED SETTING
-    const std::vector<std::string> inverted = {"2/15/15", "3/15/14", "3/14/15"};
+    const std::vector<std::vector<int>> inverted = {{2, 15, 15}, {3, 15, 14}, {3, 14, 15}};
     auto settings = legal_settings();
     expect(settings.size() == 64, "listed settings", std::to_string(settings.size()) + " settings, not 64");
     for (const auto &taps : settings) {
-        std::string value = spelt(taps);
-        Run run = init(parameters(value), delta());
-        bool messaged = std::find(inverted.begin(), inverted.end(), value) != inverted.end();
-        expect(run.status == 1 && run.message.empty() != messaged && all_finite(run.impulse), "listed " + value,
+        Run run = init(parameters(spelt(taps)), delta());
+        bool messaged = std::find(inverted.begin(), inverted.end(), taps) != inverted.end();
+        expect(run.status == 1 && run.message.empty() != messaged && all_finite(run.impulse), "listed " + spelt(taps),
                "status " + std::to_string(run.status) + ", message '" + run.message + "'");
         close_call(run.memory);
     }
 
     // INVERTED LOW-FREQUENCY GAIN
     // Legal settings that run, with a message
-    for (const std::string &taps : inverted) {
-        Run run = init(parameters(taps), delta());
-        int pre = std::stoi(taps.substr(0, 1));
-        int post = std::stoi(taps.substr(5, 2));
-        std::string part = "taps " + taps + " give an inverted low-frequency gain, because main " +
-                           taps.substr(2, 2) + " is smaller than pre plus post " + std::to_string(pre + post);
-        expect(run.status == 1 && run.message == part && all_finite(run.impulse) && run.impulse != run.given,
-               "inverted " + taps, "status " + std::to_string(run.status) + ", message '" + run.message + "'");
+    for (const auto &taps : inverted) {
+        Run run = init(parameters(spelt(taps)), delta());
+        std::string said = "taps " + spelt(taps) + " give an inverted low-frequency gain, because main " +
+                           std::to_string(taps[1]) + " is smaller than pre plus post " +
+                           std::to_string(taps[0] + taps[2]);
+        expect(run.status == 1 && run.message == said && all_finite(run.impulse) && run.impulse != run.given,
+               "inverted " + spelt(taps), "status " + std::to_string(run.status) + ", message '" + run.message + "'");
         std::vector<double> wave(80);
         for (std::size_t k = 0; k < wave.size(); ++k)
             wave[k] = k < 40 ? 0.5 : -0.5;
         std::string text;
         expect(get_wave(run, wave, text) == 1 && all_finite(wave) && text.find("(w_main ") != std::string::npos,
-               "inverted getwave " + taps, text);
+               "inverted getwave " + spelt(taps), text);
         close_call(run.memory);
     }
 

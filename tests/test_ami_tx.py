@@ -358,3 +358,30 @@ def test_every_allowed_input_gives_init_success_and_its_weights(library, tmp_pat
             checked += 1
     assert checked == 192
     assert messaged == 9
+
+
+def test_released_model_messages_exactly_the_settings_whose_gain_is_inverted(library):
+    # The library's rule (main below pre plus post) against the weights of the measured unit steps
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
+
+    release = Path(__file__).resolve().parents[1] / "ibis" / "soartx_tx.ami"
+    configurator = AMIParamConfigurator(release.read_text())
+    assert not configurator.ami_parsing_errors
+    model = AMIModel(str(library))
+    impulse = np.zeros(400)
+    impulse[100] = 1 / ami_tx.DT
+    inverted = set()
+    for sim_corner in ("typ", "min", "max"):
+        configurator.sim_corner = sim_corner
+        for value in configurator.ami_param_defs["Model_Specific"]["tx_taps"].pvalue:
+            configurator.set_param_val(["Model_Specific", "tx_taps"], value)
+            init = configurator.get_init(bit_time=ami_tx.UI, sample_interval=ami_tx.DT, channel_response=impulse,
+                                         ami_params=configurator.input_ami_params)
+            model.initialize(init)
+            gain = sum(ami_tx.reported_weights(model.ami_params_out).values())
+            assert np.isfinite(gain) and gain != 0, f"{value} at {sim_corner}"
+            assert bool(model.msg) == (gain < 0), f"{value} at {sim_corner}: gain {gain}, message {model.msg}"
+            if gain < 0:
+                inverted.add(value)
+    assert inverted == {"2/15/15", "3/15/14", "3/14/15"}
