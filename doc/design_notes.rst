@@ -1024,7 +1024,8 @@ weights and its own impulse, GetWave checks its stimulus and its output, and ``t
 in the list. Every case below stands in ``tests/ami_driver.cpp`` and ``tests/test_ami_library.py`` with
 its expected return and message, and ``make ami-check`` runs both on the sanitised build. The driver of
 commit e294796 finds 312 failed checks and a 1,960-byte leak on the library of commit 5b5ce2c, and none on
-its own (``runs/ami_guards.txt``).
+its own. At commit 57a29aa ``make ami-check`` and ``make test`` pass with no sanitiser report
+(``runs/ami_guards.txt``).
 
 - Overflow in Init. A unit_reference of 1e-300 gives weights beyond 1e300, and a unit-step column scaled
   to 1e300 a main weight near 4.5e299. Both are finite, but times the 1/dt of an impulse they overflow,
@@ -1053,8 +1054,10 @@ its own (``runs/ami_guards.txt``).
   returned an empty message. They stay in the list, because the logic accepts them, and Init now returns
   success with a message that names the setting, main and pre plus post. A unit test with steps of 1 mV
   a unit and a reference of 32 mV reads the sum of the Init impulse as (main - pre - post) / 32, below
-  zero for all three. Every other legal setting still returns an empty message, at every corner of the
-  written .ami.
+  zero for all three. On the release copy of the .ami their weights add up to -0.056 to -0.123 at the
+  three corners, and those of 1/16/15, 2/16/14 and 3/16/13, where main equals pre plus post, to +0.001
+  to +0.006, so the rule on the units marks the same settings as the measured weights. A test holds the
+  message against the sign of the weight sum for every listed setting at every corner of that copy.
 
 The project's own readers of the model (``model.ami_tx.run_ami`` and the PyBERT bench) still stop on any
 Init message, so they do not compare an eye at an inverted setting. The lane never runs one. Double close
