@@ -1023,7 +1023,7 @@ into infinities, and its tap reader took more spellings than the .ami lists. Ini
 weights and its own impulse, GetWave checks its stimulus and its output, and ``tx_taps`` must be spelt as
 in the list. Every case below stands in ``tests/ami_driver.cpp`` and ``tests/test_ami_library.py`` with
 its expected return and message, and ``make ami-check`` runs both on the sanitised build. The driver of
-commit e294796 finds 312 failed checks and a 1,960-byte leak on the library of commit 5b5ce2c, and none on
+commit 57a29aa finds 312 failed checks and a 1,960-byte leak on the library of commit 5b5ce2c, and none on
 its own. At commit 57a29aa ``make ami-check`` and ``make test`` pass with no sanitiser report
 (``runs/ami_guards.txt``).
 
