@@ -444,8 +444,15 @@ limit was eased. Where a finding is still open, the last column names its key in
      - The AMI library gives Init success with non-finite samples for extreme table values, accepts
        two-digit tap strings and leaks on a null memory-handle pointer.
      - low-medium
-     - Open.
-     - ``review_ami_output_guards``
+     - Init builds the impulse in its own row and refuses it, with the first bad sample named, unless every
+       sample is finite. GetWave refuses a non-finite stimulus or output and leaves the wave and its
+       history as they were. A tap field is one or two digits with no leading zero, so exactly the
+       listed spellings pass. A null memory-handle pointer is refused before anything is allocated. The
+       three legal settings whose main is smaller than pre plus post (2/15/15, 3/15/14, 3/14/15) get
+       success with a message that names the inverted low-frequency gain.
+     - ``tests/ami_driver.cpp`` and ``tests/test_ami_library.py`` under ``make ami-check`` (sanitised,
+       with the leak checker), ``runs/ami_guards.txt`` (the same driver on the old source gave 312
+       failed checks and 980 bytes leaked a null-handle call)
    * - R33
      - The .ibs gives Vmeas without its reference load, and vdiff on an output-only pair.
      - low
@@ -460,11 +467,11 @@ limit was eased. Where a finding is still open, the last column names its key in
        library now takes each tap's level as the peak of its unit pulse and the writer gives
        ``unit_reference`` as the steered level of all 32 units in the fixture. The comparison reads the
        eye on the lane's 0.25 ps grid, on the lane's own ladder and at the lane's own even/odd UI
-       difference. The PyBERT recipe and the message for settings with an inverted low-frequency gain
-       are open.
+       difference. Init gives success with a message for the settings whose low-frequency gain is
+       inverted (see R32). The PyBERT recipe is open.
      - ``runs/ami_vs_lane.txt``, the ami_vs_lane row of the CI run named in the README, ``make pybert`` on
-       the release copy (``runs/pybert_*.txt``); ``review_pybert_recipe`` and
-       ``review_ami_output_guards`` for the open parts.
+       the release copy (``runs/pybert_*.txt``), ``make ami-check``; ``review_pybert_recipe`` for the open
+       part.
    * - R35
      - The budget chose 0/21/11 at tt where an earlier run chose 1/21/10, because the two lie within
        0.2 mV of each other, and the transistor eye moved by 4.3 %. The README and the pending list quoted
