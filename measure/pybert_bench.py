@@ -33,6 +33,7 @@ LEAD_BITS = 128            # ahead of the compared bits, as in the lane
 MAX_LATENCY_UI = 100       # under one PRBS7 period, so the alignment cannot slip by a whole period
 CHANNEL_DB = 14.0
 CHANNEL_TOLERANCE_DB = 0.3
+NYQUIST_HZ = 12.5e9
 RX_OHM = 100.0
 RX_LEG_PF = 0.15
 READ_BACK_TOLERANCE = 1e-9
@@ -202,25 +203,43 @@ def without_vmeas(text):
     return "\n".join(line for number, line in enumerate(lines, start=1) if number not in drop) + "\n"
 
 
-def with_c_comp_scale(text, scale):
-    """C_comp of [Model] and [C Comp Corner] in every column times scale."""
+# C_COMP ENTRY
+# PyBERT 11.2 sets Cs to C_comp / 2 and its channel function halves Cs again as two pads in series, so the line
+# sees C_comp / 4 differential instead of C_comp / 2. The copy PyBERT loads gives twice the pad's C_comp.
+
+C_COMP_ENTRY = 2.0
+CS_TOLERANCE = 1e-6
+
+
+def with_c_comp_entry(text, entry):
+    """C_comp of [Model], and of [C Comp Corner] where given, set to entry in typ and NA in min and max."""
+    if not (np.isfinite(entry) and entry > 0):
+        raise PyBertError(f"a C_comp entry of {entry} F is not a capacitance")
     lines = text.splitlines()
-    found = ibis_file.sections(text, "the .ibs")
-    scaled = set()
-    for section in found:
+    written = set()
+    for section in ibis_file.sections(text, "the .ibs"):
         if section.keyword not in ("model", "c comp corner"):
             continue
         for number, row in section.rows:
             tokens = row.split()
-            if len(tokens) == 4 and tokens[0].lower() == "c_comp":
-                cells = [cell if cell.upper() == "NA" else
-                         f"{ibis_file.number(cell, f'the .ibs, line {number}') * scale * 1e15:.5g}f"
-                         for cell in tokens[1:]]
-                lines[number - 1] = "  ".join([tokens[0]] + cells)
-                scaled.add(section.keyword)
-    if "model" not in scaled:
+            if tokens and tokens[0].lower() == "c_comp":
+                if len(tokens) != 4:
+                    raise PyBertError(f"the .ibs, line {number}: '{row}' does not give C_comp at typ, min and max")
+                lines[number - 1] = f"{tokens[0]}  {entry * 1e15:.6g}f  NA  NA"
+                written.add(section.keyword)
+    if "model" not in written:
         raise PyBertError("the .ibs has no C_comp row in [Model]")
     return "\n".join(lines) + "\n"
+
+
+def expected_cs(pad_c_comp, loaded_c_comp, entry):
+    """The Cs that PyBERT must report: the pad's own C_comp with the entry, half the loaded one without."""
+    if entry:
+        if abs(loaded_c_comp - C_COMP_ENTRY * pad_c_comp) > CS_TOLERANCE * loaded_c_comp:
+            raise PyBertError(f"the copy gives C_comp {loaded_c_comp * 1e15:.3f} fF, not {C_COMP_ENTRY:g} times the "
+                              f"pad's {pad_c_comp * 1e15:.3f} fF")
+        return pad_c_comp
+    return loaded_c_comp / 2
 
 
 def model_values(text):
@@ -289,8 +308,18 @@ def same_value(sent, asked):
 
 # SOURCE
 
-def thevenin(ibs_path, column):
-    """Open-circuit differential amplitude of a full switch (sink current times R_leg), from the V-I tables."""
+@dataclass(frozen=True)
+class Source:
+    vod: float              # open-circuit differential amplitude of a full switch, sink current times R_leg
+    r_leg: float
+    i_switch: float
+    vdd: float
+    c_comp: float           # the pad's own C_comp at the column
+    edge: np.ndarray        # differential step from 0 to 1 on the DT grid of model.ami_tx
+
+
+def source(ibs_path, column):
+    """The corner's source as the project reads the .ibs: V-I tables, C_comp by corner and the V-t edge."""
     try:
         ibis, _, failure = ami_tx.load_ibis(ibs_path)
     except ami_tx.AmiTxError as error:
@@ -298,12 +327,87 @@ def thevenin(ibs_path, column):
     if ibis is None:
         raise PyBertError(f"pyibis-ami could not parse {ibs_path}: {failure}")
     try:
-        corners = ibis_file.read(ibs_path, ibis.mod).c_comp_corner
-        tables = ami_tx.leg(ibis.model, column, corners)
+        tables_file = ibis_file.read(ibs_path, ibis.mod)
+        tables = ami_tx.leg(ibis.model, column, tables_file.c_comp_corner)
         r_leg, i_switch, _ = ami_tx.operating_point(tables)
+        edge, _ = ami_tx.edge(tables_file, column, tables)
     except (ami_tx.AmiTxError, ibis_file.IbisFileError) as error:
         raise PyBertError(f"{ibs_path}: {error}") from None
-    return i_switch * r_leg, r_leg, i_switch, tables.vdd
+    return Source(i_switch * r_leg, r_leg, i_switch, tables.vdd, tables.c_comp, edge)
+
+
+def thevenin(ibs_path, column):
+    """Open-circuit differential amplitude of a full switch (sink current times R_leg), from the V-I tables."""
+    found = source(ibs_path, column)
+    return found.vod, found.r_leg, found.i_switch, found.vdd
+
+
+# EDGE IN THE CHANNEL
+# PyBERT drives its analog model with an ideal edge. For the study of that edge, the corner's V-t edge is
+# multiplied into the through paths of the channel. PyBERT builds the channel from SDD21 and the reference
+# impedance alone, so this equals a source with that edge, apart from the edge acting twice on the round
+# trip between the two ends' small reflections.
+
+THROUGH = ((2, 0), (3, 0), (2, 1), (3, 1))     # receiver port from transmitter port, zero-based
+
+
+def edge_response(shape, dt, f):
+    """Transfer function of a step that follows shape (from 0 to 1, on a dt grid) instead of an ideal step."""
+    shape = np.asarray(shape, dtype=float)
+    if len(shape) < 2 or not np.all(np.isfinite(shape)):
+        raise PyBertError("the edge needs at least two finite samples")
+    if abs(shape[0]) > 1e-9 or abs(shape[-1] - 1) > 1e-9:
+        raise PyBertError(f"the edge runs from {shape[0]:g} to {shape[-1]:g}, not from 0 to 1")
+    steps = np.diff(shape, prepend=0.0)
+    delay = dt * np.arange(len(steps))
+    return np.exp(-2j * np.pi * np.outer(np.asarray(f, dtype=float), delay)) @ steps
+
+
+def read_touchstone4(path):
+    """Frequencies and S of a 4-port Touchstone file in Hz and RI, as model.channel writes it."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise PyBertError(f"cannot read the channel {path}: {error.strerror}") from None
+    option = next((line for line in lines if line.startswith("#")), None)
+    if option is None or option.split()[1:] != ["Hz", "S", "RI", "R", "50"]:
+        raise PyBertError(f"{path}: the option line must be '# Hz S RI R 50', not '{option}'")
+    values = []
+    for number, line in enumerate(lines, start=1):
+        text = line.split("!")[0].strip()
+        if not text or text.startswith("#"):
+            continue
+        try:
+            values += [float(field) for field in text.split()]
+        except ValueError:
+            raise PyBertError(f"{path}:{number}: non-numeric value in '{text}'") from None
+    if not values or len(values) % 33:
+        raise PyBertError(f"{path}: {len(values)} numbers do not make rows of a frequency and 16 complex S")
+    rows = np.array(values).reshape(-1, 33)
+    s = (rows[:, 1::2] + 1j * rows[:, 2::2]).reshape(-1, 4, 4)
+    return rows[:, 0], s
+
+
+def sdd21(s):
+    return (s[:, 2, 0] - s[:, 2, 1] - s[:, 3, 0] + s[:, 3, 1]) / 2
+
+
+def edged_channel(channel, shape, dt, path):
+    """The channel with the edge in its through paths, written to path. Its loss at Nyquist in dB."""
+    f, s = read_touchstone4(channel)
+    response = edge_response(shape, dt, f)
+    s = s.copy()
+    for far, near in THROUGH:
+        s[:, far, near] *= response
+        s[:, near, far] *= response
+    lines = [f"! {Path(channel).name} with a V-t edge in its through paths, written by measure.pybert_bench.",
+             "! Ports 1 and 2 at the transmitter end, 3 and 4 at the receiver end, as in the original.",
+             "# Hz S RI R 50"]
+    for frequency, matrix in zip(f, s):
+        pairs = " ".join(f"{value.real:.9g} {value.imag:.9g}" for value in matrix.ravel())
+        lines.append(f"{frequency:.9g} {pairs}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return -20 * np.log10(np.interp(NYQUIST_HZ, f, np.abs(sdd21(s))))
 
 
 # QT LIBRARIES
@@ -367,9 +471,9 @@ class PyBertWave:
 
 WAVE_HEADER = re.compile(r"#\s*(\w+)\s*=\s?(.*)")
 WAVE_COLUMNS = ["time_s", "rx_in_v"]
-NEEDED = ("pybert_version", "ui_s", "rs_ohm", "cs_f", "channel_loss_db", "bit_rate", "vod", "rin", "cin",
-          "ami_out", "ami_message", "bits")
-NUMERIC = ("ui_s", "rs_ohm", "cs_f", "channel_loss_db", "bit_rate", "vod", "rin", "cin")
+NEEDED = ("pybert_version", "ui_s", "rs_ohm", "cs_f", "ibis_c_comp_f", "channel_loss_db", "bit_rate", "vod", "rin",
+          "cin", "ami_out", "ami_message", "bits")
+NUMERIC = ("ui_s", "rs_ohm", "cs_f", "ibis_c_comp_f", "channel_loss_db", "bit_rate", "vod", "rin", "cin")
 
 
 def read_wave(path):
@@ -478,15 +582,24 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def check_run(wave, settings, inputs=None):
+def check_run(wave, settings, inputs=None, cs=None, loaded_c_comp=None, channel_db=CHANNEL_DB):
     """Refuses a run whose channel, settings or AMI model PyBERT did not take as asked.
 
-    inputs, when given, are the AMI inputs that PyBERT must have sent to AMI_Init, by name."""
+    inputs, when given, are the AMI inputs that PyBERT must have sent to AMI_Init, by name. cs is the Cs
+    that PyBERT must report and loaded_c_comp the C_comp that the copy gives, both in F."""
     header = wave.header
     loss = header["channel_loss_db"]
-    if abs(loss - CHANNEL_DB) > CHANNEL_TOLERANCE_DB:
-        raise PyBertError(f"PyBERT read the channel at {loss:.2f} dB at 12.5 GHz, not {CHANNEL_DB:g} "
+    if abs(loss - channel_db) > CHANNEL_TOLERANCE_DB:
+        raise PyBertError(f"PyBERT read the channel at {loss:.2f} dB at 12.5 GHz, not {channel_db:.2f} "
                           f"+-{CHANNEL_TOLERANCE_DB:g} dB; check the port order (renumber)")
+    if loaded_c_comp is not None:
+        read = header["ibis_c_comp_f"]
+        if not abs(read - loaded_c_comp) <= CS_TOLERANCE * loaded_c_comp:
+            raise PyBertError(f"pyibis-ami read C_comp {read * 1e15:.3f} fF from the copy, which gives "
+                              f"{loaded_c_comp * 1e15:.3f} fF")
+    if cs is not None and not abs(header["cs_f"] - cs) <= CS_TOLERANCE * cs:
+        raise PyBertError(f"PyBERT took Cs {header['cs_f'] * 1e15:.3f} fF where {cs * 1e15:.3f} fF was expected, "
+                          "so its handling of C_comp is not the one the C_comp entry makes up for")
     for name, asked in (("bit_rate", settings["bit_rate_gbps"]), ("vod", settings["vod"]),
                         ("rin", settings["rin"]), ("cin", settings["cin_pf"])):
         if abs(header[name] - asked) > READ_BACK_TOLERANCE * max(abs(asked), 1.0):
@@ -527,9 +640,10 @@ def corner_heading(corner, column, source):
             "PyBERT, which reads the typ column alone. Not a release file."]
 
 
-def prepare_model(folder, corner, release, library, vmeas=None, c_comp_scale=None, typ_column=False,
-                  drop_vmeas=False):
-    """The model PyBERT loads: the release files at tt, a one-corner copy at ss and ff."""
+def prepare_model(folder, corner, release, library, c_comp=None, vmeas=None, typ_column=False, drop_vmeas=False):
+    """The copy of the release files that PyBERT loads, with the corner's column in typ at ss and ff.
+
+    With c_comp, the pad's own C_comp in F, the copy gives the C_comp entry in its place."""
     column = COLUMNS[corner]
     ibs_source, ami_source = Path(release) / "soartx.ibs", Path(release) / "soartx_tx.ami"
     for path in (ibs_source, ami_source, Path(library)):
@@ -545,8 +659,10 @@ def prepare_model(folder, corner, release, library, vmeas=None, c_comp_scale=Non
         ibs = without_vmeas(ibs)
     if vmeas is not None:
         ibs = with_vmeas(ibs, vmeas)
-    if c_comp_scale is not None:
-        ibs = with_c_comp_scale(ibs, c_comp_scale)
+    if c_comp is not None:
+        ibs = with_c_comp_entry(ibs, C_COMP_ENTRY * c_comp)
+        ibs = (f"| C_comp is entered at {C_COMP_ENTRY:g} times the pad's {c_comp * 1e15:.2f} fF, because PyBERT "
+               "halves it twice.\n" + ibs)
 
     model = Path(folder) / "model"
     model.mkdir(parents=True, exist_ok=True)
@@ -598,7 +714,13 @@ def parse_arguments(argv):
     vmeas.add_argument("--vmeas", type=float, help="set Vmeas (V) in the [Model] of the copy PyBERT loads")
     vmeas.add_argument("--without-vmeas", action="store_true",
                        help="take Vmeas out of the copy PyBERT loads, so it reads zout at Vdd/2")
-    study.add_argument("--c-comp-scale", type=float, help="scale C_comp in the copy PyBERT loads")
+    c_comp = study.add_mutually_exclusive_group()
+    c_comp.add_argument("--released-c-comp", action="store_true",
+                        help="load C_comp as the release gives it, which PyBERT halves twice")
+    c_comp.add_argument("--c-comp-corner", choices=COLUMNS,
+                        help="enter the C_comp of this corner instead of the one PyBERT's analog model reads")
+    study.add_argument("--edge", action="store_true",
+                       help="put the corner's V-t edge into the channel's through paths, in place of the ideal edge")
     study.add_argument("--typ-column", action="store_true",
                        help="load the release files unchanged, so PyBERT reads the tt column at any corner")
     study.add_argument("--ami-corner", choices=("typ", "min", "max"),
@@ -635,24 +757,40 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         extra = dict(setting_value(text) for text in arguments.set)
         lane = read_record(arguments.record, corner)
+        release_ibs = Path(arguments.release) / "soartx.ibs"
+        if not release_ibs.is_file():
+            raise PyBertError(f"missing {release_ibs}")
+
+        # PyBERT's analog model reads the typ column, which holds the corner in the one-corner copy
+        analog_column = "typ" if arguments.typ_column else column
+        corner_source = source(release_ibs, column)
+        analog_source = corner_source if analog_column == column else source(release_ibs, analog_column)
+        c_comp_column = COLUMNS[arguments.c_comp_corner] if arguments.c_comp_corner else analog_column
+        pad_c_comp = source(release_ibs, c_comp_column).c_comp if c_comp_column != analog_column \
+            else analog_source.c_comp
+        entry = not arguments.released_c_comp
+
         ibs_path, ami_text, ibs_text = prepare_model(folder, corner, arguments.release, arguments.library,
-                                                     arguments.vmeas, arguments.c_comp_scale, arguments.typ_column,
-                                                     arguments.without_vmeas)
+                                                     pad_c_comp if entry else None, arguments.vmeas,
+                                                     arguments.typ_column, arguments.without_vmeas)
         loaded_vmeas, loaded_c_comp = model_values(ibs_text)
+        cs = expected_cs(pad_c_comp, loaded_c_comp, entry)
 
         # The AMI sim_corner stays at typ unless asked, so the release files unchanged give typ's inputs.
         ami_column = (arguments.ami_corner or "typ") if arguments.typ_column else column
         release_ami = (Path(arguments.release) / "soartx_tx.ami").read_text()
-        vod, r_leg, i_switch, vdd = thevenin(Path(arguments.release) / "soartx.ibs", column)
-        if arguments.vod is not None:
-            vod = arguments.vod
+        vod = corner_source.vod if arguments.vod is None else arguments.vod
         if not Path(arguments.channel).is_file():
             raise PyBertError(f"missing {arguments.channel}; python -m model.channel --write channel/ writes it")
+        channel, channel_db = Path(arguments.channel).resolve(), CHANNEL_DB
+        if arguments.edge:
+            channel = folder / "channel_edge.s4p"
+            channel_db = edged_channel(arguments.channel, analog_source.edge, ami_tx.DT, channel)
         check_qt(arguments.venv)
 
         settings = {
             "bit_rate_gbps": BIT_RATE_GBPS, "nbits": NBITS, "eye_bits": 4 * PERIOD, "pattern": "PRBS-7",
-            "seed": 1, "channel": str(Path(arguments.channel).resolve()), "renumber": True,
+            "seed": 1, "channel": str(channel), "renumber": True,
             "ibs": str(ibs_path.resolve()), "getwave": not arguments.init, "ami": tap_settings(ami_text, lane.taps),
             "ami_corner": arguments.ami_corner, "vod": vod, "rin": RX_OHM, "cin_pf": arguments.cin_pf,
             "rn": 0.01 if arguments.noise else 0.0, "pn_mag": 0.01 if arguments.noise else 0.0,
@@ -661,8 +799,8 @@ def main(argv=None):
         wave_path, cpu = run_pybert(arguments.venv, folder, settings)
         wave = read_wave(wave_path)
         inputs = {**settings["ami"], **corner_inputs(release_ami, ami_column)}
-        weights = check_run(wave, settings, inputs)
-        first, figures = far_end_eye(wave, vdd, 1 if arguments.odd_window else 0)
+        weights = check_run(wave, settings, inputs, cs, loaded_c_comp, channel_db)
+        first, figures = far_end_eye(wave, corner_source.vdd, 1 if arguments.odd_window else 0)
     except PyBertError as error:
         print(f"pybert: {error}", file=sys.stderr)
         return 1
@@ -683,13 +821,16 @@ def main(argv=None):
         ("ami_mode", "Init" if arguments.init else "GetWave"),
         ("ami_corner", header.get("ami_corner", "")),
         ("vod_v", f"{vod:.4f}"),
-        ("r_leg_ohm", f"{r_leg:.3f}"),
-        ("i_switch_ma", f"{i_switch * 1e3:.4f}"),
+        ("r_leg_ohm", f"{corner_source.r_leg:.3f}"),
+        ("i_switch_ma", f"{corner_source.i_switch * 1e3:.4f}"),
         ("model_vmeas_v", "none" if loaded_vmeas is None else f"{loaded_vmeas:.4f}"),
-        ("model_c_comp_ff", f"{loaded_c_comp * 1e15:.2f}"),
+        ("pad_c_comp_ff", f"{pad_c_comp * 1e15:.2f} ({c_comp_column} column)"),
+        ("model_c_comp_ff", f"{loaded_c_comp * 1e15:.2f} ("
+                            + (f"entry, {C_COMP_ENTRY:g} times the pad's" if entry else "as released") + ")"),
         ("pybert_rs_ohm", f"{header['rs_ohm']:.3f}"),
         ("pybert_cs_ff", f"{header['cs_f'] * 1e15:.2f}"),
         ("rx", f"{RX_OHM:g} ohm, {arguments.cin_pf * 1e3:g} fF a leg"),
+        ("channel", shown(channel) + (f" (V-t edge of the {analog_column} column)" if arguments.edge else "")),
         ("channel_loss_db", f"{header['channel_loss_db']:.3f}"),
         ("extra", ", ".join(f"{name}={value}" for name, value in extra.items()) or "none"),
         ("first_compared_bit", str(first)),

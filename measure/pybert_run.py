@@ -114,7 +114,8 @@ def main(argv):
     loss = -20 * np.log10(np.interp(NYQUIST, np.asarray(bert.f), raw))
 
     header = {"pybert_version": __version__, "status": status, "simulate_cpu_s": f"{cpu:.3f}",
-              "ui_s": f"{bert.ui:.9g}", "rs_ohm": f"{bert.Rs:.6g}", "cs_f": f"{bert.Cs:.6g}",
+              "ui_s": f"{bert.ui:.9g}", "rs_ohm": f"{bert.Rs:.6g}", "cs_f": f"{bert.Cs:.9g}",
+              "ibis_c_comp_f": f"{bert._tx_ibis.model.ccomp[0]:.9g}",
               "channel_loss_db": f"{loss:.4f}", "ami_corner": bert._tx_cfg.sim_corner}
     header.update({name: str(getattr(bert, name)) for name in READ_BACK})
     header.update(ami_report(bert.console_log))

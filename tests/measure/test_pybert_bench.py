@@ -245,8 +245,8 @@ def test_ami_without_corner_inputs_fails():
 def test_vmeas_and_c_comp_edits(tmp_path):
     from pyibisami.ibis.file import IBISModel
 
-    text = pybert_bench.with_c_comp_scale(pybert_bench.with_vmeas(RELEASE_IBS.read_text(), 0.6), 2.0)
-    assert re.search(r"(?m)^C_comp\s+324\.56f\s+339\.02f\s+310\.68f$", text)
+    text = pybert_bench.with_c_comp_entry(pybert_bench.with_vmeas(RELEASE_IBS.read_text(), 0.6), 324.56e-15)
+    assert re.search(r"(?m)^C_comp\s+324\.56f\s+NA\s+NA$", text)
     path = tmp_path / "soartx.ibs"
     path.write_text(text)
     model = IBISModel(str(path)).model
@@ -286,16 +286,47 @@ def test_without_vmeas_reads_zout_at_half_vdd(tmp_path):
         pybert_bench.without_vmeas(RELEASE_IBS.read_text())
 
 
-def test_c_comp_scale_follows_both_sections():
-    text = pybert_bench.with_c_comp_scale(new_format_ibs(), 2.0)
-    assert re.search(r"(?m)^C_comp\s+324\.56f\s+310\.68f\s+339\.02f$", text)
-    assert re.search(r"(?m)^C_comp\s+324\.56f\s+339\.02f\s+310\.68f$", text)
-    assert pybert_bench.model_values(text)[1] == pytest.approx(324.56e-15)
+def test_c_comp_entry_follows_both_sections():
+    text = pybert_bench.with_c_comp_entry(new_format_ibs(), 335.58e-15)
+    assert len(re.findall(r"(?m)^C_comp  335\.58f  NA  NA$", text)) == 2
+    assert "162.28f" not in text.split("[Model Spec]")[0].split("[Model]")[1]
+    assert pybert_bench.model_values(text)[1] == pytest.approx(335.58e-15)
     with pytest.raises(PyBertError, match="no C_comp row in \\[Model\\]"):
-        pybert_bench.with_c_comp_scale(new_format_ibs().replace("C_comp         162.28f    155.34f    169.51f\n", ""),
-                                       2.0)
+        pybert_bench.with_c_comp_entry(new_format_ibs().replace("C_comp         162.28f    155.34f    169.51f\n", ""),
+                                       335.58e-15)
+    with pytest.raises(PyBertError, match="does not give C_comp at typ, min and max"):
+        pybert_bench.with_c_comp_entry(new_format_ibs().replace("162.28f    155.34f    169.51f", "162.28f 155.34f"),
+                                       335.58e-15)
+    for entry in (0.0, -1e-13, float("nan")):
+        with pytest.raises(PyBertError, match="is not a capacitance"):
+            pybert_bench.with_c_comp_entry(new_format_ibs(), entry)
     with pytest.raises(PyBertError, match="no C_comp row"):
         pybert_bench.model_values(RELEASE_IBS.read_text().replace(C_COMP_BY_CORNER + "\n", ""))
+
+
+def test_pyibis_ami_reads_the_entry(tmp_path):
+    from pyibisami.ibis.file import IBISModel
+
+    path = tmp_path / "soartx.ibs"
+    path.write_text(pybert_bench.with_c_comp_entry(new_format_ibs(), 2 * 169.51e-15))
+    assert IBISModel(str(path)).model.ccomp[0] == pytest.approx(339.02e-15)
+
+
+def test_expected_cs_with_and_without_the_entry():
+    # PyBERT 11.2 reports Cs as half the C_comp it read, so the entry of twice the pad's C_comp gives the pad's
+    assert pybert_bench.expected_cs(167.79e-15, 335.58e-15, True) == pytest.approx(167.79e-15)
+    assert pybert_bench.expected_cs(167.79e-15, 167.79e-15, False) == pytest.approx(83.895e-15)
+    for loaded in (167.79e-15, 671.16e-15):
+        with pytest.raises(PyBertError, match="not 2 times the pad's 167.790 fF"):
+            pybert_bench.expected_cs(167.79e-15, loaded, True)
+
+
+@pytest.mark.parametrize("column, c_comp", [("typ", 162.28e-15), ("min", 169.51e-15), ("max", 155.34e-15)])
+def test_source_takes_c_comp_by_corner(tmp_path, column, c_comp):
+    # [Model] lists C_comp by value (min 155.34 fF is ff), [C Comp Corner] by corner
+    path = tmp_path / "soartx.ibs"
+    path.write_text(new_format_ibs())
+    assert pybert_bench.source(path, column).c_comp == pytest.approx(c_comp)
 
 
 # TAPS AND SOURCE
@@ -370,7 +401,7 @@ def waveform(bits, levels):
 
 def header(bits, **changes):
     values = {"pybert_version": "11.2.0", "status": "Ready.", "ui_s": "4e-11", "rs_ohm": "93.6769",
-              "cs_f": "8.114e-14", "channel_loss_db": "14.0000", "bit_rate": "25.0", "vod": "0.397",
+              "cs_f": "8.114e-14", "ibis_c_comp_f": "1.6228e-13", "channel_loss_db": "14.0000", "bit_rate": "25.0", "vod": "0.397",
               "rin": "100.0", "cin": "0.15", "ami_corner": "typ",
               "ami_out": "(soartx_tx (w_pre -0.029)(w_main 0.663)(w_post -0.312)(delay_pre_ps -0.48))",
               "ami_message": "", "bits": "".join(str(int(bit)) for bit in bits)}
@@ -405,6 +436,8 @@ def test_wave_reads_back(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("time_s rx_in_v\n", ""), "expected a header line"),
     (lambda text: text.replace("# vod = 0.397\n", ""), "lacks vod"),
+    (lambda text: text.replace("# ibis_c_comp_f = 1.6228e-13\n", ""), "lacks ibis_c_comp_f"),
+    (lambda text: text.replace("# cs_f = 8.114e-14", "# cs_f = 81.14f"), "cs_f = 81.14f is not a number"),
     (lambda text: text.replace("# rin = 100.0", "# rin = 100 ohm"), "is not a number"),
     (lambda text: text.replace("# status = Ready.", "# status = Ready.\n# status = again"), "given twice"),
     (lambda text: text.replace("# bits = 1", "# bits = 2"), "0 and 1 only"),
@@ -524,6 +557,26 @@ def test_run_checks_accept(tmp_path, changes, getwave, weights):
     assert len(found) == weights
 
 
+@pytest.mark.parametrize("cs, loaded, message", [
+    (1.6228e-13, None, "took Cs 81.140 fF where 162.280 fF was expected"),
+    (4.057e-14, None, "took Cs 81.140 fF where 40.570 fF was expected"),
+    (None, 3.2456e-13, "read C_comp 162.280 fF from the copy, which gives 324.560 fF"),
+])
+def test_run_checks_refuse_another_c_comp(tmp_path, cs, loaded, message):
+    path, _ = good_wave(tmp_path)
+    with pytest.raises(PyBertError, match=message):
+        pybert_bench.check_run(pybert_bench.read_wave(path), SETTINGS, cs=cs, loaded_c_comp=loaded)
+
+
+def test_run_checks_accept_the_c_comp_and_edge_loss(tmp_path):
+    path, _ = good_wave(tmp_path, changes={"channel_loss_db": "14.2530"})
+    wave = pybert_bench.read_wave(path)
+    assert len(pybert_bench.check_run(wave, SETTINGS, cs=8.114e-14, loaded_c_comp=1.6228e-13,
+                                      channel_db=14.253)) == 3
+    with pytest.raises(PyBertError, match="not 14.70"):
+        pybert_bench.check_run(wave, SETTINGS, channel_db=14.7)
+
+
 SENT = '(soartx_tx (tx_taps "1/21/10")(unit_step ...)(unit_reference 194.403779)(corner_column 2)(ui_diff -0.472))'
 INPUTS = {"tx_taps": "1/21/10", "unit_reference": "194.403779", "corner_column": "2", "ui_diff": "-0.472"}
 
@@ -573,3 +626,60 @@ def test_release_names_its_commit(tmp_path):
     assert pybert_bench.release_line(tmp_path) == "no commit named in its [Source]"
     (tmp_path / "soartx.ibs").write_text(RELEASE_IBS.read_text().replace("216b2f8", "e956132-dirty"))
     assert pybert_bench.release_line(tmp_path) == "written at commit e956132-dirty"
+
+
+# EDGE IN THE CHANNEL
+
+CHANNEL = ROOT / "tests" / "cases" / "channel_three_rows.s4p"
+RAMP = np.linspace(0.0, 1.0, 11)        # ten 1 ps steps
+
+
+def test_edge_response_of_a_step_and_a_ramp():
+    f = np.array([0.0, 12.5e9, 25e9, 100e9])
+    delayed = pybert_bench.edge_response([0.0, 1.0], 1e-12, f)
+    assert np.allclose(np.abs(delayed), 1.0)
+    assert np.angle(delayed[2]) == pytest.approx(-2 * np.pi * 25e9 * 1e-12)
+
+    # A ramp of N steps is |sin(N x) / (N sin x)| with x = pi f dt, zero at 1 / (N dt)
+    ramp = np.abs(pybert_bench.edge_response(RAMP, 1e-12, f))
+    assert ramp == pytest.approx([1.0, 0.97475, 0.90124, 0.0], abs=1e-5)
+
+
+@pytest.mark.parametrize("shape, message", [
+    (RAMP[::-1], "runs from 1 to 0"), (RAMP * 0.5, "from 0 to 0.5"), ([0.0], "at least two"),
+    (np.where(RAMP > 0.5, np.nan, RAMP), "finite"),
+])
+def test_edge_that_is_not_a_step_fails(shape, message):
+    with pytest.raises(PyBertError, match=message):
+        pybert_bench.edge_response(shape, 1e-12, [1e9])
+
+
+def test_edged_channel_scales_the_through_paths_alone(tmp_path):
+    f, original = pybert_bench.read_touchstone4(CHANNEL)
+    assert np.allclose(np.abs(pybert_bench.sdd21(original)), 0.48)
+
+    loss = pybert_bench.edged_channel(CHANNEL, RAMP, 1e-12, tmp_path / "edged.s4p")
+    assert loss == pytest.approx(-20 * np.log10(0.48 * 0.974746), abs=1e-4)
+    same_f, edged = pybert_bench.read_touchstone4(tmp_path / "edged.s4p")
+    assert np.array_equal(f, same_f)
+    response = pybert_bench.edge_response(RAMP, 1e-12, f)
+    assert np.allclose(edged[:, 2, 0], 0.5 * response) and np.allclose(edged[:, 0, 3], 0.02 * response)
+    assert np.allclose(edged[:, 0, 0], 0.1) and np.allclose(edged[:, 1, 0], 0.0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("# Hz S RI R 50", "# GHz S MA R 50"), "option line"),
+    (lambda text: text.replace("# Hz S RI R 50\n", ""), "option line"),
+    (lambda text: text.replace("\n1.25e+10 0.1 0 ", "\n1.25e+10 0.1 x "), "non-numeric"),
+    (lambda text: text.replace("\n2.5e+10 0.1 0 ", "\n2.5e+10 0.1 "), "do not make rows"),
+])
+def test_garbled_channel_fails(tmp_path, edit, message):
+    path = tmp_path / "broken.s4p"
+    path.write_text(edit(CHANNEL.read_text()))
+    with pytest.raises(PyBertError, match=message):
+        pybert_bench.read_touchstone4(path)
+
+
+def test_missing_channel_fails(tmp_path):
+    with pytest.raises(PyBertError, match="cannot read the channel"):
+        pybert_bench.edged_channel(tmp_path / "none.s4p", RAMP, 1e-12, tmp_path / "edged.s4p")
