@@ -315,11 +315,26 @@ class Source:
     i_switch: float
     vdd: float
     c_comp: float           # the pad's own C_comp at the column
-    edge: np.ndarray        # differential step from 0 to 1 on the DT grid of model.ami_tx
+    edge: np.ndarray        # differential step from 0 to 1 on the DT grid of model.ami_tx, or None
 
 
-def source(ibs_path, column):
-    """The corner's source as the project reads the .ibs: V-I tables, C_comp by corner and the V-t edge."""
+def c_comp_by_corner(ibs_path):
+    """C_comp of each corner from [C Comp Corner], None when the file has none."""
+    try:
+        text = Path(ibs_path).read_text()
+        found = [section for section in ibis_file.sections(text, str(ibs_path)) if section.keyword == "c comp corner"]
+        if len(found) > 1:
+            raise PyBertError(f"{ibs_path} has {len(found)} [C Comp Corner] keywords")
+        return ibis_file.c_comp_corner(found[0], str(ibs_path)) if found else None
+    except OSError as error:
+        raise PyBertError(f"cannot read {ibs_path}: {error.strerror}") from None
+    except ibis_file.IbisFileError as error:
+        raise PyBertError(str(error)) from None
+
+
+def source(ibs_path, column, with_edge=False):
+    """The corner's source as the project reads the .ibs: V-I tables, C_comp by corner and, when asked, the V-t
+    edge. Without the edge no V-t table is read, so the number of fixtures does not matter."""
     try:
         ibis, _, failure = ami_tx.load_ibis(ibs_path)
     except ami_tx.AmiTxError as error:
@@ -327,10 +342,9 @@ def source(ibs_path, column):
     if ibis is None:
         raise PyBertError(f"pyibis-ami could not parse {ibs_path}: {failure}")
     try:
-        tables_file = ibis_file.read(ibs_path, ibis.mod)
-        tables = ami_tx.leg(ibis.model, column, tables_file.c_comp_corner)
+        tables = ami_tx.leg(ibis.model, column, c_comp_by_corner(ibs_path))
         r_leg, i_switch, _ = ami_tx.operating_point(tables)
-        edge, _ = ami_tx.edge(tables_file, column, tables)
+        edge = ami_tx.edge(ibis_file.read(ibs_path, ibis.mod), column, tables)[0] if with_edge else None
     except (ami_tx.AmiTxError, ibis_file.IbisFileError) as error:
         raise PyBertError(f"{ibs_path}: {error}") from None
     return Source(i_switch * r_leg, r_leg, i_switch, tables.vdd, tables.c_comp, edge)
@@ -764,7 +778,7 @@ def main(argv=None):
         # PyBERT's analog model reads the typ column, which holds the corner in the one-corner copy
         analog_column = "typ" if arguments.typ_column else column
         corner_source = source(release_ibs, column)
-        analog_source = corner_source if analog_column == column else source(release_ibs, analog_column)
+        analog_source = source(release_ibs, analog_column, arguments.edge)
         c_comp_column = COLUMNS[arguments.c_comp_corner] if arguments.c_comp_corner else analog_column
         pad_c_comp = source(release_ibs, c_comp_column).c_comp if c_comp_column != analog_column \
             else analog_source.c_comp

@@ -329,6 +329,36 @@ def test_source_takes_c_comp_by_corner(tmp_path, column, c_comp):
     assert pybert_bench.source(path, column).c_comp == pytest.approx(c_comp)
 
 
+def with_second_fixtures(text):
+    """The file with Rref, Vref and Cref beside Vmeas and each V-t table given again into a fixture to ground."""
+    lines = text.splitlines()
+    rising, falling, end = (lines.index(name) for name in ("[Rising Waveform]", "[Falling Waveform]",
+                                                           "[Algorithmic Model]"))
+    again = [line.replace("V_fixture_min = 0.7", "V_fixture_min = 0").replace("V_fixture_max = 0.7", "V_fixture_max = 0")
+             .replace("V_fixture = 0.7", "V_fixture = 0") for line in lines[rising:end]]
+    lines[end:end] = again
+    text = "\n".join(lines) + "\n"
+    return text.replace("Vmeas = 0.6005\n", "Vmeas = 0.6005\nRref = 50\nVref = 0.7\nCref = 0\n")
+
+
+@pytest.mark.parametrize("column, c_comp", [("typ", 162.28e-15), ("min", 169.51e-15), ("max", 155.34e-15)])
+def test_entry_does_not_read_the_v_t_tables(tmp_path, column, c_comp):
+    text = with_second_fixtures(new_format_ibs())
+    assert text.count("[Rising Waveform]") == 2 and "Cref = 0" in text
+    path = tmp_path / "soartx.ibs"
+    path.write_text(text)
+    with pytest.raises(PyBertError, match="exactly one \\[Rising Waveform\\]"):
+        pybert_bench.source(path, column, with_edge=True)
+    found = pybert_bench.source(path, column)
+    assert found.c_comp == pytest.approx(c_comp) and found.edge is None
+    path.write_text(new_format_ibs())
+    assert found.vod == pytest.approx(pybert_bench.source(path, column).vod, rel=1e-12)
+
+    copy = pybert_bench.with_c_comp_entry(pybert_bench.one_corner_ibs(text, column, []), 2 * found.c_comp)
+    vmeas = {"typ": 0.6005, "min": 0.5870, "max": 0.6100}[column]
+    assert pybert_bench.model_values(copy) == (pytest.approx(vmeas), pytest.approx(2 * c_comp))
+
+
 # TAPS AND SOURCE
 
 def test_tap_settings_follow_the_ami_inputs():
