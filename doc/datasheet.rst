@@ -982,10 +982,11 @@ paths are 1 to 3 and 2 to 4, as the file's comment lines state.
 PyBERT
 ~~~~~~
 
-``make pybert CORNER=tt`` runs PyBERT 11.2 headless with the model over the Touchstone channel and measures
-the far-end waveform (``rx_in``) with the lane's own eye measurement, over the lane's 127 PRBS7 bits from
-an even bit. It loads the release copy under ``ibis/`` unless ``PYBERT_RELEASE`` names another folder
-(``build/ibis`` after ``make ibis``). The settings:
+``make pybert CORNER=tt`` (or ``ss``, ``ff``) runs PyBERT 11.2 headless with the model over the Touchstone
+channel and measures the far-end waveform (``rx_in``) with the lane's own eye measurement, over the lane's
+127 PRBS7 bits from an even bit. It writes the copy of the model that PyBERT loads into
+``build/pybert/CORNER/model/``, from the release under ``ibis/`` or from the folder that ``PYBERT_RELEASE``
+names (``build/ibis`` after ``make ibis``). A user can load that folder in PyBERT with the settings below.
 
 .. list-table::
    :header-rows: 1
@@ -994,7 +995,9 @@ an even bit. It loads the release copy under ``ibis/`` unless ``PYBERT_RELEASE``
    * - setting
      - value
    * - Tx
-     - IBIS, ``soartx.ibs``, equalization IBIS-AMI with GetWave
+     - IBIS, ``soartx.ibs`` of the copy, equalization IBIS-AMI with GetWave
+   * - C_comp
+     - the C_comp entry, twice the C_comp a leg of the corner (table above), in the typ column of [Model]
    * - AMI input
      - ``tx_taps`` of the corner (table above), set through PyBERT's AMI configurator
    * - vod
@@ -1008,76 +1011,125 @@ an even bit. It loads the release copy under ``ibis/`` unless ``PYBERT_RELEASE``
    * - simulation
      - 25 Gb/s, PRBS-7, nbits 1000; nspui, f_step and f_max at PyBERT's defaults (32, 10 MHz, 40 GHz)
 
-PyBERT reads the .ibs through pyibis-ami 10.1. That parser takes Vmeas from the [Model] subparameter only
-and skips [Model Spec] and [C Comp Corner], and PyBERT uses the typ column alone: zout is the slope of the
-pull tables at the typ Vmeas, and C_comp is the typ value under [Model]. It also leaves the AMI
-configurator's ``sim_corner`` at typ, so the Format Corner inputs ``corner_column``, ``unit_reference``
-and ``ui_diff`` give their tt values, and it has no corner setting. At ss and ff we therefore load a
-one-corner copy:
+The C_comp entry. PyBERT sets its source capacitance Cs to half the typ C_comp that pyibis-ami reads from
+[Model] (``Cs = ccomp[0] / 2`` in ``PyBERT.calc_chnl_h``), and ``calc_G`` halves Cs again as the two pads in
+series. The line therefore sees C_comp/4 differential instead of C_comp/2. Entering twice the pad's C_comp
+(335.58, 348.80 and 322.38 fF at tt, ss and ff) makes PyBERT's Cs equal to the pad's C_comp, so the far end
+sees the model's own capacitance. The bench stops unless pyibis-ami reads the entry and PyBERT reports Cs
+equal to the pad's C_comp, which catches a PyBERT that no longer halves it. The entry lowers the eye by
+2.42, 1.87 and 2.94 mV at tt, ss and ff.
+
+A corner other than typ. PyBERT has no corner setting. Its analog model takes zout (the slope of the pull
+tables at the Vmeas of [Model]) and C_comp from the typ column, and pyibis-ami skips [Model Spec] and
+[C Comp Corner]. PyBERT leaves the AMI configurator's ``sim_corner`` at typ and does not show it, so the
+Format Corner inputs ``corner_column``, ``unit_reference`` and ``ui_diff`` go out at their tt values. For ss
+or ff we load a one-corner copy, which ``make pybert CORNER=ss`` writes:
 
 - the corner's column of every [Model] table and range in typ, with NA in min and max;
-- C_comp of the corner from [C Comp Corner] and Vmeas of the corner from [Model Spec], in [Model] and in
-  the typ column of both sections;
+- the C_comp entry of the corner in [Model] and [C Comp Corner], and the Vmeas of the corner from
+  [Model Spec] in [Model] and in the typ column of [Model Spec];
 - a [Notes] line naming the corner, in place of the release note on the columns;
 - the corner's value in all three columns of every Format Corner input, ``ui_diff`` with its sign.
 
-At tt the files load unchanged. The bench checks the AMI_Init parameters that PyBERT logs against
-``tx_taps`` and the corner's Format Corner values, and stops on any difference.
+At tt the copy differs from the release by the C_comp entry alone. The bench checks the AMI_Init parameters
+that PyBERT logs against ``tx_taps`` and the corner's Format Corner values, and stops on any difference.
 
-Results of ``make pybert`` on the release copy under ``ibis/``, which ``make ibis`` wrote in the CI run of
-commit f53aff7 (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``): 90.80, 84.03 and 96.42
-mVppd at tt, ss and ff (0.881, 0.880 and 0.877 UI), +7.37, +7.98 and +6.48 % against that run's transistor
-eyes, within the 10 % aim at every corner, with PyBERT's Rs at 99.04, 89.38 and 109.35 ohm. The table below
-is of the earlier release copy of commit 71d7960 (``make pybert`` on commit 395172d, with the cascoded
-driver tail and the tap levels of that model) and of the model that ``make ibis`` wrote at commit 3027837,
-before the pad pulses were taken against the steady clock waveform, where PyBERT read 91.38, 82.57 and
-95.94 mVppd. Those rows were not run again.
+Results of ``make pybert`` on commit 76622b7 with the release copy under ``ibis/``, which ``make ibis``
+wrote in the CI run of commit f53aff7 (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``). The
+transistor eyes are those of the same CI run. Eye heights are in mVppd.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 40 20 20 20
 
-   * - figure
+   * - model loaded and settings
      - tt
      - ss
      - ff
-   * - PyBERT eye height / width
-     - 91.38 mVppd / 0.888 UI
-     - 82.52 mVppd / 0.872 UI
-     - 95.94 mVppd / 0.881 UI
-   * - error against the transistor eye
-     - +7.9 % / +5.3 %
-     - +12.0 % / +5.8 %
-     - +4.9 % / +5.4 %
-   * - PyBERT's Rs (2 zout at Vmeas) / 2 R_leg
-     - 99.77 / 99.63 ohm
-     - 87.96 / 88.10 ohm
-     - 109.88 / 109.83 ohm
-   * - PyBERT with C_comp doubled in the copy
-     - 88.43 mVppd (+4.4 %)
-     - 80.91 mVppd (+9.8 %)
-     - 93.19 mVppd (+1.9 %)
-   * - the project's comparison, V-t edges / ideal edge
-     - 85.60 / 88.93 mVppd
-     - 77.87 / 80.75 mVppd
-     - 90.87 / 93.15 mVppd
+   * - copy as above (``make pybert``)
+     - 88.38 (+4.51 %)
+     - 82.16 (+5.57 %)
+     - 93.47 (+3.23 %)
+   * - copy without the C_comp entry (``make pybert`` before it)
+     - 90.80 (+7.37 %)
+     - 84.03 (+7.98 %)
+     - 96.42 (+6.48 %)
+   * - release files unchanged, every setting of tt (vod 0.4024 V)
+     - 90.80 (+7.37 %)
+     - 90.80 (+16.68 %)
+     - 90.80 (+0.28 %)
+   * - release files unchanged, the corner's vod
+     -
+     - 79.89 (+2.66 %)
+     - 103.62 (+14.43 %)
+   * - transistor eye
+     - 84.57
+     - 77.82
+     - 90.55
 
-On that copy PyBERT missed the 10 % aim at ss, and ``make pybert`` exited 1 there. Most of the 8.8 mV was
-the model's own: the project's comparison reads 77.88 mVppd at
-ss, 5.7 % above the transistors, where the lane's comparison in the CI run of 27a1be0 read 73.45. Commit
-3a7ff5e made post's unit step past its record hold the mean of the record's last UI (its last sample lay
-5.8 % above that at ss, because it carried the clock ripple), which lowers ``w_post`` at ss. The earlier
-agreement leaned on that sample. PyBERT read 77.87 mVppd at ss on the model of commit 00c6ef3, before that
-change (``runs/pybert_ss.txt``). The ideal edge adds 2.88 mV and C_comp halved twice 1.67 mV. At tt and ff
-the same three terms add up to within 0.5 mV of PyBERT's excess.
+The eye widths of ``make pybert`` are 0.881, 0.880 and 0.876 UI, with no bit errors, and every corner lies
+within the 10 % aim. The unchanged files read close at ss and at ff with tt's vod only because errors
+cancel. At ss, typ's zout (99.04 against 89.38 ohm differential) lowers the eye by 4.37 mV, about what the
+C_comp halving and the ideal edge add. Going from the unchanged files at the corner's vod to the one-corner
+copy, one change at a time, the C_comp entry moves the eye by -2.13 and -2.76 mV at ss and ff, the AMI
+``sim_corner`` by +0.13 and -2.52 mV, the corner's C_comp by -0.10 and +0.46 mV, and the corner's zout by
++4.37 and -5.33 mV.
 
-On the release copy that ``make ibis`` wrote at commit 3b8ad98, where each tap's level is its unit pulse
-peak over the steered level in the fixture, ``make pybert`` (commit 3e0e026) reads 88.67, 80.23 and 92.86
-mVppd at tt, ss and ff, +4.7, +8.9 and +1.5 % against the same transistor eyes, within the aim at every
-corner (``runs/ami_vs_lane.txt``). The other figures of this section are of the earlier copy.
+The error of ``make pybert`` by cause, each term from one change to the run or from the project's own
+comparison (``model.ami_tx``, pyibis-ami with the V-t edges, on the same release copy and the lane's kind of
+bits):
 
-The behaviours that move PyBERT's figure, each measured alone at tt from the settings above
-(``runs/pybert_tt.txt``):
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 12 12 12
+
+   * - cause
+     - sized by
+     - tt
+     - ss
+     - ff
+   * - ideal edge
+     - ``make pybert`` against ``--edge``
+     - +2.34 mV
+     - +2.97 mV
+     - +2.65 mV
+   * - the model's own error
+     - ``model.ami_tx`` against the transistor eye
+     - +1.23 mV
+     - +1.60 mV
+     - +0.22 mV
+   * - PyBERT's channel and Rx against the project's comparison
+     - ``--edge`` against ``model.ami_tx``
+     - +0.24 mV
+     - -0.24 mV
+     - +0.06 mV
+   * - zout and C_comp from the typ column
+     - none in the one-corner copy
+     - 0
+     - 0
+     - 0
+   * - total
+     - ``make pybert`` against the transistor eye
+     - +3.81 mV
+     - +4.34 mV
+     - +2.92 mV
+   * - C_comp halved twice, without the entry
+     - ``--released-c-comp`` against ``make pybert``
+     - +2.42 mV
+     - +1.87 mV
+     - +2.94 mV
+
+PyBERT has no Tx edge. Its IBIS transmitter is an ideal step behind Rs and Cs, and it reads neither [Ramp]
+nor the V-t tables. The bench's ``--edge`` multiplies the corner's V-t edge (``model.ami_tx.edge``, the
+sink's switching fraction) into the through paths of the channel. PyBERT builds the channel from SDD21 and
+the reference impedance alone, so this equals a source with that edge, apart from the edge acting twice on
+the small round-trip reflections. The edged channel reads 14.25, 14.32 and 14.34 dB at 12.5 GHz. The edge is
+left out of the recipe, because it would need an edited channel file for every channel and corner. With the
+edge in place, the C_comp halving is worth 3.22, 2.88 and 2.89 mV, so the terms depend on their order by up
+to 1 mV.
+
+The behaviours that move PyBERT's figure, each measured alone at tt on the model that ``make ibis`` wrote at
+commit 3027837, before the C_comp entry (``runs/pybert_tt.txt``). They were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -1086,7 +1138,7 @@ The behaviours that move PyBERT's figure, each measured alone at tt from the set
    * - behaviour
      - eye height
      - move
-   * - the settings above
+   * - the settings above, without the C_comp entry
      - 91.38 mVppd
      -
    * - PyBERT's default vod of 1 V, not taken from the IBIS tables
@@ -1099,14 +1151,6 @@ The behaviours that move PyBERT's figure, each measured alone at tt from the set
        instead of 99.77)
      - 94.45 mVppd
      - +3.07 mV
-   * - C_comp halved twice (PyBERT halves C_comp and then halves the result as two capacitors in series):
-       C_comp doubled in the copy loaded
-     - 88.43 mVppd
-     - -2.95 mV
-   * - no edge from the V-t tables or [Ramp]: the project's pyibis-ami comparison with an ideal edge
-       against the V-t edges (not a PyBERT setting)
-     - 88.93 against 85.60 mVppd
-     - +3.33 mV
    * - compared bits from an odd bit (GetWave stretches the even unit intervals)
      - 89.80 mVppd
      - -1.58 mV
@@ -1119,13 +1163,6 @@ The behaviours that move PyBERT's figure, each measured alone at tt from the set
    * - f_max 100 GHz, nspui 64, or the channel on a 10 MHz grid
      - 92.01, 91.57, 91.43 mVppd
      - +0.63, +0.19, +0.05 mV
-
-The typ column alone moves the eye too. With the release files unchanged and the corner's vod and taps,
-PyBERT gives 79.21 mVppd at ss (-3.37 mV against the one-corner copy) and 103.01 mVppd at ff (+7.07 mV).
-Setting ``sim_corner`` through PyBERT's configurator object changes the AMI inputs but not zout or C_comp,
-and gives 77.25 and 100.82 mVppd (``runs/pybert_ss.txt``, ``pybert_ff.txt``). Without Vmeas the eye is
-3.6 mV higher at ss and 3.2 mV higher at ff, and AMI_Init alone moves it by -0.32 mV at ss and +2.16 mV at
-ff.
 
 A tool that builds the analog model from the IBIS tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -806,6 +806,29 @@ the GetWave log line.
 - A 100 MHz Touchstone grid to 50 GHz moves the eye by 0.04 % against a 10 MHz grid, so the committed
   copies of the channels use it (about 180 kB each).
 
+PyBERT recipe
+-------------
+
+PyBERT 11.2 read the release copy of f53aff7 at +7.37, +7.98 and +6.48 % against the transistor eyes of the
+same CI run. The recipe now undoes PyBERT's handling of C_comp, and we sized what is left by changing one
+thing at a time in the PyBERT run (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``, commit
+76622b7).
+
+- C_comp was halved twice. ``PyBERT.calc_chnl_h`` sets ``Cs = ccomp[0] / 2`` and ``calc_G`` halves Cs again
+  as two pads in series, so the line saw C_comp/4 differential. The copy that ``make pybert`` loads now
+  gives twice the pad's C_comp in typ, and the bench stops unless PyBERT reports Cs equal to the pad's
+  C_comp. This lowered the eye by 2.42, 1.87 and 2.94 mV, to +4.51, +5.57 and +3.23 %.
+- The ideal edge is the largest term left (+2.34, +2.97 and +2.65 mV). PyBERT has no Tx edge setting, so
+  ``--edge`` multiplies the corner's V-t edge into the channel's through paths. It stays out of the recipe.
+- The model's own error against the transistors, from ``model.ami_tx`` on the same copy, is +1.23, +1.60
+  and +0.22 mV. PyBERT with the edge lies within 0.25 mV of that comparison at every corner.
+- The unchanged release files at ss and ff give typ's zout, typ's C_comp and typ's AMI inputs. At the
+  corner's vod they read +2.66 % at ss and +14.43 % at ff. The ss figure is close only because typ's zout
+  (99.04 against 89.38 ohm) lowers the eye by 4.37 mV. With every setting of tt they read +16.68 % at ss.
+- The bench read C_comp through ``model.ibis_file.read``, which takes exactly one V-t table per edge, so a
+  second fixture per edge would have stopped ``make pybert``. It now reads [C Comp Corner] alone and
+  reads the V-t tables only for ``--edge``.
+
 Model and measurement
 ---------------------
 
