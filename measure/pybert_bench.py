@@ -736,7 +736,8 @@ def parse_arguments(argv):
     study.add_argument("--edge", action="store_true",
                        help="put the corner's V-t edge into the channel's through paths, in place of the ideal edge")
     study.add_argument("--typ-column", action="store_true",
-                       help="load the release files unchanged, so PyBERT reads the tt column at any corner")
+                       help="load the release files, changed only by the C_comp entry, so PyBERT reads the tt "
+                            "column at any corner")
     study.add_argument("--ami-corner", choices=("typ", "min", "max"),
                        help="set the AMI configurator's sim_corner, which PyBERT leaves at typ")
     study.add_argument("--init", action="store_true", help="AMI_Init alone instead of GetWave")
