@@ -778,11 +778,10 @@ def main(argv=None):
 
         # PyBERT's analog model reads the typ column, which holds the corner in the one-corner copy
         analog_column = "typ" if arguments.typ_column else column
-        corner_source = source(release_ibs, column)
         analog_source = source(release_ibs, analog_column, arguments.edge)
+        corner_source = analog_source if analog_column == column else source(release_ibs, column)
         c_comp_column = COLUMNS[arguments.c_comp_corner] if arguments.c_comp_corner else analog_column
-        pad_c_comp = source(release_ibs, c_comp_column).c_comp if c_comp_column != analog_column \
-            else analog_source.c_comp
+        pad_c_comp = source(release_ibs, c_comp_column).c_comp
         entry = not arguments.released_c_comp
 
         ibs_path, ami_text, ibs_text = prepare_model(folder, corner, arguments.release, arguments.library,
