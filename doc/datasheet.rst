@@ -1034,9 +1034,11 @@ or ff we load a one-corner copy, which ``make pybert CORNER=ss`` writes:
 At tt the copy differs from the release by the C_comp entry alone. The bench checks the AMI_Init parameters
 that PyBERT logs against ``tx_taps`` and the corner's Format Corner values, and stops on any difference.
 
-Results of ``make pybert`` on commit 76622b7 with the release copy under ``ibis/``, which ``make ibis``
+Results of ``make pybert`` on commit 4804f57 with the release copy under ``ibis/``, which ``make ibis``
 wrote in the CI run of commit f53aff7 (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``). The
-transistor eyes are those of the same CI run. Eye heights are in mVppd.
+other rows and the studies below are ``python -m measure.pybert_bench`` with the options that the records
+give, on commit 76622b7 and the same copy. The transistor eyes are those of the same CI run. Eye heights are
+in mVppd.
 
 .. list-table::
    :header-rows: 1

@@ -811,8 +811,8 @@ PyBERT recipe
 
 PyBERT 11.2 read the release copy of f53aff7 at +7.37, +7.98 and +6.48 % against the transistor eyes of the
 same CI run. The recipe now undoes PyBERT's handling of C_comp, and we sized what is left by changing one
-thing at a time in the PyBERT run (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``, commit
-76622b7).
+thing at a time in the PyBERT run (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``, commits
+76622b7 and 4804f57).
 
 - C_comp was halved twice. ``PyBERT.calc_chnl_h`` sets ``Cs = ccomp[0] / 2`` and ``calc_G`` halves Cs again
   as two pads in series, so the line saw C_comp/4 differential. The copy that ``make pybert`` loads now
