@@ -468,10 +468,13 @@ limit was eased. Where a finding is still open, the last column names its key in
        ``unit_reference`` as the steered level of all 32 units in the fixture. The comparison reads the
        eye on the lane's 0.25 ps grid, on the lane's own ladder and at the lane's own even/odd UI
        difference. Init gives success with a message for the settings whose low-frequency gain is
-       inverted (see R32). The PyBERT recipe is open.
+       inverted (see R32). PyBERT halves C_comp twice (``Cs = ccomp[0] / 2``, then again in
+       ``calc_G``), so the datasheet's recipe (section PyBERT) enters twice the pad's C_comp, which lowers
+       the eye by 1.9 to 2.9 mV, and ``make pybert`` stops unless PyBERT reports Cs equal to the pad's
+       C_comp. A corner other than typ runs from a one-corner copy, because PyBERT reads the typ column
+       alone. What remains is the ideal edge (2.3 to 3.0 mV) and the model's own error (0.2 to 1.6 mV).
      - ``runs/ami_vs_lane.txt``, the ami_vs_lane row of the CI run named in the README, ``make pybert`` on
-       the release copy (``runs/pybert_*.txt``), ``make ami-check``; ``review_pybert_recipe`` for the open
-       part.
+       the release copy (``runs/pybert_*.txt``), ``make ami-check``
    * - R35
      - The budget chose 0/21/11 at tt where an earlier run chose 1/21/10, because the two lie within
        0.2 mV of each other, and the transistor eye moved by 4.3 %. The README and the pending list quoted
