@@ -4,21 +4,27 @@ source /opt/signoff/sdc.tcl
 
 # CLOCKS
 # wck is ck1 divided by two in the slice, so the two clocks are one synchronous family. The gearbox samples
-# wck as data on ck1 and relies on its lag behind ck1 for hold, at both of its edges. Each edge's source
-# latency is the lag at the logic's pins behind the ck1cmos rise that toggles the divider, from the clock
-# tree bench: least over ss and ff as early, most as late, rounded outward to the picosecond.
+# wck as data on ck1 and relies on its lag behind ck1 for hold, at both of its edges. Each edge's lag at the
+# logic's pins behind the ck1cmos rise that toggles the divider, from the clock tree bench, is 39 to 69 ps
+# for the rise and 36 to 62 ps for the fall over ss and ff, rounded outward to the picosecond.
 create_clock -name ck1 -period 640 [get_ports ck1]
 create_clock -name wck -period 1280 [get_ports wck]
-set_clock_latency -source -rise -early 39 [get_clocks wck]
-set_clock_latency -source -rise -late 69 [get_clocks wck]
-set_clock_latency -source -fall -early 36 [get_clocks wck]
-set_clock_latency -source -fall -late 62 [get_clocks wck]
+
+# wck gets its late lag as its only source latency, and the early lag comes back as hold uncertainty on the
+# crossing, edge by edge (5 ps plus the spread of 30 or 26 ps). An early to late latency spread would also
+# reach the word-clock port budgets, which count from a reference register, and OpenSTA removes no
+# reconvergence pessimism there, although the host registers hang on the same divider. OpenSTA 3.1 takes
+# no corner on set_clock_latency, and -min and -max act as -early and -late. No path runs from ck1 to wck.
+set_clock_latency -source -rise 69 [get_clocks wck]
+set_clock_latency -source -fall 62 [get_clocks wck]
 set_clock_uncertainty -setup 10 [all_clocks]
 set_clock_uncertainty -hold 5 [all_clocks]
+set_clock_uncertainty -rise_from [get_clocks wck] -to [get_clocks ck1] -hold 35
+set_clock_uncertainty -fall_from [get_clocks wck] -to [get_clocks ck1] -hold 31
+
 # The crossing keeps 80 ps of setup uncertainty. Doubled wires make wck rise up to 108 ps after ck1cmos
 # at ss, 39 ps past the late latency.
 set_clock_uncertainty -from [get_clocks wck] -to [get_clocks ck1] -setup 80
-set_clock_uncertainty -from [get_clocks wck] -to [get_clocks ck1] -hold 5
 
 # LOADS AND DRIVERS
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R [all_inputs]
