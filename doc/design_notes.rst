@@ -463,10 +463,11 @@ The constraints are in ``flow/constraint.sdc`` (ps and fF):
 - ck1 (640 ps) and wck (1280 ps) are one synchronous family, because wck is ck1 divided by two in the
   slice. The clock tree bench measures each wck edge at the logic's pin against the ck1cmos rise that
   toggled the divider (``runs/wck_lag.txt``): the rise lags 68.86, 50.74 and 39.41 ps at ss, tt and ff,
-  and the fall 61.58, 46.30 and 36.61 ps. OpenSTA takes no latency per corner, so wck carries early and
-  late source latencies for each edge, rounded outward (rise 39 and 69 ps, fall 36 and 62 ps). The 80 ps
-  setup uncertainty of wck to ck1 paths stays, and covers the late rise lag of 107.7 ps at ss with doubled
-  wires.
+  and the fall 61.58, 46.30 and 36.61 ps. wck carries the late lag of each edge as its source latency
+  (rise 69 ps, fall 62 ps), and the early lag returns as hold uncertainty on wck to ck1 paths (35 ps
+  from a rise, 31 ps from a fall), as the section on the word-clock spread at the ports explains. The
+  80 ps setup uncertainty of wck to ck1 paths stays, and covers the late rise lag of 107.7 ps at ss with
+  doubled wires.
 - The gearbox's half select reads wck as data into the ck1 lane flops. OpenSTA times that path from the
   wck edge through its tree, so the lag above is what keeps its hold.
 - Word-clock ports count from the mean wck arrival at the registers (``at_mean_arrival`` of signoff's
@@ -506,9 +507,10 @@ The worst setup path at both corners is the lane output ``lane[15]`` from its fl
 - With the measured lags the slow setup slack fell from 19.32 to 11.05 ps on the ``lane[15]`` output path,
   which has no wck in it. The layouts differ, and the cause was not isolated.
 - OpenSTA removes the early to late spread between two wck registers (40.66 ps on the worst such path at
-  fast) but not on port budgets that count from a reference register, so every word-clock port carries
+  fast) but not on port budgets that count from a reference register, so every word-clock port carried
   about 30 ps of pessimistic hold. The repair after the tree inserted 302 hold buffers, where the earlier
-  run had 227 repair buffers in all.
+  run had 227 repair buffers in all. The constraints have since lost that spread at the ports (Word-clock
+  spread at the ports, below).
 - A PathEnd used after ``sta::worst_slack`` crashed openroad (exit 139). ``flow/timing.tcl`` reads the
   slacks first.
 
@@ -536,12 +538,12 @@ in three more. A lower utilisation and placement density (40 to 30 %, 0.60 to 0.
 The first layout fault left the early derate out of the constraints. The flow then routed cleanly with
 every slack positive, because the faulted layout was built and judged under the same weakened
 constraints, and only the derate read back showed the slip (0 %, row ``flow_derate``). The read back
-stays as a guard. The fault now is ``tests/faults/flow_fast_corner_slow_libraries.patch``, which gives the
-flow's fast corner the slow libraries, so every repair sees two slow corners. Timed with the platform's
-fast libraries, fast hold falls to -19.74 ps on 274 endpoints, all from input ports (row
-``flow_hold_fast``), with 128 hold buffers against 302. A port buffer on every output (a misspelt
-``BUFFER_PORTS_ARGS``) was tried first and not caught: repair sized the lane paths back and every row was
-met (slow setup 1.22 ps). Each fault run costs another flow run, about 14 minutes and 22 CPU minutes.
+stays as a guard. The second fault gave the flow's fast corner the slow libraries, so every repair saw two
+slow corners. Timed with the platform's fast libraries, fast hold fell to -19.74 ps on 274 endpoints, all
+from input ports (row ``flow_hold_fast``), with 128 hold buffers against 302. That miss came from the port
+pessimism, and the fault was replaced (Word-clock spread at the ports, below). A port buffer on every
+output (a misspelt ``BUFFER_PORTS_ARGS``) was tried before it and not caught: repair sized the lane paths
+back and every row was met (slow setup 1.22 ps). Each fault run costs another flow run.
 
 Duty model at the run's clock error
 -----------------------------------
@@ -1014,3 +1016,51 @@ de-emphasis 9.62 dB or more, return loss 9.35 dB or more (0.3 to 0.6 dB under th
 the wider switches add drain capacitance at the pads), duty 0.490 ps at worst with no dcc_fail, energy
 0.763 pJ/bit at tt (0.751 before), and the ss eye 77.82 mVppd with 0 errors. The lanes took 1,025 to
 1,100 CPU seconds of ngspice for 512 to 544 sent bits, and the whole CI run 34.8 minutes.
+
+
+Word-clock spread at the ports
+------------------------------
+
+wck lags ck1 at the logic's pins by 39 to 69 ps at its rise and 36 to 62 ps at its fall over ss and ff.
+The constraints gave wck these as early and late source latencies. The word-clock ports count their
+budgets from a reference register on the wck tree, and OpenSTA removes no reconvergence pessimism through
+a reference pin, so each port check took the early latency at one end and the late one at the other. The
+host registers hang on the same divider output, so those 30 ps were pessimism. They cost the intact run
+most of its 302 hold buffers, and the layout fault (fast corner on the slow libraries) was caught only
+through them, at input ports.
+
+We looked for a latency per corner first. OpenSTA 3.1.0 takes no corner on ``set_clock_latency``, and its
+``-min`` and ``-max`` act as ``-early`` and ``-late``, so neither carries the ss lag to the slow corner and
+the ff lag to the fast one in the flow's single session.
+
+The fix (commit 221100e):
+
+- wck has its late lag as its only source latency (rise 69 ps, fall 62 ps).
+- The early lag returns as hold uncertainty on wck to ck1 paths, 5 ps plus the spread of the launching
+  edge (35 ps from a rise, 31 ps from a fall). The 80 ps setup uncertainty of the crossing stays.
+- No path runs from ck1 to wck. One added later would need the spread on that side as well.
+
+On one routed database the old and new constraints give the same half select (57.36 / 55.54 ps of hold
+at fast for the wck rise and fall), the same register to register paths and the same setup. Every port
+check gains 30 ps, and fast hold goes from -19.92 to +10.08 ps. The intact bench run of 221100e met every
+row with 105 hold buffers (302 before), 2,576 cells and 312.7 um2:
+
+=====================  ==========
+figure                 value
+=====================  ==========
+setup slack, slow      18.98 ps
+hold slack, slow       32.52 ps
+setup slack, fast      130.68 ps
+hold slack, fast       10.08 ps
+route violations       0
+derate read back       5.00 %
+=====================  ==========
+
+The worst setup path at both corners is now the ``lane[11]`` output, and the worst hold paths are word
+inputs (``reg_write_data[24]`` at slow, ``reg_write_data[7]`` at fast). Without the spread the fast-corner
+fault missed fast hold by only 0.76 ps, at two word inputs, while the worst register to register hold
+kept 18.09 ps. It was dropped. Its replacement stops detailed routing after the second pass
+(``DETAILED_ROUTE_END_ITERATION = 1``), as a setting for a quick look at the layout could be left in. The
+router then ends with 23 violations (row ``flow_violations``), where the intact run clears them in four
+passes. Every register to register hold at fast has 18 ps or more, and the repairs see both corners. No
+candidate aimed at such a path was run. The runs are in ``runs/flow.txt``.
