@@ -424,8 +424,15 @@ limit was eased. Where a finding is still open, the last column names its key in
        input ports, through the 30 ps early-to-late source-latency spread of the word clock that OpenSTA
        does not remove through a reference pin. Without it the faulted path has about +10 ps.
      - medium-high
-     - Open.
-     - ``review_layout_fault_pessimism``
+     - wck now has its late lag alone as source latency and the early lag returns as hold uncertainty on
+       wck to ck1 paths, edge by edge, so a port budget sees one latency at both ends while the gearbox's
+       half select keeps its early and late lag. The intact flow needs 105 hold buffers in place of 302
+       and keeps every row (hold 32.52 ps at slow, 10.08 ps at fast). Rerun on these constraints, the
+       old fault missed fast hold by only 0.76 ps at two word inputs, so it was replaced by routing cut
+       short after its second pass (``DETAILED_ROUTE_END_ITERATION = 1`` left in the flow script), which
+       leaves 23 detailed-route violations.
+     - ``runs/flow.txt`` (intact and faulted runs, the same database timed with and without the spread),
+       the fault ``tests/faults/flow_route_cut_short.patch`` on the flow_violations row in CI
    * - R31
      - At ss the driver tail sat in triode at rest (93 mV of drain against a vdssat of 122 mV) and the
        cascode too (83 against 153 mV), so each edge cost about 20 % of the unit's current for its length
