@@ -18,6 +18,7 @@ MAX_STEP = 1e-12
 PIN_VOLTS = tuple(round(-0.7 + 0.1 * k, 2) for k in range(22))
 FIXTURE_V = 0.7
 FIXTURE_OHM = 50.0
+GROUND_FIXTURE_V = 0.0    # second V-t fixture of txp, for tools that solve the switching from two fixtures
 SINK_A = 32 * 250e-6
 BENCH_TAPS = (3, 21, 8)
 TAPS = ("pre", "main", "post")
@@ -165,14 +166,18 @@ def vt_plan():
     return fall, rise, rise + HOLD_SLOTS
 
 
-def vt_stimulus():
+def vt_stimulus(fixture_v=FIXTURE_V):
+    """The edge transient with txp in 50 ohm to fixture_v, the termination supply or ground."""
+    nodes = {FIXTURE_V: "vterm", GROUND_FIXTURE_V: "0"}
+    if fixture_v not in nodes:
+        raise IbisError(f"no V-t fixture to {fixture_v:g} V; the bench has them to {FIXTURE_V:g} V and ground")
     fall, rise, slots = vt_plan()
     schedule = Schedule(UI)
     for state, count in (("high", fall), ("low", rise - fall), ("high", slots - rise)):
         schedule.hold(count, STATES[state])
     tstop = slot_time(slots)
     lines = driver_stimulus(schedule)
-    lines.append(f"Rfixp txp vterm {FIXTURE_OHM:g}")
+    lines.append(f"Rfixp txp {nodes[fixture_v]} {FIXTURE_OHM:g}")
     lines += [".control", f"tran 1p {tstop:.6e} 0 {MAX_STEP:.3e}", "let tran_end = time[length(time)-1]",
               "print tran_end", "linearize v(txp) v(txn)", "wrdata vt.txt v(txp) v(txn)", ".endc"]
     return lines, tstop
@@ -212,14 +217,14 @@ def sweep_table(pin, current, latches, volts, state):
     return np.array(result)
 
 
-def fixture_level(pin_volts, current):
-    """Pin voltage where a leg with current(V) into its pin meets the 50 ohm fixture to 0.7 V."""
+def fixture_level(pin_volts, current, fixture_v=FIXTURE_V, fixture_ohm=FIXTURE_OHM):
+    """Pin voltage where a leg with current(V) into its pin meets a fixture, 50 ohm to 0.7 V unless given."""
     pin_volts = np.asarray(pin_volts, dtype=float)
-    residual = (FIXTURE_V - pin_volts) / FIXTURE_OHM - np.asarray(current)
+    residual = (fixture_v - pin_volts) / fixture_ohm - np.asarray(current)
     signs = np.sign(residual)
     changes = np.count_nonzero(np.diff(signs[signs != 0])) + (signs[0] == 0) + (signs[-1] == 0)
     if changes != 1:
-        raise IbisError(f"the fixture line meets the V-I curve {changes} times, not once")
+        raise IbisError(f"the fixture line to {fixture_v:g} V meets the V-I curve {changes} times, not once")
     if np.any(signs == 0):
         return float(pin_volts[np.nonzero(signs == 0)[0][0]])
     k = np.nonzero(np.diff(signs))[0][0]
@@ -330,27 +335,24 @@ def bench(header, netlist, folder):
     r_leg = float(0.2 / (pullup[PIN_VOLTS.index(-0.1)] - pullup[PIN_VOLTS.index(0.1)]))
 
     # V-T
-    lines, tstop = vt_stimulus()
-    _, cpu["vt"] = run_folder(folder / "vt", header, netlist, lines, tstop)
-    time, (txp, txn) = read_columns(folder / "vt" / "vt.txt", 2)
-    fall, rise, _ = vt_plan()
-    hold = HOLD_SLOTS * UI
-    edges = {}
-    for name, slot in (("falling", fall), ("rising", rise)):
-        change = slot_time(slot)
-        found = edge(time, txp, change, hold)
-        grid = change - EDGE_BEFORE + np.arange(0, EDGE_BEFORE + hold, 1e-12)
-        found.update({"t0_s": -EDGE_BEFORE, "dt_s": 1e-12, "v": np.interp(grid, time, txp).tolist()})
-        edges[name] = found
-    if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
-        raise IbisError("txp rose when its sink turned on, so the states are swapped")
-    high_dc = fixture_level(*pullup_pin(pullup, rows, vdd))
-    low_dc = fixture_level(rows, pulldown)
-    mismatch = {"high": edges["rising"]["v_end"] - high_dc, "low": edges["falling"]["v_end"] - low_dc}
-    for state, error in mismatch.items():
-        if abs(error) > VI_VT_LIMIT:
-            raise IbisError(f"the settled {state} level of the V-t run is {error * 1e3:+.2f} mV off the pull "
-                            f"tables in the fixture, more than {VI_VT_LIMIT * 1e3:.0f} mV")
+    # Each fixture's settled levels are held to the pull tables on that fixture's load line
+    fixtures = {}
+    for name, fixture_v in (("vt", FIXTURE_V), ("vt_ground", GROUND_FIXTURE_V)):
+        lines, tstop = vt_stimulus(fixture_v)
+        _, cpu[name] = run_folder(folder / name, header, netlist, lines, tstop)
+        time, (txp, _) = read_columns(folder / name / "vt.txt", 2)
+        edges = vt_edges(time, txp)
+        high_dc = fixture_level(*pullup_pin(pullup, rows, vdd), fixture_v)
+        low_dc = fixture_level(rows, pulldown, fixture_v)
+        mismatch = {"high": edges["rising"]["v_end"] - high_dc, "low": edges["falling"]["v_end"] - low_dc}
+        for state, error in mismatch.items():
+            if abs(error) > VI_VT_LIMIT:
+                raise IbisError(f"the settled {state} level of the V-t run into 50 ohm to {fixture_v:g} V is "
+                                f"{error * 1e3:+.2f} mV off the pull tables on that fixture, more than "
+                                f"{VI_VT_LIMIT * 1e3:.0f} mV")
+        fixtures[name] = {"v_fixture": fixture_v, "r_fixture": FIXTURE_OHM, "edges": edges,
+                          "dc_high_v": high_dc, "dc_low_v": low_dc}
+    edges = fixtures["vt"]["edges"]
 
     # C_COMP
     # Taken with the sink off. With it on, the pad also sees the on switches' source nodes and the sink's slow
@@ -376,12 +378,29 @@ def bench(header, netlist, folder):
         "c_comp_f": capacitance["high"][0], "c_comp_spread": capacitance["high"][1],
         "c_low_f": capacitance["low"][0], "c_low_spread": capacitance["low"][1],
         "g_pad_low_s": capacitance["low"][2], "g_pad_high_s": capacitance["high"][2],
-        "edges": edges, "dc_high_v": high_dc, "dc_low_v": low_dc,
+        "edges": edges, "dc_high_v": fixtures["vt"]["dc_high_v"], "dc_low_v": fixtures["vt"]["dc_low_v"],
+        "ground_fixture": fixtures["vt_ground"],
         "cpu_s": cpu,
     }
     check(result)
     (folder / "ibis.json").write_text(json.dumps(result) + "\n")
     return result
+
+
+def vt_edges(time, txp):
+    """Falling and rising edges of txp, each on a 1 ps grid from EDGE_BEFORE ahead of its data change."""
+    fall, rise, _ = vt_plan()
+    hold = HOLD_SLOTS * UI
+    edges = {}
+    for name, slot in (("falling", fall), ("rising", rise)):
+        change = slot_time(slot)
+        found = edge(time, txp, change, hold)
+        grid = change - EDGE_BEFORE + np.arange(0, EDGE_BEFORE + hold, 1e-12)
+        found.update({"t0_s": -EDGE_BEFORE, "dt_s": 1e-12, "v": np.interp(grid, time, txp).tolist()})
+        edges[name] = found
+    if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
+        raise IbisError("txp rose when its sink turned on, so the states are swapped")
+    return edges
 
 
 def pullup_pin(pullup, rows, vdd):
@@ -391,6 +410,8 @@ def pullup_pin(pullup, rows, vdd):
 
 def figures(result):
     rising, falling = result["edges"]["rising"], result["edges"]["falling"]
+    ground = result["ground_fixture"]
+    ground_rising, ground_falling = ground["edges"]["rising"], ground["edges"]["falling"]
     return {
         "c_comp_ff": result["c_comp_f"] * 1e15,
         "c_comp_spread_pct": result["c_comp_spread"] * 100,
@@ -406,6 +427,12 @@ def figures(result):
         "v_low_v": falling["v_end"],
         "v_high_dc_v": result["dc_high_v"],
         "v_low_dc_v": result["dc_low_v"],
+        "rise_ground_20_80_ps": (ground_rising["t80_s"] - ground_rising["t20_s"]) * 1e12,
+        "fall_ground_20_80_ps": (ground_falling["t80_s"] - ground_falling["t20_s"]) * 1e12,
+        "v_high_ground_v": ground_rising["v_end"],
+        "v_low_ground_v": ground_falling["v_end"],
+        "v_high_ground_dc_v": ground["dc_high_v"],
+        "v_low_ground_dc_v": ground["dc_low_v"],
         "cpu_s": sum(result["cpu_s"].values()),
     }
 
@@ -432,6 +459,19 @@ def check(result, where="ibis.json"):
             raise IbisError(f"{where} {path} is not a list of {count or 'finite'} finite numbers")
         return array
 
+    def check_edges(edges, path):
+        for name in ("rising", "falling"):
+            part = need(edges, name, path)
+            for key in ("v_start", "v_end", "t20_s", "t80_s", "start_s", "settled_s", "t0_s", "dt_s"):
+                number(need(part, key, f"{path}{name}."), f"{path}{name}.{key}")
+            if part["dt_s"] <= 0:
+                raise IbisError(f"{where} {path}{name}.dt_s is not positive")
+            numbers(need(part, "v", f"{path}{name}."), f"{path}{name}.v")
+        if not edges["rising"]["v_end"] > edges["rising"]["v_start"]:
+            raise IbisError(f"{where} {path}rising edge does not rise")
+        if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
+            raise IbisError(f"{where} {path}falling edge does not fall")
+
     need(result, "corner")
     for key in ("vdd", "temp", "c_comp_f", "i_sink_a", "r_leg_ohm", "dc_high_v", "dc_low_v"):
         number(need(result, key), key)
@@ -446,18 +486,16 @@ def check(result, where="ibis.json"):
         raise IbisError(f"{where} pin_v does not hold the {len(PIN_VOLTS)} rows from -0.7 to 1.4 V")
     numbers(need(result, "pulldown_a"), "pulldown_a", len(PIN_VOLTS))
     numbers(need(result, "pullup_a"), "pullup_a", len(PIN_VOLTS))
-    edges = need(result, "edges")
-    for name in ("rising", "falling"):
-        part = need(edges, name, "edges.")
-        for key in ("v_start", "v_end", "t20_s", "t80_s", "start_s", "settled_s", "t0_s", "dt_s"):
-            number(need(part, key, f"edges.{name}."), f"edges.{name}.{key}")
-        if part["dt_s"] <= 0:
-            raise IbisError(f"{where} edges.{name}.dt_s is not positive")
-        numbers(need(part, "v", f"edges.{name}."), f"edges.{name}.v")
-    if not edges["rising"]["v_end"] > edges["rising"]["v_start"]:
-        raise IbisError(f"{where} rising edge does not rise")
-    if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
-        raise IbisError(f"{where} falling edge does not fall")
+    check_edges(need(result, "edges"), "edges.")
+    ground = need(result, "ground_fixture")
+    for key in ("v_fixture", "r_fixture", "dc_high_v", "dc_low_v"):
+        number(need(ground, key, "ground_fixture."), f"ground_fixture.{key}")
+    if ground["v_fixture"] != GROUND_FIXTURE_V or ground["r_fixture"] != FIXTURE_OHM:
+        raise IbisError(f"{where} ground_fixture is {ground['r_fixture']:g} ohm to {ground['v_fixture']:g} V, not "
+                        f"{FIXTURE_OHM:g} ohm to {GROUND_FIXTURE_V:g} V")
+    if not ground["dc_high_v"] > ground["dc_low_v"]:
+        raise IbisError(f"{where} ground_fixture.dc_high_v is not above ground_fixture.dc_low_v")
+    check_edges(need(ground, "edges", "ground_fixture."), "ground_fixture.edges.")
     return result
 
 
