@@ -17,6 +17,7 @@ DT = 1e-12                 # UI / 40, the Init and GetWave sample interval
 SPAN_UI = far_end.FAR_SPAN_UI
 BAND_HZ = 200e9            # as far as the model bench's source impedance reaches
 LEG_LOAD_OHM = 50.0        # far-end termination per leg, sets the operating point
+TERMINATION_V = 0.7        # the edges come from the V-t tables into LEG_LOAD_OHM to this supply
 SLOPE_STEP_V = 0.05
 TAPS_PARAMETER = "tx_taps"
 TAIL_UI = 3                # rest after the last bit, so the latency and the post tap run out
@@ -170,8 +171,14 @@ def switching_fraction(shape, corner, tables):
 
 
 def edge(tables_file, corner, tables, dt=DT):
-    """Differential step shape of a data edge, from 0 to 1 on a dt grid, and its first time."""
-    rising, falling = tables_file.rising, tables_file.falling
+    """Differential step shape of a data edge, from 0 to 1 on a dt grid, and its first time.
+
+    A file may hold each edge into several fixtures. The one into the lane's own termination is used."""
+    try:
+        rising = tables_file.waveform("rising", LEG_LOAD_OHM, TERMINATION_V)
+        falling = tables_file.waveform("falling", LEG_LOAD_OHM, TERMINATION_V)
+    except ibis_file.IbisFileError as error:
+        raise AmiTxError(str(error)) from None
     k_rise = switching_fraction(rising, corner, tables)
     k_fall = switching_fraction(falling, corner, tables)
     start = min(rising.time[0], falling.time[0])

@@ -11,6 +11,7 @@ import numpy as np
 
 from model.blocks import (BlocksError, Schedule, TAP_SHIFT, UI, driver_stimulus, prepare_folder, read_columns,
                           run_ngspice, slot_time, write_deck)
+from model import ibis_file
 from model.budget import legal_settings
 from model.lane_model import step_response
 
@@ -48,6 +49,10 @@ NGSPICE_FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 DUTY_RESIDUAL = Path(__file__).with_name("duty_residual.txt")
 DUTY_CORNERS = ("tt", "ss", "ff")
 TAPS_DEFAULT = (1, 21, 10)  # the lane's taps at tt
+
+# Timing reference load beside Vmeas: each leg in 50 ohm to the 0.7 V termination supply, which for the pair is
+# 100 ohm across the pins. The fixture does not scale with the corner.
+REFERENCE_LOAD = {"Vref": FIXTURE_V, "Rref": FIXTURE_OHM, "Cref": 0.0, "Rref_diff": 2 * FIXTURE_OHM, "Cref_diff": 0.0}
 
 
 class IbisError(Exception):
@@ -575,23 +580,39 @@ def vt_rows(columns, limit=MAX_ROWS):
     return np.array(sorted(chosen))
 
 
-def edge_table(corners, name):
-    """Rows of one V-t table: time from the first row, and the pad voltage of each corner."""
-    parts = [corner["edges"][name] for corner in corners]
+def fixture_edges(corner):
+    """Each V-t fixture of a corner as (R_fixture, V_fixture, edges), the termination fixture first."""
+    ground = corner["ground_fixture"]
+    return [(FIXTURE_OHM, FIXTURE_V, corner["edges"]),
+            (ground["r_fixture"], ground["v_fixture"], ground["edges"])]
+
+
+def edge_tables(corners, name):
+    """Rows of the V-t tables of one edge, one table a fixture: time and the pad voltage of each corner.
+
+    Every table of the edge starts at the same time, 10 ps ahead of the earliest edge start of any fixture
+    and corner, so a tool that solves the switching from two fixtures at once reads them time-aligned."""
+    fixtures = [fixture_edges(corner) for corner in corners]
+    parts = [edges[name] for corner in fixtures for _, _, edges in corner]
     dt = parts[0]["dt_s"]
     if any(abs(part["dt_s"] - dt) > 1e-18 for part in parts):
         raise IbisError(f"the {name} edges of the corners are sampled at different steps")
     start = min(part["start_s"] for part in parts) - 10e-12
     stop = max(part["settled_s"] for part in parts) + TABLE_AFTER
     grid = np.arange(start, stop + dt / 2, dt)
-    columns = []
-    for part in parts:
-        record = part["t0_s"] + np.arange(len(part["v"])) * dt
-        if record[0] > start + dt / 2 or record[-1] < stop - dt / 2:
-            raise IbisError(f"the {name} edge record does not span {start * 1e12:.0f} to {stop * 1e12:.0f} ps")
-        columns.append(np.interp(grid, record, part["v"]))
-    rows = vt_rows((grid, columns))
-    return grid[rows] - grid[rows[0]], [column[rows] for column in columns]
+    tables = []
+    for index, (ohms, volts, _) in enumerate(fixtures[0]):
+        columns = []
+        for corner in fixtures:
+            part = corner[index][2][name]
+            record = part["t0_s"] + np.arange(len(part["v"])) * dt
+            if record[0] > start + dt / 2 or record[-1] < stop - dt / 2:
+                raise IbisError(f"the {name} edge record into {volts:g} V does not span {start * 1e12:.0f} to "
+                                f"{stop * 1e12:.0f} ps")
+            columns.append(np.interp(grid, record, part["v"]))
+        rows = vt_rows((grid, columns))
+        tables.append((ohms, volts, grid[rows] - start, [column[rows] for column in columns]))
+    return tables
 
 
 def ramp(part):
@@ -655,16 +676,28 @@ def write_ibs(corners, source):
         "The pad capacitance is counted once, in C_comp, the mean of Im(Y)/w of the pad node over 1 to 12.5 GHz "
         "with the sink of this leg off (pad, junctions, device drains and wires). With the sink on, the pad also "
         "sees the on switches' source nodes and the sink's cascode bias, which the V-t tables carry. The V-t "
-        "tables were taken with the pad capacitance in place, both legs in 50 ohm fixtures to 0.7 V and all 32 "
-        "units switching together. Rising is this leg's sink turning off.",
+        "tables were taken with the pad capacitance in place, the other leg in its 50 ohm fixture to 0.7 V and "
+        "all 32 units switching together. Rising is this leg's sink turning off.",
+        "Each edge is given into two fixtures, 50 ohm to 0.7 V and 50 ohm to ground, from one transistor bench "
+        "and on one time axis, so a tool can solve the pull-up and pull-down switching from the pair. The 0.7 V "
+        "fixture is the operating load and comes first. Into ground the low state pulls the pin to "
+        f"{typ['ground_fixture']['dc_low_v']:.3f} V at {typ['corner']}, where the sink is out of saturation "
+        "and the falling edge is slower.",
         "The V-I tables are DC sweeps of the forced pin with the clock static and every tap latch checked for "
         "full steering, the other leg in its 50 ohm fixture to 0.7 V. Their levels in the fixture agree with the "
         "settled V-t levels, which were taken with the clock running.",
         "The FFE is modelled in the algorithmic model, which scales each tap from the measured unit steps.",
     ]
-    notes.append("Vmeas is the leg's mid swing, the mean of its high and low levels in the 50 ohm fixture to "
-                 "0.7 V, so a tool that takes the output impedance at Vmeas reads it where the sink operates. "
-                 "[Model Spec] gives it at each corner.")
+    notes += [
+        "Vmeas is the leg's mid swing, the mean of its high and low levels in the 50 ohm fixture to 0.7 V, and "
+        "Rref, Vref and Cref name that fixture. For the pair it is Rref_diff, 100 ohm across the pins, which "
+        "gives the same differential swing. [Model Spec] gives each of them at each corner.",
+        "Vmeas also sets the pin voltage at which pyibis-ami, and a tool like it, takes the output impedance from "
+        "the [Pullup] and [Pulldown] slopes, so it is read where the sink operates and not at Vdd/2.",
+        "The [Diff Pin] row gives vdiff 0 V, as IBIS asks of an output-only pair.",
+        "R_pkg, L_pkg and C_pkg are zero by intent, because the model stands at the die pads. A tool that puts "
+        "its own default package in their place adds a package that this die does not have.",
+    ]
     if one:
         notes.append(f"This file holds the {names[0]} corner alone, in the typ column. The min and max columns "
                      "are NA.")
@@ -709,11 +742,12 @@ def write_ibs(corners, source):
         "vdd    VDD          POWER",
         "vss    VSS          GND",
         "[Diff Pin]  inv_pin  vdiff  tdelay_typ  tdelay_min  tdelay_max",
-        "txp         txn      0.1    0           NA          NA",
+        "txp         txn      0      0           NA          NA",
         "|",
         "[Model]         soartx_tx",
         "Model_type      Output",
         f"Vmeas = {vmeas(typ):.4f}",
+        *(f"{name} = {value:g}" for name, value in REFERENCE_LOAD.items()),
         "| variable       typ        min        max",
         "C_comp     " + columns(c_comp, count),
         "|",
@@ -725,6 +759,8 @@ def write_ibs(corners, source):
         "| variable       typ        min        max",
         "Vmeas      " + "".join(f"{value:>11.4f}" for value in map(vmeas, corners))
         + f"{'NA':>11}" * (count - len(corners)),
+        *(f"{name:<11}" + f"{value:>11g}" * len(corners) + f"{'NA':>11}" * (count - len(corners))
+          for name, value in REFERENCE_LOAD.items()),
         "|",
         "[Voltage Range]     " + plain(vdd, "{:.3f}", count),
         "[Temperature Range] " + plain(temp, "{:g}", count),
@@ -747,12 +783,12 @@ def write_ibs(corners, source):
         out.append(f"{label:<10}" + "".join(f"{cell:>17}" for cell in cells))
     out.append("R_load = 50")
     for keyword, name in (("[Rising Waveform]", "rising"), ("[Falling Waveform]", "falling")):
-        times, values = edge_table(corners, name)
-        out += ["|", keyword, f"R_fixture = {FIXTURE_OHM:g}", f"V_fixture = {FIXTURE_V:g}",
-                f"V_fixture_min = {FIXTURE_V:g}", f"V_fixture_max = {FIXTURE_V:g}",
-                "| time             V(typ)       V(min)       V(max)"]
-        for k, moment in enumerate(times):
-            out.append(f"{si(moment):>10}  " + columns([column[k] for column in values], count))
+        for ohms, volts, times, values in edge_tables(corners, name):
+            out += ["|", keyword, f"R_fixture = {ohms:g}", f"V_fixture = {volts:g}", f"V_fixture_min = {volts:g}",
+                    f"V_fixture_max = {volts:g}", "C_fixture = 0",
+                    "| time             V(typ)       V(min)       V(max)"]
+            for k, moment in enumerate(times):
+                out.append(f"{si(moment):>10}  " + columns([column[k] for column in values], count))
     out += ["|", "[Algorithmic Model]", "Executable Linux_gcc_64 soartx_tx.so soartx_tx.ami",
             "[End Algorithmic Model]", "|", "[End]"]
     return "\n".join(out) + "\n"
@@ -906,6 +942,10 @@ def check_model(folder):
                 IBISModel(str(ibs))
             except ValueError as error:
                 problems.append(f"soartx.ibs: {error}")
+        try:
+            ibis_file.check_fixtures(ibis_file.parse(text, str(ibs)))
+        except ibis_file.IbisFileError as error:
+            problems.append(f"soartx.ibs: {error}")
     finally:
         logger.removeHandler(collect)
     problems += [f"soartx.ibs log: {message}" for message in collect.messages]

@@ -11,6 +11,8 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([TGMkmunpf])?(
 FIXTURE_NAMES = ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max", "L_fixture", "C_fixture",
                  "R_dut", "L_dut", "C_dut")
 MODEL_ENDS = ("model", "end", "component", "model selector", "submodel", "define package model")
+REFERENCE_NAMES = ("Vmeas", "Vref", "Rref", "Cref", "Rref_diff", "Cref_diff")
+LEVEL_LIMIT = 0.005          # V, first and last V-t samples against the pull tables on the fixture's line
 
 
 class IbisFileError(Exception):
@@ -36,13 +38,33 @@ class DiffPin:
 
 
 @dataclass(frozen=True)
+class PullTable:
+    keyword: str
+    rows: np.ndarray                 # V, pin voltage for [Pulldown], Vdd less pin voltage for [Pullup]
+    current: dict                    # corner -> A into the pin
+
+
+@dataclass(frozen=True)
 class IbisTables:
     model: str
     corners: tuple                   # columns that hold data in every V-t row
-    rising: Waveform
-    falling: Waveform
+    rising: tuple                    # Waveform of every [Rising Waveform], in file order
+    falling: tuple
     diff_pins: list = field(default_factory=list)
     c_comp_corner: dict = None       # corner -> F, from [C Comp Corner], None without it
+    reference: dict = field(default_factory=dict)    # Vmeas, Vref, Rref ... given under [Model]
+    pulldown: PullTable = None
+    pullup: PullTable = None
+    voltage_range: dict = None       # corner -> V
+
+    def waveform(self, kind, r_fixture, v_fixture):
+        """The one rising or falling waveform taken into r_fixture to v_fixture at every corner."""
+        found = [shape for shape in getattr(self, kind)
+                 if shape.r_fixture == r_fixture and all(value == v_fixture for value in shape.v_fixture.values())]
+        if len(found) != 1:
+            raise IbisFileError(f"[Model] {self.model} has {len(found)} {kind} waveforms into {r_fixture:g} ohm to "
+                                f"{v_fixture:g} V, not one")
+        return found[0]
 
 
 # NUMBERS
@@ -192,6 +214,89 @@ def c_comp_corner(section, source):
     return values
 
 
+def pull_table(section, source):
+    rows, columns = [], {corner: [] for corner in CORNERS}
+    for line_number, line in section.rows:
+        where = f"{source}:{line_number}"
+        tokens = line.split()
+        if len(tokens) != 4:
+            raise IbisFileError(f"{where}: [{section.keyword.title()}] row needs voltage and typ, min, max; got "
+                                f"{len(tokens)} entries")
+        rows.append(number(tokens[0], where))
+        values, _ = corner_values(tokens[1:], where)
+        for corner in CORNERS:
+            columns[corner].append(values[corner])
+        if len(rows) > 1 and not rows[-1] > rows[-2]:
+            raise IbisFileError(f"{where}: voltage does not rise in [{section.keyword.title()}]")
+    if len(rows) < 2:
+        raise IbisFileError(f"{source}:{section.line}: [{section.keyword.title()}] needs at least two rows")
+    return PullTable(section.keyword, np.array(rows), {corner: np.array(columns[corner]) for corner in CORNERS})
+
+
+def reference_values(section, source):
+    """The [Model] subparameters that name the timing reference load, such as Vmeas = 0.6."""
+    values = {}
+    for line_number, line in section.rows:
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if equals and name in REFERENCE_NAMES:
+            if name in values:
+                raise IbisFileError(f"{source}:{line_number}: {name} is given twice")
+            values[name] = number(value, f"{source}:{line_number}")
+    return values
+
+
+# LOAD LINES
+
+def load_line(volts, current, fixture_v, fixture_ohm):
+    """Pin voltage where a table of current into the pin meets a fixture of fixture_ohm to fixture_v."""
+    residual = (fixture_v - np.asarray(volts)) / fixture_ohm - np.asarray(current)
+    found = np.nonzero(residual[:-1] * residual[1:] <= 0)[0]
+    if len(found) == 0:
+        raise IbisFileError(f"the fixture line to {fixture_v:g} V does not meet the table")
+    k = found[0]
+    if residual[k] == residual[k + 1]:
+        return float(volts[k])
+    return float(volts[k] - residual[k] * (volts[k + 1] - volts[k]) / (residual[k + 1] - residual[k]))
+
+
+def fixture_levels(tables, shape, corner):
+    """Low and high pin levels of the pull tables on the load line of a waveform's fixture."""
+    if tables.pulldown is None or tables.pullup is None or tables.voltage_range is None:
+        raise IbisFileError(f"[Model] {tables.model} needs [Pulldown], [Pullup] and [Voltage Range] for the load "
+                            "line")
+    fixture_v, fixture_ohm = shape.v_fixture[corner], shape.r_fixture
+    low = load_line(tables.pulldown.rows, tables.pulldown.current[corner], fixture_v, fixture_ohm)
+    vdd = tables.voltage_range[corner]
+    high = load_line(vdd - tables.pullup.rows[::-1], tables.pullup.current[corner][::-1], fixture_v, fixture_ohm)
+    return low, high
+
+
+def check_fixtures(tables, count=2, limit=LEVEL_LIMIT):
+    """Each edge has count waveforms on different fixtures, and every column of each starts and ends within
+    limit of the pull tables' levels on its fixture's line. Returns the worst difference in V."""
+    worst = 0.0
+    for kind in ("rising", "falling"):
+        shapes = getattr(tables, kind)
+        fixtures = {(shape.r_fixture, tuple(sorted(shape.v_fixture.items()))) for shape in shapes}
+        if len(shapes) != count or len(fixtures) != count:
+            raise IbisFileError(f"[Model] {tables.model} has {len(shapes)} {kind} waveforms on {len(fixtures)} "
+                                f"fixtures, not {count} on {count}")
+        for shape in shapes:
+            for corner in tables.corners:
+                low, high = fixture_levels(tables, shape, corner)
+                first, last = (low, high) if kind == "rising" else (high, low)
+                for label, sample, level in (("first", shape.voltage[corner][0], first),
+                                             ("last", shape.voltage[corner][-1], last)):
+                    error = sample - level
+                    if abs(error) > limit:
+                        raise IbisFileError(
+                            f"the {label} {corner} sample of the {kind} waveform into {shape.r_fixture:g} ohm to "
+                            f"{shape.v_fixture[corner]:g} V is {error * 1e3:+.2f} mV off the pull tables on that "
+                            f"line, more than {limit * 1e3:g} mV")
+                    worst = max(worst, abs(error))
+    return worst
+
+
 # FILE
 
 def parse(text, source="<text>", model=None):
@@ -208,12 +313,12 @@ def parse(text, source="<text>", model=None):
     corners = []
     for keyword in ("rising waveform", "falling waveform"):
         matches = [section for section in found if section.keyword == keyword and section.model == model]
-        if len(matches) != 1:
-            title = keyword.title()
-            raise IbisFileError(f"{source}: [Model] {model} needs exactly one [{title}], it has {len(matches)}")
-        shapes[keyword], columns = waveform(matches[0], source)
-        corners.append(columns)
-    if corners[0] != corners[1]:
+        if not matches:
+            raise IbisFileError(f"{source}: [Model] {model} has no [{keyword.title()}]")
+        parsed = [waveform(section, source) for section in matches]
+        shapes[keyword] = tuple(shape for shape, _ in parsed)
+        corners += [columns for _, columns in parsed]
+    if len(set(corners)) != 1:
         raise IbisFileError(f"{source}: the rising and falling waveforms fill different columns")
 
     pins = [section for section in found if section.keyword == "diff pin"]
@@ -223,9 +328,28 @@ def parse(text, source="<text>", model=None):
     capacitance = [section for section in found if section.keyword == "c comp corner" and section.model == model]
     if len(capacitance) > 1:
         raise IbisFileError(f"{source}: [Model] {model} has {len(capacitance)} [C Comp Corner] keywords")
+
+    def one(keyword):
+        matches = [section for section in found if section.keyword == keyword and section.model == model]
+        if len(matches) > 1:
+            raise IbisFileError(f"{source}: [Model] {model} has {len(matches)} [{keyword.title()}] keywords")
+        return matches[0] if matches else None
+
+    heading = next(section for section in found if section.keyword == "model" and section.model == model)
+    pulldown, pullup, supply = one("pulldown"), one("pullup"), one("voltage range")
+    voltage_range = None
+    if supply is not None:
+        tokens = supply.argument.split()
+        if len(tokens) != 3:
+            raise IbisFileError(f"{source}:{supply.line}: [Voltage Range] needs typ, min and max")
+        voltage_range, _ = corner_values(tokens, f"{source}:{supply.line}")
     return IbisTables(model, corners[0], shapes["rising waveform"], shapes["falling waveform"],
                       diff_pins(pins[0], source),
-                      c_comp_corner(capacitance[0], source) if capacitance else None)
+                      c_comp_corner(capacitance[0], source) if capacitance else None,
+                      reference_values(heading, source),
+                      pull_table(pulldown, source) if pulldown else None,
+                      pull_table(pullup, source) if pullup else None,
+                      voltage_range)
 
 
 def read(path, model=None):

@@ -12,6 +12,7 @@ import ami_case
 from test_ibis import corner_blocks, corner_result, write_corner
 
 CASE = Path(__file__).parent / "cases" / "ibis_ideal.ibs"
+TWO_FIXTURES = Path(__file__).parent / "cases" / "ibis_ideal_two_fixtures.ibs"
 LEVELS = [(-1.0, 2.0, -0.5), (-0.8, 1.6, -0.4), (-1.2, 2.4, -0.6)]
 CROSSINGS = [(12.0, 10.0, 13.0)] * 3
 BITS = "0110100011101011" * 2 + "1100101001111000"
@@ -72,6 +73,33 @@ def test_edge_of_the_ideal_tables_rises_over_its_ramp():
         assert shape[0] == 0.0 and shape[-1] == pytest.approx(1.0)
         assert np.interp(middle, time, shape) == pytest.approx(0.5, abs=1e-6)
         assert np.interp(middle - 5e-12, time, shape) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_edge_comes_from_the_termination_fixture(tmp_path):
+    ibis, _, _ = ami_tx.load_ibis(CASE)
+    tables = ami_tx.leg(ibis.model, "typ")
+    one, start = ami_tx.edge(ibis_file.read(CASE), "typ", tables)
+    two = ibis_file.read(TWO_FIXTURES)
+    assert [shape.v_fixture["typ"] for shape in two.rising] == [0.7, 0.0]
+    shape, two_start = ami_tx.edge(two, "typ", tables)
+    assert two_start == start and np.array_equal(shape, one)
+
+    # the ground table first, and then alone
+    reordered = dataclasses.replace(two, rising=two.rising[::-1], falling=two.falling[::-1])
+    assert np.array_equal(ami_tx.edge(reordered, "typ", tables)[0], one)
+    ground = dataclasses.replace(two, rising=two.rising[1:], falling=two.falling[1:])
+    with pytest.raises(ami_tx.AmiTxError, match="0 rising waveforms into 50 ohm to 0.7 V"):
+        ami_tx.edge(ground, "typ", tables)
+
+
+def test_run_on_two_fixtures_gives_the_one_fixture_eye(model_folder, capsys):
+    assert run(model_folder) == 0
+    one = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    shutil.copy(TWO_FIXTURES, model_folder / "soartx.ibs")
+    assert run(model_folder) == 0
+    two = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert two["ibis_errors"] == "0"
+    assert two["ami_eye_height_mv"] == one["ami_eye_height_mv"]
 
 
 def test_switching_fraction_recovers_a_ramp_through_a_known_c_comp():

@@ -38,19 +38,24 @@ def corner_result(name):
     term = 50 * res_scale
     pulldown = (rows - vdd) / term + sink(rows)
     pullup = -rows / term            # Vdd - Vpin rows, termination alone
-    high = ibis.fixture_level(*ibis.pullup_pin(pullup, rows, vdd))
-    low = ibis.fixture_level(rows, pulldown)
-    edges = {}
-    for kind, first, last in (("rising", low, high), ("falling", high, low)):
-        time, values = linear_edge(first, last)
-        edges[kind] = {"v_start": first, "v_end": last, "t20_s": 30e-12, "t80_s": 60e-12, "start_s": 19e-12,
-                       "settled_s": 71e-12, "band_v": 1e-3, "t0_s": float(time[0]), "dt_s": 1e-12,
-                       "v": values.tolist()}
+    fixtures = {}
+    for fixture_v, start in ((0.7, 19e-12), (0.0, 24e-12)):
+        high = ibis.fixture_level(*ibis.pullup_pin(pullup, rows, vdd), fixture_v)
+        low = ibis.fixture_level(rows, pulldown, fixture_v)
+        edges = {}
+        for kind, first, last in (("rising", low, high), ("falling", high, low)):
+            time, values = linear_edge(first, last, start=start + 1e-12)
+            edges[kind] = {"v_start": first, "v_end": last, "t20_s": start + 11e-12, "t80_s": start + 41e-12,
+                           "start_s": start, "settled_s": start + 52e-12, "band_v": 1e-3, "t0_s": float(time[0]),
+                           "dt_s": 1e-12, "v": values.tolist()}
+        fixtures[fixture_v] = {"v_fixture": fixture_v, "r_fixture": 50.0, "edges": edges, "dc_high_v": high,
+                               "dc_low_v": low}
     return {"corner": name, "vdd": vdd, "temp": temp, "res_scale": res_scale, "cap_scale": 1.0,
             "bench_taps": [3, 21, 8], "pin_v": rows.tolist(), "pulldown_a": pulldown.tolist(),
             "pullup_a": pullup.tolist(), "i_sink_a": 8e-3, "r_leg_ohm": term,
             "c_comp_f": capacitance, "c_comp_spread": 0.01, "c_low_f": capacitance, "c_low_spread": 0.01,
-            "edges": edges, "dc_high_v": high, "dc_low_v": low, "cpu_s": {"vi": 1.0}}
+            "edges": fixtures[0.7]["edges"], "dc_high_v": fixtures[0.7]["dc_high_v"],
+            "dc_low_v": fixtures[0.7]["dc_low_v"], "ground_fixture": fixtures[0.0], "cpu_s": {"vi": 1.0}}
 
 
 def corner_blocks(name, scale=1.0):
@@ -445,23 +450,113 @@ def test_post_step_past_its_record_holds_the_last_ui_mean():
 
 
 def test_written_waveforms_and_diff_pin_read_back(three, tmp_path):
-    from model import ibis_file
-
     ibis.write(*three, tmp_path / "out", "test")
     tables = ibis_file.read(tmp_path / "out" / "soartx.ibs")
     assert tables.corners == ("typ", "min", "max")
-    assert [(pin.pin, pin.inv_pin) for pin in tables.diff_pins] == [("txp", "txn")]
+    assert [(pin.pin, pin.inv_pin, pin.vdiff) for pin in tables.diff_pins] == [("txp", "txn", 0.0)]
     for kind in ("rising", "falling"):
-        shape = getattr(tables, kind)
-        assert shape.r_fixture == 50 and all(shape.v_fixture[column] == 0.7 for column in tables.corners)
-        # the table's time starts 10 ps before the earliest edge start of the three corners (19 ps here)
-        for column, name in zip(tables.corners, ("tt", "ss", "ff")):
-            edge = corner_result(name)["edges"][kind]
-            source_time = edge["t0_s"] + edge["dt_s"] * np.arange(len(edge["v"]))
-            expected = np.interp(shape.time + 9e-12, source_time, edge["v"])
-            assert np.max(np.abs(shape.voltage[column] - expected)) < 1e-4
-        first, last = shape.voltage["typ"][0], shape.voltage["typ"][-1]
-        assert (last > first) == (kind == "rising")
+        shapes = getattr(tables, kind)
+        assert [(shape.r_fixture, shape.v_fixture["typ"]) for shape in shapes] == [(50, 0.7), (50, 0.0)]
+        for shape in shapes:
+            assert shape.others == {"C_fixture": 0.0}
+            assert len(set(shape.v_fixture.values())) == 1
+            # both tables start 10 ps before the earliest edge start of either fixture and any corner (19 ps)
+            assert shape.time[0] == 0
+            for column, name in zip(tables.corners, ("tt", "ss", "ff")):
+                data = corner_result(name)
+                edges = data["edges"] if shape.v_fixture["typ"] == 0.7 else data["ground_fixture"]["edges"]
+                edge = edges[kind]
+                source_time = edge["t0_s"] + edge["dt_s"] * np.arange(len(edge["v"]))
+                expected = np.interp(shape.time + 9e-12, source_time, edge["v"])
+                assert np.max(np.abs(shape.voltage[column] - expected)) < 1e-4
+            first, last = shape.voltage["typ"][0], shape.voltage["typ"][-1]
+            assert (last > first) == (kind == "rising")
+
+
+REFERENCE = {"Vref": 0.7, "Rref": 50.0, "Cref": 0.0, "Rref_diff": 100.0, "Cref_diff": 0.0}
+
+
+def model_spec(text):
+    rows = text.split("[Model Spec]\n", 1)[1].split("\n[", 1)[0].splitlines()
+    return {row.split()[0]: row.split()[1:] for row in rows if row.strip() and not row.startswith("|")}
+
+
+def test_written_vmeas_names_its_reference_load(three, tmp_path, caplog):
+    ibs, _ = ibis.write(*three, tmp_path / "out", "test")
+    text = ibs.read_text()
+    tables = ibis_file.read(ibs)
+    assert tables.reference == pytest.approx({"Vmeas": ibis.vmeas(corner_result("tt")), **REFERENCE}, abs=1e-4)
+    spec = model_spec(text)
+    for name, value in REFERENCE.items():
+        assert [float(cell) for cell in spec[name]] == [value] * 3
+    # Vmeas lies halfway between the levels in 50 ohm to Vref, at every corner
+    for cell, name in zip(spec["Vmeas"], ("tt", "ss", "ff")):
+        data = corner_result(name)
+        high = ibis.fixture_level(*ibis.pullup_pin(data["pullup_a"], ibis.PIN_VOLTS, data["vdd"]),
+                                  REFERENCE["Vref"], REFERENCE["Rref"])
+        low = ibis.fixture_level(ibis.PIN_VOLTS, data["pulldown_a"], REFERENCE["Vref"], REFERENCE["Rref"])
+        assert float(cell) == pytest.approx((high + low) / 2, abs=1e-4)
+    notes = " ".join(text.split("[Notes]", 1)[1].split("[Component]", 1)[0].split())
+    assert "Vmeas also sets the pin voltage at which pyibis-ami" in notes
+    assert "output impedance" in notes and "zero by intent" in notes
+
+    status, parsed = parse_quietly(ibs, caplog)
+    assert status == "Success!" and parsed["warnings"] == []
+    model = parsed["models"]["soartx_tx"]
+    assert (model._vref, model._rref, model._cref) == (0.7, 50.0, 0.0)
+
+
+def test_one_corner_reference_load_is_na_in_min_and_max(tmp_path):
+    ibs, _ = ibis.write(write_corner(tmp_path, "ff"), None, None, tmp_path / "out", "test")
+    spec = model_spec(ibs.read_text())
+    assert spec["Rref"] == ["50", "NA", "NA"] and spec["Vref"] == ["0.7", "NA", "NA"]
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss", "ff"), ("ss",)], ids=["three corners", "one corner"])
+def test_written_fixtures_sit_on_the_pull_tables(tmp_path, corners):
+    paths = [write_corner(tmp_path, name) for name in corners] + [None] * (3 - len(corners))
+    ibs, _ = ibis.write(*paths, tmp_path / "out", "test")
+    tables = ibis_file.read(ibs)
+    assert ibis_file.check_fixtures(tables) < 1e-4
+
+
+def test_written_ground_edge_off_its_load_line_fails(tmp_path):
+    result = corner_result("ss")
+    edge = result["ground_fixture"]["edges"]["falling"]
+    edge["v"] = (np.array(edge["v"]) + np.where(np.arange(len(edge["v"])) > 100, 0.02, 0.0)).tolist()
+    paths = [write_corner(tmp_path, "tt"), write_corner(tmp_path, "ss", result), write_corner(tmp_path, "ff")]
+    ibs, _ = ibis.write(*paths, tmp_path / "out", "test")
+    with pytest.raises(ibis_file.IbisFileError, match="last min sample of the falling waveform into 50 ohm to 0 V"):
+        ibis_file.check_fixtures(ibis_file.read(ibs))
+
+
+def test_ground_fixture_of_another_load_fails(tmp_path):
+    result = corner_result("tt")
+    result["ground_fixture"]["v_fixture"] = 0.35
+    path = tmp_path / "ibis.json"
+    path.write_text(json.dumps(result))
+    with pytest.raises(ibis.IbisError, match="ground_fixture is 50 ohm to 0.35 V"):
+        ibis.load(path)
+
+
+def test_missing_ground_fixture_fails(tmp_path):
+    result = corner_result("tt")
+    del result["ground_fixture"]["edges"]["rising"]
+    path = tmp_path / "ibis.json"
+    path.write_text(json.dumps(result))
+    with pytest.raises(ibis.IbisError, match="no ground_fixture.edges.rising"):
+        ibis.load(path)
+
+
+def test_check_names_a_file_with_one_fixture(three, tmp_path):
+    ibs, _ = ibis.write(*three, tmp_path / "out", "test")
+    # the folder holds no library, which check_model reports too
+    assert not [problem for problem in ibis.check_model(ibs.parent) if "waveform" in problem]
+    text = ibs.read_text()
+    first = text.index("[Rising Waveform]")
+    second = text.index("[Rising Waveform]", first + 1)
+    ibs.write_text(text[:second] + text[text.index("[Falling Waveform]"):])
+    assert any("1 rising waveforms on 1 fixtures" in problem for problem in ibis.check_model(ibs.parent))
 
 
 # TYP, MIN AND MAX ORDER
@@ -474,6 +569,11 @@ ORDER = {
     ("c_comp", ""): "value",
     ("c comp corner", "C_comp"): "corner",
     ("model spec", "Vmeas"): "corner",
+    ("model spec", "Vref"): "corner",
+    ("model spec", "Rref"): "corner",
+    ("model spec", "Cref"): "corner",
+    ("model spec", "Rref_diff"): "corner",
+    ("model spec", "Cref_diff"): "corner",
     ("voltage range", ""): "corner",
     ("temperature range", ""): "corner",
     ("pulldown", ""): "corner",
@@ -523,8 +623,10 @@ def corner_values(key, label, row, data):
     """What a corner-ordered triple holds for the corner whose bench result is data."""
     if key == "c comp corner":
         return data["c_comp_f"]
-    if key == "model spec":
+    if key == "model spec" and label == "Vmeas":
         return (data["dc_high_v"] + data["dc_low_v"]) / 2
+    if key == "model spec":
+        return REFERENCE[label]
     if key == "voltage range":
         return data["vdd"]
     if key == "temperature range":
@@ -559,13 +661,14 @@ def check_order(text, results):
                 assert values[COLUMNS.index(column)] == pytest.approx(expected, rel=2e-4, abs=tolerance), \
                     f"[{key}] {label} {row} {column}: {cells}"
 
-    # V-t tables: the first and last rows sit at each corner's own levels
-    for kind, first, last in (("rising waveform", "dc_low_v", "dc_high_v"),
-                              ("falling waveform", "dc_high_v", "dc_low_v")):
-        rows = [cells for key, _, _, cells in triples if key == kind]
-        for index, data in enumerate(results):
-            assert cell(rows[0][index]) == pytest.approx(data[first], abs=2e-4)
-            assert cell(rows[-1][index]) == pytest.approx(data[last], abs=2e-4)
+    # V-t tables: the first and last rows of each fixture's table sit at each corner's own levels there
+    tables = ibis_file.parse(text)
+    for kind, first, last in (("rising", "dc_low_v", "dc_high_v"), ("falling", "dc_high_v", "dc_low_v")):
+        for shape, fixture in zip(getattr(tables, kind), ("edges", "ground_fixture")):
+            for column, data in zip(COLUMNS, results):
+                levels = data if fixture == "edges" else data[fixture]
+                assert shape.voltage[column][0] == pytest.approx(levels[first], abs=2e-4)
+                assert shape.voltage[column][-1] == pytest.approx(levels[last], abs=2e-4)
 
 
 @pytest.mark.parametrize("capacitance", [{"tt": 190e-15, "ss": 200e-15, "ff": 180e-15},

@@ -134,8 +134,9 @@ def test_one_corner_copy_holds_the_column_in_typ(tmp_path, column):
     assert got.vdd == wanted.vdd
     assert got.c_comp == wanted.c_comp
     assert np.array_equal(got.low_i, wanted.low_i) and np.array_equal(got.high_i, wanted.high_i)
-    assert np.array_equal(got_tables.rising.voltage["typ"], wanted_tables.rising.voltage[column])
-    assert np.array_equal(got_tables.falling.voltage["typ"], wanted_tables.falling.voltage[column])
+    for kind in ("rising", "falling"):
+        for got_shape, wanted_shape in zip(getattr(got_tables, kind), getattr(wanted_tables, kind), strict=True):
+            assert np.array_equal(got_shape.voltage["typ"], wanted_shape.voltage[column])
     assert pybert_bench.thevenin(tmp_path / "copy" / "soartx.ibs", "typ")[0] == pytest.approx(
         pybert_bench.thevenin(tmp_path / "release" / "soartx.ibs", column)[0], rel=1e-12)
     assert re.search(r"(?m)^C_comp\s+\S+\s+NA\s+NA$", copy)
