@@ -820,8 +820,8 @@ from the tt, ss and ff corners.
 - The V-I and V-t tables and C_comp come from transistor benches with all three banks enabled and their 32
   units steered together, so the FFE hardware loads the pads while the equalisation is counted once, in
   the AMI taps.
-- The V-t tables are taken into 50 ohm fixtures to the 0.7 V termination supply. The pad capacitance is
-  counted once, in C_comp.
+- Each edge is given into two fixtures, 50 ohm to the 0.7 V termination supply and 50 ohm to ground,
+  both from the same transistor deck and on one time axis. The pad capacitance is counted once, in C_comp.
 - The only AMI input to set is ``tx_taps``, a String List of the 64 legal TAPS settings written as
   pre/main/post in units (``"1/21/10"``, the default, is the lane's setting at tt, and ``"0/31/0"`` is the
   FFE off). Each tap is the measured step response of one unit of its bank. GetWave applies the even/odd
@@ -907,12 +907,17 @@ mid swing, the mean of its high and low levels in the 50 ohm fixture to 0.7 V, g
 and at each corner under [Model Spec], so that a tool which takes the output impedance at Vmeas reads it
 where the sink operates. ``make ibis`` at commit 00c6ef3 gives Vmeas of 0.6005, 0.5870 and 0.6100 V at
 tt, ss and ff, and pyibis-ami then reads 49.89 ohm a leg at tt, where it read 46.84 ohm at Vdd / 2
-without Vmeas. On the .ami of the same run its configurator offers exactly the 64 settings, each gives
+without Vmeas. Rref = 50, Vref = 0.7 and Cref = 0 stand beside Vmeas and name the fixture it was taken in,
+and Rref_diff = 100 with Cref_diff = 0 give the same load across the pair. [Model Spec] repeats them at each
+corner, because the fixture does not scale. [Notes] says that Vmeas also sets the pin voltage at which
+pyibis-ami reads the output impedance. The [Diff Pin] row gives vdiff 0, because the IBIS specification
+(Component Description, [Diff Pin] usage rules) asks for 0 V on an output-only pair and keeps vdiff for
+the input threshold of Input and I/O pins. On the .ami of the same run its configurator offers exactly the 64 settings, each gives
 Init success and reports its three weights at typ, min and max (192 runs), and 1/21/11 is refused.
 
 To use the model, point the simulator at ``soartx.ibs`` with ``soartx_tx.ami`` and the library beside it
-(``Executable Linux_gcc_64``), terminate each leg with 50 ohm to 0.7 V at the far end as the V-t fixtures
-do, and set ``tx_taps`` to the setting written to TAPS, for example ``"1/21/10"``.
+(``Executable Linux_gcc_64``), terminate each leg with 50 ohm to 0.7 V at the far end as the first V-t
+fixture does, and set ``tx_taps`` to the setting written to TAPS, for example ``"1/21/10"``.
 
 Limits of use: the model is die-level with no package, pre-layout, and carries no crosstalk aggressors.
 The duty error in GetWave is the worst of six mismatch seeds, not a distribution. With the sink on, the
@@ -1142,10 +1147,49 @@ A tool that builds the analog model from the IBIS tables
 - Termination. The 50 ohm termination is inside both pull tables and there are no clamp tables. Add no
   termination of your own on the die side, and take the sink's switched current as the difference of the
   two tables at the same pin voltage.
-- Edges. Build them from the V-t tables into their 50 ohm fixtures to 0.7 V. An ideal edge reads 3.3, 2.9
-  and 2.3 mV high at tt, ss and ff.
+- Edges. Each edge has two V-t tables, 50 ohm to 0.7 V first and 50 ohm to ground second, on one time
+  axis, so a tool that solves the pull-up and pull-down switching from two fixtures can use them as they
+  stand. A tool that takes one table should take the 0.7 V one, which is the operating load, as
+  ``model.ami_tx`` does. Into ground the low state pulls the pin to 0.17 to 0.19 V, where the sink is out
+  of saturation, so that fixture's falling edge is slower. An ideal edge reads 3.3, 2.9 and 2.3 mV high at
+  tt, ss and ff.
 - AMI inputs. Set ``tx_taps`` to one of the 64 listed settings, and ``corner_column``, ``unit_reference``
   and ``ui_diff`` to the corner in use, the last with its sign.
+
+A tool that reads only the C_comp columns of [Model], or drops [Model Spec], gets the values below at each
+corner (``make ibis IBIS_JOBS=1`` at commit 05f49f3, ``runs/ibis_fixtures.txt``). The output impedance is
+pyibis-ami's, a leg, on a one-corner copy of each column. Rref, Vref, Cref, Rref_diff and Cref_diff are the
+same at every corner, so dropping [Model Spec] loses nothing of the reference load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt (typ)
+     - ss (min)
+     - ff (max)
+   * - C_comp, [C Comp Corner]
+     - 167.79 fF
+     - 174.40 fF
+     - 161.19 fF
+   * - C_comp, the column of [Model] alone
+     - 167.79 fF
+     - 161.19 fF (-7.6 %)
+     - 174.40 fF (+8.2 %)
+   * - Vmeas, [Model Spec] / [Model Spec] dropped
+     - 0.5992 / 0.5992 V
+     - 0.5881 / 0.5992 V
+     - 0.6073 / 0.5992 V
+   * - output impedance at the corner's Vmeas / at the tt Vmeas / without Vmeas
+     - 49.52 / 49.52 / 47.05 ohm
+     - 44.69 / 44.69 / 42.58 ohm
+     - 54.67 / 53.98 / 50.72 ohm
+
+The package is zero by intent. The model stands at the die pads, and the user's own package or board model
+carries everything beyond them. A tool that puts its own default package in place of the zero R_pkg, L_pkg
+and C_pkg adds one that this die does not have, and the converter of the design review's finding R36
+doubled the typ edges that way. [Notes] says the same.
 
 The project's own comparison (``model.ami_tx``, pyibis-ami with these rules and the V-t edges) gives 85.60,
 77.87 and 90.87 mVppd at tt, ss and ff on the model of commit 3027837 and the lane's kind of bits, against

@@ -1014,3 +1014,72 @@ de-emphasis 9.62 dB or more, return loss 9.35 dB or more (0.3 to 0.6 dB under th
 the wider switches add drain capacitance at the pads), duty 0.490 ps at worst with no dcc_fail, energy
 0.763 pJ/bit at tt (0.751 before), and the ss eye 77.82 mVppd with 0 errors. The lanes took 1,025 to
 1,100 CPU seconds of ngspice for 512 to 544 sent bits, and the whole CI run 34.8 minutes.
+
+IBIS reference load and second fixture
+--------------------------------------
+
+The .ibs gave Vmeas without the load it was taken in, and each edge in one fixture only.
+
+- Vmeas is the leg's mid swing in 50 ohm to 0.7 V, but no Rref, Vref or Cref said so, and a tool's
+  default timing load put it at about 74 % of the swing. [Model] now gives Rref = 50, Vref = 0.7 and
+  Cref = 0 beside Vmeas, with Rref_diff = 100 and Cref_diff = 0 for the pair, and [Model Spec] repeats them
+  at each corner beside the corner's Vmeas. A note in [Notes] says that Vmeas also sets the point where
+  pyibis-ami reads the output impedance.
+- [Diff Pin] gave vdiff 0.1 on an output-only pair. The IBIS [Diff Pin] usage rules (Component
+  Description) keep vdiff for the input threshold of Input and I/O pins and ask for 0 V on an output-only
+  pair, so the row now reads 0. The rule was read in the specification's text as quoted on the IBIS
+  reflector, because version 7.0's own text was not at hand.
+- A converter that builds the analog buffer from the tables solves the pull-up and pull-down switching
+  from two V-t tables per edge and stopped at the second [Rising Waveform]. The IBIS bench now runs its
+  edge transient twice, with txp in 50 ohm to 0.7 V and in 50 ohm to ground. txn stays in its 0.7 V
+  fixture in both, as in the V-I sweeps. Both tables of an edge are written on one time axis, from 10 ps
+  ahead of the earliest edge start of either fixture and any corner, so a solver reads them aligned.
+- The bench holds each fixture's settled levels to the pull tables on that fixture's load line within
+  5 mV, and ``python -m model.ibis check`` (the last step of ``make ibis``) holds the first and last
+  samples of every table and column of the written file to the same lines within 5 mV
+  (``model.ibis_file.check_fixtures``). ``model.ami_tx`` picks the tables into 50 ohm to 0.7 V by their
+  fixture and not by their place in the file.
+
+Into ground the low state pulls the pin to 0.17 to 0.19 V, where the sink is in triode (about 6.8 of its
+8 mA at tt). The falling edge there is slower, and its settled low level sits 0.2 to 2.5 mV under the DC
+tables, against 0.3 to 0.4 mV over them into 0.7 V, probably because the clock runs in the transient and
+not in the DC sweep. It settles into its band only 242 to 649 ps after the data change, inside the bench's
+800 ps. Because the two tables of an edge share one time axis and end 2 UI after the latest settling, the
+0.7 V falling table now runs to 739 ps instead of about 120 ps. The extra rows are flat, and
+``model.ami_tx`` on the same bench results, PRBS7 twice at 1/21/10, moved by +0.01, -0.08 and +0.03 mV at
+typ, min and max.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, ``make ibis IBIS_JOBS=1`` at commit 05f49f3
+     - tt
+     - ss
+     - ff
+   * - high / low level into 0.7 V, V-t (DC tables)
+     - 0.6999 / 0.4986 V (0.7000 / 0.4984)
+     - 0.6814 / 0.4950 V (0.6815 / 0.4946)
+     - 0.7166 / 0.4984 V (0.7166 / 0.4980)
+   * - high / low level into ground, V-t (DC tables)
+     - 0.3499 / 0.1782 V (0.3499 / 0.1805)
+     - 0.3499 / 0.1938 V (0.3500 / 0.1940)
+     - 0.3499 / 0.1677 V (0.3500 / 0.1702)
+   * - 20-80 % rise / fall into 0.7 V
+     - 7.57 / 6.76 ps
+     - 8.13 / 7.60 ps
+     - 7.72 / 6.88 ps
+   * - 20-80 % rise / fall into ground
+     - 7.89 / 13.26 ps
+     - 8.35 / 11.52 ps
+     - 8.15 / 17.38 ps
+   * - CPU of the second edge transient / whole IBIS bench
+     - 22.0 / 56.6 s
+     - 20.8 / 52.3 s
+     - 24.7 / 62.8 s
+
+A first version of the writer opened a note with the words "[Diff Pin] gives vdiff", and ``wrap`` cannot
+carry a word onto the first line of a note, so that line opened a second [Diff Pin] keyword and the reader
+refused the file. The note now starts with ordinary text.
+
+pybis2spice was not run on the new file, because it is not a package that the project uses. The release
+copy under ``ibis/`` still holds one table per edge until ``make ibis`` writes it again.
