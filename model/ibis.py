@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model import ibis_file
 from model.blocks import (BlocksError, Schedule, TAP_SHIFT, UI, driver_stimulus, prepare_folder, read_columns,
                           run_ngspice, slot_time, write_deck)
-from model import ibis_file
 from model.budget import legal_settings
 from model.lane_model import step_response
 
@@ -50,9 +50,10 @@ DUTY_RESIDUAL = Path(__file__).with_name("duty_residual.txt")
 DUTY_CORNERS = ("tt", "ss", "ff")
 TAPS_DEFAULT = (1, 21, 10)  # the lane's taps at tt
 
-# Timing reference load beside Vmeas: each leg in 50 ohm to the 0.7 V termination supply, which for the pair is
-# 100 ohm across the pins. The fixture does not scale with the corner.
-REFERENCE_LOAD = {"Vref": FIXTURE_V, "Rref": FIXTURE_OHM, "Cref": 0.0, "Rref_diff": 2 * FIXTURE_OHM, "Cref_diff": 0.0}
+# The load that Vmeas was taken in. Each leg sees 50 ohm to the 0.7 V termination supply, and the pair 100 ohm
+# across its pins. The fixture does not scale with the corner.
+REFERENCE_LOAD = {"Vref": FIXTURE_V, "Rref": FIXTURE_OHM, "Cref": 0.0,
+                  "Rref_diff": 2 * FIXTURE_OHM, "Cref_diff": 0.0}
 
 
 class IbisError(Exception):

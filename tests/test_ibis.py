@@ -184,6 +184,26 @@ def test_fixture_level_of_resistor():
     assert ibis.fixture_level(rows, (rows - 0.7) / 50 + 8e-3) == pytest.approx(0.5, abs=1e-9)
 
 
+@pytest.mark.parametrize("fixture_v, fixture_ohm, low, high", [
+    (0.0, 50.0, 0.15, 0.35),
+    # 100 ohm to ground: -V/100 = (V - 0.7)/50 + 8 mA, and with the sink off 0.7 x 2/3
+    (0.0, 100.0, 0.2, 1.4 / 3),
+])
+def test_fixture_level_of_other_fixtures(fixture_v, fixture_ohm, low, high):
+    rows = np.array(ibis.PIN_VOLTS)
+    assert ibis.fixture_level(rows, (rows - 0.7) / 50 + 8e-3, fixture_v, fixture_ohm) == pytest.approx(low, abs=1e-9)
+    assert ibis.fixture_level(*ibis.pullup_pin(-rows / 50, rows, 0.7), fixture_v, fixture_ohm) == pytest.approx(
+        high, abs=1e-9)
+
+
+def test_vt_stimulus_puts_txp_in_its_fixture():
+    for fixture_v, line in ((0.7, "Rfixp txp vterm 50"), (0.0, "Rfixp txp 0 50")):
+        lines, _ = ibis.vt_stimulus(fixture_v)
+        assert [text for text in lines if text.startswith("Rfix")] == [line]
+    with pytest.raises(ibis.IbisError, match="no V-t fixture to 0.35 V"):
+        ibis.vt_stimulus(0.35)
+
+
 def test_unit_steps_of_rectangular_pulses():
     times, steps = ibis.unit_steps(corner_blocks("tt"))
     assert len(times) == 256 and times[0] == pytest.approx(-80) and times[1] - times[0] == pytest.approx(2.5)
