@@ -907,13 +907,15 @@ mid swing, the mean of its high and low levels in the 50 ohm fixture to 0.7 V, g
 and at each corner under [Model Spec], so that a tool which takes the output impedance at Vmeas reads it
 where the sink operates. ``make ibis`` at commit 00c6ef3 gives Vmeas of 0.6005, 0.5870 and 0.6100 V at
 tt, ss and ff, and pyibis-ami then reads 49.89 ohm a leg at tt, where it read 46.84 ohm at Vdd / 2
-without Vmeas. Rref = 50, Vref = 0.7 and Cref = 0 stand beside Vmeas and name the fixture it was taken in,
-and Rref_diff = 100 with Cref_diff = 0 give the same load across the pair. [Model Spec] repeats them at each
-corner, because the fixture does not scale. [Notes] says that Vmeas also sets the pin voltage at which
-pyibis-ami reads the output impedance. The [Diff Pin] row gives vdiff 0, because the IBIS specification
-(Component Description, [Diff Pin] usage rules) asks for 0 V on an output-only pair and keeps vdiff for
-the input threshold of Input and I/O pins. On the .ami of the same run its configurator offers exactly the 64 settings, each gives
+without Vmeas. On the .ami of the same run its configurator offers exactly the 64 settings, each gives
 Init success and reports its three weights at typ, min and max (192 runs), and 1/21/11 is refused.
+
+Rref = 50, Vref = 0.7 and Cref = 0 stand beside Vmeas and name the fixture that it was taken in, and
+Rref_diff = 100 with Cref_diff = 0 give the same load across the pair. [Model Spec] repeats them at each
+corner, because the fixture does not scale. [Notes] says that Vmeas also sets the pin voltage at which
+pyibis-ami reads the output impedance. The [Diff Pin] row gives vdiff 0, because the I/O Buffer
+Information Specification (section Component Description, keyword [Diff Pin], usage rules) keeps vdiff
+for the threshold of Input and I/O pins and asks for 0 V on an output-only pair.
 
 To use the model, point the simulator at ``soartx.ibs`` with ``soartx_tx.ami`` and the library beside it
 (``Executable Linux_gcc_64``), terminate each leg with 50 ohm to 0.7 V at the far end as the first V-t

@@ -742,6 +742,8 @@ def write_ibs(corners, source):
         "txn    txn          soartx_tx",
         "vdd    VDD          POWER",
         "vss    VSS          GND",
+        # I/O Buffer Information Specification, Component Description, [Diff Pin] usage rules: vdiff is the
+        # threshold of Input and I/O pins and is 0 V on an output-only pair
         "[Diff Pin]  inv_pin  vdiff  tdelay_typ  tdelay_min  tdelay_max",
         "txp         txn      0      0           NA          NA",
         "|",
