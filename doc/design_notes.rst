@@ -1021,7 +1021,7 @@ IBIS reference load and second fixture
 The .ibs gave Vmeas without the load it was taken in, and each edge in one fixture only.
 
 - Vmeas is the leg's mid swing in 50 ohm to 0.7 V, but no Rref, Vref or Cref said so, and a tool's
-  default timing load put it at about 74 % of the swing. [Model] now gives Rref = 50, Vref = 0.7 and
+  default timing load put it at about 74 % of the swing (design review, R33). [Model] now gives Rref = 50, Vref = 0.7 and
   Cref = 0 beside Vmeas, with Rref_diff = 100 and Cref_diff = 0 for the pair, and [Model Spec] repeats them
   at each corner beside the corner's Vmeas. A note in [Notes] says that Vmeas also sets the point where
   pyibis-ami reads the output impedance.
@@ -1030,10 +1030,11 @@ The .ibs gave Vmeas without the load it was taken in, and each edge in one fixtu
   pair, so the row now reads 0. The rule was read in the specification's text as quoted on the IBIS
   reflector, because version 7.0's own text was not at hand.
 - A converter that builds the analog buffer from the tables solves the pull-up and pull-down switching
-  from two V-t tables per edge and stopped at the second [Rising Waveform]. The IBIS bench now runs its
-  edge transient twice, with txp in 50 ohm to 0.7 V and in 50 ohm to ground. txn stays in its 0.7 V
-  fixture in both, as in the V-I sweeps. Both tables of an edge are written on one time axis, from 10 ps
-  ahead of the earliest edge start of either fixture and any corner, so a solver reads them aligned.
+  from two V-t tables per edge and stopped at the second [Rising Waveform] (design review, R36). The IBIS
+  bench now runs its edge transient twice, with txp in 50 ohm to 0.7 V and in 50 ohm to ground. txn stays
+  in its 0.7 V fixture in both, as in the V-I sweeps. Both tables of an edge are written on one time axis,
+  from 10 ps ahead of the earliest edge start of either fixture and any corner, so a solver reads them
+  aligned.
 - The bench holds each fixture's settled levels to the pull tables on that fixture's load line within
   5 mV, and ``python -m model.ibis check`` (the last step of ``make ibis``) holds the first and last
   samples of every table and column of the written file to the same lines within 5 mV
@@ -1047,7 +1048,7 @@ not in the DC sweep. It settles into its band only 242 to 649 ps after the data 
 800 ps. Because the two tables of an edge share one time axis and end 2 UI after the latest settling, the
 0.7 V falling table now runs to 739 ps instead of about 120 ps. The extra rows are flat, and
 ``model.ami_tx`` on the same bench results, PRBS7 twice at 1/21/10, moved by +0.01, -0.08 and +0.03 mV at
-typ, min and max.
+typ, min and max (``runs/ibis_fixtures.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -1073,9 +1074,9 @@ typ, min and max.
      - 8.35 / 11.52 ps
      - 8.15 / 17.38 ps
    * - CPU of the second edge transient / whole IBIS bench
-     - 22.0 / 56.6 s
-     - 20.8 / 52.3 s
-     - 24.7 / 62.8 s
+     - 28.2 / 74.8 s
+     - 28.3 / 64.2 s
+     - 23.3 / 60.9 s
 
 A first version of the writer opened a note with the words "[Diff Pin] gives vdiff", and ``wrap`` cannot
 carry a word onto the first line of a note, so that line opened a second [Diff Pin] keyword and the reader
