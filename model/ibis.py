@@ -341,23 +341,12 @@ def bench(header, netlist, folder):
     r_leg = float(0.2 / (pullup[PIN_VOLTS.index(-0.1)] - pullup[PIN_VOLTS.index(0.1)]))
 
     # V-T
-    # Each fixture's settled levels are held to the pull tables on that fixture's load line
     fixtures = {}
     for name, fixture_v in (("vt", FIXTURE_V), ("vt_ground", GROUND_FIXTURE_V)):
         lines, tstop = vt_stimulus(fixture_v)
         _, cpu[name] = run_folder(folder / name, header, netlist, lines, tstop)
         time, (txp, _) = read_columns(folder / name / "vt.txt", 2)
-        edges = vt_edges(time, txp)
-        high_dc = fixture_level(*pullup_pin(pullup, rows, vdd), fixture_v)
-        low_dc = fixture_level(rows, pulldown, fixture_v)
-        mismatch = {"high": edges["rising"]["v_end"] - high_dc, "low": edges["falling"]["v_end"] - low_dc}
-        for state, error in mismatch.items():
-            if abs(error) > VI_VT_LIMIT:
-                raise IbisError(f"the settled {state} level of the V-t run into 50 ohm to {fixture_v:g} V is "
-                                f"{error * 1e3:+.2f} mV off the pull tables on that fixture, more than "
-                                f"{VI_VT_LIMIT * 1e3:.0f} mV")
-        fixtures[name] = {"v_fixture": fixture_v, "r_fixture": FIXTURE_OHM, "edges": edges,
-                          "dc_high_v": high_dc, "dc_low_v": low_dc}
+        fixtures[name] = fixture_result(vt_edges(time, txp), pulldown, pullup, vdd, fixture_v)
     edges = fixtures["vt"]["edges"]
 
     # C_COMP
@@ -391,6 +380,22 @@ def bench(header, netlist, folder):
     check(result)
     (folder / "ibis.json").write_text(json.dumps(result) + "\n")
     return result
+
+
+def fixture_result(edges, pulldown, pullup, vdd, fixture_v):
+    """The edges of one V-t fixture with the pull tables' levels on its load line, which the settled levels
+    must meet within VI_VT_LIMIT."""
+    rows = np.array(PIN_VOLTS)
+    high_dc = fixture_level(*pullup_pin(pullup, rows, vdd), fixture_v)
+    low_dc = fixture_level(rows, pulldown, fixture_v)
+    mismatch = {"high": edges["rising"]["v_end"] - high_dc, "low": edges["falling"]["v_end"] - low_dc}
+    for state, error in mismatch.items():
+        if abs(error) > VI_VT_LIMIT:
+            raise IbisError(f"the settled {state} level of the V-t run into 50 ohm to {fixture_v:g} V is "
+                            f"{error * 1e3:+.2f} mV off the pull tables on that fixture, more than "
+                            f"{VI_VT_LIMIT * 1e3:.0f} mV")
+    return {"v_fixture": fixture_v, "r_fixture": FIXTURE_OHM, "edges": edges, "dc_high_v": high_dc,
+            "dc_low_v": low_dc}
 
 
 def vt_edges(time, txp):

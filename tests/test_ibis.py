@@ -196,6 +196,27 @@ def test_fixture_level_of_other_fixtures(fixture_v, fixture_ohm, low, high):
         high, abs=1e-9)
 
 
+@pytest.mark.parametrize("fixture_v, low, high", [(0.7, 0.5, 0.7), (0.0, 0.15, 0.35)])
+def test_fixture_result_takes_the_levels_of_its_own_line(fixture_v, low, high):
+    rows = np.array(ibis.PIN_VOLTS)
+    pulldown, pullup = (rows - 0.7) / 50 + 8e-3, -rows / 50
+    edges = {"rising": {"v_end": high + 0.004}, "falling": {"v_end": low - 0.004}}
+    result = ibis.fixture_result(edges, pulldown, pullup, 0.7, fixture_v)
+    assert (result["dc_low_v"], result["dc_high_v"]) == pytest.approx((low, high), abs=1e-9)
+    assert (result["v_fixture"], result["r_fixture"], result["edges"]) == (fixture_v, 50.0, edges)
+
+
+@pytest.mark.parametrize("state, kind, offset", [("high", "rising", 0.006), ("low", "falling", -0.006)])
+def test_fixture_result_off_its_line_fails(state, kind, offset):
+    rows = np.array(ibis.PIN_VOLTS)
+    pulldown, pullup = (rows - 0.7) / 50 + 8e-3, -rows / 50
+    edges = {"rising": {"v_end": 0.35}, "falling": {"v_end": 0.15}}
+    edges[kind]["v_end"] += offset
+    message = f"settled {state} level of the V-t run into 50 ohm to 0 V is {offset * 1e3:+.2f} mV off"
+    with pytest.raises(ibis.IbisError, match=re.escape(message)):
+        ibis.fixture_result(edges, pulldown, pullup, 0.7, 0.0)
+
+
 def test_vt_stimulus_puts_txp_in_its_fixture():
     for fixture_v, line in ((0.7, "Rfixp txp vterm 50"), (0.0, "Rfixp txp 0 50")):
         lines, _ = ibis.vt_stimulus(fixture_v)
