@@ -1159,7 +1159,7 @@ A tool that builds the analog model from the IBIS tables
   and ``ui_diff`` to the corner in use, the last with its sign.
 
 A tool that reads only the C_comp columns of [Model], or drops [Model Spec], gets the values below at each
-corner (``make ibis IBIS_JOBS=1`` at commit 05f49f3, ``runs/ibis_fixtures.txt``). The output impedance is
+corner (``make ibis IBIS_JOBS=1`` at commit c35d10a, ``runs/ibis_fixtures.txt``). The output impedance is
 pyibis-ami's, a leg, on a one-corner copy of each column. Rref, Vref, Cref, Rref_diff and Cref_diff are the
 same at every corner, so dropping [Model Spec] loses nothing of the reference load.
 

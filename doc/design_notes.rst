@@ -1053,7 +1053,7 @@ typ, min and max (``runs/ibis_fixtures.txt``).
 .. list-table::
    :header-rows: 1
 
-   * - figure, ``make ibis IBIS_JOBS=1`` at commit 05f49f3
+   * - figure, ``make ibis IBIS_JOBS=1`` at commit c35d10a
      - tt
      - ss
      - ff
@@ -1074,9 +1074,9 @@ typ, min and max (``runs/ibis_fixtures.txt``).
      - 8.35 / 11.52 ps
      - 8.15 / 17.38 ps
    * - CPU of the second edge transient / whole IBIS bench
-     - 28.2 / 74.8 s
-     - 28.3 / 64.2 s
-     - 23.3 / 60.9 s
+     - 25.0 / 65.7 s
+     - 28.0 / 66.2 s
+     - 24.6 / 61.9 s
 
 A first version of the writer opened a note with the words "[Diff Pin] gives vdiff", and ``wrap`` cannot
 carry a word onto the first line of a note, so that line opened a second [Diff Pin] keyword and the reader
