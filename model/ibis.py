@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import ibis_file
 from model.blocks import (BlocksError, Schedule, TAP_SHIFT, UI, driver_stimulus, prepare_folder, read_columns,
                           run_ngspice, slot_time, write_deck)
 from model.budget import legal_settings
@@ -18,6 +19,7 @@ MAX_STEP = 1e-12
 PIN_VOLTS = tuple(round(-0.7 + 0.1 * k, 2) for k in range(22))
 FIXTURE_V = 0.7
 FIXTURE_OHM = 50.0
+GROUND_FIXTURE_V = 0.0    # second V-t fixture of txp, for tools that solve the switching from two fixtures
 SINK_A = 32 * 250e-6
 BENCH_TAPS = (3, 21, 8)
 TAPS = ("pre", "main", "post")
@@ -47,6 +49,11 @@ NGSPICE_FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 DUTY_RESIDUAL = Path(__file__).with_name("duty_residual.txt")
 DUTY_CORNERS = ("tt", "ss", "ff")
 TAPS_DEFAULT = (1, 21, 10)  # the lane's taps at tt
+
+# The load that Vmeas was taken in. Each leg sees 50 ohm to the 0.7 V termination supply, and the pair 100 ohm
+# across its pins. The fixture does not scale with the corner.
+REFERENCE_LOAD = {"Vref": FIXTURE_V, "Rref": FIXTURE_OHM, "Cref": 0.0,
+                  "Rref_diff": 2 * FIXTURE_OHM, "Cref_diff": 0.0}
 
 
 class IbisError(Exception):
@@ -165,14 +172,18 @@ def vt_plan():
     return fall, rise, rise + HOLD_SLOTS
 
 
-def vt_stimulus():
+def vt_stimulus(fixture_v=FIXTURE_V):
+    """The edge transient with txp in 50 ohm to fixture_v, the termination supply or ground."""
+    nodes = {FIXTURE_V: "vterm", GROUND_FIXTURE_V: "0"}
+    if fixture_v not in nodes:
+        raise IbisError(f"no V-t fixture to {fixture_v:g} V; the bench has them to {FIXTURE_V:g} V and ground")
     fall, rise, slots = vt_plan()
     schedule = Schedule(UI)
     for state, count in (("high", fall), ("low", rise - fall), ("high", slots - rise)):
         schedule.hold(count, STATES[state])
     tstop = slot_time(slots)
     lines = driver_stimulus(schedule)
-    lines.append(f"Rfixp txp vterm {FIXTURE_OHM:g}")
+    lines.append(f"Rfixp txp {nodes[fixture_v]} {FIXTURE_OHM:g}")
     lines += [".control", f"tran 1p {tstop:.6e} 0 {MAX_STEP:.3e}", "let tran_end = time[length(time)-1]",
               "print tran_end", "linearize v(txp) v(txn)", "wrdata vt.txt v(txp) v(txn)", ".endc"]
     return lines, tstop
@@ -212,14 +223,14 @@ def sweep_table(pin, current, latches, volts, state):
     return np.array(result)
 
 
-def fixture_level(pin_volts, current):
-    """Pin voltage where a leg with current(V) into its pin meets the 50 ohm fixture to 0.7 V."""
+def fixture_level(pin_volts, current, fixture_v=FIXTURE_V, fixture_ohm=FIXTURE_OHM):
+    """Pin voltage where a leg with current(V) into its pin meets a fixture, 50 ohm to 0.7 V unless given."""
     pin_volts = np.asarray(pin_volts, dtype=float)
-    residual = (FIXTURE_V - pin_volts) / FIXTURE_OHM - np.asarray(current)
+    residual = (fixture_v - pin_volts) / fixture_ohm - np.asarray(current)
     signs = np.sign(residual)
     changes = np.count_nonzero(np.diff(signs[signs != 0])) + (signs[0] == 0) + (signs[-1] == 0)
     if changes != 1:
-        raise IbisError(f"the fixture line meets the V-I curve {changes} times, not once")
+        raise IbisError(f"the fixture line to {fixture_v:g} V meets the V-I curve {changes} times, not once")
     if np.any(signs == 0):
         return float(pin_volts[np.nonzero(signs == 0)[0][0]])
     k = np.nonzero(np.diff(signs))[0][0]
@@ -330,27 +341,13 @@ def bench(header, netlist, folder):
     r_leg = float(0.2 / (pullup[PIN_VOLTS.index(-0.1)] - pullup[PIN_VOLTS.index(0.1)]))
 
     # V-T
-    lines, tstop = vt_stimulus()
-    _, cpu["vt"] = run_folder(folder / "vt", header, netlist, lines, tstop)
-    time, (txp, txn) = read_columns(folder / "vt" / "vt.txt", 2)
-    fall, rise, _ = vt_plan()
-    hold = HOLD_SLOTS * UI
-    edges = {}
-    for name, slot in (("falling", fall), ("rising", rise)):
-        change = slot_time(slot)
-        found = edge(time, txp, change, hold)
-        grid = change - EDGE_BEFORE + np.arange(0, EDGE_BEFORE + hold, 1e-12)
-        found.update({"t0_s": -EDGE_BEFORE, "dt_s": 1e-12, "v": np.interp(grid, time, txp).tolist()})
-        edges[name] = found
-    if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
-        raise IbisError("txp rose when its sink turned on, so the states are swapped")
-    high_dc = fixture_level(*pullup_pin(pullup, rows, vdd))
-    low_dc = fixture_level(rows, pulldown)
-    mismatch = {"high": edges["rising"]["v_end"] - high_dc, "low": edges["falling"]["v_end"] - low_dc}
-    for state, error in mismatch.items():
-        if abs(error) > VI_VT_LIMIT:
-            raise IbisError(f"the settled {state} level of the V-t run is {error * 1e3:+.2f} mV off the pull "
-                            f"tables in the fixture, more than {VI_VT_LIMIT * 1e3:.0f} mV")
+    fixtures = {}
+    for name, fixture_v in (("vt", FIXTURE_V), ("vt_ground", GROUND_FIXTURE_V)):
+        lines, tstop = vt_stimulus(fixture_v)
+        _, cpu[name] = run_folder(folder / name, header, netlist, lines, tstop)
+        time, (txp, _) = read_columns(folder / name / "vt.txt", 2)
+        fixtures[name] = fixture_result(vt_edges(time, txp), pulldown, pullup, vdd, fixture_v)
+    edges = fixtures["vt"]["edges"]
 
     # C_COMP
     # Taken with the sink off. With it on, the pad also sees the on switches' source nodes and the sink's slow
@@ -376,12 +373,45 @@ def bench(header, netlist, folder):
         "c_comp_f": capacitance["high"][0], "c_comp_spread": capacitance["high"][1],
         "c_low_f": capacitance["low"][0], "c_low_spread": capacitance["low"][1],
         "g_pad_low_s": capacitance["low"][2], "g_pad_high_s": capacitance["high"][2],
-        "edges": edges, "dc_high_v": high_dc, "dc_low_v": low_dc,
+        "edges": edges, "dc_high_v": fixtures["vt"]["dc_high_v"], "dc_low_v": fixtures["vt"]["dc_low_v"],
+        "ground_fixture": fixtures["vt_ground"],
         "cpu_s": cpu,
     }
     check(result)
     (folder / "ibis.json").write_text(json.dumps(result) + "\n")
     return result
+
+
+def fixture_result(edges, pulldown, pullup, vdd, fixture_v):
+    """The edges of one V-t fixture with the pull tables' levels on its load line, which the settled levels
+    must meet within VI_VT_LIMIT."""
+    rows = np.array(PIN_VOLTS)
+    high_dc = fixture_level(*pullup_pin(pullup, rows, vdd), fixture_v)
+    low_dc = fixture_level(rows, pulldown, fixture_v)
+    mismatch = {"high": edges["rising"]["v_end"] - high_dc, "low": edges["falling"]["v_end"] - low_dc}
+    for state, error in mismatch.items():
+        if abs(error) > VI_VT_LIMIT:
+            raise IbisError(f"the settled {state} level of the V-t run into 50 ohm to {fixture_v:g} V is "
+                            f"{error * 1e3:+.2f} mV off the pull tables on that fixture, more than "
+                            f"{VI_VT_LIMIT * 1e3:.0f} mV")
+    return {"v_fixture": fixture_v, "r_fixture": FIXTURE_OHM, "edges": edges, "dc_high_v": high_dc,
+            "dc_low_v": low_dc}
+
+
+def vt_edges(time, txp):
+    """Falling and rising edges of txp, each on a 1 ps grid from EDGE_BEFORE ahead of its data change."""
+    fall, rise, _ = vt_plan()
+    hold = HOLD_SLOTS * UI
+    edges = {}
+    for name, slot in (("falling", fall), ("rising", rise)):
+        change = slot_time(slot)
+        found = edge(time, txp, change, hold)
+        grid = change - EDGE_BEFORE + np.arange(0, EDGE_BEFORE + hold, 1e-12)
+        found.update({"t0_s": -EDGE_BEFORE, "dt_s": 1e-12, "v": np.interp(grid, time, txp).tolist()})
+        edges[name] = found
+    if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
+        raise IbisError("txp rose when its sink turned on, so the states are swapped")
+    return edges
 
 
 def pullup_pin(pullup, rows, vdd):
@@ -391,6 +421,8 @@ def pullup_pin(pullup, rows, vdd):
 
 def figures(result):
     rising, falling = result["edges"]["rising"], result["edges"]["falling"]
+    ground = result["ground_fixture"]
+    ground_rising, ground_falling = ground["edges"]["rising"], ground["edges"]["falling"]
     return {
         "c_comp_ff": result["c_comp_f"] * 1e15,
         "c_comp_spread_pct": result["c_comp_spread"] * 100,
@@ -406,6 +438,12 @@ def figures(result):
         "v_low_v": falling["v_end"],
         "v_high_dc_v": result["dc_high_v"],
         "v_low_dc_v": result["dc_low_v"],
+        "rise_ground_20_80_ps": (ground_rising["t80_s"] - ground_rising["t20_s"]) * 1e12,
+        "fall_ground_20_80_ps": (ground_falling["t80_s"] - ground_falling["t20_s"]) * 1e12,
+        "v_high_ground_v": ground_rising["v_end"],
+        "v_low_ground_v": ground_falling["v_end"],
+        "v_high_ground_dc_v": ground["dc_high_v"],
+        "v_low_ground_dc_v": ground["dc_low_v"],
         "cpu_s": sum(result["cpu_s"].values()),
     }
 
@@ -432,6 +470,19 @@ def check(result, where="ibis.json"):
             raise IbisError(f"{where} {path} is not a list of {count or 'finite'} finite numbers")
         return array
 
+    def check_edges(edges, path):
+        for name in ("rising", "falling"):
+            part = need(edges, name, path)
+            for key in ("v_start", "v_end", "t20_s", "t80_s", "start_s", "settled_s", "t0_s", "dt_s"):
+                number(need(part, key, f"{path}{name}."), f"{path}{name}.{key}")
+            if part["dt_s"] <= 0:
+                raise IbisError(f"{where} {path}{name}.dt_s is not positive")
+            numbers(need(part, "v", f"{path}{name}."), f"{path}{name}.v")
+        if not edges["rising"]["v_end"] > edges["rising"]["v_start"]:
+            raise IbisError(f"{where} {path}rising edge does not rise")
+        if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
+            raise IbisError(f"{where} {path}falling edge does not fall")
+
     need(result, "corner")
     for key in ("vdd", "temp", "c_comp_f", "i_sink_a", "r_leg_ohm", "dc_high_v", "dc_low_v"):
         number(need(result, key), key)
@@ -446,18 +497,16 @@ def check(result, where="ibis.json"):
         raise IbisError(f"{where} pin_v does not hold the {len(PIN_VOLTS)} rows from -0.7 to 1.4 V")
     numbers(need(result, "pulldown_a"), "pulldown_a", len(PIN_VOLTS))
     numbers(need(result, "pullup_a"), "pullup_a", len(PIN_VOLTS))
-    edges = need(result, "edges")
-    for name in ("rising", "falling"):
-        part = need(edges, name, "edges.")
-        for key in ("v_start", "v_end", "t20_s", "t80_s", "start_s", "settled_s", "t0_s", "dt_s"):
-            number(need(part, key, f"edges.{name}."), f"edges.{name}.{key}")
-        if part["dt_s"] <= 0:
-            raise IbisError(f"{where} edges.{name}.dt_s is not positive")
-        numbers(need(part, "v", f"edges.{name}."), f"edges.{name}.v")
-    if not edges["rising"]["v_end"] > edges["rising"]["v_start"]:
-        raise IbisError(f"{where} rising edge does not rise")
-    if not edges["falling"]["v_end"] < edges["falling"]["v_start"]:
-        raise IbisError(f"{where} falling edge does not fall")
+    check_edges(need(result, "edges"), "edges.")
+    ground = need(result, "ground_fixture")
+    for key in ("v_fixture", "r_fixture", "dc_high_v", "dc_low_v"):
+        number(need(ground, key, "ground_fixture."), f"ground_fixture.{key}")
+    if ground["v_fixture"] != GROUND_FIXTURE_V or ground["r_fixture"] != FIXTURE_OHM:
+        raise IbisError(f"{where} ground_fixture is {ground['r_fixture']:g} ohm to {ground['v_fixture']:g} V, not "
+                        f"{FIXTURE_OHM:g} ohm to {GROUND_FIXTURE_V:g} V")
+    if not ground["dc_high_v"] > ground["dc_low_v"]:
+        raise IbisError(f"{where} ground_fixture.dc_high_v is not above ground_fixture.dc_low_v")
+    check_edges(need(ground, "edges", "ground_fixture."), "ground_fixture.edges.")
     return result
 
 
@@ -537,23 +586,39 @@ def vt_rows(columns, limit=MAX_ROWS):
     return np.array(sorted(chosen))
 
 
-def edge_table(corners, name):
-    """Rows of one V-t table: time from the first row, and the pad voltage of each corner."""
-    parts = [corner["edges"][name] for corner in corners]
+def fixture_edges(corner):
+    """Each V-t fixture of a corner as (R_fixture, V_fixture, edges), the termination fixture first."""
+    ground = corner["ground_fixture"]
+    return [(FIXTURE_OHM, FIXTURE_V, corner["edges"]),
+            (ground["r_fixture"], ground["v_fixture"], ground["edges"])]
+
+
+def edge_tables(corners, name):
+    """Rows of the V-t tables of one edge, one table a fixture: time and the pad voltage of each corner.
+
+    Every table of the edge starts at the same time, 10 ps ahead of the earliest edge start of any fixture
+    and corner, so a tool that solves the switching from two fixtures at once reads them time-aligned."""
+    fixtures = [fixture_edges(corner) for corner in corners]
+    parts = [edges[name] for corner in fixtures for _, _, edges in corner]
     dt = parts[0]["dt_s"]
     if any(abs(part["dt_s"] - dt) > 1e-18 for part in parts):
         raise IbisError(f"the {name} edges of the corners are sampled at different steps")
     start = min(part["start_s"] for part in parts) - 10e-12
     stop = max(part["settled_s"] for part in parts) + TABLE_AFTER
     grid = np.arange(start, stop + dt / 2, dt)
-    columns = []
-    for part in parts:
-        record = part["t0_s"] + np.arange(len(part["v"])) * dt
-        if record[0] > start + dt / 2 or record[-1] < stop - dt / 2:
-            raise IbisError(f"the {name} edge record does not span {start * 1e12:.0f} to {stop * 1e12:.0f} ps")
-        columns.append(np.interp(grid, record, part["v"]))
-    rows = vt_rows((grid, columns))
-    return grid[rows] - grid[rows[0]], [column[rows] for column in columns]
+    tables = []
+    for index, (ohms, volts, _) in enumerate(fixtures[0]):
+        columns = []
+        for corner in fixtures:
+            part = corner[index][2][name]
+            record = part["t0_s"] + np.arange(len(part["v"])) * dt
+            if record[0] > start + dt / 2 or record[-1] < stop - dt / 2:
+                raise IbisError(f"the {name} edge record into {volts:g} V does not span {start * 1e12:.0f} to "
+                                f"{stop * 1e12:.0f} ps")
+            columns.append(np.interp(grid, record, part["v"]))
+        rows = vt_rows((grid, columns))
+        tables.append((ohms, volts, grid[rows] - start, [column[rows] for column in columns]))
+    return tables
 
 
 def ramp(part):
@@ -617,16 +682,28 @@ def write_ibs(corners, source):
         "The pad capacitance is counted once, in C_comp, the mean of Im(Y)/w of the pad node over 1 to 12.5 GHz "
         "with the sink of this leg off (pad, junctions, device drains and wires). With the sink on, the pad also "
         "sees the on switches' source nodes and the sink's cascode bias, which the V-t tables carry. The V-t "
-        "tables were taken with the pad capacitance in place, both legs in 50 ohm fixtures to 0.7 V and all 32 "
-        "units switching together. Rising is this leg's sink turning off.",
+        "tables were taken with the pad capacitance in place, the other leg in its 50 ohm fixture to 0.7 V and "
+        "all 32 units switching together. Rising is this leg's sink turning off.",
+        "Each edge is given into two fixtures, 50 ohm to 0.7 V and 50 ohm to ground, from one transistor bench "
+        "and on one time axis, so a tool can solve the pull-up and pull-down switching from the pair. The 0.7 V "
+        "fixture is the operating load and comes first. Into ground the low state pulls the pin to "
+        f"{typ['ground_fixture']['dc_low_v']:.3f} V at {typ['corner']}, where the sink is out of saturation "
+        "and the falling edge is slower.",
         "The V-I tables are DC sweeps of the forced pin with the clock static and every tap latch checked for "
         "full steering, the other leg in its 50 ohm fixture to 0.7 V. Their levels in the fixture agree with the "
         "settled V-t levels, which were taken with the clock running.",
         "The FFE is modelled in the algorithmic model, which scales each tap from the measured unit steps.",
     ]
-    notes.append("Vmeas is the leg's mid swing, the mean of its high and low levels in the 50 ohm fixture to "
-                 "0.7 V, so a tool that takes the output impedance at Vmeas reads it where the sink operates. "
-                 "[Model Spec] gives it at each corner.")
+    notes += [
+        "Vmeas is the leg's mid swing, the mean of its high and low levels in the 50 ohm fixture to 0.7 V, and "
+        "Rref, Vref and Cref name that fixture. For the pair it is Rref_diff, 100 ohm across the pins, which "
+        "gives the same differential swing. [Model Spec] gives each of them at each corner.",
+        "Vmeas also sets the pin voltage at which pyibis-ami, and a tool like it, takes the output impedance from "
+        "the [Pullup] and [Pulldown] slopes, so it is read where the sink operates and not at Vdd/2.",
+        "The [Diff Pin] row gives vdiff 0 V, as IBIS asks of an output-only pair.",
+        "R_pkg, L_pkg and C_pkg are zero by intent, because the model stands at the die pads. A tool that puts "
+        "its own default package in their place adds a package that this die does not have.",
+    ]
     if one:
         notes.append(f"This file holds the {names[0]} corner alone, in the typ column. The min and max columns "
                      "are NA.")
@@ -670,12 +747,15 @@ def write_ibs(corners, source):
         "txn    txn          soartx_tx",
         "vdd    VDD          POWER",
         "vss    VSS          GND",
+        # I/O Buffer Information Specification, Component Description, [Diff Pin] usage rules: vdiff is the
+        # threshold of Input and I/O pins and is 0 V on an output-only pair
         "[Diff Pin]  inv_pin  vdiff  tdelay_typ  tdelay_min  tdelay_max",
-        "txp         txn      0.1    0           NA          NA",
+        "txp         txn      0      0           NA          NA",
         "|",
         "[Model]         soartx_tx",
         "Model_type      Output",
         f"Vmeas = {vmeas(typ):.4f}",
+        *(f"{name} = {value:g}" for name, value in REFERENCE_LOAD.items()),
         "| variable       typ        min        max",
         "C_comp     " + columns(c_comp, count),
         "|",
@@ -687,6 +767,8 @@ def write_ibs(corners, source):
         "| variable       typ        min        max",
         "Vmeas      " + "".join(f"{value:>11.4f}" for value in map(vmeas, corners))
         + f"{'NA':>11}" * (count - len(corners)),
+        *(f"{name:<11}" + f"{value:>11g}" * len(corners) + f"{'NA':>11}" * (count - len(corners))
+          for name, value in REFERENCE_LOAD.items()),
         "|",
         "[Voltage Range]     " + plain(vdd, "{:.3f}", count),
         "[Temperature Range] " + plain(temp, "{:g}", count),
@@ -709,12 +791,12 @@ def write_ibs(corners, source):
         out.append(f"{label:<10}" + "".join(f"{cell:>17}" for cell in cells))
     out.append("R_load = 50")
     for keyword, name in (("[Rising Waveform]", "rising"), ("[Falling Waveform]", "falling")):
-        times, values = edge_table(corners, name)
-        out += ["|", keyword, f"R_fixture = {FIXTURE_OHM:g}", f"V_fixture = {FIXTURE_V:g}",
-                f"V_fixture_min = {FIXTURE_V:g}", f"V_fixture_max = {FIXTURE_V:g}",
-                "| time             V(typ)       V(min)       V(max)"]
-        for k, moment in enumerate(times):
-            out.append(f"{si(moment):>10}  " + columns([column[k] for column in values], count))
+        for ohms, volts, times, values in edge_tables(corners, name):
+            out += ["|", keyword, f"R_fixture = {ohms:g}", f"V_fixture = {volts:g}", f"V_fixture_min = {volts:g}",
+                    f"V_fixture_max = {volts:g}", "C_fixture = 0",
+                    "| time             V(typ)       V(min)       V(max)"]
+            for k, moment in enumerate(times):
+                out.append(f"{si(moment):>10}  " + columns([column[k] for column in values], count))
     out += ["|", "[Algorithmic Model]", "Executable Linux_gcc_64 soartx_tx.so soartx_tx.ami",
             "[End Algorithmic Model]", "|", "[End]"]
     return "\n".join(out) + "\n"
@@ -868,6 +950,10 @@ def check_model(folder):
                 IBISModel(str(ibs))
             except ValueError as error:
                 problems.append(f"soartx.ibs: {error}")
+        try:
+            ibis_file.check_fixtures(ibis_file.parse(text, str(ibs)))
+        except ibis_file.IbisFileError as error:
+            problems.append(f"soartx.ibs: {error}")
     finally:
         logger.removeHandler(collect)
     problems += [f"soartx.ibs log: {message}" for message in collect.messages]
