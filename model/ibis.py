@@ -350,9 +350,9 @@ def bench(header, netlist, folder):
     edges = fixtures["vt"]["edges"]
 
     # C_COMP
-    # Taken with the sink off. With it on, the pad also sees the on switches' source nodes and the sink's slow
-    # cascode bias, 340 fF at 1 GHz falling to 200 fF at 11 GHz at tt, which is the sink's own response and is
-    # carried by the V-t tables, so that state is reported only.
+    # Taken with the sink off. With it on, the pad also sees the on switches' common source and the sink's
+    # tail-gate network, which is the sink's own response and is carried by the V-t tables, so that state is
+    # reported only.
     capacitance = {}
     for state in ("low", "high"):
         log, cpu[f"ac_{state}"] = run_folder(folder / f"ac_{state}", header, netlist, ac_stimulus(state, vdd))
@@ -681,7 +681,7 @@ def write_ibs(corners, source):
         "No clamp tables are given, because the termination and junction currents are in the pull tables.",
         "The pad capacitance is counted once, in C_comp, the mean of Im(Y)/w of the pad node over 1 to 12.5 GHz "
         "with the sink of this leg off (pad, junctions, device drains and wires). With the sink on, the pad also "
-        "sees the on switches' source nodes and the sink's cascode bias, which the V-t tables carry. The V-t "
+        "sees the on switches' common source and the sink's tail-gate network, which the V-t tables carry. The V-t "
         "tables were taken with the pad capacitance in place, the other leg in its 50 ohm fixture to 0.7 V and "
         "all 32 units switching together. Rising is this leg's sink turning off.",
         "Each edge is given into two fixtures, 50 ohm to 0.7 V and 50 ohm to ground, from one transistor bench "
