@@ -348,12 +348,15 @@ def test_entry_does_not_read_the_v_t_tables(tmp_path, column, c_comp):
     assert text.count("[Rising Waveform]") == 2 and "Cref = 0" in text
     path = tmp_path / "soartx.ibs"
     path.write_text(text)
-    with pytest.raises(PyBertError, match="exactly one \\[Rising Waveform\\]"):
-        pybert_bench.source(path, column, with_edge=True)
     found = pybert_bench.source(path, column)
     assert found.c_comp == pytest.approx(c_comp) and found.edge is None
+    two_fixture_edge = pybert_bench.source(path, column, with_edge=True).edge
     path.write_text(new_format_ibs())
     assert found.vod == pytest.approx(pybert_bench.source(path, column).vod, rel=1e-12)
+
+    # a second fixture an edge leaves the study's edge as it was
+    one_fixture_edge = pybert_bench.source(path, column, with_edge=True).edge
+    assert np.allclose(two_fixture_edge, one_fixture_edge, rtol=0, atol=1e-12)
 
     copy = pybert_bench.with_c_comp_entry(pybert_bench.one_corner_ibs(text, column, []), 2 * found.c_comp)
     vmeas = {"typ": 0.6005, "min": 0.5870, "max": 0.6100}[column]
