@@ -1202,8 +1202,8 @@ A tool that builds the analog model from the IBIS tables
   axis, so a tool that solves the pull-up and pull-down switching from two fixtures can use them as they
   stand. A tool that takes one table should take the 0.7 V one, which is the operating load, as
   ``model.ami_tx`` does. Into ground the low state pulls the pin to 0.17 to 0.19 V, where the sink is out
-  of saturation, so that fixture's falling edge is slower. An ideal edge reads 3.3, 2.9 and 2.3 mV high at
-  tt, ss and ff.
+  of saturation, so that fixture's falling edge is slower. An ideal edge reads 2.34, 2.97 and 2.65 mV
+  high at tt, ss and ff in PyBERT (section PyBERT).
 - AMI inputs. Set ``tx_taps`` to one of the 64 listed settings, and ``corner_column``, ``unit_reference``
   and ``ui_diff`` to the corner in use, the last with its sign.
 

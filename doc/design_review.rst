@@ -463,8 +463,10 @@ limit was eased. Where a finding is still open, the last column names its key in
    * - R33
      - The .ibs gives Vmeas without its reference load, and vdiff on an output-only pair.
      - low
-     - Open.
-     - ``review_ibis_reference_load``
+     - [Model] gives Vref 0.7, Rref 50, Cref 0, Rref_diff 100 and Cref_diff 0 beside Vmeas, and [Model
+       Spec] repeats them at each corner. [Diff Pin] gives vdiff 0, as IBIS asks of an output-only pair.
+       [Notes] says that Vmeas also sets the point where pyibis-ami reads the output impedance.
+     - ``tests/test_ibis.py`` on the written file, ``make ibis`` (release copy under ``ibis/``)
    * - R34
      - The project's own AMI comparison read 5.6 % above the transistor eye at ss and 4.1 % at tt, and
        PyBERT 7.9 to 12.0 % above with the datasheet's settings.
@@ -497,5 +499,12 @@ limit was eased. Where a finding is still open, the last column names its key in
      - One V-t table an edge, so a converter that solves the switching coefficients from two fixtures an
        edge cannot build the buffer.
      - medium
-     - Open.
-     - ``review_ibis_two_vt_fixtures``
+     - The IBIS bench runs each edge twice at every corner, into 50 ohm to 0.7 V and into 50 ohm to
+       ground, and writes both tables of an edge on one time axis, each naming its fixture. The bench
+       stops unless each fixture's settled levels meet the pull tables on its load line within 5 mV, and
+       ``make ibis`` checks the written file the same way (worst 2.26 mV). ``model.ami_tx`` takes the
+       0.7 V tables by their fixture. The datasheet (A tool that builds the analog model from the IBIS
+       tables) gives what a tool that reads only the C_comp columns or drops [Model Spec] gets at each
+       corner, and says that the package is zero by intent. The outside converter was not run here.
+     - ``tests/test_ibis.py`` and ``tests/test_ibis_file.py``, ``runs/ibis_fixtures.txt``, ``make ibis``
+       (release copy under ``ibis/``)
