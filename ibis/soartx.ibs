@@ -1,11 +1,11 @@
-| Release copy of make ibis at commit 067a26c
+| Release copy of make ibis at commit 0d7ab3d
 [IBIS Ver]      7.0
 [File Name]     soartx.ibs
 [File Rev]      1.0
 [Date]          2026-12-22
 [Source]
 make ibis (tclsh benches/ibis.tcl, then python -m model.ibis write) at commit
-067a26c. Generated file; do not edit, regenerate with make ibis.
+0d7ab3d. Generated file; do not edit, regenerate with make ibis.
 [Notes]
 Each leg is a switched current sink under its always-on 50 ohm on-die
 termination to vdd, not a push-pull stage. Because the output impedance is

@@ -1,6 +1,6 @@
-| Release copy of make ibis at commit 067a26c
+| Release copy of make ibis at commit 0d7ab3d
 | make ibis (tclsh benches/ibis.tcl, then python -m model.ibis write) at commit
-| 067a26c. Generated file; do not edit, regenerate with make ibis.
+| 0d7ab3d. Generated file; do not edit, regenerate with make ibis.
 (soartx_tx
     (Description "soartx 25 Gb/s NRZ current-mode Tx, FFE pre 3, main 31, post 15 units; typ tt, min ss, max ff")
     (Reserved_Parameters
