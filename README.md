@@ -38,14 +38,14 @@ older scikit-rf, so it gets `build/pybert/venv` from `requirements-pybert.txt`.
 | `make energy CORNER=tt` | the lane deck at one corner with a 0 V sense in series with the supply of every slice block, the gearbox and the bias reference, at the lane's taps, codes and bits. The transient stops once the 127 PRBS7 bits have reached the far end. It prints each block's mean supply current, power and energy per bit over the lane's window of compared bits, their sum and the lane's own ground-current figure, and writes the table to `energy.md` in its folder (`build/energy/CORNER`, or ENERGY_FOLDER). About 11.5 CPU minutes at tt (`runs/energy_tt.txt`) |
 | `make logic` | the logic bench (cocotb on the RTL in Icarus around the duty model) and the Icarus reset test |
 | `make gearbox` | synthesises `rtl/gearbox.sv` onto the kit's cells with Yosys and writes `build/gearbox/gearbox.sp` |
-| `make flow` | the stock OpenROAD flow on the logic (`flow/flow.tcl`, top `soartx_logic` with the gearbox), routed and timed at the kit's slow and fast libraries with a 5 % derate; it prints the slacks, the worst setup and hold path at each corner, route violations, derate and its CPU time (about 23 CPU minutes on 2 cores) |
+| `make flow` | the stock OpenROAD flow on the logic (`flow/flow.tcl`, top `soartx_logic` with the gearbox), routed and timed at the kit's slow and fast libraries with a 5 % derate; it prints the slacks, the worst setup and hold path at each corner, route violations, derate and its CPU time (about 10 CPU minutes on 2 cores, `runs/flow.txt`) |
 | `make dcc-sweep` | all 128 DCC codes at ss, tt and ff (about 25 minutes a corner on one thread), checked by `benches/blocks/dcc_sweep.awk` for range, step, monotonicity, swing, settling and duty gain and recorded in `runs/dcc.txt`. `DCC_CORNERS=ff` runs one corner, so corners can run side by side |
 | `make lane17 CORNER=ss` | the same lane over the 17 dB channel, with the budget's taps for that line and without the doubled-wire point. It prints the taps, the bits sent and compared, the bit errors, the eye and the lane model's eye on the same bits, and exits 0 when the lane ran, sent no wrong bit and the model was compared |
 | `make wireload` | the wire-load study: the lane, duty, model, launch and return-loss benches at tt, ss and ff with every wire load doubled and at normal load, and the boundary timing bench (`benches/timing.tcl`) at ss and ff, then a report of each row's figure at both loads, its move and its margin to the limit, with the boundary margins, in `runs/wireload.txt`. CORNERS, WIRE_SCALE (2) and JOBS (the core count, a duty job takes three) may be set. About 7 CPU hours and 100 minutes on 8 cores. It exits 0 only when every job ended with signoff's exit status 0 and every boundary is within its budget. Otherwise it lists each failure under FAILURES and on stderr, naming the bench, corner, load and row (or the run that timed out or crashed), and exits 1 |
-| `make ibis` | the IBIS-AMI model: the driver and IBIS benches at tt, ss and ff side by side (V-I, V-t and C_comp with all 32 units steered together, about 2 CPU minutes a corner), then `soartx.ibs` (typ tt, min ss, max ff) and `soartx_tx.ami` in `build/ibis/` beside the library, parsed back with pyibis-ami, and a release copy of both in `ibis/` that names the commit. About 2.5 minutes and 7 CPU minutes. `IBIS_JOBS` sets how many corners run at once |
+| `make ibis` | the IBIS-AMI model: the driver and IBIS benches at tt, ss and ff side by side (V-I, C_comp and each edge into 50 ohm to 0.7 V and into 50 ohm to ground, with all 32 units steered together, about 2.3 CPU minutes a corner), then `soartx.ibs` (typ tt, min ss, max ff) and `soartx_tx.ami` in `build/ibis/` beside the library, parsed back with pyibis-ami, each edge's two V-t tables held to the pull tables on their fixtures' load lines, and a release copy of both in `ibis/` that names the commit. About 2.5 minutes and 7 CPU minutes. `IBIS_JOBS` sets how many corners run at once |
 | `make ami` | builds the AMI Tx library `build/ami/soartx_tx.so` from `ami/soartx_tx.cpp` with g++ |
-| `make ami-check` | builds the AMI library again with the address and undefined-behaviour sanitisers into `build/ami-check/` (not the release build), runs a C++ driver of good and bad calls on it with leak detection, then the AMI unit tests (`tests/test_ami_library.py`, `tests/test_ami_tx.py`) on the same build with the ASan runtime preloaded into Python. Leak detection is off in the Python part, because CPython's own allocations at exit would be reported as leaks that are not the library's, so the driver is the leak check. It fails on any sanitiser report. About 45 seconds and 35 CPU seconds |
-| `make pybert CORNER=tt` | the release IBIS-AMI model (`ibis/` with the library of `make ami`, or the folder that `PYBERT_RELEASE` names, such as `build/ibis` after `make ibis`) in PyBERT 11.2, headless, over `channel/channel14.s4p` at one corner: `tx_taps` and the transistor eye come from `runs/lane_ci.txt` (the lane eyes of the CI run that the record names), vod is the sink current times R_leg from the corner's pull tables, the Rx is 100 ohm with 150 fF a leg and no CTLE or DFE, PRBS7. At ss and ff PyBERT loads a one-corner copy of the model (C_comp from [C Comp Corner], Vmeas from [Model Spec], the corner's Format Corner inputs), because it reads the typ column alone. It checks the AMI inputs that PyBERT sent and prints PyBERT's far-end eye by the lane's own measurement beside the transistor eye and the error. It exits 0 when PyBERT ran, the eye was measured and it lies within 10 % of the transistor eye, and 1 with a message otherwise, a miss of the 10 % aim included. The first run installs PyBERT into `build/pybert/venv`, and each run after it takes about 11 s and 15 CPU s. Qt runs offscreen and needs the Debian packages libegl1, libgl1, libglx0, libglvnd0, libx11-6, libxcb1, libfontconfig1, libfreetype6, libglib2.0-0t64, libxkbcommon0 and libdbus-1-3, and the target names any that are missing. CI does not run it |
+| `make ami-check` | builds the AMI library again with the address and undefined-behaviour sanitisers into `build/ami-check/` (not the release build), runs a C++ driver of good and bad calls on it with leak detection, then the AMI unit tests (`tests/test_ami_library.py`, `tests/test_ami_tx.py`) on the same build with the ASan runtime preloaded into Python. Leak detection is off in the Python part, because CPython's own allocations at exit would be reported as leaks that are not the library's, so the driver is the leak check. The bad calls include non-finite results, tap strings off the list, a null memory-handle pointer and the three settings whose main is smaller than pre plus post, which Init runs with a message. It fails on any sanitiser report. About 30 seconds and 30 CPU seconds |
+| `make pybert CORNER=tt` | the release IBIS-AMI model (`ibis/` with the library of `make ami`, or the folder that `PYBERT_RELEASE` names, such as `build/ibis` after `make ibis`) in PyBERT 11.2, headless, over `channel/channel14.s4p` at one corner: `tx_taps` and the transistor eye come from `runs/lane_ci.txt` (the lane eyes of the CI run that the record names), vod is the sink current times R_leg from the corner's pull tables, the Rx is 100 ohm with 150 fF a leg and no CTLE or DFE, PRBS7. PyBERT loads a copy of the model whose typ C_comp is twice the pad's, because PyBERT halves C_comp twice, and the bench stops unless PyBERT's source capacitance equals the pad's. At ss and ff the copy holds that corner alone (C_comp from [C Comp Corner], Vmeas from [Model Spec], the corner's Format Corner inputs), because PyBERT reads the typ column alone. It checks the AMI inputs that PyBERT sent and prints PyBERT's far-end eye by the lane's own measurement beside the transistor eye and the error. It exits 0 when PyBERT ran, the eye was measured and it lies within 10 % of the transistor eye, and 1 with a message otherwise, a miss of the 10 % aim included. The first run installs PyBERT into `build/pybert/venv`, and each run after it takes about 5 s and 8 to 10 CPU s. Qt runs offscreen and needs the Debian packages libegl1, libgl1, libglx0, libglvnd0, libx11-6, libxcb1, libfontconfig1, libfreetype6, libglib2.0-0t64, libxkbcommon0 and libdbus-1-3, and the target names any that are missing. CI does not run it |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. `SIGNOFF OPEN` means that everything that
 failed stands on `signoff/pending`, which CI prints.
