@@ -395,7 +395,7 @@ matched the sent stream at bit 62 at tt and ff and at bit 94 at ss.
 Results
 -------
 
-The figures are from the CI run of commit f53aff7, the whole ``signoff run signoff/soartx.toml`` in a fresh
+The figures are from the CI run of commit 0d7ab3d, the whole ``signoff run signoff/soartx.toml`` in a fresh
 clone with an empty HOME, which ended SIGNOFF OPEN with every binding row met and only the rows of the 2:1
 tap mode open (README, Results and Status), unless a row names another run. In the CI run the budget chose
 taps 1/21/10 at every corner, and the logic, trained on the model at +3 ps, set DCC codes -23, -22 and -26
@@ -514,7 +514,7 @@ Rows that the project adds:
      - RTL in Icarus, model
    * - routed logic, setup / hold slack, 5 % derate
      - 0 ps
-     - slow 11.05 / 44.40 ps, fast 127.89 / 6.43 ps
+     - slow 18.98 / 32.52 ps, fast 130.68 / 10.08 ps
      -
      -
      - OpenROAD flow
@@ -527,8 +527,9 @@ Rows that the project adds:
 
 The logic rows run once, not at a corner. The flow times the routed logic at the PDK's own slow (0.63 V,
 100 C) and fast (0.77 V, 25 C) libraries. The routed logic figures of the CI run equal
-those of ``signoff sim signoff/soartx.toml flow --corner tt`` on commit 0ff35df (``runs/flow.txt``), which
-names the worst paths.
+those of ``signoff sim signoff/soartx.toml flow`` on commit 221100e (``runs/flow.txt``), which names the
+worst paths. The word clock's port budgets see one source latency at both ends, and the early lag of wck
+behind ck1 is held as hold uncertainty on the crossing.
 
 Stretch rows, which gate nothing:
 
@@ -566,8 +567,8 @@ wire_scale=2`` on commit a5cdc3b (taps 0/21/11, ``runs/wireload_ff.txt``), with 
 of that commit, and met every lane row there. It was not run again on the present banks.
 The 17 dB estimate assumes no voltage noise and takes the size of the duty residuals of the duty bench
 (+0.431, +0.486 and -0.472 ps at tt, ss and ff, CI run of commit ab4af0d, as ``model/duty_residual.txt``
-holds them), with the worse of the two signs. The duty bench of the CI run of f53aff7 gave 0.320, 0.490 and
-0.488 ps, and the file was not updated from it. The
+holds them), with the worse of the two signs. The duty bench of the CI runs of f53aff7 and 0d7ab3d gave 0.320,
+0.490 and 0.488 ps, and the file was not updated from it. The
 transistor lane over 17 dB at ss (``runs/lane_17db.txt``, commit 1e28495, before the ser4, DCC and driver changes)
 sent no wrong bit of 127, with an eye of 50.39 mVppd and 0.773 UI, where the lane model read 6.1 % high, so
 the estimate may read high by a similar share. At 28 Gb/s no transistor lane was run, and the DCC range at
@@ -581,7 +582,7 @@ keeps 158.9 mV of drain at the worst point of an edge against a vdssat of 112.4 
 bias replica is a whole unit with its switch gate at vdd. Its tail gate is set by a follower from the switch
 drain, and a matched follower drives the banks, so the units carry 246.5, 250.5 and 258.4 uA at ss, tt and
 ff. The rows that the banks move, before (CI run of 27a1be0, cascoded tail and 14-fin switch) and after (CI
-run of f53aff7), all transistors:
+runs of f53aff7 and 0d7ab3d, which agree to the last printed digit), all transistors:
 
 .. list-table::
    :header-rows: 1
@@ -871,7 +872,7 @@ low-frequency gain is inverted and the eye is closed. Init returns success for t
 example ``taps 3/14/15 give an inverted low-frequency gain, because main 14 is smaller than pre plus post
 18``. Every other legal setting returns an empty message.
 
-Measured against the transistor lane in the CI run of commit f53aff7, each lane building its own one-corner
+Measured against the transistor lane in the CI run of commit 0d7ab3d, each lane building its own one-corner
 .ibs from its own IBIS bench, and comparing on the lane's ladder at the lane's own even/odd UI difference:
 
 .. list-table::
@@ -899,11 +900,11 @@ Measured against the transistor lane in the CI run of commit f53aff7, each lane 
      - 0
      - 0
    * - IBIS-AMI eye (GetWave) / transistor eye, taps of the lane
-     - 84.98 / 84.57 mVppd (1/21/10), 0.49 %
-     - 78.74 / 77.82 mVppd (1/21/10), 1.19 %
-     - 91.15 / 90.55 mVppd (1/21/10), 0.66 %
+     - 85.15 / 84.57 mVppd (1/21/10), 0.69 %
+     - 78.73 / 77.82 mVppd (1/21/10), 1.17 %
+     - 91.62 / 90.55 mVppd (1/21/10), 1.18 %
 
-At ss with every wire load doubled the same comparison gives 77.99 against 76.91 mVppd (1.40 %). Each
+At ss with every wire load doubled the same comparison gives 77.95 against 76.91 mVppd (1.35 %). Each
 tap's level is the peak of its unit pulse and ``unit_reference`` the steered level of all 32 units in the
 fixture (design notes, IBIS-AMI model within 5 %, and ``runs/ami_vs_lane.txt``, where the model before that
 change read 4.1 and 5.6 % high at tt and ss). The release copy under ``ibis/`` was written by ``make ibis``
@@ -986,7 +987,7 @@ Vdd less a quarter of the swing, where the sink operates (``model.ami_tx.operati
      - +0.431 ps
      - +0.486 ps
      - -0.472 ps
-   * - transistor eye (CI run of f53aff7, ``runs/lane_ci.txt``)
+   * - transistor eye (CI run of 0d7ab3d, ``runs/lane_ci.txt``)
      - 84.57 mVppd / 0.853 UI
      - 77.82 mVppd / 0.845 UI
      - 90.55 mVppd / 0.845 UI
@@ -1051,10 +1052,12 @@ or ff we load a one-corner copy, which ``make pybert CORNER=ss`` writes:
 At tt the copy differs from the release by the C_comp entry alone. The bench checks the AMI_Init parameters
 that PyBERT logs against ``tx_taps`` and the corner's Format Corner values, and stops on any difference.
 
-Results of ``make pybert`` on commit 4804f57 with the release copy under ``ibis/``, which ``make ibis``
-wrote in the CI run of commit f53aff7 (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``). The
-other rows and the studies below are ``python -m measure.pybert_bench`` with the options that the records
-give, on commit 76622b7 and the same copy. The transistor eyes are those of the same CI run. Eye heights are
+Results of ``make pybert`` on commit d84e58e with the release copy under ``ibis/``, which ``make ibis``
+wrote in the CI run of commit 0d7ab3d (``runs/pybert_tt.txt``, ``pybert_ss.txt``, ``pybert_ff.txt``). The
+transistor eyes are those of the same CI run. The other rows and the studies below are ``python -m
+measure.pybert_bench`` with the options that the records give, on commit 76622b7 and the release copy of
+the CI run of f53aff7, which has the same pull tables, C_comp, Vmeas and AMI inputs and one V-t table an
+edge (PyBERT reads no V-t table). The transistor eyes of both CI runs are the same. Eye heights are
 in mVppd.
 
 .. list-table::
@@ -1266,12 +1269,14 @@ What was not run
 - The energy breakdown by block at ss and ff (``make energy`` ran at tt only).
 - The items on ``signoff/pending`` besides the rows of the 2:1 tap mode:
 
-  - ``review_lane_run_time``. The lane takes 1.9 to 2.1 CPU seconds a sent bit and a whole CI run 34.8
-    minutes (CI run of f53aff7), against the plan's one second a bit and 30 minutes, out of reach after the
-    attempts recorded in the design notes (Run time, Lane cost).
-  - The open findings of the review of the IBIS-AMI trust landing: ``review_layout_fault_pessimism``,
-    ``review_ami_output_guards``, ``review_ibis_reference_load``, ``review_ibis_two_vt_fixtures`` and
-    ``review_pybert_recipe``.
+  - ``review_lane_run_time``. The lane takes 2.1 CPU seconds a sent bit alone and 2.7 to 3.0 in a whole CI
+    run, which took 48.2 minutes (CI run of 0d7ab3d), against the plan's one second a bit and 30 minutes,
+    out of reach after the attempts recorded in the design notes (Run time, Lane cost).
+  - ``review_ss_eye_ideal``. The ss eye is 95.2 % of an ideal Norton driver at the same taps, against the
+    aim of 98 % (Driver banks).
+  - ``ibis_golden_parser``. The IBIS golden parser is not on this machine.
+- An outside IBIS-to-SPICE converter on the release with two V-t fixtures an edge. The project does not
+  use one, so none was installed.
 
 Plots
 -----

@@ -425,6 +425,14 @@ small", node w0) and at 2.901 ns with a 3 ps step, after five singular-matrix wa
 of gearbox flop x89. So those stops have another cause than the bench supply, and the step stays at
 2 ps.
 
+The CI run of commit 0d7ab3d took 48.2 minutes and 305 CPU minutes, against 34.8 and 209 for the CI run of
+f53aff7, with the same lane and duty decks and the same figures to the last printed digit. Its lane
+transients took 1,446 to 1,613 CPU seconds (1,025 to 1,100 before) and its duty benches 45.8 to 48.6 CPU
+minutes a corner (28.8 to 30.5). The ss lane run alone afterwards (``make lane CORNER=ss``, one ngspice
+thread, nothing else on the machine) took 1,154 s for the same transient. So the machine ran about 10 %
+slower than in the run of f53aff7, and full load added some 25 % on top. Nothing in the project changed
+these figures, and the run-time row stays as recorded, now at 2.7 to 3.0 CPU seconds a sent bit in CI.
+
 Stretch cases
 -------------
 

@@ -54,7 +54,7 @@ failed stands on `signoff/pending`, which CI prints.
 
 Every figure is from transistors on the schematic netlists with estimated wire loads, unless it says model.
 The lane, model, launch, return-loss, logic, duty and flow figures and the IBIS bench come from the whole
-`signoff run signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit f53aff7 with an empty HOME
+`signoff run signoff/soartx.toml` that `.ci/run` made in a fresh clone of commit 0d7ab3d with an empty HOME
 (the CI run), except where a row names another run. The PyBERT row is `make pybert` on the release copy that
 `make ibis` wrote in the same CI run. The lane sends a 128-bit lead-in, the 127 bits of PRBS7 and the
 budget's two worst-case sequences through the gearbox, and compares the 127 PRBS7 bits at the far-end pads.
@@ -74,19 +74,20 @@ No rate is claimed from these runs: 127 bits in a noiseless transient prove no l
 | transistor eye on the budget's worst-case sequences, 0 errors | 70.63 mVppd | 65.40 mVppd | 74.31 mVppd | | transistors |
 | budget worst-case eye / error against the transistor eye | 68.24 mVppd / 3.39 % | 63.47 mVppd / 2.96 % | 72.14 mVppd / 2.92 % | 20 % | model |
 | lane model eye on the same PRBS7 bits / error | 85.68 mVppd / 1.32 % | 79.06 mVppd / 1.60 % | 90.77 mVppd / 0.25 % | 10 % | model |
-| IBIS-AMI eye (pyibis-ami, the lane's one-corner `.ibs` and the AMI library on the lane's ladder, GetWave at the lane's own even/odd UI difference) / error against the transistor eye | 84.98 mVppd / 0.49 % | 78.74 mVppd / 1.19 % | 91.15 mVppd / 0.66 % | 20 % (5 % aim) | model |
-| the same with Init only (no duty error) | 85.01 mVppd | 78.87 mVppd | 91.16 mVppd | | model |
-| PyBERT 11.2 eye on the release copy of the CI run (`make pybert`, `runs/pybert_*.txt`) / error against the transistor eye | 90.80 mVppd / +7.37 % | 84.03 mVppd / +7.98 % | 96.42 mVppd / +6.48 % | 10 % aim | model |
+| IBIS-AMI eye (pyibis-ami, the lane's one-corner `.ibs` and the AMI library on the lane's ladder, GetWave at the lane's own even/odd UI difference) / error against the transistor eye | 85.15 mVppd / 0.69 % | 78.73 mVppd / 1.17 % | 91.62 mVppd / 1.18 % | 20 % (5 % aim) | model |
+| the same with Init only (no duty error) | 85.19 mVppd | 78.86 mVppd | 91.63 mVppd | | model |
+| PyBERT 11.2 eye on the release copy of the CI run, with the datasheet's C_comp entry (`make pybert` on d84e58e, `runs/pybert_*.txt`) / error against the transistor eye | 88.38 mVppd / +4.51 % | 82.16 mVppd / +5.57 % | 93.47 mVppd / +3.23 % | 10 % aim | model |
 | errors and warnings of pyibis-ami's IBIS parser on the lane's `.ibs` | 0 | 0 | 0 | 0 | model |
-| IBIS bench: C_comp / sink at Vpin = Vdd / R_leg / 20-80 % rise and fall into the 50 ohm fixture | 167.8 fF / 8.123 mA / 49.99 ohm / 7.57, 6.76 ps | 174.4 fF / 7.940 mA / 44.99 ohm / 8.13, 7.60 ps | 161.2 fF / 8.448 mA / 54.99 ohm / 7.72, 6.88 ps | | transistors |
+| IBIS bench: C_comp / sink at Vpin = Vdd / R_leg / 20-80 % rise and fall into 50 ohm to 0.7 V | 167.8 fF / 8.123 mA / 49.99 ohm / 7.57, 6.76 ps | 174.4 fF / 7.940 mA / 44.99 ohm / 8.13, 7.60 ps | 161.2 fF / 8.448 mA / 54.99 ohm / 7.72, 6.88 ps | | transistors |
+| IBIS bench, second fixture (50 ohm to ground): high / low level at the end of each edge / 20-80 % rise and fall | 0.350 / 0.178 V / 7.89, 13.26 ps | 0.350 / 0.194 V / 8.35, 11.52 ps | 0.350 / 0.168 V / 8.15, 17.38 ps | | transistors |
 | model bench eye height / width | 85.70 mVppd / 0.870 UI | 79.08 mVppd / 0.877 UI | 91.20 mVppd / 0.863 UI | 40 mVppd, 0.35 UI at ss | model |
 | launch swing, FFE off | 391.4 mVppd | 362.0 (res_scale 0.9) / 397.4 (1.1) mVppd | 425.4 mVppd | 320 mVppd at ss | transistors |
 | de-emphasis, main 21 post 11 | 9.80 dB | 9.86 / 9.76 dB | 9.62 dB | 9 dB | transistors |
 | return loss, least from 0.1 to 12.5 GHz | 9.64 dB | 9.76 dB | 9.35 dB | 7 dB | transistors |
 | even/odd UI difference after trim, six seeds, +-3 ps, worst / runs ending in dcc_fail | 0.320 ps / 0 | 0.490 ps / 0 | 0.488 ps / 0 | 1 ps | transistors, loop on the model |
 | logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | RTL in Icarus, model |
-| routed logic: setup / hold slack at the kit's slow corner, 5 % derate | 11.05 / 44.40 ps | | | 0 ps | OpenROAD flow |
-| routed logic: setup / hold slack at the kit's fast corner, 5 % derate | 127.89 / 6.43 ps | | | 0 ps | OpenROAD flow |
+| routed logic: setup / hold slack at the kit's slow corner, 5 % derate | 18.98 / 32.52 ps | | | 0 ps | OpenROAD flow |
+| routed logic: setup / hold slack at the kit's fast corner, 5 % derate | 130.68 / 10.08 ps | | | 0 ps | OpenROAD flow |
 | routed logic: detailed-route violations / derate read back | 0 / 5.00 % | | | 0 / 5 % | OpenROAD flow |
 | eye height / width with every wire load doubled, 0 errors (stretch; ff from `signoff sim` on a5cdc3b with the driver cells before the cascode was taken out, `runs/wireload_ff.txt`) | | 76.91 mVppd / 0.828 UI | 87.90 mVppd / 0.812 UI | 40 mVppd at ss | transistors |
 | 17 dB eye at 1e-12, estimate with 0.4 ps rms jitter and the duty residual, taps 2/19/11 (stretch) | 52.46 mVppd / 0.655 UI | 47.65 mVppd / 0.658 UI | 55.03 mVppd / 0.652 UI | 20 mVppd | model |
@@ -115,12 +116,17 @@ CI run):
 | energy | tt | 0.751 pJ/bit | 0.763 pJ/bit | 2.2 pJ/bit |
 | eye height at the far-end pads | ss | 73.71 mVppd (0/21/11) | 77.82 mVppd (1/21/10) | 40 mVppd |
 
-The routed logic (2,778 cells, 327.7 um2 on a 34 um square die, `doc/plots/flow_routed.png`) is the
-stock OpenROAD flow on `soartx_logic` with the gearbox, timed again in openroad on the final database
-against `flow/constraint.sdc` with the platform's slow (0.63 V, 100 C) and fast (0.77 V, 25 C) libraries.
-Its rows in the CI run equal, to the last printed digit, those of `signoff sim signoff/soartx.toml flow
---corner tt` on commit 0ff35df (`runs/flow.txt`, with the worst setup and hold path at each corner), after
-the word clock got its measured rise and fall lags (`runs/wck_lag.txt`). The lane over 17 dB ran on commit
+The routed logic (2,576 cells, 312.7 um2 on a 34 um square die, 105 hold buffers,
+`doc/plots/flow_routed.png`) is the stock OpenROAD flow on `soartx_logic` with the gearbox, timed again in
+openroad on the final database against `flow/constraint.sdc` with the platform's slow (0.63 V, 100 C) and
+fast (0.77 V, 25 C) libraries. Its rows in the CI run equal, to the last printed digit, those of `signoff
+sim signoff/soartx.toml flow` on commit 221100e (`runs/flow.txt`, with the worst setup and hold path at each
+corner). The word clock has its late lag as source latency and the early lag as hold uncertainty on the
+crossing, so the word-clock port budgets no longer lose the 30 ps early-to-late spread, which had bought
+most of the 302 hold buffers of the run before (`runs/wck_lag.txt`, `doc/design_notes.rst`, Word-clock
+spread at the ports). The flow's fault is now detailed routing cut short, which leaves 23 route
+violations; the earlier fault, the fast corner given the slow libraries, missed fast hold by only 0.76 ps
+at two word inputs once the spread was gone. The lane over 17 dB ran on commit
 1e28495, before the ser4, DCC and driver changes, and was not run again.
 
 In the launch bench of the CI run the reference pin sits at 45.4 mV (tt), 59.7 mV (ss) and 37.3 mV (ff)
@@ -145,12 +151,17 @@ Block figures come from the block benches in `benches/blocks` and stand in `runs
 | gearbox to ser4 setup / hold | 295.9 / 346.7 ps ss, 316.0 / 324.4 ps ff | 100 ps setup | `runs/lane_gearbox_ser4.txt` |
 | crossed corners (slow and cold, fast and hot at 0.665 V, passives against transistors) | see the files | | `runs/crossed_*.txt` |
 
-Run time in the CI run, on 8 cores with nothing else on the machine: the whole `.ci/run` took 34.8 minutes
-of wall time and 209.4 CPU minutes (12,422 s user, 140 s system, from `/usr/bin/time` around it), of which
-the spec check took 25.2 minutes and the four faults 6.3. The lane transients took 1,085 s (tt), 1,054 s
-(ss), 1,100 s (ff) and 1,025 s (ss, wire_scale 2) of CPU in ngspice for 544, 544, 512 and 544 sent bits,
-1.9 to 2.1 CPU seconds a sent bit, and the IBIS bench beside each lane 29 to 42 CPU seconds. The duty bench
-took 28.8 to 30.5 CPU minutes a corner and the flow 10.5 CPU minutes. Signoff runs the benches and corners
+Run time in the CI run, on 8 cores with nothing else on the machine: the whole `.ci/run` took 48.2 minutes
+of wall time and 305.4 CPU minutes (18,138 s user, 185 s system, from `/usr/bin/time` around it), of which
+the spec check took 36.2 minutes and the four faults 7.5. The lane transients took 1,507 s (tt), 1,446 s
+(ss), 1,519 s (ff) and 1,613 s (ss, wire_scale 2) of CPU in ngspice for 544, 544, 512 and 544 sent bits,
+2.7 to 3.0 CPU seconds a sent bit, and the IBIS bench beside each lane, now with its second fixture, 60 to
+78 CPU seconds. The duty bench took 45.8 to 48.6 CPU minutes a corner and the flow 12.4 CPU minutes on 7.8
+minutes of wall time. The lane and duty decks are those of the CI run of f53aff7 and gave the same figures,
+where the same transients took 1,025 to 1,100 s and the duty bench 28.8 to 30.5 CPU minutes. `make lane
+CORNER=ss` alone on the machine after this CI run took 1,154 s for the same ss transient (1,294 CPU s for
+the target), so the machine itself ran about 10 % slower than in that run, and a full load cost another 25 %.
+Signoff runs the benches and corners
 side by side, so the total CPU and the lanes set the length of a whole run. Since commit a5cdc3b the lane
 deck loads its bench supply, and the ff lane with normal wires then took 56,181 Newton iterations and 1
 rejected point, against 77,688 and 179 for the same deck without the load (`runs/wireload_ff.txt`).
@@ -173,7 +184,7 @@ commit, with taps 3/21/8 and DCC code 0.
 
 ![Routed logic](doc/plots/flow_routed.png)
 
-The routed logic is the flow's own final routing picture from the bench run of commit 0ff35df, reduced by
+The routed logic is the flow's own final routing picture from the flow bench of the CI run, reduced by
 `flow/flow.tcl`.
 
 ## Margins
@@ -282,22 +293,27 @@ boundary loses the 17.1 ps of the shorter CK6 period. No transistor lane was run
 
 ## Status
 
-The CI run of commit f53aff7 (`bash .ci/run` in a fresh clone with an empty HOME and nothing else on the
-machine) ended `SIGNOFF OPEN` with exit status 0: 900 unit tests passed with 1 listed miss, `make ami-check`
-and `make ibis` passed (0 parser messages), the lock passed, the spec check passed 28 of 44 items and the
-faults 4 of 4. Every binding row of the specification is met at the corners it names, the IBIS-AMI rows
-included. The 16 items that failed are the rows of the 2:1 tap mode, which has no benches yet and stands on
-`signoff/pending`. The commits after f53aff7 change documents and run records, and commit the release copy
-of the IBIS-AMI model that `make ibis` wrote in that run. No `--release` run was made, because rows of the
-mode are open.
+The CI run of commit 0d7ab3d (`bash .ci/run` in a fresh clone with an empty HOME and nothing else on the
+machine) ended `SIGNOFF OPEN` with exit status 0: 1,134 unit tests passed with 1 listed miss, `make
+ami-check` passed (its driver with no sanitiser report, 261 tests with 1 listed miss), `make ibis` passed (0
+parser messages, both V-t fixtures of every edge within 5 mV of the pull tables on their load lines), the
+lock passed, the spec check passed 28 of 44 items and the faults 4 of 4. Every binding row of the
+specification is met at the corners it names, the IBIS-AMI rows included. Every figure in the table above
+from the lane, model, launch, return-loss and duty benches equals that of the CI run of f53aff7 to the last
+printed digit, except the IBIS-AMI comparison, which moved by up to 0.47 mV with the longer V-t tables.
+The 16 items that failed are the rows of the 2:1 tap mode, which has no benches yet and stands on
+`signoff/pending`. The commits after 0d7ab3d change documents and run records, and commit the release copy
+of the IBIS-AMI model that `make ibis` wrote in that run and the `make pybert` records on it. No `--release`
+run was made, because rows of the mode are open.
 
 `signoff/pending` holds, besides the mode's rows, the project's own items: the lane's run time
-(`review_lane_run_time`, out of reach after the recorded attempts), the IBIS golden parser, and the open
-findings of the review of the IBIS-AMI trust landing (the layout fault's hold pessimism, the AMI output
-guards, the IBIS reference load, two V-t fixtures an edge and the PyBERT recipe). The open points:
+(`review_lane_run_time`, out of reach after the recorded attempts), the IBIS golden parser and the ss eye
+against an ideal driver (`review_ss_eye_ideal`). The findings of the review of the IBIS-AMI trust landing
+are closed, each with its fix and its test or run in `doc/design_review.rst`. The open points:
 
-- The lane takes 1.9 to 2.1 CPU seconds a sent bit with the gearbox, against the plan's one, and a whole
-  CI run takes 34.8 minutes against the plan's 30. Gear at 2.5 and 3 ps stops at ff at word-clock edges
+- The lane takes 2.1 CPU seconds a sent bit with the gearbox when it runs alone and 2.7 to 3.0 in a whole
+  CI run, against the plan's one, and a whole CI run took 48.2 minutes (34.8 on the same decks in the run
+  of f53aff7) against the plan's 30. Gear at 2.5 and 3 ps stops at ff at word-clock edges
   inside the gearbox flops, and shorter worst-case sequences would bend the budget comparison (Run time
   and Lane cost in `doc/design_notes.rst`).
 - The ss eye is 95.2 % of an ideal Norton driver at the same taps, against the aim of 98 %. The units carry
