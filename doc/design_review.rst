@@ -325,8 +325,8 @@ file that it names. No limit was eased.
        flow's copy of them. The fourth fault gives the flow's fast corner the slow libraries, a slip in the
        flow script, so every repair sees two slow corners.
      - The flow bench on the patched tree of commit 0ff35df gives fast hold -19.74 ps on 274 endpoints
-       (row ``flow_hold_fast``), and the intact tree meets every flow row (``runs/flow.txt``). The fault
-       is run by CI.
+       (row ``flow_hold_fast``), and the intact tree meets every flow row (``runs/flow.txt``). That fault
+       was later replaced, because its miss came from port pessimism (R30).
    * - R24
      - C_comp read typ 162.28, min 169.51 and max 155.34 fF, out of the value order that the IBIS golden
        parser holds under [Model].
