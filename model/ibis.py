@@ -225,16 +225,10 @@ def sweep_table(pin, current, latches, volts, state):
 
 def fixture_level(pin_volts, current, fixture_v=FIXTURE_V, fixture_ohm=FIXTURE_OHM):
     """Pin voltage where a leg with current(V) into its pin meets a fixture, 50 ohm to 0.7 V unless given."""
-    pin_volts = np.asarray(pin_volts, dtype=float)
-    residual = (fixture_v - pin_volts) / fixture_ohm - np.asarray(current)
-    signs = np.sign(residual)
-    changes = np.count_nonzero(np.diff(signs[signs != 0])) + (signs[0] == 0) + (signs[-1] == 0)
-    if changes != 1:
-        raise IbisError(f"the fixture line to {fixture_v:g} V meets the V-I curve {changes} times, not once")
-    if np.any(signs == 0):
-        return float(pin_volts[np.nonzero(signs == 0)[0][0]])
-    k = np.nonzero(np.diff(signs))[0][0]
-    return float(pin_volts[k] - residual[k] * (pin_volts[k + 1] - pin_volts[k]) / (residual[k + 1] - residual[k]))
+    try:
+        return ibis_file.load_line(pin_volts, current, fixture_v, fixture_ohm)
+    except ibis_file.IbisFileError as error:
+        raise IbisError(str(error)) from None
 
 
 def crossing(time, values, level, start):

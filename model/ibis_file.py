@@ -248,14 +248,17 @@ def reference_values(section, source):
 # LOAD LINES
 
 def load_line(volts, current, fixture_v, fixture_ohm):
-    """Pin voltage where a table of current into the pin meets a fixture of fixture_ohm to fixture_v."""
-    residual = (fixture_v - np.asarray(volts)) / fixture_ohm - np.asarray(current)
-    found = np.nonzero(residual[:-1] * residual[1:] <= 0)[0]
-    if len(found) == 0:
-        raise IbisFileError(f"the fixture line to {fixture_v:g} V does not meet the table")
-    k = found[0]
-    if residual[k] == residual[k + 1]:
-        return float(volts[k])
+    """Pin voltage where a table of current into the pin meets a fixture of fixture_ohm to fixture_v. The line
+    must cross the table exactly once."""
+    volts = np.asarray(volts, dtype=float)
+    residual = (fixture_v - volts) / fixture_ohm - np.asarray(current, dtype=float)
+    signs = np.sign(residual)
+    changes = np.count_nonzero(np.diff(signs[signs != 0])) + (signs[0] == 0) + (signs[-1] == 0)
+    if changes != 1:
+        raise IbisFileError(f"the fixture line to {fixture_v:g} V meets the table {changes} times, not once")
+    if np.any(signs == 0):
+        return float(volts[np.nonzero(signs == 0)[0][0]])
+    k = np.nonzero(np.diff(signs))[0][0]
     return float(volts[k] - residual[k] * (volts[k + 1] - volts[k]) / (residual[k + 1] - residual[k]))
 
 

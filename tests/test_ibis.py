@@ -178,6 +178,12 @@ def test_edge_still_moving_at_its_end_fails():
         ibis.edge(time, values, change, hold)
 
 
+def test_fixture_level_off_the_table_fails():
+    rows = np.linspace(0.0, 0.7, 8)
+    with pytest.raises(ibis.IbisError, match="meets the table 0 times"):
+        ibis.fixture_level(rows, np.full(8, 1.0))
+
+
 def test_fixture_level_of_resistor():
     rows = np.array(ibis.PIN_VOLTS)
     # 50 ohm to 0.7 V against a 50 ohm leg to 0.7 V sinking 8 mA: 0.7 - 8 mA x 25 ohm

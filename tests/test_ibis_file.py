@@ -156,6 +156,17 @@ def test_load_line_of_the_ideal_leg(fixture_v, fixture_ohm, low, high):
     assert ibis_file.fixture_levels(tables, shape, "typ") == pytest.approx((low, high), abs=1e-9)
 
 
+def test_load_line_must_cross_the_table_once():
+    volts = np.linspace(0.0, 0.7, 8)
+    # a resistor of 50 ohm to 0.7 V with 8 mA of sink meets 50 ohm to 0.7 V once, at 0.5 V
+    assert ibis_file.load_line(volts, (volts - 0.7) / 50 + 8e-3, 0.7, 50.0) == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(ibis_file.IbisFileError, match="meets the table 0 times"):
+        ibis_file.load_line(volts, np.full(8, 1.0), 0.7, 50.0)
+    folded = np.where(volts < 0.35, 0.02, -0.02) * np.where(volts < 0.15, -1, 1)
+    with pytest.raises(ibis_file.IbisFileError, match="meets the table 2 times"):
+        ibis_file.load_line(volts, folded, 0.35, 1e6)
+
+
 def test_both_fixtures_sit_on_the_pull_tables():
     assert ibis_file.check_fixtures(ibis_file.read(TWO)) < 1e-9
 
