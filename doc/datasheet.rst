@@ -369,7 +369,10 @@ before the logic enables anything. It started 4.49 CK1 periods after the referen
    their midpoint. It then searches the DCC code at the run taps and again with the FFE off. Each step
    reads the detector with the comparator inputs plain and swapped and the pattern in both phases (1010
    and 0101), so the comparator offset left after the trim and the pulse-width distortion cancel. The
-   final code is rounded once from all eight flips of the two searches.
+   final code is rounded once from all eight flips of the two searches. The code therefore nulls the
+   even/odd difference of data at the run taps, not that of the 1010 pattern. Read on 1010 at the run
+   taps the difference is larger, because about half of the gap between the two searches stays on it,
+   and where mismatch sets the searches several codes apart it can exceed 1 ps.
 5. Run. ``ready`` is set and the word source follows CTRL ``mode``.
 
 A search that reaches the end of the code range without a flip leaves the end-stop code, sets ``dcc_fail``
@@ -445,7 +448,8 @@ Binding rows of the specification:
      - 9.76 dB
      - 9.35 dB
      - transistors
-   * - even/odd UI difference after trim, +-3 ps, six seeds, worst / runs ending in dcc_fail
+   * - even/odd UI difference after trim, +-3 ps, six seeds, read on PRBS7 data over two periods at the
+       run taps with 50 ohm per leg on the pads, worst / runs ending in dcc_fail
      - 1 ps
      - 0.320 ps / 0
      - 0.490 ps / 0

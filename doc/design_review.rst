@@ -508,3 +508,9 @@ limit was eased. Where a finding is still open, the last column names its key in
        corner, and says that the package is zero by intent. The outside converter was not run here.
      - ``tests/test_ibis.py`` and ``tests/test_ibis_file.py``, ``runs/ibis_fixtures.txt``, ``make ibis``
        (release copy under ``ibis/``)
+   * - R37
+     - On the 1010 pattern the loop trains on, mismatch can take the even/odd row past 1 ps, and the
+       documents named no pattern.
+     - low
+     - The row names PRBS7 data at the run taps, and Calibration explains the 1010 read.
+     - ``benches/duty.tcl``

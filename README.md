@@ -84,7 +84,7 @@ No rate is claimed from these runs: 127 bits in a noiseless transient prove no l
 | launch swing, FFE off | 391.4 mVppd | 362.0 (res_scale 0.9) / 397.4 (1.1) mVppd | 425.4 mVppd | 320 mVppd at ss | transistors |
 | de-emphasis, main 21 post 11 | 9.80 dB | 9.86 / 9.76 dB | 9.62 dB | 9 dB | transistors |
 | return loss, least from 0.1 to 12.5 GHz | 9.64 dB | 9.76 dB | 9.35 dB | 7 dB | transistors |
-| even/odd UI difference after trim, six seeds, +-3 ps, worst / runs ending in dcc_fail | 0.320 ps / 0 | 0.490 ps / 0 | 0.488 ps / 0 | 1 ps | transistors, loop on the model |
+| even/odd UI difference after trim, six seeds, +-3 ps, read on PRBS7 data over two periods at the run taps with 50 ohm per leg on the pads, worst / runs ending in dcc_fail | 0.320 ps / 0 | 0.490 ps / 0 | 0.488 ps / 0 | 1 ps | transistors, loop on the model |
 | logic bench cases / failures / unknown outputs after reset | 17 / 0 / 0 | | | 8 cases, 0, 0 | RTL in Icarus, model |
 | routed logic: setup / hold slack at the kit's slow corner, 5 % derate | 18.98 / 32.52 ps | | | 0 ps | OpenROAD flow |
 | routed logic: setup / hold slack at the kit's fast corner, 5 % derate | 130.68 / 10.08 ps | | | 0 ps | OpenROAD flow |
